@@ -1,0 +1,53 @@
+# Nouqad build, tests and sign-off
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIG = signoff/nouqad.toml
+
+.PHONY: all build gmid test tt signoff critical coupling varactor noise buffer clean
+
+all: build
+
+build: gmid
+
+gmid: build/gmid/.done
+
+build/gmid/.done: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py build/gmid
+	touch $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole circuit at the typical corner: frequency, amplitude, phase error, sequence
+tt:
+	signoff sim $(CONFIG) tune --corner tt
+
+signoff: build
+	signoff run $(CONFIG)
+
+# design studies, recorded in results/
+critical:
+	$(PYTHON) scripts/critical_current.py --jobs $(JOBS)
+
+coupling: results/coupling.txt results/z_decoupling.txt
+varactor: results/varactor.txt
+noise: results/tank_noise.txt
+buffer: results/buffer.txt
+
+results/coupling.txt: benches/coupling.sp circuit/*.spice
+	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --out $@
+
+results/z_decoupling.txt: benches/startup.sp circuit/*.spice
+	$(PYTHON) scripts/z_decoupling.py --out $@
+
+results/varactor.txt: benches/varactor_cv.sp circuit/lc_core.spice
+	$(PYTHON) scripts/study.py --deck benches/varactor_cv.sp --corners ss_cold ff_cold --keep "capacitance_pf|vdev" --out $@
+
+results/tank_noise.txt: benches/tank_noise.sp circuit/*.spice
+	$(PYTHON) scripts/study.py --deck benches/tank_noise.sp --corners tt ss_hot ff_cold --keep "noise_" --out $@
+
+results/buffer.txt: benches/buffer.sp circuit/nouqad_buffer.spice circuit/tail.spice
+	$(PYTHON) scripts/study.py --deck benches/buffer.sp --corners tt ss_hot ss_cold ff_cold --keep "^(out_peak|in_peak|delay_ps|duty|out_high|out_low|i_buffer_ma) =" --out $@
+
+clean:
+	rm -rf build

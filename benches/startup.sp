@@ -1,0 +1,66 @@
+Nouqad startup bench: time to quadrature from a supply ramp and from a kicked even mode
+.include circuit/nouqad.spice
+.include circuit/nouqad_core.spice
+.include circuit/nouqad_buffer.spice
+.include benches/mixer_load.spice
+.include benches/harness.spice
+
+* supply and reference
+* The ramp run raises them and the control from zero, starting at 2 ns, the supply through its own
+* resistance.
+.param ramp=1 reference=100u
+vsupply vdd_source 0 pwl(0 {vdd*(1-ramp)} 2n {vdd*(1-ramp)} 12n {vdd})
+rsupply vdd_source vdd 0.05
+ireference vdd iref pwl(0 {reference*(1-ramp)} 2n {reference*(1-ramp)} 12n {reference})
+rreference vdd iref 1meg
+
+vcontrol control_source 0 pwl(0 {vcont*(1-ramp)} 2n {vcont*(1-ramp)} 12n {vcont})
+xfilter control_source vcont control_filter
+xdut out_ip out_in out_qp out_qn vcont iref vdd 0 nouqad
+xloads out_ip out_in out_qp out_qn 0 mixer_loads
+
+* noise, shared until t_kick
+* In the kicked run the I and Q tanks see the same two noise currents until 50 ns, which holds the
+* cores in the even mode, and then independent ones. The ramp run has independent noise throughout.
+.param amplitude=3.9u kick=50n
+vshared_p shared_p 0 dc 0 trrandom(2 20p 0 1 0)
+vshared_n shared_n 0 dc 0 trrandom(2 20p 0 1 0)
+vown_ip own_ip 0 dc 0 trrandom(2 20p 0 1 0)
+vown_in own_in 0 dc 0 trrandom(2 20p 0 1 0)
+vown_qp own_qp 0 dc 0 trrandom(2 20p 0 1 0)
+vown_qn own_qn 0 dc 0 trrandom(2 20p 0 1 0)
+vshare share 0 pwl(0 {1-ramp} {kick} {1-ramp} {kick+20p} 0)
+bnoise_ip xdut.i_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) * v(own_ip))
+bnoise_in xdut.i_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_in))
+bnoise_qp xdut.q_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) * v(own_qp))
+bnoise_qn xdut.q_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_qn))
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* A failed operating point must stop the run, not turn into a transient one.
+optran 1 1 1 0 10u 0
+
+foreach start ramp kick
+  strcmp other "$start" "ramp"
+  if $other = 0
+    alterparam ramp=1
+  else
+    alterparam ramp=0
+  end
+  reset
+  tran 5p 300n 0 5p
+  let out_ip = v(out_ip)
+  let out_in = v(out_in)
+  let out_qp = v(out_qp)
+  let out_qn = v(out_qn)
+  let i_p = v(xdut.i_p)
+  let i_n = v(xdut.i_n)
+  let q_p = v(xdut.q_p)
+  let q_n = v(xdut.q_n)
+  wrdata startup_$start out_ip out_in out_qp out_qn i_p i_n q_p q_n
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+* One cross-coupled NMOS LC core with its varactor bank
+.subckt lc_core p n s vcont vb_low vb_high vdd vss
+
+* cross-coupled pair
+* 180 um each carries 1.36 mA at gm/ID 14.2 (7.6 uA/um, L 0.15, tt), gm Rp 3.6 at tt and 2.6 at ss_hot
+xm1 p n s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+xm2 n p s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+
+* fixed tank capacitance
+* two opposed units keep the bottom-plate load equal on p and n
+xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
+xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
+
+* varactor bank
+* P and N share vcont, so the fundamental currents of the two sides cancel there
+xbank_p p vcont vb_low vb_high vdd vss varactor_side
+xbank_n n vcont vb_low vb_high vdd vss varactor_side
+.ends lc_core
+
+* One side of the bank: two groups whose gates sit at different levels to spread the tuning
+.subckt varactor_side tank vcont vb_low vb_high vdd vss
+
+* low group
+* 5.6 pF of coupling keeps the series loss of swing under 20 % at full inversion
+xcl1 tank gl sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcl2 tank gl sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcl3 tank gl sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 2.9 kohm keeps the gate time constant near 20 ns and loads the tank with only about 5 kohm
+xrl gl vb_low vss sky130_fd_pr__res_high_po w=0.35 l=2.2
+* 300 um at L 0.5 swings 0.2 to 1.2 pF between depletion and inversion
+xvl vcont gl vcont vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+
+* high group
+xch1 tank gh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xch2 tank gh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xch3 tank gh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrh gh vb_high vss sky130_fd_pr__res_high_po w=0.35 l=2.2
+xvh vcont gh vcont vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+.ends varactor_side

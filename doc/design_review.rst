@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and the plan was then
+corrected. Later cases came from a second reading of the plan and from the first simulations of the
+whole circuit. Each row gives the failing case, its severity, what we did about it and the test or
+run that covers it. "Open" means the case still fails or its cover is not built yet, and the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Runs stopped at 150 ns while quadrature may take 200 ns. After a ramp start the varactor
+       gates and vcont were still moving, and at ff_cold, vcont 1.8 V, f_min read 3.3 % high.
+     - serious
+     - Tune and phase start from the operating point at full supply, run 200 ns and read the last
+       20 ns after a settle check. Gate-bias resistors are 2.9 kohm. The gate-bias ladder draws
+       0.3 mA, so its taps settle in about 30 ns after a ramp (at 0.1 mA the ramp start at
+       ss_cold, vcont 1.8 V, was still 90 MHz off at 300 ns). The start-up run raises the
+       control with the supply, and the bench loop filter has a 20 ns time constant.
+     - The settle check and its synthetic drift case in ``tests/test_measure.py``. The startup
+       row at vcont 1.8 V reads the last 20 ns of a ramp start at every corner.
+   * - R2
+     - Node initial conditions cannot set up an even-mode start, since ngspice holds each ``.ic``
+       node through 1e10 S.
+     - serious
+     - Both cores see the same two seeded noise currents until t_kick = 50 ns, then independent
+       ones. The even mode is at full amplitude within 10 ns of the operating point. The I/Q
+       phase over the five cycles before t_kick must lie within 1 degree of zero. With t_kick at
+       80 ns the odd mode grew out of rounding error at ff_cold, vcont 1.8 V, and the check
+       failed (2.6 degrees), so the kick was moved earlier.
+     - The startup bench prints ``kick_phase_deg`` at every corner and control and fails beyond
+       1 degree.
+   * - R3
+     - One critical current found at one point says nothing at the band edges, where the
+       coupling network is detuned.
+     - serious
+     - Cc is set with the x and y parasitics so that the loaded odd-mode resonance sits at
+       4.1 GHz. The critical current is swept at ss_hot and ff_cold, vcont 0 and 1.8 V.
+     - ``make critical`` (``results/critical_current.md``). The startup row at every corner and
+       control.
+   * - R4
+     - Node z carries only the cascode's drain capacitance, so the even mode sees a high
+       impedance at x. It was not clear whether z should be decoupled.
+     - serious
+     - Decided by experiment. Without decoupling, the odd mode gave way to a locked state with
+       unequal amplitudes near vcont 0.9 V (case N2). A plain capacitor at z shorts the even
+       mode at x (under 5 ohm over 3.5 to 4.6 GHz, against 35 to 119 ohm without it) and lets
+       the even mode win at vcont 1.8 V. z therefore gets 100 ohm in series with 5.6 pF to
+       ground, which damps the second harmonic that z carries when the cores differ.
+     - ``make coupling`` (``results/coupling.txt`` and ``results/z_decoupling.txt``).
+   * - R5
+     - The measurement would accept a truncated run, a dead pair, a failed operating point turned
+       into a transient, a frequency offset, a sequence flip.
+     - serious
+     - The measurement fails each of these. Every bench switches the transient fallback off
+       (``optran 1 1 1 0 10u 0``).
+     - Synthetic cases in ``tests/test_measure.py``. A bench with a broken bias that must stop is
+       not built yet (open).
+   * - R6
+     - A fixed I0 cannot hold 0.5 to 1.1 V over the band, because Rp grows as f squared.
+     - serious
+     - I0 is 5.4 mA, below the plan's 6.8 mA, because of case N2. The tune bench gives the
+       amplitudes at each corner. No tank shunt resistor, since it narrows the spread
+       only from 0.73 to 0.76 in Rp.
+     - The tune bench at every corner. The amplitudes in ``results/critical_current.md``.
+   * - R7
+     - The varactor edges cannot be spread over 0.3 to 1.5 V with the nwell at vdd, and a gate at
+       0 V sees 2.15 V at ff_cold.
+     - serious
+     - Gate levels 0.35 and 0.55 V. The Kvco stretch row is expected to stay unmet. The large-signal
+       bench gives 0.43 to 1.86 pF a bank side and 1.96 V gate to well at ff_cold with 0.45 V
+       of tank swing, which is 10 mV over the plan's 1.95 V (open, reported).
+     - ``make varactor`` (``results/varactor.txt``). The tune bench prints ``vdev_max_v``.
+   * - R8
+     - Magic keeps each finger as its own device, and the phase row could need 12 to 34 CPU-hours.
+     - serious
+     - Belongs to the drawn core, which is not built yet.
+     - Open, listed.
+   * - R9
+     - The capacitance budget left out the pair at full size and the MIM bottom plates.
+     - moderate
+     - The tank was sized in simulation with the pair, buffers and estimated wiring in place.
+       An ``.ac`` sweep of the loaded tank was not built. The tune bench's frequencies at the
+       four corners stand in.
+     - The tune bench at every corner.
+   * - R10
+     - Random sources stepped at 2 ps would force first-order steps everywhere.
+     - moderate
+     - The sources step every 20 ps, with amplitude sqrt(S / (2 step)) from ``.noise`` of the
+       tank (3.4 to 4.0 uA over the corners).
+     - ``make noise`` (``results/tank_noise.txt``). The tune bench prints its CPU time.
+   * - C1
+     - The time to quadrature taken as the last exit from the band passes a phase that returns
+       for good only at 230 ns, and returns zero for a start that stays in the even mode.
+     - serious
+     - The time is the final entry into the band, and a run whose phase is outside the band
+       anywhere in the last 20 ns fails.
+     - Synthetic cases in ``tests/test_measure.py`` (late return, stuck even mode).
+   * - C2
+     - One amplitude figure held to two limits hides a low or a high outlier, depending on
+       whether it reports the smallest or the largest value.
+     - serious
+     - ``amplitude_v`` is the value farthest from 0.8 V over both tanks and all three controls.
+     - Synthetic cases with a low and a high outlier in either order.
+   * - N1
+     - The coupling inductors short x to y at DC, so the two cores share one tail current. The
+       core that starts first takes the whole current and the other one stops (I at 1.28 V,
+       Q at 0.3 V, seen at tt with an ideal tail).
+     - serious
+     - A 75 ohm poly resistor between each pair's source and x or y holds the split, with a MIM
+       capacitor across it that keeps it out of the 4 GHz path.
+     - Every bench of the whole circuit.
+   * - N2
+     - Above about 0.75 V of tank amplitude, with the varactor edge near the swing peaks
+       (vcont 0.9 to 1.0 V), quadrature gave way to a locked state with unequal amplitudes and
+       40 to 60 degrees of phase. A slow control ramp from 0 to 0.9 V at I0 = 6.8 mA left
+       quadrature at 0.9 V, so this is not only a start-up effect.
+     - serious
+     - The damped branch at z (case R4) and a stiffer gate-bias ladder (case R1) together leave
+       every corner in quadrature at vcont 0.9 V. With the first ladder the branch alone fixed
+       ff_cold, and with the new ladder the study finds quadrature there with any termination,
+       so the share of each is not settled (doc/failures.md). I0 stays at 5.4 mA, because
+       6.2 mA still locked at ff_cold.
+     - The tune and phase benches at vcont 0.9 V at every corner. Controls between the three
+       rows are not run in CI (open, a row for the next stage).
+   * - N3
+     - Mismatch alone puts the I/Q phase error at up to 17 degrees over eight samples (ss_hot,
+       vcont 0.9 V) and 4.5 degrees at tt, vcont 0.9 V, against the 2.5 degree budget.
+     - serious
+     - Open. Larger devices and stronger coupling are the next stage's work.
+     - The phase row.

@@ -1,0 +1,1 @@
+"""Nouqad quadrature oscillator tools."""

@@ -1,0 +1,391 @@
+"""Waveform measurements for the Nouqad oscillator testbenches."""
+
+import argparse
+import os
+import re
+import sys
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+WINDOW = 20e-9
+MIN_AMPLITUDE = 0.25
+MAX_MISMATCH = 5e-4
+MAX_DRIFT_DEG = 0.2
+BAND_DEG = (85.0, 95.0)
+MAX_KICK_DEG = 1.0
+KICK_CYCLES = 5
+AMPLITUDE_CENTER = 0.8
+NOMINAL_HZ = 2e9
+STOP_TOLERANCE = 1e-6
+
+OUTPUTS = ("out_ip", "out_in", "out_qp", "out_qn")
+TANKS = ("i_p", "i_n", "q_p", "q_n")
+LOG_NAME = "run.log"
+LOG_ERROR = re.compile(
+    r"error|timestep too small|aborted|singular matrix|no convergence|fatal",
+    re.IGNORECASE,
+)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Input files
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    names = lines[0].split() if lines else []
+    if not names:
+        raise MeasureError(f"{path}: file is empty or has no header")
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not 'time'")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: header repeats a column name")
+
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, skiprows=1, ndmin=2, comments=None)
+        if data.size and data.shape[1] != len(names):
+            raise ValueError
+    except ValueError:
+        raise MeasureError(f"{path}: {first_bad_line(lines, len(names))}") from None
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if not np.isfinite(data).all():
+        raise MeasureError(f"{path}: data holds a non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def first_bad_line(lines, width):
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            return f"line {number} has {len(fields)} fields, expected {width}"
+        try:
+            [float(field) for field in fields]
+        except ValueError:
+            return f"line {number} holds a non-numeric field"
+    return "data could not be parsed"
+
+
+def check_log(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: simulator log is missing")
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            if LOG_ERROR.search(line):
+                raise MeasureError(f"{path}:{number}: simulator reported: {line.strip()}")
+
+
+def load_run(directory, name, stop, needed=OUTPUTS + TANKS):
+    path = Path(directory) / name
+    waves = read_waves(path)
+    missing = [column for column in needed if column not in waves]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {' '.join(missing)}")
+
+    last = waves["time"][-1]
+    if abs(last - stop) > STOP_TOLERANCE * stop:
+        raise MeasureError(f"{path}: run ends at {last:.6g} s, not at the stop time {stop:.6g} s")
+
+    check_log(path.parent / LOG_NAME)
+    return waves
+
+
+def select(waves, start, stop, label):
+    time = waves["time"]
+    if time[0] > start * (1 + STOP_TOLERANCE) or time[-1] < stop * (1 - STOP_TOLERANCE):
+        raise MeasureError(f"{label}: data does not cover {start:.6g} s to {stop:.6g} s")
+    first = np.searchsorted(time, start, side="left")
+    last = np.searchsorted(time, stop, side="right")
+    return {name: values[first:last] for name, values in waves.items()}
+
+
+# Signal measures
+
+def time_mean(time, values):
+    area = np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2
+    return area / (time[-1] - time[0])
+
+
+def rising_crossings(time, signal, level=None):
+    if level is None:
+        level = time_mean(time, signal)
+    index = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(crossings, label):
+    if len(crossings) < 3:
+        raise MeasureError(f"{label}: too few zero crossings to measure a frequency")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def wrap_degrees(angle):
+    return 180.0 - np.mod(180.0 - angle, 360.0)
+
+
+def phase_offsets(i_cross, q_cross, period):
+    """Phase of I over Q for each I crossing, with the delay to the nearest Q crossing."""
+    if len(q_cross) == 0:
+        return np.zeros(len(i_cross)), np.full(len(i_cross), np.inf)
+    index = np.searchsorted(q_cross, i_cross)
+    before = q_cross[np.clip(index - 1, 0, len(q_cross) - 1)]
+    after = q_cross[np.clip(index, 0, len(q_cross) - 1)]
+    nearest = np.where(np.abs(after - i_cross) < np.abs(i_cross - before), after, before)
+    delay = nearest - i_cross
+    return wrap_degrees(360.0 * delay / period), delay
+
+
+def amplitude(values):
+    return (values.max() - values.min()) / 2
+
+
+def differential(waves, positive, negative):
+    return waves[positive] - waves[negative]
+
+
+# Steady-state window (rules 3 to 6)
+
+def analyze(waves, stop, label):
+    start = stop - WINDOW
+    part = select(waves, start, stop, label)
+    time = part["time"]
+
+    amplitude_i = amplitude(differential(part, "i_p", "i_n"))
+    amplitude_q = amplitude(differential(part, "q_p", "q_n"))
+    if min(amplitude_i, amplitude_q) < MIN_AMPLITUDE:
+        raise MeasureError(
+            f"{label}: tank amplitude I {amplitude_i:.3f} V, Q {amplitude_q:.3f} V "
+            f"is under {MIN_AMPLITUDE} V (dead pair)")
+
+    i_cross = rising_crossings(time, differential(part, "out_ip", "out_in"))
+    q_cross = rising_crossings(time, differential(part, "out_qp", "out_qn"))
+    freq_i = frequency(i_cross, label + " I")
+    freq_q = frequency(q_cross, label + " Q")
+    phases, _ = phase_offsets(i_cross, q_cross, 1.0 / freq_i)
+    phase = phases.mean()
+
+    problems = []
+    mismatch = abs(freq_i - freq_q) / (0.5 * (freq_i + freq_q))
+    if mismatch > MAX_MISMATCH:
+        problems.append(f"I at {freq_i / 1e9:.6f} GHz and Q at {freq_q / 1e9:.6f} GHz "
+                        f"differ by {100 * mismatch:.4f} %")
+    if len(set(np.sign(phases))) != 1:
+        problems.append("sequence changes inside the window")
+
+    middle = stop - WINDOW / 2
+    early, late = phases[i_cross < middle], phases[i_cross >= middle]
+    if len(early) == 0 or len(late) == 0:
+        problems.append("a half window holds no I crossing")
+    elif abs(late.mean() - early.mean()) > MAX_DRIFT_DEG:
+        problems.append(f"phase drifts by {late.mean() - early.mean():+.3f} deg "
+                        f"between the two 10 ns halves")
+    if problems:
+        raise MeasureError(f"{label}: " + "; ".join(problems))
+
+    result = {
+        "freq_ghz": freq_i / 1e9,
+        "amplitude_i": amplitude_i,
+        "amplitude_q": amplitude_q,
+        "phase_deg": phase,
+        "phase_error_deg": abs(abs(phase) - 90.0),
+        "sequence": 1 if phase > 0 else -1,
+    }
+    if "psupply" in part:
+        result["power_mw"] = 1e3 * time_mean(time, part["psupply"])
+    devices = [name for name in part if name.startswith("vdev_")]
+    if devices:
+        result["vdev_max_v"] = max(np.abs(part[name]).max() for name in devices)
+    return result
+
+
+# Start-up cycles
+
+def cycles(waves, stop, label):
+    """Per I cycle start time, end time, phase and band flag over the whole run."""
+    final = select(waves, stop - WINDOW, stop, label)
+    time = waves["time"]
+    signals = []
+    for positive, negative in (("out_ip", "out_in"), ("out_qp", "out_qn")):
+        # Take the crossing level from the settled window, because the mean of
+        # the whole run is pulled off by the start-up transient.
+        level = time_mean(final["time"], differential(final, positive, negative))
+        signals.append(rising_crossings(time, differential(waves, positive, negative), level))
+    i_cross, q_cross = signals
+    if len(i_cross) < 2:
+        raise MeasureError(f"{label}: too few I crossings")
+
+    begin, end = i_cross[:-1], i_cross[1:]
+    period = end - begin
+    phases, delay = phase_offsets(begin, q_cross, period)
+    present = np.abs(delay) <= period / 2
+
+    edges = np.searchsorted(time, i_cross)
+    inband = present & (np.abs(phases) >= BAND_DEG[0]) & (np.abs(phases) <= BAND_DEG[1])
+    for positive, negative in (("i_p", "i_n"), ("q_p", "q_n")):
+        tank = differential(waves, positive, negative)[: edges[-1]]
+        swing = (np.maximum.reduceat(tank, edges[:-1]) - np.minimum.reduceat(tank, edges[:-1])) / 2
+        inband &= swing >= MIN_AMPLITUDE
+    return begin, end, phases, present, inband
+
+
+def time_to_quadrature(waves, start, stop, label):
+    begin, _, phases, _, inband = cycles(waves, stop, label)
+    final = begin >= stop - WINDOW
+    if not final.any():
+        raise MeasureError(f"{label}: no I cycle in the final window")
+    if not inband[final].all():
+        worst = phases[final][~inband[final]][0]
+        raise MeasureError(f"{label}: phase leaves 90 +/- 5 deg in the final window "
+                           f"(first bad cycle at {worst:+.2f} deg)")
+
+    candidates = np.flatnonzero(begin >= start)
+    if len(candidates) == 0:
+        raise MeasureError(f"{label}: no I cycle after {start:.6g} s")
+    outside = candidates[~inband[candidates]]
+    first = outside[-1] + 1 if len(outside) else candidates[0]
+    return begin[first] - start
+
+
+def kick_phase(waves, kick, stop, label):
+    _, end, phases, present, _ = cycles(waves, stop, label)
+    before = np.flatnonzero(end <= kick)[-KICK_CYCLES:]
+    if len(before) < KICK_CYCLES or not present[before].all():
+        raise MeasureError(f"{label}: fewer than {KICK_CYCLES} whole I/Q cycles before the kick")
+    return phases[before].mean()
+
+
+# Benches
+
+def farthest_from_center(values):
+    return max(values, key=lambda value: abs(value - AMPLITUDE_CENTER))
+
+
+def bench_tune(directory, names, stop):
+    results = []
+    for name in names:
+        waves = load_run(directory, name, stop, OUTPUTS + TANKS + ("psupply",))
+        results.append(analyze(waves, stop, str(Path(directory) / name)))
+
+    with_devices = ["vdev_max_v" in result for result in results]
+    if any(with_devices) and not all(with_devices):
+        raise MeasureError("vdev_ columns are present in some tune runs only")
+
+    frequencies = [result["freq_ghz"] for result in results]
+    figures = {
+        "f_min_ghz": min(frequencies),
+        "f_max_ghz": max(frequencies),
+        "tuning_pct": (max(frequencies) - min(frequencies)) * 1e9 / NOMINAL_HZ * 100,
+        "amplitude_v": farthest_from_center(
+            [result[key] for result in results for key in ("amplitude_i", "amplitude_q")]),
+        "phase_error_deg": max(result["phase_error_deg"] for result in results),
+        "power_mw": max(result["power_mw"] for result in results),
+    }
+    for index, result in enumerate(results):
+        figures[f"sequence_{index}"] = result["sequence"]
+    if all(with_devices):
+        figures["vdev_max_v"] = max(result["vdev_max_v"] for result in results)
+    for key in ("freq_ghz", "amplitude_i", "amplitude_q", "phase_deg"):
+        for index, result in enumerate(results):
+            figures[f"{key}_{index}"] = result[key]
+    return figures
+
+
+def bench_phase(directory, name, stop):
+    waves = load_run(directory, name, stop)
+    result = analyze(waves, stop, str(Path(directory) / name))
+    return {key: result[key] for key in ("phase_error_deg", "phase_deg", "sequence", "freq_ghz")}
+
+
+def bench_startup(directory, ramp_name, kick_name, stop, ramp_start, kick):
+    ramp_label = str(Path(directory) / ramp_name)
+    kick_label = str(Path(directory) / kick_name)
+    ramp = load_run(directory, ramp_name, stop)
+    kicked = load_run(directory, kick_name, stop)
+
+    t_ramp = time_to_quadrature(ramp, ramp_start, stop, ramp_label)
+    t_kick = time_to_quadrature(kicked, kick, stop, kick_label)
+    analyze(ramp, stop, ramp_label)
+    analyze(kicked, stop, kick_label)
+
+    phase = kick_phase(kicked, kick, stop, kick_label)
+    if abs(phase) > MAX_KICK_DEG:
+        raise MeasureError(f"{kick_label}: phase before the kick is {phase:+.3f} deg, "
+                           f"beyond +/- {MAX_KICK_DEG} deg (even mode not in phase)")
+    return {
+        "t_quad_ramp_ns": t_ramp * 1e9,
+        "t_quad_kick_ns": t_kick * 1e9,
+        "t_quad_ns": max(t_ramp, t_kick) * 1e9,
+        "kick_phase_deg": phase,
+    }
+
+
+# Command line
+
+def parse_args(argv):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--stop", type=float, required=True, help="transient stop time (s)")
+    common.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+
+    parser = argparse.ArgumentParser(prog="python3 -m nouqad.measure")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    tune = benches.add_parser("tune", parents=[common], help="tuning range at three controls")
+    tune.add_argument("files", nargs=3)
+    phase = benches.add_parser("phase", parents=[common], help="steady-state I/Q phase")
+    phase.add_argument("file")
+    startup = benches.add_parser("startup", parents=[common], help="time to quadrature")
+    startup.add_argument("--ramp-start", type=float, required=True,
+                         help="start of the supply ramp in RAMP_FILE (s)")
+    startup.add_argument("--kick", type=float, required=True,
+                         help="release of the even-mode drive in KICK_FILE (s)")
+    startup.add_argument("ramp_file")
+    startup.add_argument("kick_file")
+    return parser.parse_args(argv)
+
+
+def format_value(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.7g}"
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        directory = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+        if args.stop <= WINDOW:
+            raise MeasureError(f"stop time {args.stop:.6g} s is shorter than the read window")
+        if args.bench == "tune":
+            figures = bench_tune(directory, args.files, args.stop)
+        elif args.bench == "phase":
+            figures = bench_phase(directory, args.file, args.stop)
+        else:
+            figures = bench_startup(directory, args.ramp_file, args.kick_file,
+                                    args.stop, args.ramp_start, args.kick)
+    except MeasureError as error:
+        print(f"measure {args.bench}: FAIL: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Run one bench deck in plain ngspice at a corner of the specification, for design studies."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "nouqad.limits.toml"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+LEVELS = {"high": "high", "low": "low", None: "nom"}
+RESCAP = {"high": "high", "low": "low", None: "typical"}
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header(corner, params):
+    process = corner["process"]
+    res, cap = corner.get("res"), corner.get("cap")
+    lines = [f"* {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    continuous = MODELS / "continuous"
+    lines += [f".include {continuous}/parameters_fet_{process}.spice",
+              f".include {continuous}/parameters_res_{LEVELS[res]}.spice",
+              f".include {continuous}/parameters_cap_{LEVELS[cap]}.spice"]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {continuous}/models_{part}.spice")
+    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
+    lines += [f".include {MODELS}/corners/{process}.spice",
+              f".include {MODELS}/corners/{process}/specialized_cells.spice",
+              f".include {MODELS}/rescap/{rescap}.spice",
+              f".include {MODELS}/rescap/{rescap}__lin.spice",
+              f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return lines
+
+
+def deck_text(deck, corner, params):
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        body.append(f".include {ROOT / match.group(1)}" if match else line)
+        if re.match(r"\s*\.param\s", line, re.IGNORECASE):
+            # the study's own values win over the deck's defaults
+            names = re.findall(r"(\w+)\s*=", line)
+            if any(name in params for name in names):
+                body.pop()
+                kept = [f"{name}={value}" for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)
+                        if name not in params]
+                if kept:
+                    body.append(".param " + " ".join(kept))
+    return "\n".join([lines[0]] + header(corner, params) + body) + "\n"
+
+
+def run(deck, corner_name, directory, params=None, timeout=1800):
+    corner = corners()[corner_name]
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / "run.sp").write_text(deck_text(deck, corner, params or {}))
+    with open(directory / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = (directory / "run.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"ngspice failed in {directory} (see run.log)")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--param", action="append", default=[], help="name=value")
+    args = parser.parse_args()
+    params = dict(item.split("=", 1) for item in args.param)
+    try:
+        print(run(args.deck, args.corner, args.dir, params), end="")
+    except (RuntimeError, subprocess.TimeoutExpired) as error:
+        print(error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

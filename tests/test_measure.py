@@ -1,0 +1,443 @@
+"""Tests of the waveform measurements on synthetic ngspice wrdata files."""
+
+import itertools
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nouqad import measure
+from nouqad.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+STOP = 200e-9
+STARTUP_STOP = 300e-9
+RAMP_START = 5e-9
+KICK = 50e-9
+
+CLEAN_LOG = """\
+Circuit: nouqad testbench
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Initial Transient Solution
+No. of Data Rows : 57000
+"""
+
+
+# Synthetic runs
+
+def as_function(value):
+    if callable(value):
+        return value
+    return lambda time: np.full_like(time, float(value))
+
+
+def make_run(stop=STOP, freq=2.0e9, phase=90.0, amplitude=0.8, amplitude_q=None,
+             offset_q=0.0, begin=150e-9, power_mw=12.0, devices=None, seed=1):
+    """Columns of one run, with I leading Q by phase (deg, number or function of time)."""
+    rng = np.random.default_rng(seed)
+
+    # Jittered steps as from the adaptive solver
+    steps = rng.uniform(2e-12, 8e-12, int((stop - begin) / 5e-12) + 100)
+    time = begin + np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < stop - 1e-12], stop)
+
+    phase = as_function(phase)
+    amplitude = as_function(amplitude)
+    amplitude_q = amplitude if amplitude_q is None else as_function(amplitude_q)
+    theta_i = 2 * np.pi * freq * time
+    theta_q = theta_i + 2 * np.pi * offset_q * time - np.radians(phase(time))
+
+    columns = {"time": time}
+    for core, theta, swing in (("i", theta_i, amplitude(time)), ("q", theta_q, amplitude_q(time))):
+        tank = swing * np.sin(theta)
+        common = 1.8 + 0.03 * swing * np.cos(2 * theta)
+        columns[f"{core}_p"] = common + tank / 2 + rng.normal(0, 3e-4, len(time))
+        columns[f"{core}_n"] = common - tank / 2 + rng.normal(0, 3e-4, len(time))
+        buffered = 0.2 * np.tanh(5 * swing * np.sin(theta - 0.6))
+        columns[f"out_{core}p"] = 1.5 + buffered + rng.normal(0, 3e-4, len(time))
+        columns[f"out_{core}n"] = 1.5 - buffered + rng.normal(0, 3e-4, len(time))
+    columns["psupply"] = 1e-3 * power_mw * (1 + 0.2 * np.sin(2 * theta_i))
+    columns["v_ctrl"] = np.full_like(time, 0.9)
+    for index, (name, peak) in enumerate((devices or {}).items()):
+        columns[name] = peak * np.sin(theta_i + index)
+    return columns
+
+
+SWAP = {"out_ip": "out_qp", "out_in": "out_qn", "i_p": "q_p", "i_n": "q_n"}
+SWAP.update({value: key for key, value in SWAP.items()})
+
+
+def write_run(folder, name, columns, swap=False, cut=None, log=CLEAN_LOG):
+    folder.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    data = np.column_stack([columns[SWAP.get(column, column) if swap else column]
+                            for column in names])
+    if cut is not None:
+        data = data[data[:, 0] <= cut]
+    np.savetxt(folder / name, data, fmt="%.8e", delimiter="  ",
+               header=" " + "  ".join(names), comments="")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return name
+
+
+def degrees_function(points_ns, values, start):
+    return lambda time: np.interp((time - start) * 1e9, points_ns, values)
+
+
+# Steady-state pool shared by the tune tests
+
+TUNE_RUNS = {
+    "f18": dict(freq=1.8e9, phase=90.5, power_mw=12.0, devices={"vdev_m1": 1.2, "vdev_m2": 0.6}),
+    "f20": dict(freq=2.0e9, phase=93.0, power_mw=10.0, devices={"vdev_m1": 1.7, "vdev_m2": 0.6}),
+    "f22": dict(freq=2.2e9, phase=-89.0, power_mw=14.0, devices={"vdev_m1": 1.3, "vdev_m2": 0.6}),
+    "a080": dict(amplitude=0.80),
+    "a085": dict(amplitude=0.85),
+    "a115": dict(amplitude=1.15),
+    "a045": dict(amplitude=0.45),
+    "a062": dict(amplitude=0.62),
+    "mixed": dict(amplitude=0.85, amplitude_q=1.15),
+    "mixed_swap": dict(amplitude=1.15, amplitude_q=0.85),
+}
+
+
+@pytest.fixture(scope="module")
+def pool(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pool")
+    for seed, (name, options) in enumerate(TUNE_RUNS.items()):
+        write_run(folder, name, make_run(seed=seed, **options))
+    return folder
+
+
+# Phase and frequency
+
+@pytest.mark.parametrize("skew, error, sequence", [(93.0, 3.0, 1), (-86.0, 4.0, -1)])
+def test_known_skew(tmp_path, skew, error, sequence):
+    write_run(tmp_path, "phase.txt", make_run(phase=skew))
+    figures = measure.bench_phase(tmp_path, "phase.txt", STOP)
+    assert figures["phase_error_deg"] == pytest.approx(error, abs=0.05)
+    assert figures["phase_deg"] == pytest.approx(skew, abs=0.05)
+    assert figures["sequence"] == sequence
+
+
+def test_swapped_cores_flip_sequence(tmp_path):
+    columns = make_run(phase=93.0)
+    write_run(tmp_path, "straight.txt", columns)
+    write_run(tmp_path, "swapped.txt", columns, swap=True)
+    straight = measure.bench_phase(tmp_path, "straight.txt", STOP)
+    swapped = measure.bench_phase(tmp_path, "swapped.txt", STOP)
+    assert straight["sequence"] == 1 and swapped["sequence"] == -1
+    assert swapped["phase_deg"] == pytest.approx(-93.0, abs=0.05)
+    assert swapped["phase_error_deg"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_frequency_and_amplitude_scale(tmp_path):
+    write_run(tmp_path, "phase.txt", make_run(freq=2.1e9, amplitude=0.8))
+    assert measure.bench_phase(tmp_path, "phase.txt", STOP)["freq_ghz"] == pytest.approx(2.1, rel=1e-5)
+    result = measure.analyze(measure.read_waves(tmp_path / "phase.txt"), STOP, "phase")
+    assert result["amplitude_i"] == pytest.approx(0.8, abs=0.005)
+    assert result["amplitude_q"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_crossings_on_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 5.0, 5.2, 8.0])
+    signal = np.array([-1.0, 1.0, 2.0, -2.0, -1.0, 1.0, 1.0])
+    assert measure.rising_crossings(time, signal, 0.0) == pytest.approx([0.5, 5.1])
+
+
+def test_wrap_range():
+    assert measure.wrap_degrees(np.array([180.0, -180.0, 190.0, -270.0, 450.0])) == \
+        pytest.approx([180.0, 180.0, -170.0, 90.0, 90.0])
+
+
+# Tune bench
+
+@pytest.mark.parametrize("order", list(itertools.permutations(["f18", "f20", "f22"])))
+def test_tune_picks_in_every_order(pool, order):
+    figures = measure.bench_tune(pool, order, STOP)
+    assert figures["f_min_ghz"] == pytest.approx(1.8, rel=1e-5)
+    assert figures["f_max_ghz"] == pytest.approx(2.2, rel=1e-5)
+    assert figures["tuning_pct"] == pytest.approx(20.0, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(14.0, abs=0.05)
+    assert figures["vdev_max_v"] == pytest.approx(1.7, abs=0.01)
+    assert figures["amplitude_v"] == pytest.approx(0.8, abs=0.005)
+
+    expected = {"f18": (1.8, 90.5, 1), "f20": (2.0, 93.0, 1), "f22": (2.2, -89.0, -1)}
+    for index, name in enumerate(order):
+        freq, phase, sequence = expected[name]
+        assert figures[f"freq_ghz_{index}"] == pytest.approx(freq, rel=1e-5)
+        assert figures[f"phase_deg_{index}"] == pytest.approx(phase, abs=0.05)
+        assert figures[f"sequence_{index}"] == sequence
+
+
+@pytest.mark.parametrize("runs, expected", [
+    (("a085", "a115", "a080"), 1.15),
+    (("a115", "a085", "a080"), 1.15),
+    (("a045", "a062", "a080"), 0.45),
+    (("a062", "a045", "a080"), 0.45),
+    (("a062", "a115", "a080"), 1.15),
+    (("a115", "a062", "a080"), 1.15),
+    (("a045", "a085", "a080"), 0.45),
+    (("a085", "a045", "a080"), 0.45),
+    (("mixed", "a080", "a080"), 1.15),
+    (("mixed_swap", "a080", "a080"), 1.15),
+])
+def test_amplitude_farthest_from_center(pool, runs, expected):
+    figures = measure.bench_tune(pool, runs, STOP)
+    assert figures["amplitude_v"] == pytest.approx(expected, abs=0.005)
+    assert "vdev_max_v" not in figures
+
+
+def test_tune_needs_supply_power(tmp_path):
+    columns = make_run()
+    del columns["psupply"]
+    write_run(tmp_path, "run.txt", columns)
+    with pytest.raises(MeasureError, match="psupply"):
+        measure.bench_tune(tmp_path, ["run.txt"] * 3, STOP)
+
+
+def test_tune_device_columns_in_some_runs_only(pool):
+    with pytest.raises(MeasureError, match="vdev_"):
+        measure.bench_tune(pool, ["f18", "a080", "f22"], STOP)
+
+
+# Failing runs
+
+def test_run_cut_short(tmp_path):
+    write_run(tmp_path, "cut.txt", make_run(begin=0.0), cut=120e-9)
+    with pytest.raises(MeasureError, match="not at the stop time"):
+        measure.bench_phase(tmp_path, "cut.txt", STOP)
+
+
+def test_dead_pair(tmp_path):
+    write_run(tmp_path, "dead.txt", make_run(amplitude_q=0.0))
+    with pytest.raises(MeasureError, match="dead pair"):
+        measure.bench_phase(tmp_path, "dead.txt", STOP)
+
+
+def test_frequency_offset(tmp_path):
+    write_run(tmp_path, "offset.txt", make_run(freq=1.9e9, offset_q=1e6))
+    with pytest.raises(MeasureError, match="differ by"):
+        measure.bench_phase(tmp_path, "offset.txt", STOP)
+
+    # At 2 GHz the same offset sits on the limit, and the phase walk catches it
+    write_run(tmp_path, "offset_2ghz.txt", make_run(freq=2.0e9, offset_q=1e6))
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.bench_phase(tmp_path, "offset_2ghz.txt", STOP)
+
+
+def test_sequence_flip_in_window(tmp_path):
+    flip = lambda time: np.where(time < 190e-9, 90.0, -90.0)
+    write_run(tmp_path, "flip.txt", make_run(phase=flip))
+    with pytest.raises(MeasureError, match="sequence changes"):
+        measure.bench_phase(tmp_path, "flip.txt", STOP)
+
+
+def test_phase_drift(tmp_path):
+    write_run(tmp_path, "slow.txt", make_run(phase=lambda time: 90.0 + 0.01e9 * (time - 180e-9)))
+    assert measure.bench_phase(tmp_path, "slow.txt", STOP)["phase_deg"] == pytest.approx(90.1, abs=0.05)
+
+    write_run(tmp_path, "drift.txt", make_run(phase=lambda time: 90.0 + 0.03e9 * (time - 180e-9)))
+    with pytest.raises(MeasureError, match="drifts by") as failure:
+        measure.bench_phase(tmp_path, "drift.txt", STOP)
+    drift = float(str(failure.value).split("drifts by ")[1].split()[0])
+    assert drift == pytest.approx(0.3, abs=0.03)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-21",
+    "run simulation(s) aborted",
+    "ERROR: no such model",
+    "Warning: singular matrix:  check node i_p",
+    "Transient solution failed: no convergence",
+    "Fatal error in device setup",
+])
+def test_log_error(tmp_path, line):
+    write_run(tmp_path, "phase.txt", make_run(), log=CLEAN_LOG + line + "\n")
+    with pytest.raises(MeasureError, match="simulator reported"):
+        measure.bench_phase(tmp_path, "phase.txt", STOP)
+
+
+def test_log_missing(tmp_path):
+    write_run(tmp_path, "phase.txt", make_run(), log=None)
+    with pytest.raises(MeasureError, match="log is missing"):
+        measure.bench_phase(tmp_path, "phase.txt", STOP)
+
+
+# Unreadable input
+
+def test_missing_file(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bench_phase(tmp_path, "absent.txt", STOP)
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    (tmp_path / "header.txt").write_text(" time out_ip out_in out_qp out_qn i_p i_n q_p q_n\n")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_waves(tmp_path / "empty.txt")
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.read_waves(tmp_path / "header.txt")
+
+
+def garble(path, row, text):
+    lines = path.read_text().splitlines()
+    lines[row] = text(lines[row])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    (lambda line: line.replace(line.split()[3], "1.2.3e-01"), "line 5001 holds a non-numeric"),
+    (lambda line: " ".join(line.split()[:-1]), "line 5001 has 10 fields, expected 11"),
+    (lambda line: line.replace(line.split()[2], "nan"), "non-finite"),
+])
+def test_garbled_file(tmp_path, text, message):
+    write_run(tmp_path, "phase.txt", make_run())
+    garble(tmp_path / "phase.txt", 5000, text)
+    with pytest.raises(MeasureError, match=message):
+        measure.bench_phase(tmp_path, "phase.txt", STOP)
+
+
+def test_missing_column(tmp_path):
+    columns = make_run()
+    del columns["q_n"]
+    write_run(tmp_path, "phase.txt", columns)
+    with pytest.raises(MeasureError, match="missing column.*q_n"):
+        measure.bench_phase(tmp_path, "phase.txt", STOP)
+
+
+def test_window_not_covered(tmp_path):
+    write_run(tmp_path, "phase.txt", make_run(begin=185e-9))
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.bench_phase(tmp_path, "phase.txt", STOP)
+
+
+# Start-up bench
+
+def ramp_run(phase, growth=6e-9, seed=1):
+    envelope = lambda time: 0.8 * (time > RAMP_START) / (1 + np.exp(-(time - RAMP_START - growth) / 1e-9))
+    return make_run(stop=STARTUP_STOP, phase=phase, amplitude=envelope, begin=0.0, seed=seed)
+
+
+def settling(initial, tau, start):
+    return lambda time: np.where(time < start, initial,
+                                 90.0 - (90.0 - initial) * np.exp(-(time - start) / tau))
+
+
+def kick_run(tau=8e-9, before=0.0, seed=2):
+    return make_run(stop=STARTUP_STOP, phase=settling(before, tau, KICK), begin=0.0, seed=seed)
+
+
+STARTUP_RUNS = {
+    "ramp_fast": lambda: ramp_run(settling(40.0, 5e-9, RAMP_START)),
+    "ramp_slow": lambda: ramp_run(settling(40.0, 15e-9, RAMP_START)),
+    "ramp_slow_swing": lambda: ramp_run(90.0, growth=30e-9),
+    "ramp_overshoot": lambda: ramp_run(degrees_function([0, 30, 60], [40.0, 98.0, 90.0], RAMP_START)),
+    "ramp_late": lambda: ramp_run(degrees_function(
+        [0, 28, 32, 228, 232], [90.0, 90.0, 100.0, 100.0, 90.0], RAMP_START)),
+    "ramp_never": lambda: ramp_run(degrees_function([0, 28, 32], [90.0, 90.0, 100.0], RAMP_START)),
+    "kick_fast": lambda: kick_run(5e-9),
+    "kick_slow": lambda: kick_run(15e-9),
+    "kick_even": lambda: make_run(stop=STARTUP_STOP, phase=0.0, begin=0.0, seed=3),
+    "kick_skewed": lambda: kick_run(before=2.0),
+}
+
+
+@pytest.fixture(scope="module")
+def startup(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("startup")
+
+    def run(ramp, kick):
+        for name in (ramp, kick):
+            if not (folder / name).exists():
+                write_run(folder, name, STARTUP_RUNS[name]())
+        return measure.bench_startup(folder, ramp, kick, STARTUP_STOP, RAMP_START, KICK)
+
+    run.folder = folder
+    return run
+
+
+@pytest.mark.parametrize("ramp, kick", [("ramp_fast", "kick_slow"), ("ramp_slow", "kick_fast")])
+def test_startup_worse_of_two(startup, ramp, kick):
+    figures = startup(ramp, kick)
+    ramp_ns = (5.0 if ramp == "ramp_fast" else 15.0) * np.log(10.0)
+    kick_ns = (5.0 if kick == "kick_fast" else 15.0) * np.log(18.0)
+    assert figures["t_quad_ramp_ns"] == pytest.approx(ramp_ns, abs=0.6)
+    assert figures["t_quad_kick_ns"] == pytest.approx(kick_ns, abs=0.6)
+    assert figures["t_quad_ns"] == pytest.approx(max(ramp_ns, kick_ns), abs=0.6)
+    assert figures["kick_phase_deg"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_startup_waits_for_tank_swing(startup):
+    # Phase is right from the first cycles, so only the 0.25 V swing gates the entry
+    expected = 30.0 - np.log(0.8 / 0.25 - 1.0)
+    assert startup("ramp_slow_swing", "kick_fast")["t_quad_ramp_ns"] == pytest.approx(expected, abs=0.6)
+
+
+def test_startup_missing_q_crossings():
+    waves = STARTUP_RUNS["ramp_fast"]()
+    gap = (waves["time"] > 105e-9) & (waves["time"] < 115e-9)
+    waves["out_qp"][gap] = waves["out_qn"][gap] = 1.5
+    delay = measure.time_to_quadrature(waves, RAMP_START, STARTUP_STOP, "gap")
+    assert delay * 1e9 == pytest.approx(110.0, abs=0.6)
+
+
+def test_startup_overshoot_counts_the_return(startup):
+    assert startup("ramp_overshoot", "kick_fast")["t_quad_ramp_ns"] == pytest.approx(41.25, abs=0.6)
+
+
+def test_startup_late_return(startup):
+    figures = startup("ramp_late", "kick_fast")
+    assert figures["t_quad_ramp_ns"] == pytest.approx(230.0, abs=0.6)
+    assert figures["t_quad_ns"] == pytest.approx(230.0, abs=0.6)
+
+
+def test_startup_never_returns(startup):
+    with pytest.raises(MeasureError, match="ramp_never: phase leaves"):
+        startup("ramp_never", "kick_fast")
+
+
+def test_startup_stuck_in_even_mode(startup):
+    with pytest.raises(MeasureError, match="kick_even: phase leaves"):
+        startup("ramp_fast", "kick_even")
+
+
+def test_startup_kick_not_in_phase(startup):
+    with pytest.raises(MeasureError, match="before the kick"):
+        startup("ramp_fast", "kick_skewed")
+    waves = measure.read_waves(startup.folder / "kick_skewed")
+    assert measure.kick_phase(waves, KICK, STARTUP_STOP, "kick") == pytest.approx(2.0, abs=0.05)
+
+
+# Command line
+
+def run_cli(*arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "nouqad.measure", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env={**os.environ, **(env or {})})
+
+
+def test_cli_prints_figures(pool):
+    result = run_cli("phase", "--stop", "200e-9", "f20", env={"SIGNOFF_DIR": str(pool)})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["phase_error_deg", "phase_deg", "sequence", "freq_ghz"]
+    assert float(figures["phase_deg"]) == pytest.approx(93.0, abs=0.05)
+    assert figures["sequence"] == "1"
+
+
+def test_cli_failure(pool, tmp_path):
+    result = run_cli("tune", "--stop", "200e-9", "--dir", str(pool), "f18", "f20", "absent")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "absent: file is missing" in result.stderr
+
+
+def test_cli_needs_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["phase", "--stop", "200e-9", "run.txt"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
