@@ -5,7 +5,8 @@
 .subckt nouqad_core i_p i_n q_p q_n x y z vcont iref nbias cbias vdd vss
 
 * I and Q cores
-* The bank uses the 0.35 V and 0.55 V taps, which keep every varactor gate within 1.95 V of its channel and well
+* The bank uses the 0.35 V and 0.55 V taps. Lower taps would put the gates further past 1.95 V from their well,
+* which the 0.35 V group already reaches (2.01 V at ff_cold).
 xcore_i i_p i_n source_i vcont vb2 vb4 vdd vss lc_core
 xcore_q q_p q_n source_q vcont vb2 vb4 vdd vss lc_core
 
