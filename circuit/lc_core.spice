@@ -7,6 +7,7 @@ xm1 p n s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190
 xm2 n p s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * fixed tank capacitance
+* 0.64 pF each, 2.6 pF a side in all, sets the floor for f_max near 2.16 GHz at tt
 * two opposed units keep the bottom-plate load equal on p and n
 xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
 xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
@@ -30,7 +31,7 @@ xrl gl vb_low vss sky130_fd_pr__res_high_po w=0.35 l=2.2
 * 300 um at L 0.5 swings 0.2 to 1.2 pF between depletion and inversion
 xvl vcont gl vcont vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
 
-* high group
+* high group, sized as the low one
 xch1 tank gh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xch2 tank gh sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xch3 tank gh sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -9,6 +9,7 @@
 * Reference and low-voltage cascode bias
 * XRLV (4.6 kohm) lifts cbias 0.46 V above nbias, which leaves the lower
 * devices at vds 0.26 to 0.32 V, some 90 mV or more above vdsat at every corner.
+* 0.7 kohm between iref and cbias, which are separate ports
 XRIN iref cbias vss sky130_fd_pr__res_high_po w=1 l=1
 XRLV cbias nbias vss sky130_fd_pr__res_high_po w=1 l=13
 * gm/ID 8.2 at L 0.18, 33 uA/um, ft 30 GHz (tt)
