@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid test tt signoff critical coupling varactor noise buffer clean
+.PHONY: all build gmid test tt signoff critical coupling varactor noise buffer tank ramp clean
 
 all: build
 
@@ -33,6 +33,8 @@ coupling: results/coupling.txt results/z_decoupling.txt
 varactor: results/varactor.txt
 noise: results/tank_noise.txt
 buffer: results/buffer.txt
+tank: results/tank_ac.txt
+ramp: results/ramp_vs_op.txt
 
 results/coupling.txt: benches/coupling.sp circuit/*.spice
 	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --out $@
@@ -45,6 +47,12 @@ results/varactor.txt: benches/varactor_cv.sp circuit/lc_core.spice
 
 results/tank_noise.txt: benches/tank_noise.sp circuit/*.spice
 	$(PYTHON) scripts/study.py --deck benches/tank_noise.sp --corners tt ss_hot ff_cold --keep "noise_" --out $@
+
+results/tank_ac.txt: benches/tank_ac.sp circuit/*.spice
+	$(PYTHON) scripts/study.py --deck benches/tank_ac.sp --corners tt ss_hot ss_cold ff_cold --keep "tank_peak_ghz" --out $@
+
+results/ramp_vs_op.txt: benches/tune.sp benches/startup.sp circuit/*.spice
+	$(PYTHON) scripts/ramp_vs_op.py
 
 results/buffer.txt: benches/buffer.sp circuit/nouqad_buffer.spice circuit/tail.spice
 	$(PYTHON) scripts/study.py --deck benches/buffer.sp --corners tt ss_hot ss_cold ff_cold --keep "^(out_peak|in_peak|delay_ps|duty|out_high|out_low|i_buffer_ma) =" --out $@

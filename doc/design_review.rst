@@ -26,7 +26,9 @@ stands in ``signoff/pending``.
        ss_cold, vcont 1.8 V, was still 90 MHz off at 300 ns). The start-up run raises the
        control with the supply, and the bench loop filter has a 20 ns time constant.
      - The settle check and its synthetic drift case in ``tests/test_measure.py``. The startup
-       row at vcont 1.8 V reads the last 20 ns of a ramp start at every corner.
+       row at vcont 1.8 V reads the last 20 ns of a ramp start at every corner. ``make ramp``
+       (``results/ramp_vs_op.txt``) compares the two starts at ff_cold, vcont 1.8 V: the ramp
+       start reads 0.13 % high at 300 ns.
    * - R2
      - Node initial conditions cannot set up an even-mode start, since ngspice holds each ``.ic``
        node through 1e10 S.
@@ -62,8 +64,9 @@ stands in ``signoff/pending``.
      - serious
      - The measurement fails each of these. Every bench switches the transient fallback off
        (``optran 1 1 1 0 10u 0``).
-     - Synthetic cases in ``tests/test_measure.py``. A bench with a broken bias that must stop is
-       not built yet (open).
+     - Synthetic cases in ``tests/test_measure.py``. ``tests/test_broken_bias.py`` runs the phase
+       bench with its reference current left out (a patch on a copy) and requires the run to stop
+       with an error, which it does as a dead pair.
    * - R6
      - A fixed I0 cannot hold 0.5 to 1.1 V over the band, because Rp grows as f squared.
      - serious
@@ -88,9 +91,9 @@ stands in ``signoff/pending``.
      - The capacitance budget left out the pair at full size and the MIM bottom plates.
      - moderate
      - The tank was sized in simulation with the pair, buffers and estimated wiring in place.
-       An ``.ac`` sweep of the loaded tank was not built. The tune bench's frequencies at the
-       four corners stand in.
-     - The tune bench at every corner.
+       The small-signal resonance of the loaded tank lies 1 to 2.5 % below the large-signal
+       frequency of the tune bench, from 1.74 to 2.23 GHz over the corners.
+     - ``make tank`` (``results/tank_ac.txt``) and the tune bench at every corner.
    * - R10
      - Random sources stepped at 2 ps would force first-order steps everywhere.
      - moderate

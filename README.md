@@ -97,7 +97,8 @@ I and Q frequencies, a sequence change or a phase that has not settled.
 Design studies are make targets whose results are committed in `results/`: `make critical` (tail
 current sweep of the kicked start), `make coupling` (odd and even impedance at x, and z with and
 without decoupling), `make varactor` (large-signal C-V of one bank side), `make noise` (tank noise
-current for the bench sources) and `make buffer`. `make gmid` builds the gm/ID tables that the
+current for the bench sources), `make tank` (small-signal resonance of the loaded tank), `make
+ramp` (ramp start against the operating-point start) and `make buffer`. `make gmid` builds the gm/ID tables that the
 size comments quote, and `python3 scripts/gmid.py lookup nfet_01v8 tt 0.15 --gm-id 12` reads them.
 
 ## Setting up
