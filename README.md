@@ -118,7 +118,7 @@ The tests of the measurement code:
 
 `.ci/run` installs what it needs, builds the tables, runs `make test` and then `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone with an empty
-HOME it took 384 s of wall time on an 8-core machine, 364 s of it in the spec check (116
-simulations), and ended in `SIGNOFF OPEN` with 8 of the 10 binding rows met on the schematic and
+HOME, before the broken-bias test was added, it took 384 s of wall time on an 8-core machine,
+364 s of it in the spec check (116 simulations), and ended in `SIGNOFF OPEN` with 8 of the 10 binding rows met on the schematic and
 `phase_error` and `model_agreement` pending. The tune bench takes 48 s of ngspice analysis time
 for its 600 ns at ff_cold, about 0.08 s of CPU for each simulated nanosecond.
