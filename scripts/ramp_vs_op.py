@@ -39,7 +39,7 @@ def main():
              f"| supply ramp from 2 ns (startup bench) | 280 to 300 ns | {from_ramp['freq_ghz']:.4f} | "
              f"{from_ramp['phase_deg']:+.2f} | {from_ramp['amplitude_i']:.3f} |",
              "", f"The ramp start reads {difference:+.3f} % against the operating-point start."]
-    Path("results/ramp_vs_op.txt").write_text("\n".join(lines) + "\n")
+    (run_deck.ROOT / "results" / "ramp_vs_op.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
 

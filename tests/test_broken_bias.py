@@ -23,7 +23,8 @@ def test_phase_bench_without_reference_current_fails(tmp_path):
     deck = tmp_path / "benches" / "phase.sp"
     assert "xreference" not in deck.read_text()
 
+    # The simulation itself must run, so that the failure is the measurement's and not a setup fault.
     run = tmp_path / "run"
-    with pytest.raises((RuntimeError, measure.MeasureError)):
-        run_deck.run(deck, "tt", run, {"vcont": 0.9})
+    run_deck.run(deck, "tt", run, {"vcont": 0.9})
+    with pytest.raises(measure.MeasureError, match="dead pair"):
         measure.bench_phase(run, "phase.dat", 200e-9)
