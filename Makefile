@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid test tt signoff critical coupling varactor noise buffer tank ramp clean
+.PHONY: all build gmid test tt signoff critical coupling varactor noise buffer tank ramp density crossings clean
 
 all: build
 
@@ -35,6 +35,8 @@ noise: results/tank_noise.txt
 buffer: results/buffer.txt
 tank: results/tank_ac.txt
 ramp: results/ramp_vs_op.txt
+density: results/density.md
+crossings: results/crossings.md
 
 results/coupling.txt: benches/coupling.sp circuit/*.spice
 	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --out $@
@@ -56,6 +58,12 @@ results/ramp_vs_op.txt: benches/tune.sp benches/startup.sp circuit/*.spice
 
 results/buffer.txt: benches/buffer.sp circuit/nouqad_buffer.spice circuit/tail.spice
 	$(PYTHON) scripts/study.py --deck benches/buffer.sp --corners tt ss_hot ss_cold ff_cold --keep "^(out_peak|in_peak|delay_ps|duty|out_high|out_low|i_buffer_ma) =" --out $@
+
+results/density.md: benches/density.sp benches/harness.spice benches/mixer_load.spice scripts/density.py circuit/*.spice
+	$(PYTHON) scripts/density.py --out $@
+
+results/crossings.md: benches/phase.sp benches/harness.spice benches/mixer_load.spice scripts/crossings.py circuit/*.spice
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --out $@
 
 clean:
 	rm -rf build

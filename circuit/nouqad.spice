@@ -19,5 +19,7 @@ xlc_y y z inductor l=0.4n f=4g
 xbuf_i i_p i_n out_ip out_in nbias cbias vdd vss nouqad_buffer
 xbuf_q q_p q_n out_qp out_qn nbias cbias vdd vss nouqad_buffer
 
+* estimated wiring, the core's part is dropped once it is extracted
+xwires_core i_p i_n q_p q_n x y z vss wires_core
 xwires i_p i_n q_p q_n out_ip out_in out_qp out_qn vss wires_top
 .ends nouqad

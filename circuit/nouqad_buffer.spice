@@ -4,8 +4,12 @@
 
 * Loads
 * About 418 ohm each, so the 2 mA tail gives 0.8 V differential peak
-XRP vdd out_p vss sky130_fd_pr__res_high_po w=3 l=2.6
-XRN vdd out_n vss sky130_fd_pr__res_high_po w=3 l=2.6
+* Each load is two 836 ohm units in parallel, 11.46 um of poly in all, because a load averages 1 mA
+* and peaks at 2 mA, and the kit prefers at most 100 uA/um (one w=3 unit ran at 340 uA/um).
+XRP1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=13.46
+XRP2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=13.46
+XRN1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=13.46
+XRN2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=13.46
 
 * Input pair
 * The gates take the tank nodes directly at vdd. At the input peaks the on

@@ -1,7 +1,6 @@
 * Two LC cores, superharmonic coupling capacitor and tail
 .include lc_core.spice
 .include tail.spice
-.include wires.spice
 .subckt nouqad_core i_p i_n q_p q_n x y z vcont iref nbias cbias vdd vss
 
 * I and Q cores
@@ -13,14 +12,35 @@ xcore_q q_p q_n source_q vcont vb2 vb4 vdd vss lc_core
 * current sharing between the cores
 * Lc shorts x to y at DC, so without these the core that starts first takes the whole tail and the other stops.
 * 75 ohm of poly per core (0.2 V at 2.7 mA) holds the split, and the MIM across it keeps it out of the 4 GHz path.
-xrshare_i source_i x sky130_fd_pr__res_generic_po w=2 l=3.2
-xrshare_q source_q y sky130_fd_pr__res_generic_po w=2 l=3.2
-xcshare_i source_i x sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xcshare_q y source_q sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* Six res_high_po units in parallel per core, 450 ohm each (w 5.73, l 6.65): the kit models
+* 0.44 % of spread per unit, so 0.18 % per core, and 79 uA/um at 2.7 mA.
+xrshare_i1 source_i x vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_i2 source_i x vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_i3 source_i x vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_i4 source_i x vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_i5 source_i x vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_i6 source_i x vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_q1 source_q y vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_q2 source_q y vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_q3 source_q y vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_q4 source_q y vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_q5 source_q y vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrshare_q6 source_q y vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+* 3.9 pF bypass as four 22 um units, the largest MIM is 30 um; top plate on the source side in both cores
+xcshare_i1 source_i x sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcshare_i2 source_i x sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcshare_i3 source_i x sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcshare_i4 source_i x sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcshare_q1 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcshare_q2 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcshare_q3 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcshare_q4 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coupling capacitor
 * 2.2 pF with 0.4 nH outside puts the loaded odd-mode resonance at x near 4.1 GHz, twice the middle of the span
-xcc x y sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* two opposed halves keep the bottom-plate load equal on x and y
+xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 
 * damping at z
 * In the odd mode z is a virtual ground and this branch carries nothing. Where the cores' swings
@@ -34,7 +54,4 @@ xcdamp3 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail mirror and bias
 xtail z iref nbias cbias vb1 vb2 vb3 vb4 vdd vss tail
-
-* estimated wiring inside the core
-xwires i_p i_n q_p q_n x y z vss wires_core
 .ends nouqad_core

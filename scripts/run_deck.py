@@ -25,7 +25,9 @@ def header(corner, params):
     process = corner["process"]
     res, cap = corner.get("res"), corner.get("cap")
     lines = [f"* {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+             # trrandom takes its seed from the clock unless one is set
+             ".option seed=1"]
     continuous = MODELS / "continuous"
     lines += [f".include {continuous}/parameters_fet_{process}.spice",
               f".include {continuous}/parameters_res_{LEVELS[res]}.spice",
@@ -61,8 +63,12 @@ def deck_text(deck, corner, params):
     return "\n".join([lines[0]] + header(corner, params) + body) + "\n"
 
 
-def run(deck, corner_name, directory, params=None, timeout=1800):
-    corner = corners()[corner_name]
+def run(deck, corner_name, directory, params=None, timeout=1800, corner=None):
+    # a corner dict (process, vdd, temp, res, cap) runs a case that the specification does not list
+    if corner is None:
+        corner = corners()[corner_name]
+    else:
+        corner = {"name": corner_name, **corner}
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "run.sp").write_text(deck_text(deck, corner, params or {}))

@@ -1,0 +1,557 @@
+# Tail cell (tail) of Nouqad: mirror, reference, cbias decoupling and varactor bias ladder
+#
+# Coordinates are in um, with x = 0 on the axis of symmetry and y = 0 on the bottom edge.
+
+namespace eval tail {
+    # generated nfet geometry: finger pitch for L 0.18, 0.5 and 1, and the span of the gate
+    # contacts beyond the diffusion
+    variable pitch [dict create 0.18 0.48 0.5 0.79 1 1.29]
+    variable pad_low 0.16
+    variable pad_high 0.39
+
+    # rows and columns
+    variable y_cascode 64.84
+    variable y_mirror 55.0
+    variable y_decap 24.0
+    variable x_half_cascode 8.33
+    variable x_half_mirror 14.25
+    variable x_decap 19.0
+    variable ladder_top 45.33
+    variable ladder_pitch 4.5
+    variable edge 27.6
+    variable top 68.4
+}
+
+# Helpers
+
+proc tail::um {value} {
+    return [format %.3fum $value]
+}
+
+proc tail::paint {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    magic::paint $layer
+}
+
+# A contact area with its two metals around it. The margins are {dx dy} for the lower and the
+# upper metal, and the defaults meet the kit's enclosures on every side.
+proc tail::via {kind x1 y1 x2 y2 {lower {}} {upper {}}} {
+    set layers [dict create mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} \
+            via3 {metal3 metal4}]
+    set margins [dict create mcon {{0 0} {0.06 0.06}} via1 {{0.03 0.03} {0.03 0.03}} \
+            via2 {{0.045 0.045} {0.045 0.045}} via3 {{0.03 0.03} {0.03 0.03}}]
+    lassign [dict get $layers $kind] low high
+    lassign [dict get $margins $kind] low_margin high_margin
+    if {$lower ne {}} {set low_margin $lower}
+    if {$upper ne {}} {set high_margin $upper}
+    lassign $low_margin dx dy
+    paint $low [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    lassign $high_margin dx dy
+    paint $high [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    paint $kind $x1 $y1 $x2 $y2
+}
+
+# Stacked vias from metal1 (or metal2) up to metal3 (or metal4), centred on x y
+proc tail::stack {x y from to} {
+    set kinds {via1 via2 via3}
+    set sizes [dict create via1 0.26 via2 0.28 via3 0.32]
+    for {set level $from} {$level < $to} {incr level} {
+        set kind [lindex $kinds [expr {$level - 1}]]
+        set half [expr {[dict get $sizes $kind] / 2.0}]
+        via $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    # metal3 needs 0.24 um2
+    if {$from <= 3 && $to >= 3} {
+        paint metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+proc tail::port {name layer x1 y1 x2 y2 index} {
+    paint $layer $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    magic::port make $index
+}
+
+# Places a generated device with its centre at x y
+proc tail::place {name device x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select clear
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set left [expr {round($x * 200) - ($x2 - $x1) / 2}]
+    set bottom [expr {round($y * 200) - ($y2 - $y1) / 2}]
+    move to $left $bottom
+    select clear
+}
+
+proc tail::stripe_x {x nf length j} {
+    variable pitch
+    return [expr {$x + ($j - $nf / 2.0) * [dict get $pitch $length]}]
+}
+
+proc tail::gate_x {x nf length k} {
+    variable pitch
+    return [expr {$x + ($k - ($nf + 1) / 2.0) * [dict get $pitch $length]}]
+}
+
+# Half width of the guard ring, to the middle of its band
+proc tail::ring_x {nf length} {
+    variable pitch
+    return [expr {($nf * [dict get $pitch $length] + 0.29) / 2.0 + 0.425}]
+}
+
+# Via1 on every stripe of one net, between y1 and y2
+proc tail::stripe_vias {x nf length nets net y1 y2} {
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {[lindex $nets $j] ne $net} continue
+        set xs [stripe_x $x $nf $length $j]
+        via via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+    }
+}
+
+# A dummy finger shorted to its outer stripe through its lower gate contact. The side is -1
+# when the outer stripe is on the left.
+proc tail::tie_dummy {x_gate y width side} {
+    variable pad_low
+    variable pad_high
+    set bottom [expr {$y - $width / 2.0}]
+    if {$side < 0} {
+        paint metal1 [expr {$x_gate - 0.51}] [expr {$bottom - $pad_high}] [expr {$x_gate + 0.23}] \
+                [expr {$bottom - $pad_low}]
+        paint metal1 [expr {$x_gate - 0.51}] [expr {$bottom - $pad_high}] [expr {$x_gate - 0.28}] \
+                [expr {$bottom + 0.1}]
+    } else {
+        paint metal1 [expr {$x_gate - 0.23}] [expr {$bottom - $pad_high}] [expr {$x_gate + 0.51}] \
+                [expr {$bottom - $pad_low}]
+        paint metal1 [expr {$x_gate + 0.28}] [expr {$bottom - $pad_high}] [expr {$x_gate + 0.51}] \
+                [expr {$bottom + 0.1}]
+    }
+}
+
+# Cascode row: 27 + 1 + 27 fingers of 3 um at L 0.18
+#
+# The halves end on nout at the outside and on z at the inside, next to the reference. Every gate
+# is cbias; the generator puts the contacts of odd fingers below and of even fingers above, so a
+# strip on each side collects them and the two strips meet outside the ring at both ends.
+proc tail::draw_cascode {} {
+    variable y_cascode
+    variable x_half_cascode
+    set y $y_cascode
+    set x $x_half_cascode
+    set w 3
+    set l 0.18
+
+    # Metal1 covers only the upper part of the z stripes and the lower part of the nout stripes,
+    # which takes 17 fF of side coupling off z. The generator's even stripes are its drains.
+    place cascode_left sky130_fd_pr__nfet_01v8 -$x $y w $w l $l nf 27 guard 1 \
+            viadrn +25 viasrc -25
+    place cascode_ref sky130_fd_pr__nfet_01v8 0 $y w $w l $l nf 1 guard 1
+    place cascode_right sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 27 guard 1 \
+            viadrn -25 viasrc +25
+
+    set left_nets {}
+    set right_nets {}
+    for {set j 0} {$j <= 27} {incr j} {
+        lappend left_nets [expr {$j % 2 ? "z" : "nout"}]
+        lappend right_nets [expr {$j % 2 ? "nout" : "z"}]
+    }
+
+    # z track on metal2 with metal3 over it, nout track below, reference pads in between
+    foreach {xc nets} [list -$x $left_nets $x $right_nets] {
+        stripe_vias $xc 27 $l $nets z [expr {$y + 0.78}] [expr {$y + 1.42}]
+        stripe_vias $xc 27 $l $nets nout [expr {$y - 1.42}] [expr {$y - 0.78}]
+    }
+    set z_end [expr {[stripe_x $x 27 $l 26] + 0.3}]
+    paint metal2 -$z_end [expr {$y + 0.72}] $z_end [expr {$y + 1.48}]
+    via via2 [expr {-$z_end + 0.1}] [expr {$y + 0.8}] [expr {$z_end - 0.1}] [expr {$y + 1.4}] \
+            {0.05 0.035} {0.05 0.035}
+    set nout_inner [expr {[stripe_x $x 27 $l 1] - 0.3}]
+    set nout_outer [expr {[stripe_x $x 27 $l 27] + 0.3}]
+    paint metal2 -$nout_outer [expr {$y - 1.48}] -$nout_inner [expr {$y - 0.72}]
+    paint metal2 $nout_inner [expr {$y - 1.48}] $nout_outer [expr {$y - 0.72}]
+
+    # reference: nbias on the left stripe, nref on the right, each led out sideways on metal2
+    foreach {side net} {-1 nbias 1 nref} {
+        set xs [expr {$side * 0.24}]
+        via via1 [expr {$xs - 0.13}] [expr {$y - 0.13}] [expr {$xs + 0.13}] [expr {$y + 0.13}] \
+                {0.03 0.03} {0.03 0.17}
+        paint metal2 [expr {$side * 0.11}] [expr {$y - 0.3}] [expr {$side * 1.8}] [expr {$y + 0.3}]
+        set xv [expr {$side * 1.5}]
+        via via2 [expr {$xv - 0.14}] [expr {$y - 0.14}] [expr {$xv + 0.14}] [expr {$y + 0.14}] \
+                {0.16 0.16} {0.11 0.16}
+    }
+
+    # the three guard rings are kept apart and joined through local interconnect
+    set band [expr {$x - [ring_x 27 $l]}]
+    foreach side {-1 1} {
+        paint locali [expr {$side * ($band + 0.085)}] [expr {$y - 0.2}] [expr {$side * 0.725}] \
+                [expr {$y + 0.2}]
+    }
+
+    # gate strips and their joints outside the ring
+    set strip_end [expr {$x + [ring_x 27 $l] + 0.6}]
+    paint metal1 -$strip_end [expr {$y + 1.64}] $strip_end [expr {$y + 1.96}]
+    paint metal1 -$strip_end [expr {$y - 1.96}] $strip_end [expr {$y - 1.64}]
+    foreach side {-1 1} {
+        set x1 [expr {$side * $strip_end}]
+        set x2 [expr {$side * ($strip_end - 0.4)}]
+        paint metal1 $x1 [expr {$y - 1.96}] $x2 [expr {$y + 1.96}]
+        set xv [expr {$side * ($strip_end - 0.2)}]
+        via via1 [expr {$xv - 0.13}] [expr {$y - 0.13}] [expr {$xv + 0.13}] [expr {$y + 0.13}] \
+                {0.07 0.03} {0.03 0.03}
+        set xc [expr {$side * 16.5}]
+        paint metal2 $xv [expr {$y - 0.3}] $xc [expr {$y + 0.3}]
+        via via2 [expr {$xc - 0.14}] [expr {$y - 0.14}] [expr {$xc + 0.14}] [expr {$y + 0.14}] \
+                {0.16 0.16} {0.11 0.16}
+    }
+}
+
+# Mirror row: dummy + 27 + dummy on each side of the reference finger and its two dummies,
+# 12 um fingers at L 0.5
+#
+# The reference needs a diffusion of its own for nref, so it sits in its own ring between the
+# halves. LVS drops a dummy only when its gate, drain and source are one net, so every dummy gate
+# is tied to its outer stripe.
+proc tail::draw_mirror {} {
+    variable y_mirror
+    variable x_half_mirror
+    variable edge
+    set y $y_mirror
+    set x $x_half_mirror
+    set w 12
+    set l 0.5
+
+    place mirror_left sky130_fd_pr__nfet_01v8 -$x $y w $w l $l nf 29 guard 1
+    place mirror_ref sky130_fd_pr__nfet_01v8 0 $y w $w l $l nf 3 guard 1
+    place mirror_right sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 29 guard 1
+
+    set left_nets {vss vss}
+    set right_nets {nout nout}
+    for {set j 2} {$j <= 28} {incr j} {
+        lappend left_nets [expr {$j % 2 ? "vss" : "nout"}]
+        lappend right_nets [expr {$j % 2 ? "nout" : "vss"}]
+    }
+    lappend left_nets nout
+    lappend right_nets vss
+    set ref_nets {vss vss nref nref}
+
+    # nout on the upper track, vss on the lower one
+    foreach {xc nf nets} [list -$x 29 $left_nets 0 3 $ref_nets $x 29 $right_nets] {
+        stripe_vias $xc $nf $l $nets nout [expr {$y + 2.0}] [expr {$y + 5.0}]
+        stripe_vias $xc $nf $l $nets vss [expr {$y - 5.0}] [expr {$y - 2.0}]
+    }
+    set row_end [expr {$x + [ring_x 29 $l]}]
+    set nout_end [expr {[stripe_x $x 29 $l 29] + 0.3}]
+    paint metal2 -$nout_end [expr {$y + 1.9}] $nout_end [expr {$y + 5.1}]
+    paint metal2 -$edge [expr {$y - 5.1}] $edge [expr {$y - 1.9}]
+
+    # nref pad in the middle of the reference
+    stripe_vias 0 3 $l $ref_nets nref [expr {$y - 0.8}] [expr {$y + 0.8}]
+    paint metal2 0.2 [expr {$y - 0.9}] 1.8 [expr {$y + 0.9}]
+    via via2 1.36 [expr {$y - 0.3}] 1.64 [expr {$y + 0.3}] {0.16 0.16} {0.11 0.1}
+
+    # dummies
+    tie_dummy [gate_x -$x 29 $l 1] $y $w -1
+    tie_dummy [gate_x -$x 29 $l 29] $y $w 1
+    tie_dummy [gate_x 0 3 $l 1] $y $w -1
+    tie_dummy [gate_x 0 3 $l 3] $y $w 1
+    tie_dummy [gate_x $x 29 $l 1] $y $w -1
+    tie_dummy [gate_x $x 29 $l 29] $y $w 1
+
+    # nbias: upper gate contacts of the active fingers, joined on metal2
+    set strip_low [expr {$y + $w / 2.0 + 0.14}]
+    set strip_high [expr {$y + $w / 2.0 + 0.46}]
+    foreach xc [list -$x $x] {
+        set x1 [expr {[gate_x $xc 29 $l 2] - 0.23}]
+        set x2 [expr {[gate_x $xc 29 $l 28] + 0.23}]
+        paint metal1 $x1 $strip_low $x2 $strip_high
+        for {set k 4} {$k <= 26} {incr k 6} {
+            set xg [gate_x $xc 29 $l $k]
+            via via1 [expr {$xg - 0.13}] [expr {$strip_low + 0.03}] [expr {$xg + 0.13}] \
+                    [expr {$strip_high - 0.03}] {0.03 0} {0.03 0.01}
+        }
+    }
+    paint metal1 -0.23 $strip_low 0.23 $strip_high
+    via via1 -0.13 [expr {$strip_low + 0.03}] 0.13 [expr {$strip_high - 0.03}] {0.03 0} {0.03 0.01}
+    set x1 [expr {[gate_x -$x 29 $l 2] - 0.23}]
+    paint metal2 $x1 [expr {$strip_low - 0.04}] [expr {-$x1}] [expr {$strip_high + 0.04}]
+    foreach xv {-1.5 -11.55} {
+        via via2 [expr {$xv - 0.14}] [expr {$strip_low + 0.02}] [expr {$xv + 0.14}] \
+                [expr {$strip_high - 0.02}] {0.05 0.02} {0.11 0.05}
+    }
+
+    # guard rings joined through local interconnect, and to vss at both ends under the vss track
+    set band [expr {$x - [ring_x 29 $l]}]
+    set ref_band [ring_x 3 $l]
+    foreach side {-1 1} {
+        paint locali [expr {$side * ($band + 0.085)}] [expr {$y - 0.2}] \
+                [expr {$side * ($ref_band - 0.085)}] [expr {$y + 0.2}]
+    }
+    foreach side {-1 1} {
+        set band [expr {$side * $row_end}]
+        via mcon [expr {$band - 0.085}] [expr {$y - 4.8}] [expr {$band + 0.085}] [expr {$y - 2.2}] \
+                {0 0} {0.03 0.06}
+        set outer [expr {$band + $side * 0.6}]
+        paint metal1 [expr {$band - $side * 0.115}] [expr {$y - 4.86}] $outer [expr {$y - 2.14}]
+        set xv [expr {$band + $side * 0.35}]
+        via via1 [expr {$xv - 0.15}] [expr {$y - 4.7}] [expr {$xv + 0.15}] [expr {$y - 2.3}] \
+                {0 0} {0 0}
+    }
+}
+
+# Links the cascode and mirror rows: nout straps, nref, nbias and cbias down the sides
+proc tail::draw_row_links {} {
+    variable y_cascode
+    variable y_mirror
+    variable y_decap
+    set yc $y_cascode
+    set ym $y_mirror
+
+    # nout, four straps a side
+    foreach xv {3.5 6.5 9.0 13.5} {
+        foreach side {-1 1} {
+            set xs [expr {$side * $xv}]
+            paint metal3 [expr {$xs - 0.25}] [expr {$ym + 3.2}] [expr {$xs + 0.25}] \
+                    [expr {$yc - 0.8}]
+            via via2 [expr {$xs - 0.14}] [expr {$yc - 1.38}] [expr {$xs + 0.14}] \
+                    [expr {$yc - 0.82}] {0.05 0.05} {0.11 0.05}
+            via via2 [expr {$xs - 0.14}] [expr {$ym + 2.1}] [expr {$xs + 0.14}] [expr {$ym + 4.9}] \
+                    {0.05 0.05} {0.11 0.05}
+        }
+    }
+
+    # nref and nbias in the middle
+    paint metal3 1.25 $ym 1.75 [expr {$yc + 0.3}]
+    paint metal3 -1.75 [expr {$ym + 6.0}] -1.25 [expr {$yc + 0.3}]
+
+    # cbias down the sides to the top gate strip of the decoupling capacitor
+    set strip [expr {$y_decap + 20.845}]
+    foreach side {-1 1} {
+        set xc [expr {$side * 16.5}]
+        paint metal3 [expr {$xc - 0.25}] [expr {$strip - 0.3}] [expr {$xc + 0.25}] \
+                [expr {$yc + 0.3}]
+        via via2 [expr {$xc - 0.14}] [expr {$strip - 0.14}] [expr {$xc + 0.14}] \
+                [expr {$strip + 0.14}] {0.16 0.16} {0.11 0.16}
+        via via1 [expr {$xc - 0.13}] [expr {$strip - 0.13}] [expr {$xc + 0.13}] \
+                [expr {$strip + 0.13}] {0.03 0.03} {0.03 0.03}
+    }
+
+    # the two guard rings meet through local interconnect
+    foreach xt {-12.0 -6.0 0 6.0 12.0} {
+        paint locali [expr {$xt - 0.2}] [expr {$ym + 6.7}] [expr {$xt + 0.2}] [expr {$yc - 2.2}]
+    }
+}
+
+# Decoupling capacitor: two halves of 2 x 10 fingers of 20 um at L 1, source and drain on vss
+#
+# The three gate strips of each half meet on a metal1 strap on its inner side, which also takes
+# cbias to the ladder column and, on the right, down to the port.
+proc tail::draw_decap {} {
+    variable y_decap
+    variable x_decap
+    variable edge
+    set y $y_decap
+    set l 1
+
+    foreach {name side} {decap_left -1 decap_right 1} {
+        set xc [expr {$side * $x_decap}]
+        place $name sky130_fd_pr__nfet_01v8 $xc $y w 20 l $l nf 10 m 2 guard 1
+        set nets [lrepeat 11 vss]
+
+        # vss: two tracks on each row, out to the edge strap
+        foreach {y1 y2} {3.0 8.0 12.0 17.0 -8.0 -3.0 -17.0 -12.0} {
+            stripe_vias $xc 10 $l $nets vss [expr {$y + $y1}] [expr {$y + $y2}]
+            set inner [expr {[stripe_x $xc 10 $l [expr {$side < 0 ? 10 : 0}]] - $side * 0.3}]
+            paint metal2 $inner [expr {$y + $y1 - 0.1}] [expr {$side * $edge}] \
+                    [expr {$y + $y2 + 0.1}]
+        }
+
+        # gate strips and the inner strap
+        set strap_inner [expr {$side * 11.35}]
+        set strap_outer [expr {$side * 11.75}]
+        set outer_gate [expr {[gate_x $xc 10 $l [expr {$side < 0 ? 1 : 10}]] + $side * 0.48}]
+        foreach {y1 y2} {20.685 21.005 -0.405 0.405 -21.005 -20.685} {
+            paint metal1 $outer_gate [expr {$y + $y1}] $strap_inner [expr {$y + $y2}]
+        }
+        paint metal1 $strap_inner [expr {$y - 21.005}] $strap_outer [expr {$y + 21.005}]
+
+        # guard ring to the edge strap
+        set band [expr {$xc + $side * 7.02}]
+        via mcon [expr {$band - 0.085}] [expr {$y - 18.0}] [expr {$band + 0.085}] \
+                [expr {$y + 18.0}] {0 0} {0.03 0.06}
+        paint metal1 [expr {$band - $side * 0.115}] [expr {$y - 18.06}] \
+                [expr {$side * ($edge - 0.1)}] [expr {$y + 18.06}]
+        set xv [expr {$side * ($edge - 0.4)}]
+        via via1 [expr {$xv - 0.2}] [expr {$y - 17.8}] [expr {$xv + 0.2}] [expr {$y + 17.8}] \
+                {0 0} {0 0}
+    }
+}
+
+# Ladder, XRLV and XRIN
+#
+# XRL4 stands on the axis with its vdd end at the bottom. The short segments hang from the same
+# top line on either side, XRL0 and XRL1 on the left and XRL3 and XRL2 on the right, with XRLV
+# under XRL0 and XRIN under XRL2. Each resistor keeps its own guard ring.
+proc tail::draw_resistors {} {
+    variable ladder_top
+    variable ladder_pitch
+    variable edge
+    set p $ladder_pitch
+
+    # segment name, x, l; the kit's res_high_po ring is l/2 + 2.645 above and below the centre
+    set segments [list XRL0 [expr {-2 * $p}] 6.14 XRL1 -$p 1.75 XRL4 0 35.37 XRL3 $p 1.75 \
+            XRL2 [expr {2 * $p}] 1.75]
+    foreach {name x l} $segments {
+        set yc($name) [expr {$ladder_top - $l / 2.0 - 2.645}]
+        set reach($name) [expr {($l - 0.16) / 2.0 + 1.08}]
+        place $name sky130_fd_pr__res_high_po_2p85 $x $yc($name) l $l
+    }
+    set top_of [dict create]
+    foreach {name x l} $segments {
+        dict set top_of $name [expr {$yc($name) + $reach($name)}]
+        dict set bottom_of $name [expr {$yc($name) - $reach($name)}]
+    }
+
+    set yv [expr {$yc(XRL0) - 5.715 - 0.44 - 6.975}]
+    place XRLV sky130_fd_pr__res_high_po_0p69 [expr {-2 * $p}] $yv l 8.66
+    set yi [expr {$yc(XRL2) - 3.52 - 0.44 - 3.57}]
+    place XRIN sky130_fd_pr__res_high_po_1p41 [expr {2 * $p}] $yi l 1.85
+    set xv_top [expr {$yv + 5.33}]
+    set xv_bottom [expr {$yv - 5.33}]
+    set xi_top [expr {$yi + 1.925}]
+    set xi_bottom [expr {$yi - 1.925}]
+
+    # vb4: XRL3 and XRL4 tops on metal1, then metal4 to the right edge
+    set y4 [dict get $top_of XRL4]
+    paint metal1 0 [expr {$y4 - 0.4}] $p [expr {$y4 + 0.4}]
+    paint metal1 1.0 [expr {$y4 - 0.9}] 3.2 [expr {$y4 - 0.4}]
+    stack 2.25 [expr {$y4 - 0.75}] 1 4
+    paint metal4 2.0 [expr {$y4 - 1.0}] $edge [expr {$y4 - 0.5}]
+    port vb4 metal4 [expr {$edge - 0.5}] [expr {$y4 - 1.0}] $edge [expr {$y4 - 0.5}] 8
+
+    # vb2: XRL1 and XRL2 tops on metal2 above the vb4 link, then metal4 to the left edge
+    set y2 [expr {$y4 + 0.5}]
+    via via1 [expr {-$p - 0.5}] [expr {$y2 - 0.15}] [expr {-$p + 0.5}] [expr {$y2 + 0.15}]
+    via via1 [expr {2 * $p - 0.5}] [expr {$y2 - 0.15}] [expr {2 * $p + 0.5}] [expr {$y2 + 0.15}]
+    paint metal2 [expr {-$p - 0.5}] [expr {$y2 - 0.3}] [expr {2 * $p + 0.5}] [expr {$y2 + 0.3}]
+    stack [expr {-$p - 0.9}] $y2 2 4
+    paint metal2 [expr {-$p - 1.2}] [expr {$y2 - 0.3}] [expr {-$p}] [expr {$y2 + 0.3}]
+    paint metal4 -$edge [expr {$y2 - 0.3}] [expr {-$p - 0.7}] [expr {$y2 + 0.3}]
+    port vb2 metal4 -$edge [expr {$y2 - 0.3}] [expr {-$edge + 0.5}] [expr {$y2 + 0.3}] 6
+
+    # vss at the top of XRL0, up to the vss line above the column
+    set y0 [dict get $top_of XRL0]
+    via via1 [expr {-2 * $p - 0.3}] [expr {$y0 - 0.3}] [expr {-2 * $p + 0.3}] [expr {$y0 + 0.3}]
+    paint metal2 [expr {-2 * $p - 0.3}] [expr {$y0 - 0.3}] [expr {-2 * $p + 0.3}] 47.3
+    paint metal2 -$edge 46.3 $edge 47.3
+
+    # vb1: XRL0 and XRL1 bottoms on metal2, then metal4 to the left edge
+    set y1a [dict get $bottom_of XRL0]
+    set y1b [dict get $bottom_of XRL1]
+    via via1 [expr {-2 * $p - 0.3}] [expr {$y1a - 0.3}] [expr {-2 * $p + 0.3}] [expr {$y1a + 0.3}]
+    via via1 [expr {-$p - 0.3}] [expr {$y1b - 0.3}] [expr {-$p + 0.3}] [expr {$y1b + 0.3}]
+    paint metal2 [expr {-2 * $p - 0.3}] [expr {$y1a - 0.3}] [expr {-$p + 0.3}] [expr {$y1a + 0.3}]
+    paint metal2 [expr {-$p - 0.3}] [expr {$y1a - 0.3}] [expr {-$p + 0.3}] [expr {$y1b + 0.3}]
+    stack [expr {-1.5 * $p}] $y1a 2 4
+    paint metal4 -$edge [expr {$y1a - 0.3}] [expr {-1.5 * $p + 0.2}] [expr {$y1a + 0.3}]
+    port vb1 metal4 -$edge [expr {$y1a - 0.3}] [expr {-$edge + 0.5}] [expr {$y1a + 0.3}] 5
+
+    # vb3: XRL3 and XRL2 bottoms on metal1, then metal4 to the right edge
+    set y3 [dict get $bottom_of XRL3]
+    paint metal1 $p [expr {$y3 - 0.4}] [expr {2 * $p}] [expr {$y3 + 0.4}]
+    stack [expr {1.5 * $p}] $y3 1 4
+    paint metal4 [expr {1.5 * $p - 0.2}] [expr {$y3 - 0.3}] $edge [expr {$y3 + 0.3}]
+    port vb3 metal4 [expr {$edge - 0.5}] [expr {$y3 - 0.3}] $edge [expr {$y3 + 0.3}] 7
+
+    # vdd at the bottom of XRL4, straight down to the port
+    set yd [dict get $bottom_of XRL4]
+    stack 0 $yd 1 3
+    paint metal3 -0.4 0 0.4 $yd
+    port vdd metal3 -0.4 0 0.4 0.8 9
+
+    # XRLV: cbias at the top from the left strap, nbias at the bottom to the nbias line
+    via via1 [expr {-2 * $p - 0.3}] [expr {$xv_top - 0.3}] [expr {-2 * $p + 0.3}] \
+            [expr {$xv_top + 0.3}]
+    paint metal2 -11.75 [expr {$xv_top - 0.3}] [expr {-2 * $p + 0.3}] [expr {$xv_top + 0.3}]
+    via via1 -11.68 [expr {$xv_top - 0.13}] -11.42 [expr {$xv_top + 0.13}] {0 0.03} {0.03 0.03}
+    via via1 [expr {-2 * $p - 0.3}] [expr {$xv_bottom - 0.3}] [expr {-2 * $p + 0.3}] \
+            [expr {$xv_bottom + 0.3}]
+    paint metal2 -11.85 [expr {$xv_bottom - 0.3}] [expr {-2 * $p + 0.3}] [expr {$xv_bottom + 0.3}]
+    via via2 -11.69 [expr {$xv_bottom - 0.14}] -11.41 [expr {$xv_bottom + 0.14}] {0.16 0.16} \
+            {0.11 0.16}
+
+    # XRIN: cbias at the top from the right strap, iref at the bottom down to the port
+    via via1 [expr {2 * $p - 0.3}] [expr {$xi_top - 0.3}] [expr {2 * $p + 0.3}] \
+            [expr {$xi_top + 0.3}]
+    paint metal2 [expr {2 * $p - 0.3}] [expr {$xi_top - 0.3}] 11.75 [expr {$xi_top + 0.3}]
+    via via1 11.42 [expr {$xi_top - 0.13}] 11.68 [expr {$xi_top + 0.13}] {0 0.03} {0.03 0.03}
+    stack [expr {2 * $p}] $xi_bottom 1 3
+    paint metal3 [expr {2 * $p - 0.4}] 0 [expr {2 * $p + 0.4}] $xi_bottom
+    port iref metal3 [expr {2 * $p - 0.4}] 0 [expr {2 * $p + 0.4}] 0.8 2
+
+    # guard rings of the column to each other and to the capacitor rings
+    set tab_y [expr {$ladder_top - 1.0}]
+    foreach {xb half} [list -11.45 0.6 [expr {-1.5 * $p}] 0.35 [expr {-0.5 * $p}] 0.35 \
+            [expr {0.5 * $p}] 0.35 [expr {1.5 * $p}] 0.35 11.45 0.6] {
+        paint locali [expr {$xb - $half}] [expr {$tab_y - 0.2}] [expr {$xb + $half}] \
+                [expr {$tab_y + 0.2}]
+    }
+    paint locali [expr {-2 * $p + 0.7}] [expr {$xv_top + 1.5}] [expr {-2 * $p + 1.0}] \
+            [expr {$yc(XRL0) - 5.63}]
+    paint locali [expr {2 * $p + 1.1}] [expr {$xi_top + 1.55}] [expr {2 * $p + 1.35}] \
+            [expr {$yc(XRL2) - 3.43}]
+}
+
+# Ports that leave the rows: z at the top, nbias, cbias and vss
+proc tail::draw_ports {} {
+    variable y_cascode
+    variable y_mirror
+    variable y_decap
+    variable edge
+    variable top
+
+    # z up the axis from its track
+    paint metal3 -1.0 [expr {$y_cascode + 0.72}] 1.0 $top
+    port z metal3 -1.0 [expr {$top - 0.8}] 1.0 $top 1
+
+    # nbias down the left of the column to the port
+    paint metal3 -11.8 0 -11.3 [expr {$y_mirror + 6.6}]
+    port nbias metal3 -11.8 0 -11.3 0.8 3
+
+    # cbias from the right strap to the port
+    paint metal1 11.35 0.4 11.75 [expr {$y_decap - 20.665}]
+    stack 11.55 0.9 1 3
+    paint metal3 11.2 0 11.9 1.2
+    port cbias metal3 11.2 0 11.9 0.8 4
+
+    # vss straps on both edges
+    foreach side {-1 1} {
+        set x1 [expr {$side * $edge}]
+        set x2 [expr {$side * ($edge - 0.8)}]
+        paint metal2 $x1 2.0 $x2 [expr {$y_mirror - 1.9}]
+    }
+    port vss metal2 -$edge 2.0 [expr {-$edge + 0.8}] 3.0 10
+}
+
+# Draws the cell tail and leaves it loaded. Placement works in internal units, so the user's
+# units and snap are put back at the end.
+proc draw_tail {} {
+    set saved_units [lindex [units list] 0]
+    set saved_snap [snap list]
+    units internal
+    snap internal
+    load tail
+    tail::draw_cascode
+    tail::draw_mirror
+    tail::draw_row_links
+    tail::draw_decap
+    tail::draw_resistors
+    tail::draw_ports
+    select top cell
+    units $saved_units
+    snap $saved_snap
+}
