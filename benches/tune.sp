@@ -1,4 +1,4 @@
-Nouqad tune bench: frequency, amplitude, phase and power at control 0, 0.9 and 1.8 V
+Nouqad tune bench: frequency, amplitude, phase and power at control 0, 0.45, 0.9, 1.35 and 1.8 V
 .include circuit/nouqad.spice
 .include circuit/nouqad_core.spice
 .include circuit/nouqad_buffer.spice
@@ -20,7 +20,7 @@ set wr_vecnames
 * A failed operating point must stop the run, not turn into a transient one.
 optran 1 1 1 0 10u 0
 
-foreach level 0 0.9 1.8
+foreach level 0 0.45 0.9 1.35 1.8
   alter vcontrol dc = $level
   tran 5p 200n 0 5p
   let psupply = -v(xsupply.vdd_source) * i(v.xsupply.vsupply)

@@ -4,10 +4,10 @@
 .subckt nouqad_core i_p i_n q_p q_n x y z vcont iref nbias cbias vdd vss
 
 * I and Q cores
-* The bank uses the 0.35 V and 0.55 V taps. Lower taps would put the gates further past 1.95 V from their well,
-* which the 0.35 V group already reaches (2.01 V at ff_cold).
-xcore_i i_p i_n source_i vcont vb2 vb4 vdd vss lc_core
-xcore_q q_p q_n source_q vcont vb2 vb4 vdd vss lc_core
+* Gate levels of 0.45 and 0.65 V keep the bank's first edge off the swing peaks at mid control,
+* where it turned amplitude into frequency and weakened the lock (3 to 4 deg/fF at 0.35 and 0.55 V).
+xcore_i i_p i_n source_i vcont vb_low vb_high vdd vss lc_core
+xcore_q q_p q_n source_q vcont vb_low vb_high vdd vss lc_core
 
 * current sharing between the cores
 * Lc shorts x to y at DC, so without these the core that starts first takes the whole tail and the other stops.
@@ -43,15 +43,15 @@ xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 
 * damping at z
-* In the odd mode z is a virtual ground and this branch carries nothing. Where the cores' swings
-* differ, z carries second harmonic, and 100 ohm in series with 5.6 pF damps it. This took ff_cold
-* at vcont 0.9 V out of a locked state with unequal amplitudes and shortens the start-up. A plain
-* capacitor would short the even mode at x and let it win near vcont 1.8 V.
-xrdamp z damp sky130_fd_pr__res_generic_po w=2 l=4.27
+* In the odd mode z is a virtual ground and this branch carries nothing. Where the cores
+* differ, z carries second harmonic and 200 ohm in series with 5.6 pF damps it. Without the
+* branch, or at 400 ohm, the kicked even mode held on at vcont 0. At 100 ohm the branch also
+* damped the lock, which read 5.5 deg/fF near vcont 1.2 V at ff_cold against 3.1 at 200 ohm.
+xrdamp z damp sky130_fd_pr__res_generic_po w=2 l=8.54
 xcdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp3 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail mirror and bias
-xtail z iref nbias cbias vb1 vb2 vb3 vb4 vdd vss tail
+xtail z iref nbias cbias vb_low vb_high vdd vss tail
 .ends nouqad_core

@@ -160,7 +160,7 @@ def differential(waves, positive, negative):
 
 # Steady-state window (rules 3 to 6)
 
-def analyze(waves, stop, label):
+def analyze(waves, stop, label, phase_nodes=OUTPUTS):
     start = stop - WINDOW
     part = select(waves, start, stop, label)
     time = part["time"]
@@ -172,8 +172,9 @@ def analyze(waves, stop, label):
             f"{label}: tank amplitude I {amplitude_i:.3f} V, Q {amplitude_q:.3f} V "
             f"is under {MIN_AMPLITUDE} V (dead pair)")
 
-    i_cross = rising_crossings(time, differential(part, "out_ip", "out_in"))
-    q_cross = rising_crossings(time, differential(part, "out_qp", "out_qn"))
+    i_pos, i_neg, q_pos, q_neg = phase_nodes
+    i_cross = rising_crossings(time, differential(part, i_pos, i_neg))
+    q_cross = rising_crossings(time, differential(part, q_pos, q_neg))
     freq_i = frequency(i_cross, label + " I")
     freq_q = frequency(q_cross, label + " Q")
     phases, _ = phase_offsets(i_cross, q_cross, 1.0 / freq_i)
@@ -276,6 +277,8 @@ def farthest_from_center(values):
 
 
 def bench_tune(directory, names, stop):
+    if len(names) < 2:
+        raise MeasureError("the tuning range needs runs at two controls or more")
     results = []
     for name in names:
         waves = load_run(directory, name, stop, OUTPUTS + TANKS + ("psupply",))
@@ -311,6 +314,14 @@ def bench_phase(directory, name, stop):
     return {key: result[key] for key in ("phase_error_deg", "phase_deg", "sequence", "freq_ghz")}
 
 
+def bench_core(directory, name, stop):
+    """Core alone, without buffers: the phase is read at the tanks."""
+    waves = load_run(directory, name, stop, TANKS)
+    result = analyze(waves, stop, str(Path(directory) / name), phase_nodes=TANKS)
+    return {key: result[key] for key in ("phase_error_deg", "phase_deg", "sequence", "freq_ghz",
+                                         "amplitude_i", "amplitude_q")}
+
+
 def bench_startup(directory, ramp_name, kick_name, stop, ramp_start, kick):
     ramp_label = str(Path(directory) / ramp_name)
     kick_label = str(Path(directory) / kick_name)
@@ -343,10 +354,12 @@ def parse_args(argv):
 
     parser = argparse.ArgumentParser(prog="python3 -m nouqad.measure")
     benches = parser.add_subparsers(dest="bench", required=True)
-    tune = benches.add_parser("tune", parents=[common], help="tuning range at three controls")
-    tune.add_argument("files", nargs=3)
+    tune = benches.add_parser("tune", parents=[common], help="tuning range over the controls run")
+    tune.add_argument("files", nargs="+")
     phase = benches.add_parser("phase", parents=[common], help="steady-state I/Q phase")
     phase.add_argument("file")
+    core = benches.add_parser("core", parents=[common], help="steady-state I/Q phase at the tanks")
+    core.add_argument("file")
     startup = benches.add_parser("startup", parents=[common], help="time to quadrature")
     startup.add_argument("--ramp-start", type=float, required=True,
                          help="start of the supply ramp in RAMP_FILE (s)")
@@ -375,6 +388,8 @@ def main(argv=None):
             figures = bench_tune(directory, args.files, args.stop)
         elif args.bench == "phase":
             figures = bench_phase(directory, args.file, args.stop)
+        elif args.bench == "core":
+            figures = bench_core(directory, args.file, args.stop)
         else:
             figures = bench_startup(directory, args.ramp_file, args.kick_file,
                                     args.stop, args.ramp_start, args.kick)

@@ -123,6 +123,33 @@ def test_known_skew(tmp_path, skew, error, sequence):
     assert figures["sequence"] == sequence
 
 
+@pytest.mark.parametrize("skew, error, sequence", [(96.0, 6.0, 1), (-88.0, 2.0, -1)])
+def test_core_reads_the_tanks(tmp_path, skew, error, sequence):
+    columns = make_run(phase=skew)
+    tanks = {name: columns[name] for name in ("time", "i_p", "i_n", "q_p", "q_n")}
+    write_run(tmp_path, "core.txt", tanks)
+    figures = measure.bench_core(tmp_path, "core.txt", STOP)
+    assert figures["phase_error_deg"] == pytest.approx(error, abs=0.05)
+    assert figures["sequence"] == sequence
+    assert figures["amplitude_i"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_core_ignores_buffer_outputs(tmp_path):
+    columns = make_run(phase=93.0)
+    columns["out_qp"], columns["out_qn"] = columns["out_qn"], columns["out_qp"]
+    write_run(tmp_path, "core.txt", columns)
+    assert measure.bench_core(tmp_path, "core.txt", STOP)["phase_deg"] == pytest.approx(93.0, abs=0.05)
+    assert measure.bench_phase(tmp_path, "core.txt", STOP)["phase_deg"] == pytest.approx(-87.0, abs=0.05)
+
+
+def test_core_needs_every_tank(tmp_path):
+    columns = make_run()
+    del columns["q_n"]
+    write_run(tmp_path, "core.txt", columns)
+    with pytest.raises(MeasureError, match="q_n"):
+        measure.bench_core(tmp_path, "core.txt", STOP)
+
+
 def test_swapped_cores_flip_sequence(tmp_path):
     columns = make_run(phase=93.0)
     write_run(tmp_path, "straight.txt", columns)
@@ -190,6 +217,18 @@ def test_amplitude_farthest_from_center(pool, runs, expected):
     figures = measure.bench_tune(pool, runs, STOP)
     assert figures["amplitude_v"] == pytest.approx(expected, abs=0.005)
     assert "vdev_max_v" not in figures
+
+
+def test_tune_five_controls_pick_the_ends(pool):
+    figures = measure.bench_tune(pool, ["f20", "f22", "f20", "f18", "f20"], STOP)
+    assert figures["f_min_ghz"] == pytest.approx(1.8, rel=1e-5)
+    assert figures["f_max_ghz"] == pytest.approx(2.2, rel=1e-5)
+    assert figures["freq_ghz_4"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_tune_needs_two_controls(pool):
+    with pytest.raises(MeasureError, match="two controls"):
+        measure.bench_tune(pool, ["f20"], STOP)
 
 
 def test_tune_needs_supply_power(tmp_path):
