@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid test tt signoff critical coupling varactor noise buffer tank ramp density crossings clean
+.PHONY: all build gmid test tt signoff layout critical coupling varactor noise buffer tank ramp density crossings clean
 
 all: build
 
@@ -24,6 +24,10 @@ tt:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# drawn core, written to build/layout/nouqad_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nouqad_core.tcl
 
 # design studies, recorded in results/
 critical:

@@ -46,7 +46,7 @@ xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 * In the odd mode z is a virtual ground and this branch carries nothing. Where the cores
 * differ, z carries second harmonic and 200 ohm in series with 5.6 pF damps it. Without the
 * branch, or at 400 ohm, the kicked even mode held on at vcont 0. At 100 ohm the branch also
-* damped the lock, which read 5.5 deg/fF near vcont 1.2 V at ff_cold against 3.1 at 200 ohm.
+* damped the lock near vcont 1.2 V at ff_cold (5.5 against 4.1 deg/fF at 200 ohm, gate levels 0.45 and 0.75 V).
 xrdamp z damp sky130_fd_pr__res_generic_po w=2 l=8.54
 xcdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
