@@ -29,6 +29,11 @@ signoff: build
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nouqad_core.tcl
 
+# picture of the drawn core for the documents
+.PHONY: layout-png
+layout-png:
+	$(PYTHON) scripts/layout_png.py build/layout/nouqad_core.gds doc/nouqad_core.png
+
 # design studies, recorded in results/
 critical:
 	$(PYTHON) scripts/critical_current.py --jobs $(JOBS)

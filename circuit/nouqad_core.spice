@@ -44,10 +44,12 @@ xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 
 * damping at z
 * In the odd mode z is a virtual ground and this branch carries nothing. Where the cores
-* differ, z carries second harmonic and 200 ohm in series with 5.6 pF damps it. Without the
-* branch, or at 400 ohm, the kicked even mode held on at vcont 0. At 100 ohm the branch also
-* damped the lock near vcont 1.2 V at ff_cold (5.5 against 4.1 deg/fF at 200 ohm, gate levels 0.45 and 0.75 V).
-xrdamp z damp sky130_fd_pr__res_generic_po w=2 l=8.54
+* differ, z carries second harmonic, and 100 ohm in series with 5.6 pF damps it. The value is
+* a trade. More resistance strengthens the lock (ff_cold, vcont 1.2 V: 4.4 deg/fF at 100 ohm,
+* 3.5 at 150, 3.1 at 200) but slows the escape from the kicked even mode (ss_hot, vcont 0.9 V:
+* 123 ns at 100 ohm, 182 at 150, none by 300 ns at 200), and without the branch the even
+* mode held on at vcont 0.
+xrdamp z damp sky130_fd_pr__res_generic_po w=2 l=4.27
 xcdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp3 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

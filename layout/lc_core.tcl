@@ -4,6 +4,48 @@
 # left corner. The cell is symmetric about x = 86 except for the stacking of the two fixed
 # capacitors, and the N varactor side is the P side mirrored about that line.
 
+namespace eval lc_core {
+    variable schematic [file normalize [file join [file dirname [info script]] .. circuit \
+            lc_core.spice]]
+}
+
+# Schematic
+
+# Parameters of one instance of lc_core in the schematic, as a dict
+proc lc_instance_params {name} {
+    set handle [open $lc_core::schematic]
+    set text [string tolower [read $handle]]
+    close $handle
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            .subckt {set inside [expr {[lindex $words 1] eq "lc_core"}]; continue}
+            .ends {set inside 0; continue}
+        }
+        if {!$inside || [lindex $words 0] ne $name} continue
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {dict set params $key $value}
+        }
+        return $params
+    }
+    error "no $name in lc_core of $lc_core::schematic"
+}
+
+# Size {w l} of the fixed tank capacitors. Both are drawn alike, so they must agree.
+proc lc_fixed_size {} {
+    set sizes {}
+    foreach name {xcf1 xcf2} {
+        set params [lc_instance_params $name]
+        lappend sizes [list [dict get $params w] [dict get $params l]]
+    }
+    if {[lindex $sizes 0] != [lindex $sizes 1]} {
+        error "xcf1 and xcf2 differ in size: $sizes"
+    }
+    return [lindex $sizes 0]
+}
+
 # Helpers
 
 proc lc_um {value} {
@@ -286,12 +328,22 @@ proc draw_lc_core {} {
     }
 
     # fixed capacitors, cf1 (top plate p) above cf2 (top plate n), bottom plates opposed
-    set fixed [lc_device sky130_fd_pr__cap_mim_m3_1 w 17.75 l 17.75]
-    lc_place $fixed 86.0 68.075
-    lc_place $fixed 86.0 48.075 h
-    foreach {low high} {60.0 76.0 40.0 56.0} {
-        lc_paint m4 66.0 $low 76.7 $high
-        lc_paint m4 95.3 $low 106.0 $high
+    # The pair stands on the axis with cf2 at a fixed height, and the metal4 strips to the
+    # tank leads follow the size read from the schematic. Unflipped, the generator puts the top
+    # plate's metal4 from -w/2 - 0.535 to w/2 - 0.925 and the bottom-plate strip from
+    # w/2 + 0.43 to w/2 + 0.91 about the origin.
+    lassign [lc_fixed_size] w l
+    set fixed [lc_device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set low_center [expr {39.2 + $l / 2.0}]
+    set high_center [expr {$low_center + $l + 2.25}]
+    lc_place $fixed 86.0 $high_center
+    lc_place $fixed 86.0 $low_center h
+    set inner [expr {$w / 2.0 + 0.425}]
+    foreach center [list $high_center $low_center] {
+        set low [expr {$center - $l / 2.0 + 0.8}]
+        set high [expr {$center + $l / 2.0 - 0.95}]
+        lc_paint m4 66.0 $low [expr {86.0 - $inner}] $high
+        lc_paint m4 [expr {86.0 + $inner}] $low 106.0 $high
         lc_via via4 66.5 [expr {$low + 0.5}] 72.5 [expr {$high - 0.5}]
         lc_via via4 99.5 [expr {$low + 0.5}] 105.5 [expr {$high - 0.5}]
     }

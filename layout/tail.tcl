@@ -15,11 +15,17 @@ namespace eval tail {
     variable y_decap 24.0
     variable x_half_cascode 8.33
     variable x_half_mirror 14.25
-    variable x_decap 19.0
     variable ladder_top 45.33
-    variable ladder_pitch 4.5
-    variable edge 27.6
+    variable ladder_pitch 7.6
     variable top 68.4
+
+    # The ladder column sets the width: the decoupling straps stand just outside its outer
+    # rings, and each capacitor half and the edge strap follow.
+    variable strap 19.0
+    variable x_decap [expr {$strap + 7.65}]
+    variable edge [expr {$x_decap + 8.6}]
+    variable x_cbias [expr {$strap + 2.0}]
+    variable x_nbias [expr {-$strap - 0.2}]
 }
 
 # Helpers
@@ -140,6 +146,7 @@ proc tail::tie_dummy {x_gate y width side} {
 proc tail::draw_cascode {} {
     variable y_cascode
     variable x_half_cascode
+    variable x_cbias
     set y $y_cascode
     set x $x_half_cascode
     set w 3
@@ -203,7 +210,7 @@ proc tail::draw_cascode {} {
         set xv [expr {$side * ($strip_end - 0.2)}]
         via via1 [expr {$xv - 0.13}] [expr {$y - 0.13}] [expr {$xv + 0.13}] [expr {$y + 0.13}] \
                 {0.07 0.03} {0.03 0.03}
-        set xc [expr {$side * 16.5}]
+        set xc [expr {$side * $x_cbias}]
         paint metal2 $xv [expr {$y - 0.3}] $xc [expr {$y + 0.3}]
         via via2 [expr {$xc - 0.14}] [expr {$y - 0.14}] [expr {$xc + 0.14}] [expr {$y + 0.14}] \
                 {0.16 0.16} {0.11 0.16}
@@ -219,6 +226,7 @@ proc tail::draw_cascode {} {
 proc tail::draw_mirror {} {
     variable y_mirror
     variable x_half_mirror
+    variable x_nbias
     variable edge
     set y $y_mirror
     set x $x_half_mirror
@@ -279,7 +287,7 @@ proc tail::draw_mirror {} {
     via via1 -0.13 [expr {$strip_low + 0.03}] 0.13 [expr {$strip_high - 0.03}] {0.03 0} {0.03 0.01}
     set x1 [expr {[gate_x -$x 29 $l 2] - 0.23}]
     paint metal2 $x1 [expr {$strip_low - 0.04}] [expr {-$x1}] [expr {$strip_high + 0.04}]
-    foreach xv {-1.5 -11.55} {
+    foreach xv [list -1.5 $x_nbias] {
         via via2 [expr {$xv - 0.14}] [expr {$strip_low + 0.02}] [expr {$xv + 0.14}] \
                 [expr {$strip_high - 0.02}] {0.05 0.02} {0.11 0.05}
     }
@@ -308,6 +316,7 @@ proc tail::draw_row_links {} {
     variable y_cascode
     variable y_mirror
     variable y_decap
+    variable x_cbias
     set yc $y_cascode
     set ym $y_mirror
 
@@ -331,7 +340,7 @@ proc tail::draw_row_links {} {
     # cbias down the sides to the top gate strip of the decoupling capacitor
     set strip [expr {$y_decap + 20.845}]
     foreach side {-1 1} {
-        set xc [expr {$side * 16.5}]
+        set xc [expr {$side * $x_cbias}]
         paint metal3 [expr {$xc - 0.25}] [expr {$strip - 0.3}] [expr {$xc + 0.25}] \
                 [expr {$yc + 0.3}]
         via via2 [expr {$xc - 0.14}] [expr {$strip - 0.14}] [expr {$xc + 0.14}] \
@@ -353,6 +362,7 @@ proc tail::draw_row_links {} {
 proc tail::draw_decap {} {
     variable y_decap
     variable x_decap
+    variable strap
     variable edge
     set y $y_decap
     set l 1
@@ -371,8 +381,8 @@ proc tail::draw_decap {} {
         }
 
         # gate strips and the inner strap
-        set strap_inner [expr {$side * 11.35}]
-        set strap_outer [expr {$side * 11.75}]
+        set strap_inner [expr {$side * $strap}]
+        set strap_outer [expr {$side * ($strap + 0.4)}]
         set outer_gate [expr {[gate_x $xc 10 $l [expr {$side < 0 ? 1 : 10}]] + $side * 0.48}]
         foreach {y1 y2} {20.685 21.005 -0.405 0.405 -21.005 -20.685} {
             paint metal1 $outer_gate [expr {$y + $y1}] $strap_inner [expr {$y + $y2}]
@@ -393,117 +403,117 @@ proc tail::draw_decap {} {
 
 # Ladder, XRLV and XRIN
 #
-# XRL4 stands on the axis with its vdd end at the bottom. The short segments hang from the same
-# top line on either side, XRL0 and XRL1 on the left and XRL3 and XRL2 on the right, with XRLV
-# under XRL0 and XRIN under XRL2. Each resistor keeps its own guard ring.
+# The five segments stand side by side and hang from one top line, in the order XRL0, XRL1,
+# XRL4, XRL3, XRL2 from the left, so that XRL4 ends at vdd on the axis and every join but
+# vb_high links neighbours. XRLV stands under XRL1 and XRIN under XRL3, mirrored about the
+# axis. Each resistor keeps its own guard ring.
 proc tail::draw_resistors {} {
     variable ladder_top
     variable ladder_pitch
+    variable strap
+    variable x_nbias
     variable edge
     set p $ladder_pitch
 
-    # segment name, x, l; the kit's res_high_po ring is l/2 + 2.645 above and below the centre
-    set segments [list XRL0 [expr {-2 * $p}] 6.14 XRL1 -$p 1.75 XRL4 0 35.37 XRL3 $p 1.75 \
-            XRL2 [expr {2 * $p}] 1.75]
-    foreach {name x l} $segments {
-        set yc($name) [expr {$ladder_top - $l / 2.0 - 2.645}]
-        set reach($name) [expr {($l - 0.16) / 2.0 + 1.08}]
-        place $name sky130_fd_pr__res_high_po_2p85 $x $yc($name) l $l
+    # segment, column and l; the kit's rings reach l/2 + 2.855 above and below the centre, and
+    # the end pads are centred l/2 + 1.0 from it
+    set segments {XRL0 -2 25.16 XRL1 -1 10.47 XRL4 0 21.25 XRL3 1 21.25 XRL2 2 21.25}
+    foreach {name column l} $segments {
+        set x($name) [expr {$column * $p}]
+        set yc [expr {$ladder_top - $l / 2.0 - 2.855}]
+        set top($name) [expr {$yc + $l / 2.0 + 1.0}]
+        set bottom($name) [expr {$yc - $l / 2.0 - 1.0}]
+        set ring_top($name) $ladder_top
+        set ring_bottom($name) [expr {$yc - $l / 2.0 - 2.855}]
+        place $name sky130_fd_pr__res_high_po_5p73 $x($name) $yc l $l
     }
-    set top_of [dict create]
-    foreach {name x l} $segments {
-        dict set top_of $name [expr {$yc($name) + $reach($name)}]
-        dict set bottom_of $name [expr {$yc($name) - $reach($name)}]
+    foreach {name above l} {XRLV XRL1 18.78 XRIN XRL3 1.85} {
+        set x($name) $x($above)
+        set yc [expr {$ring_bottom($above) - 0.3 - $l / 2.0 - 2.855}]
+        set top($name) [expr {$yc + $l / 2.0 + 1.0}]
+        set bottom($name) [expr {$yc - $l / 2.0 - 1.0}]
+        set ring_top($name) [expr {$yc + $l / 2.0 + 2.855}]
+        place $name sky130_fd_pr__res_high_po_1p41 $x($name) $yc l $l
     }
-
-    set yv [expr {$yc(XRL0) - 5.715 - 0.44 - 6.975}]
-    place XRLV sky130_fd_pr__res_high_po_0p69 [expr {-2 * $p}] $yv l 8.66
-    set yi [expr {$yc(XRL2) - 3.52 - 0.44 - 3.57}]
-    place XRIN sky130_fd_pr__res_high_po_1p41 [expr {2 * $p}] $yi l 1.85
-    set xv_top [expr {$yv + 5.33}]
-    set xv_bottom [expr {$yv - 5.33}]
-    set xi_top [expr {$yi + 1.925}]
-    set xi_bottom [expr {$yi - 1.925}]
-
-    # vb4: XRL3 and XRL4 tops on metal1, then metal4 to the right edge
-    set y4 [dict get $top_of XRL4]
-    paint metal1 0 [expr {$y4 - 0.4}] $p [expr {$y4 + 0.4}]
-    paint metal1 1.0 [expr {$y4 - 0.9}] 3.2 [expr {$y4 - 0.4}]
-    stack 2.25 [expr {$y4 - 0.75}] 1 4
-    paint metal4 2.0 [expr {$y4 - 1.0}] $edge [expr {$y4 - 0.5}]
-    port vb4 metal4 [expr {$edge - 0.5}] [expr {$y4 - 1.0}] $edge [expr {$y4 - 0.5}] 8
-
-    # vb2: XRL1 and XRL2 tops on metal2 above the vb4 link, then metal4 to the left edge
-    set y2 [expr {$y4 + 0.5}]
-    via via1 [expr {-$p - 0.5}] [expr {$y2 - 0.15}] [expr {-$p + 0.5}] [expr {$y2 + 0.15}]
-    via via1 [expr {2 * $p - 0.5}] [expr {$y2 - 0.15}] [expr {2 * $p + 0.5}] [expr {$y2 + 0.15}]
-    paint metal2 [expr {-$p - 0.5}] [expr {$y2 - 0.3}] [expr {2 * $p + 0.5}] [expr {$y2 + 0.3}]
-    stack [expr {-$p - 0.9}] $y2 2 4
-    paint metal2 [expr {-$p - 1.2}] [expr {$y2 - 0.3}] [expr {-$p}] [expr {$y2 + 0.3}]
-    paint metal4 -$edge [expr {$y2 - 0.3}] [expr {-$p - 0.7}] [expr {$y2 + 0.3}]
-    port vb2 metal4 -$edge [expr {$y2 - 0.3}] [expr {-$edge + 0.5}] [expr {$y2 + 0.3}] 6
 
     # vss at the top of XRL0, up to the vss line above the column
-    set y0 [dict get $top_of XRL0]
-    via via1 [expr {-2 * $p - 0.3}] [expr {$y0 - 0.3}] [expr {-2 * $p + 0.3}] [expr {$y0 + 0.3}]
-    paint metal2 [expr {-2 * $p - 0.3}] [expr {$y0 - 0.3}] [expr {-2 * $p + 0.3}] 47.3
+    set xs $x(XRL0)
+    via via1 [expr {$xs - 0.3}] [expr {$top(XRL0) - 0.3}] [expr {$xs + 0.3}] \
+            [expr {$top(XRL0) + 0.3}]
+    paint metal2 [expr {$xs - 0.3}] [expr {$top(XRL0) - 0.3}] [expr {$xs + 0.3}] 47.3
     paint metal2 -$edge 46.3 $edge 47.3
 
-    # vb1: XRL0 and XRL1 bottoms on metal2, then metal4 to the left edge
-    set y1a [dict get $bottom_of XRL0]
-    set y1b [dict get $bottom_of XRL1]
-    via via1 [expr {-2 * $p - 0.3}] [expr {$y1a - 0.3}] [expr {-2 * $p + 0.3}] [expr {$y1a + 0.3}]
-    via via1 [expr {-$p - 0.3}] [expr {$y1b - 0.3}] [expr {-$p + 0.3}] [expr {$y1b + 0.3}]
-    paint metal2 [expr {-2 * $p - 0.3}] [expr {$y1a - 0.3}] [expr {-$p + 0.3}] [expr {$y1a + 0.3}]
-    paint metal2 [expr {-$p - 0.3}] [expr {$y1a - 0.3}] [expr {-$p + 0.3}] [expr {$y1b + 0.3}]
-    stack [expr {-1.5 * $p}] $y1a 2 4
-    paint metal4 -$edge [expr {$y1a - 0.3}] [expr {-1.5 * $p + 0.2}] [expr {$y1a + 0.3}]
-    port vb1 metal4 -$edge [expr {$y1a - 0.3}] [expr {-$edge + 0.5}] [expr {$y1a + 0.3}] 5
+    # vb_low: XRL0 and XRL1 bottoms on metal4, then to the left edge
+    foreach name {XRL0 XRL1} {
+        stack $x($name) $bottom($name) 1 4
+    }
+    paint metal4 [expr {$x(XRL0) - 0.3}] [expr {$bottom(XRL0) - 0.3}] [expr {$x(XRL0) + 0.3}] \
+            [expr {$bottom(XRL1) + 0.3}]
+    paint metal4 -$edge [expr {$bottom(XRL1) - 0.3}] [expr {$x(XRL1) + 0.3}] \
+            [expr {$bottom(XRL1) + 0.3}]
+    port vb_low metal4 -$edge [expr {$bottom(XRL1) - 0.3}] [expr {-$edge + 0.5}] \
+            [expr {$bottom(XRL1) + 0.3}] 5
 
-    # vb3: XRL3 and XRL2 bottoms on metal1, then metal4 to the right edge
-    set y3 [dict get $bottom_of XRL3]
-    paint metal1 $p [expr {$y3 - 0.4}] [expr {2 * $p}] [expr {$y3 + 0.4}]
-    stack [expr {1.5 * $p}] $y3 1 4
-    paint metal4 [expr {1.5 * $p - 0.2}] [expr {$y3 - 0.3}] $edge [expr {$y3 + 0.3}]
-    port vb3 metal4 [expr {$edge - 0.5}] [expr {$y3 - 0.3}] $edge [expr {$y3 + 0.3}] 7
+    # vb_high: XRL1 and XRL2 tops on metal2 over the column, then metal4 to the right edge
+    set y [expr {$top(XRL1) + 0.5}]
+    foreach name {XRL1 XRL2} {
+        via via1 [expr {$x($name) - 0.5}] [expr {$y - 0.15}] [expr {$x($name) + 0.5}] \
+                [expr {$y + 0.15}]
+    }
+    paint metal2 [expr {$x(XRL1) - 0.5}] [expr {$y - 0.3}] [expr {$x(XRL2) + 1.2}] [expr {$y + 0.3}]
+    stack [expr {$x(XRL2) + 0.9}] $y 2 4
+    paint metal4 [expr {$x(XRL2) + 0.6}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+    port vb_high metal4 [expr {$edge - 0.5}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}] 6
+
+    # top1 and top2 on metal1 between neighbours
+    paint metal1 $x(XRL4) [expr {$top(XRL4) - 0.4}] $x(XRL3) [expr {$top(XRL4) + 0.4}]
+    paint metal1 $x(XRL3) [expr {$bottom(XRL3) - 0.4}] $x(XRL2) [expr {$bottom(XRL3) + 0.4}]
 
     # vdd at the bottom of XRL4, straight down to the port
-    set yd [dict get $bottom_of XRL4]
-    stack 0 $yd 1 3
-    paint metal3 -0.4 0 0.4 $yd
-    port vdd metal3 -0.4 0 0.4 0.8 9
+    stack 0 $bottom(XRL4) 1 3
+    paint metal3 -0.4 0 0.4 $bottom(XRL4)
+    port vdd metal3 -0.4 0 0.4 0.8 7
 
-    # XRLV: cbias at the top from the left strap, nbias at the bottom to the nbias line
-    via via1 [expr {-2 * $p - 0.3}] [expr {$xv_top - 0.3}] [expr {-2 * $p + 0.3}] \
-            [expr {$xv_top + 0.3}]
-    paint metal2 -11.75 [expr {$xv_top - 0.3}] [expr {-2 * $p + 0.3}] [expr {$xv_top + 0.3}]
-    via via1 -11.68 [expr {$xv_top - 0.13}] -11.42 [expr {$xv_top + 0.13}] {0 0.03} {0.03 0.03}
-    via via1 [expr {-2 * $p - 0.3}] [expr {$xv_bottom - 0.3}] [expr {-2 * $p + 0.3}] \
-            [expr {$xv_bottom + 0.3}]
-    paint metal2 -11.85 [expr {$xv_bottom - 0.3}] [expr {-2 * $p + 0.3}] [expr {$xv_bottom + 0.3}]
-    via via2 -11.69 [expr {$xv_bottom - 0.14}] -11.41 [expr {$xv_bottom + 0.14}] {0.16 0.16} \
-            {0.11 0.16}
-
-    # XRIN: cbias at the top from the right strap, iref at the bottom down to the port
-    via via1 [expr {2 * $p - 0.3}] [expr {$xi_top - 0.3}] [expr {2 * $p + 0.3}] \
-            [expr {$xi_top + 0.3}]
-    paint metal2 [expr {2 * $p - 0.3}] [expr {$xi_top - 0.3}] 11.75 [expr {$xi_top + 0.3}]
-    via via1 11.42 [expr {$xi_top - 0.13}] 11.68 [expr {$xi_top + 0.13}] {0 0.03} {0.03 0.03}
-    stack [expr {2 * $p}] $xi_bottom 1 3
-    paint metal3 [expr {2 * $p - 0.4}] 0 [expr {2 * $p + 0.4}] $xi_bottom
-    port iref metal3 [expr {2 * $p - 0.4}] 0 [expr {2 * $p + 0.4}] 0.8 2
-
-    # guard rings of the column to each other and to the capacitor rings
-    set tab_y [expr {$ladder_top - 1.0}]
-    foreach {xb half} [list -11.45 0.6 [expr {-1.5 * $p}] 0.35 [expr {-0.5 * $p}] 0.35 \
-            [expr {0.5 * $p}] 0.35 [expr {1.5 * $p}] 0.35 11.45 0.6] {
-        paint locali [expr {$xb - $half}] [expr {$tab_y - 0.2}] [expr {$xb + $half}] \
-                [expr {$tab_y + 0.2}]
+    # XRLV: cbias at the top to the left strap, nbias at the bottom to the nbias column
+    set xs $x(XRLV)
+    foreach y [list $top(XRLV) $bottom(XRLV)] {
+        via via1 [expr {$xs - 0.3}] [expr {$y - 0.3}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
     }
-    paint locali [expr {-2 * $p + 0.7}] [expr {$xv_top + 1.5}] [expr {-2 * $p + 1.0}] \
-            [expr {$yc(XRL0) - 5.63}]
-    paint locali [expr {2 * $p + 1.1}] [expr {$xi_top + 1.55}] [expr {2 * $p + 1.35}] \
-            [expr {$yc(XRL2) - 3.43}]
+    set y $top(XRLV)
+    paint metal2 [expr {-$strap - 0.4}] [expr {$y - 0.3}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
+    via via1 [expr {-$strap - 0.33}] [expr {$y - 0.13}] [expr {-$strap - 0.07}] \
+            [expr {$y + 0.13}] {0 0.03} {0.03 0.03}
+    set y $bottom(XRLV)
+    paint metal2 [expr {$x_nbias - 0.3}] [expr {$y - 0.3}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
+    via via2 [expr {$x_nbias - 0.14}] [expr {$y - 0.14}] [expr {$x_nbias + 0.14}] \
+            [expr {$y + 0.14}] {0.16 0.16} {0.11 0.16}
+
+    # XRIN: cbias at the top to the right strap, iref at the bottom down to the port
+    set xs $x(XRIN)
+    set y $top(XRIN)
+    via via1 [expr {$xs - 0.3}] [expr {$y - 0.3}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
+    paint metal2 [expr {$xs - 0.3}] [expr {$y - 0.3}] [expr {$strap + 0.4}] [expr {$y + 0.3}]
+    via via1 [expr {$strap + 0.07}] [expr {$y - 0.13}] [expr {$strap + 0.33}] \
+            [expr {$y + 0.13}] {0 0.03} {0.03 0.03}
+    stack $xs $bottom(XRIN) 1 3
+    paint metal3 [expr {$xs - 0.4}] 0 [expr {$xs + 0.4}] $bottom(XRIN)
+    port iref metal3 [expr {$xs - 0.4}] 0 [expr {$xs + 0.4}] 0.8 2
+
+    # guard rings: along the top line to each other and to the capacitor rings, and XRLV and
+    # XRIN up to the rings above them
+    set y [expr {$ladder_top - 1.0}]
+    set outer [expr {2 * $p + 3.4}]
+    set band [expr {$strap + 0.715}]
+    paint locali -$band [expr {$y - 0.2}] -$outer [expr {$y + 0.2}]
+    paint locali $outer [expr {$y - 0.2}] $band [expr {$y + 0.2}]
+    for {set column -2} {$column < 2} {incr column} {
+        paint locali [expr {$column * $p + 3.4}] [expr {$y - 0.2}] \
+                [expr {($column + 1) * $p - 3.4}] [expr {$y + 0.2}]
+    }
+    foreach {name above} {XRLV XRL1 XRIN XRL3} {
+        paint locali [expr {$x($name) - 0.2}] [expr {$ring_top($name) - 0.2}] \
+                [expr {$x($name) + 0.2}] [expr {$ring_bottom($above) + 0.2}]
+    }
 }
 
 # Ports that leave the rows: z at the top, nbias, cbias and vss
@@ -511,6 +521,8 @@ proc tail::draw_ports {} {
     variable y_cascode
     variable y_mirror
     variable y_decap
+    variable strap
+    variable x_nbias
     variable edge
     variable top
 
@@ -518,15 +530,18 @@ proc tail::draw_ports {} {
     paint metal3 -1.0 [expr {$y_cascode + 0.72}] 1.0 $top
     port z metal3 -1.0 [expr {$top - 0.8}] 1.0 $top 1
 
-    # nbias down the left of the column to the port
-    paint metal3 -11.8 0 -11.3 [expr {$y_mirror + 6.6}]
-    port nbias metal3 -11.8 0 -11.3 0.8 3
+    # nbias down the left strap to the port
+    set x1 [expr {$x_nbias - 0.25}]
+    set x2 [expr {$x_nbias + 0.25}]
+    paint metal3 $x1 0 $x2 [expr {$y_mirror + 6.6}]
+    port nbias metal3 $x1 0 $x2 0.8 3
 
     # cbias from the right strap to the port
-    paint metal1 11.35 0.4 11.75 [expr {$y_decap - 20.665}]
-    stack 11.55 0.9 1 3
-    paint metal3 11.2 0 11.9 1.2
-    port cbias metal3 11.2 0 11.9 0.8 4
+    set xc [expr {$strap + 0.2}]
+    paint metal1 $strap 0.4 [expr {$strap + 0.4}] [expr {$y_decap - 20.665}]
+    stack $xc 0.9 1 3
+    paint metal3 [expr {$xc - 0.35}] 0 [expr {$xc + 0.35}] 1.2
+    port cbias metal3 [expr {$xc - 0.35}] 0 [expr {$xc + 0.35}] 0.8 4
 
     # vss straps on both edges
     foreach side {-1 1} {
@@ -534,7 +549,7 @@ proc tail::draw_ports {} {
         set x2 [expr {$side * ($edge - 0.8)}]
         paint metal2 $x1 2.0 $x2 [expr {$y_mirror - 1.9}]
     }
-    port vss metal2 -$edge 2.0 [expr {-$edge + 0.8}] 3.0 10
+    port vss metal2 -$edge 2.0 [expr {-$edge + 0.8}] 3.0 8
 }
 
 # Draws the cell tail and leaves it loaded. Placement works in internal units, so the user's
