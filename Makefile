@@ -3,11 +3,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid test tt signoff layout critical coupling varactor noise buffer tank ramp density crossings clean
+.PHONY: all build gmid test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings lock clean
 
 all: build
 
-build: gmid
+build: gmid extracted
 
 gmid: build/gmid/.done
 
@@ -29,6 +29,13 @@ signoff: build
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nouqad_core.tcl
 
+# Magic keeps every finger as a device, which makes a transient some 20 times slower, so the
+# benches run on the extraction with parallel fingers merged
+extracted: layout
+	signoff extract signoff/nouqad_core.toml nouqad_core -D merged=
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_devices.py build/extracted/nouqad_core.spice build/merged/nouqad_core.spice
+
 # picture of the drawn core for the documents
 .PHONY: layout-png
 layout-png:
@@ -45,6 +52,7 @@ buffer: results/buffer.txt
 tank: results/tank_ac.txt
 ramp: results/ramp_vs_op.txt
 density: results/density.md
+lock: results/lock_sensitivity.md
 crossings: results/crossings.md
 
 results/coupling.txt: benches/coupling.sp circuit/*.spice
@@ -76,3 +84,7 @@ results/crossings.md: benches/phase.sp benches/harness.spice benches/mixer_load.
 
 clean:
 	rm -rf build
+
+# lock sensitivity of the extracted core, every 0.15 V of control
+results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice build/merged/nouqad_core.spice
+	$(PYTHON) scripts/lock_sensitivity.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@

@@ -7,10 +7,11 @@ xm1 p n s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190
 xm2 n p s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * fixed tank capacitance
-* 0.64 pF each, 2.6 pF a side in all, sets the floor for f_max near 2.16 GHz at tt
-* two opposed units keep the bottom-plate load equal on p and n
-xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
-xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
+* 16.2 um units (0.54 pF each) re-centre the extracted core, which carries about 0.5 pF a side
+* more than the schematic; they set the floor for f_max, 2.20 GHz at tt after extraction.
+* Two opposed units keep the bottom-plate load equal on p and n.
+xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 
 * varactor bank
 * P and N share vcont, so the fundamental currents of the two sides cancel there

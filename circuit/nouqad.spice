@@ -2,8 +2,14 @@
 .include inductor.spice
 .include wires.spice
 .subckt nouqad out_ip out_in out_qp out_qn vcont iref vdd vss
-
 xcore i_p i_n q_p q_n x y z vcont iref nbias cbias vdd vss nouqad_core
+xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd vss nouqad_around
+.ends nouqad
+
+* Everything around the drawn core
+* Benches that probe inside the core place nouqad_core and this at their own top level, because
+* probes into the extracted core are renamed only one instance level down.
+.subckt nouqad_around i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd vss
 
 * tank inductors, 1.5 nH a side
 xlt_ip vdd i_p inductor l=1.5n f=2g
@@ -19,7 +25,6 @@ xlc_y y z inductor l=0.4n f=4g
 xbuf_i i_p i_n out_ip out_in nbias cbias vdd vss nouqad_buffer
 xbuf_q q_p q_n out_qp out_qn nbias cbias vdd vss nouqad_buffer
 
-* estimated wiring, the core's part is dropped once it is extracted
-xwires_core i_p i_n q_p q_n x y z vss wires_core
+* estimated wiring outside the drawn core
 xwires i_p i_n q_p q_n out_ip out_in out_qp out_qn vss wires_top
-.ends nouqad
+.ends nouqad_around

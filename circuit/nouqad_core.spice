@@ -37,10 +37,11 @@ xcshare_q3 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcshare_q4 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coupling capacitor
-* 2.2 pF with 0.4 nH outside puts the loaded odd-mode resonance at x near 4.1 GHz, twice the middle of the span
-* two opposed halves keep the bottom-plate load equal on x and y
-xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
-xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+* 2.1 pF in two 22.6 um halves. The extraction adds about 0.1 pF of plate overlap across x and y
+* and 64 fF from each to vss, and this size gave the drawn core its best lock at the top of the band.
+* Two opposed halves keep the bottom-plate load equal on x and y.
+xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * damping at z
 * In the odd mode z is a virtual ground and this branch carries nothing. Where the cores

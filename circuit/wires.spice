@@ -1,16 +1,5 @@
-* Estimated wire loads, inside and outside the drawn core
+* Estimated wire loads outside the drawn core
 * These are plain capacitors because they stand for wiring, not for designed parts.
-
-* inside the core, dropped once the core is extracted
-.subckt wires_core i_p i_n q_p q_n x y z vss
-cwi_p i_p vss 100f
-cwi_n i_n vss 100f
-cwq_p q_p vss 100f
-cwq_n q_n vss 100f
-cwx x vss 30f
-cwy y vss 30f
-cwz z vss 20f
-.ends wires_core
 
 * outside the core: inductor leads, buffer inputs and outputs
 .subckt wires_top i_p i_n q_p q_n out_ip out_in out_qp out_qn vss
