@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings lock clean
+.PHONY: all build gmid test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings lock spread clean
 
 all: build
 
@@ -53,6 +53,7 @@ tank: results/tank_ac.txt
 ramp: results/ramp_vs_op.txt
 density: results/density.md
 lock: results/lock_sensitivity.md
+spread: results/mismatch_spread.md
 crossings: results/crossings.md
 
 results/coupling.txt: benches/coupling.sp circuit/*.spice
@@ -88,3 +89,7 @@ clean:
 # lock sensitivity of the extracted core, every 0.15 V of control
 results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice build/merged/nouqad_core.spice
 	$(PYTHON) scripts/lock_sensitivity.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
+
+# phase error over 30 mismatch seeds of the extracted core
+results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice build/merged/nouqad_core.spice
+	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@

@@ -7,11 +7,18 @@ xm1 p n s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190
 xm2 n p s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * fixed tank capacitance
-* 16.2 um units (0.54 pF each) re-centre the extracted core, which carries about 0.5 pF a side
-* more than the schematic; they set the floor for f_max, 2.20 GHz at tt after extraction.
-* Two opposed units keep the bottom-plate load equal on p and n.
-xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+* Four 16.2 um units from each side to vss, 2.15 pF a side, set the floor for f_max. They sit to
+* vss rather than across the tank: that also pulls the tanks' common-mode resonance with Lt far
+* below twice the carrier, where on the extracted core it had made the even mode as strong as the
+* odd one at the top of the band.
+xcf_p1 p vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf_p2 p vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf_p3 p vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf_p4 p vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf_n1 n vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf_n2 n vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf_n3 n vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcf_n4 n vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 
 * varactor bank
 * P and N share vcont, so the fundamental currents of the two sides cancel there

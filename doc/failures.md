@@ -75,3 +75,86 @@ The first startup bench held vcont through a 5 kohm and 50 pF filter. In the ram
 varactor junctions forward-biased into the nwell while vdd was still low and pulled vcont down,
 which then took several 250 ns time constants to recover, so the frequency was still falling at
 280 ns. The bench now ramps the control with the supply, and the filter is 1 kohm and 20 pF.
+
+## The share resistors dominated the mismatch
+
+With 75 ohm of res_generic_po at w=2 l=3.2 between each pair's source and x or y, the phase row
+read 17.1 degrees worst of 96 runs (ss_hot, vcont 0.9 V). The kit models that resistor's spread as
+12 %/sqrt(w l), 4.7 % here, and 5 % on one core alone gave 3.9 to 5.2 degrees at the band ends.
+Each core now has six res_high_po units of w 5.73 and l 6.65 in parallel (450 ohm each), which
+the kit models at 0.18 % per core, at 79 uA/um. The bypass MIM is four 22 um units per core,
+with the top plate on the source side in both cores.
+
+## The lock was three times weaker at mid control
+
+At gate levels of 0.35 and 0.55 V the lock sensitivity (phase shift per fF across one tank) was
+1 to 1.2 deg/fF at the band ends, 4 deg/fF at vcont 0.9 V and 3.2 deg/fF at 1.5 V (tt), and up
+to 9 deg/fF at ff_cold, vcont 0.9 V. At 0.9 V the tank amplitudes split with the offset (0.735
+against 0.692 V for 2 fF), because the bank's first edge sat at the swing peaks and turned
+amplitude into frequency. The weak spot near 1.5 V had no amplitude split, and it was the damping
+branch at z that caused it: with the branch removed, 1.5 V read 1.0 deg/fF.
+
+Attempts, each run with `scripts/lock_sensitivity.py` on copies of the schematic:
+
+1. Cc from 19 to 25 um a half. Smaller Cc made 1.5 and 1.8 V strong (0.4 deg/fF) but let the
+   even mode or an asymmetric lock win at vcont 0 to 0.9 V. Larger Cc helped neither weak spot.
+2. Share resistance of 50, 110 and 150 ohm, and 0.8 nH coupling inductors with Cc scaled to
+   keep the resonance. None helped at 0.9 V, and 0.8 nH locked asymmetrically at 1.2 to 1.5 V.
+3. Gate levels of 0.45 and 0.75 V, then 0.45 and 0.65 V, with the damping resistor at 50, 100,
+   150, 200, 400 and 800 ohm and without the branch. Gate levels of 0.45 and 0.65 V with 200 ohm
+   gave 3.25 deg/fF worst (ff_cold, vcont 0.9 V), but at 200 ohm the kicked even mode did not
+   escape within 300 ns at ss_hot, vcont 0.9 V, and at 400 ohm or without the branch it held on
+   at vcont 0. 150 ohm escaped in 182 ns there, 100 ohm in 123 ns.
+
+The design now uses gate levels of 0.45 and 0.65 V from a two-tap ladder and keeps 100 ohm at z,
+which gave 4.4 deg/fF worst on the schematic (ff_cold, vcont 1.2 to 1.5 V). On the schematic the
+phase row then read 3.3 degrees worst of 96 runs (ff_cold, vcont 0.9 V, 200 ohm at that time), and
+the largest device voltage fell to 1.90 V at ff_cold.
+
+## The extracted core lost its lock at the top of the band
+
+The first extraction of the drawn core ran 4.5 % lower in frequency than the schematic, and at
+tt, vcont 0.9 V, it locked at 59.5 degrees with tank amplitudes of 0.614 and 0.692 V. The
+extraction adds about 0.5 pF a side to the tanks (wiring and plate overlap on every MIM, 79 fF
+for a 30 um unit) and, on each varactor gate, 271 fF to the tank and about 105 fF to vss, vdd and
+vcont. An AC run of the coupling network (benches/coupling.sp) on the extraction shows an
+even-mode impedance peak of 79 ohm at 4.35 GHz that the schematic does not have. With every
+parasitic capacitor taken out the peak is gone, and with only those of the varactor gate nodes
+kept the even-mode impedance climbs to 88 ohm at 4.6 GHz, while taking out the capacitors of the
+tank, x and y, source or z nodes alone leaves the peak. Twice the carrier at the top of the band
+(4.3 to 4.6 GHz over the corners) sits on it.
+
+Attempts on the extraction, each a new layout from the script:
+
+1. Fixed tank capacitors of 16.2 and 16.9 um (from 17.75) with Cc halves of 20, 21.5, 22.6,
+   23.33 and 24.5 um. 16.2 um re-centres the span (2.204 to 1.884 GHz at tt) and 22.6 um was
+   best, but vcont 0 to 0.9 V still drifts by 0.2 to 0.35 degree per 10 ns at tt.
+2. Damping resistance of 50 and 67 ohm at 16.2 and 22.6 um: ff_cold at vcont 0 to 0.9 V then
+   locked 18 to 24 degrees off quadrature.
+3. Fixed tank capacitors of 15.6 um, to move twice the carrier above the peak: still drifting at
+   vcont 0 to 0.9 V at tt and ff_cold.
+
+This stays open. The lower half of the band (vcont 1.05 to 1.8 V) holds on the extraction, at
+1.2 to 2.6 deg/fF at tt. The next step is to remove the even-mode peak at its cause, the gate
+nodes' parasitics (shorter gate wiring, gate resistors closer to the varactors), or to damp the
+even mode without loading the odd one.
+
+## Probes into the core failed on the extraction
+
+The tune bench probed the varactor gates as v(xdut.xcore.xcore_i.xbank_p.gl), two instance levels
+below the deck. On the extracted core every tune run stopped with "no such vector", because the
+names are rewritten only one level below the deck. The tune bench now places nouqad_core and the
+rest of the top level (nouqad_around) at its own top level and probes v(xcore.xcore_i.xbank_p.gl).
+
+## Magic's extraction kept every finger
+
+The extracted core holds 780 MOSFETs against 17 in the core's schematic. A 200 ns phase run took
+410 s of CPU on it against 17 s on the schematic. `scripts/merge_devices.py` merges parallel
+fingers into 20 devices, which runs in 19 s, and the benches run on that netlist.
+
+## Layout slips caught by the checks
+
+Writing the GDS after Magic's DRC had switched its output style dropped the high-resistance poly
+implant, and every res_high_po extracted as res_generic_po. The scripts now write the GDS first.
+A dummy transistor is dropped by LVS only when its gate, drain and source are one net, so every
+dummy gate is tied to its own diffusion.
