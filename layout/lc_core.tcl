@@ -1,8 +1,8 @@
-# LC core (lc_core): cross-coupled pair, opposed fixed MIMs and two mirrored varactor sides
+# LC core (lc_core): cross-coupled pair, fixed MIMs to vss and two mirrored varactor sides
 #
 # Drawn for the left side of the top cell. Coordinates are in um with the origin at the lower
-# left corner. The cell is symmetric about x = 86 except for the stacking of the two fixed
-# capacitors, and the N varactor side is the P side mirrored about that line.
+# left corner. The cell is symmetric about x = 86, with the N side the P side mirrored about
+# that line.
 
 namespace eval lc_core {
     variable schematic [file normalize [file join [file dirname [info script]] .. circuit \
@@ -11,39 +11,53 @@ namespace eval lc_core {
 
 # Schematic
 
-# Parameters of one instance of lc_core in the schematic, as a dict
-proc lc_instance_params {name} {
+# Instances of lc_core in the schematic, as a dict of name -> parameter dict
+proc lc_instances {} {
     set handle [open $lc_core::schematic]
     set text [string tolower [read $handle]]
     close $handle
+    set instances [dict create]
     set inside 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} continue
         switch -- [lindex $words 0] {
             .subckt {set inside [expr {[lindex $words 1] eq "lc_core"}]; continue}
             .ends {set inside 0; continue}
         }
-        if {!$inside || [lindex $words 0] ne $name} continue
+        if {!$inside} continue
         set params [dict create]
         foreach word [lrange $words 1 end] {
             if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {dict set params $key $value}
         }
-        return $params
+        dict set instances [lindex $words 0] $params
     }
-    error "no $name in lc_core of $lc_core::schematic"
+    return $instances
 }
 
-# Size {w l} of the fixed tank capacitors. Both are drawn alike, so they must agree.
-proc lc_fixed_size {} {
+# Count and size {units w l} of the fixed tank capacitors on one side (xcf_p*, mirrored by
+# xcf_n*). Every unit is drawn alike, so all of them must agree.
+proc lc_fixed_units {} {
+    set instances [lc_instances]
     set sizes {}
-    foreach name {xcf1 xcf2} {
-        set params [lc_instance_params $name]
-        lappend sizes [list [dict get $params w] [dict get $params l]]
+    foreach side {p n} {
+        set names [lsearch -all -inline -glob [dict keys $instances] xcf_${side}*]
+        if {[llength $names] == 0} {
+            error "no xcf_${side} units in lc_core of $lc_core::schematic"
+        }
+        lappend counts [llength $names]
+        foreach name $names {
+            set params [dict get $instances $name]
+            lappend sizes [list [dict get $params w] [dict get $params l]]
+        }
     }
-    if {[lindex $sizes 0] != [lindex $sizes 1]} {
-        error "xcf1 and xcf2 differ in size: $sizes"
+    if {[lindex $counts 0] != [lindex $counts 1]} {
+        error "xcf_p and xcf_n differ in number: $counts"
     }
-    return [lindex $sizes 0]
+    if {[llength [lsort -unique $sizes]] != 1} {
+        error "xcf units differ in size: [lsort -unique $sizes]"
+    }
+    return [list [lindex $counts 0] {*}[lindex $sizes 0]]
 }
 
 # Helpers
@@ -305,7 +319,7 @@ proc draw_lc_core {} {
         lc_paint li [expr {$x - 0.3}] 28.87 [expr {$x + 0.3}] 29.63
     }
 
-    # pair collectors on metal4, tank leads on metal5
+    # pair collectors on metal4
     lc_paint m4 69.2 25.65 70.8 35.55
     lc_paint m4 101.2 25.65 102.8 35.55
     lc_via via4 69.3 26.0 70.7 35.2
@@ -313,8 +327,6 @@ proc draw_lc_core {} {
     lc_paint m4 67.0 16.5 68.5 32.75
     lc_paint m4 103.5 16.5 105.0 32.75
     lc_paint m4 67.0 16.5 172.0 20.5
-    lc_paint m5 65.0 25.5 73.0 136.0
-    lc_paint m5 99.0 25.5 107.0 136.0
 
     # substrate ties of the pair to the vss bus
     foreach x {83.6 88.4} bottom {0.0 1.0} {
@@ -327,30 +339,63 @@ proc draw_lc_core {} {
         lc_via via2 [expr {$x - 0.25}] [expr {$low + 0.3}] [expr {$x + 0.25}] [expr {$high - 0.3}]
     }
 
-    # fixed capacitors, cf1 (top plate p) above cf2 (top plate n), bottom plates opposed
-    # The pair stands on the axis with cf2 at a fixed height, and the metal4 strips to the
-    # tank leads follow the size read from the schematic. Unflipped, the generator puts the top
-    # plate's metal4 from -w/2 - 0.535 to w/2 - 0.925 and the bottom-plate strip from
-    # w/2 + 0.43 to w/2 + 0.91 about the origin.
-    lassign [lc_fixed_size] w l
+    # fixed capacitors
+    # One column of units on each side of the axis, p left and n mirrored right, with the
+    # bottom-plate strips facing each other on the axis. Unflipped, the generator puts capm at
+    # -w/2 - 0.73 to w/2 - 0.73, the top plate's metal4 from -w/2 - 0.535 to w/2 - 0.925, the
+    # bottom-plate strip at w/2 + 0.43 to w/2 + 0.91 and metal3 out to w/2 + 0.93 about the
+    # origin. The column grows upwards with the number of units, and the tank leads with it.
+    lassign [lc_fixed_units] units w l
     set fixed [lc_device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
-    set low_center [expr {39.2 + $l / 2.0}]
-    set high_center [expr {$low_center + $l + 2.25}]
-    lc_place $fixed 86.0 $high_center
-    lc_place $fixed 86.0 $low_center h
-    set inner [expr {$w / 2.0 + 0.425}]
-    foreach center [list $high_center $low_center] {
-        set low [expr {$center - $l / 2.0 + 0.8}]
-        set high [expr {$center + $l / 2.0 - 0.95}]
-        lc_paint m4 66.0 $low [expr {86.0 - $inner}] $high
-        lc_paint m4 [expr {86.0 + $inner}] $low 106.0 $high
-        lc_via via4 66.5 [expr {$low + 0.5}] 72.5 [expr {$high - 0.5}]
-        lc_via via4 99.5 [expr {$low + 0.5}] 105.5 [expr {$high - 0.5}]
+    set center_x [expr {86.0 - $w / 2.0 - 0.93}]
+    set plate_left [expr {$center_x - $w / 2.0 - 0.73}]
+    set plate_right [expr {$center_x + $w / 2.0 - 0.925}]
+    if {$plate_left < 67.9} {
+        error "fixed units of w $w do not fit between the tank leads"
+    }
+    set pitch [expr {$l + 1.6}]
+    set first [expr {39.2 + $l / 2.0}]
+    set last [expr {$first + ($units - 1) * $pitch}]
+    set height [expr {max(136.0, ceil($last + $l / 2.0 + 1.5))}]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set y [expr {$first + $unit * $pitch}]
+        lc_place $fixed $center_x $y
+        lc_place $fixed [expr {172.0 - $center_x}] $y h
+        foreach side {1 -1} {
+            lc_paint m4 [expr {86.0 - $side * 20.0}] [expr {$y - $l / 2.0 + 0.8}] \
+                [expr {86.0 + $side * ($plate_right - 86.0)}] [expr {$y + $l / 2.0 - 0.95}]
+        }
     }
 
+    # Top plates reach the tank leads on a metal4 strip beside the column, because the MIM
+    # contact covers nearly all of capm and Magic does not allow a via4 over it.
+    set low [expr {$first - $l / 2.0 + 0.8}]
+    set high [expr {$last + $l / 2.0 - 0.95}]
+    foreach side {1 -1} {
+        lc_paint m4 [expr {86.0 - $side * 20.0}] $low [expr {86.0 - $side * 18.4}] $high
+        lc_via via4 [expr {86.0 - $side * 19.8}] [expr {$low + 0.2}] \
+            [expr {86.0 - $side * 18.6}] [expr {$high - 0.2}]
+    }
+    lc_paint m5 65.0 25.5 73.0 $height
+    lc_paint m5 99.0 25.5 107.0 $height
+
+    # Bottom plates share one metal3 sheet across the axis. A metal4 spine over the two strips
+    # drops below the column, and a metal5 strap carries vss over the source lead to the bus.
+    set sheet [expr {86.0 - $center_x + $w / 2.0 + 0.93}]
+    lc_paint m3 [expr {86.0 - $sheet}] [expr {$first - $l / 2.0 - 0.2}] \
+        [expr {86.0 + $sheet}] [expr {$last + $l / 2.0 + 0.2}]
+    lc_paint m4 85.5 35.8 86.5 [expr {$last + $l / 2.0 + 0.14}]
+    lc_paint m4 81.5 35.8 90.5 38.4
+    lc_via via4 82.0 36.3 90.0 37.9
+    lc_paint m5 81.5 0.6 90.5 38.4
+    lc_paint m4 81.5 0.6 90.5 6.6
+    lassign $bus(vss) bottom top
+    lc_via via3 82.0 [expr {$bottom + 0.4}] 90.0 [expr {$top - 0.4}]
+    lc_via via4 82.0 4.2 90.0 5.8
+
     # ports
-    lc_port p m5 65.0 135.0 73.0 136.0
-    lc_port n m5 99.0 135.0 107.0 136.0
+    lc_port p m5 65.0 [expr {$height - 1.0}] 73.0 $height
+    lc_port n m5 99.0 [expr {$height - 1.0}] 107.0 $height
     lc_port s m4 171.0 16.5 172.0 20.5
     set stubs {vdd 77.0 vcont 79.5 vb_low 92.5 vb_high 95.0}
     foreach {net x} $stubs {
