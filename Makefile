@@ -90,6 +90,6 @@ clean:
 results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice build/merged/nouqad_core.spice
 	$(PYTHON) scripts/lock_sensitivity.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
 
-# phase error over 30 mismatch seeds of the extracted core
+# phase error over 30 mismatch seeds of the extracted core, at the control where the lock is weakest
 results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice build/merged/nouqad_core.spice
-	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
+	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --cases tt:1.8 ss_hot:1.8 ff_cold:1.8 --out $@

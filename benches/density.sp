@@ -56,14 +56,14 @@ save @r.xdut.xcore.xtail.xrl2.rbody[i]
 save @r.xdut.xcore.xtail.xrl3.rbody[i]
 save @r.xdut.xcore.xtail.xrl4.rbody[i]
 * buffer loads
-save @r.xdut.xbuf_i.xrp1.rbody[i]
-save @r.xdut.xbuf_i.xrp2.rbody[i]
-save @r.xdut.xbuf_i.xrn1.rbody[i]
-save @r.xdut.xbuf_i.xrn2.rbody[i]
-save @r.xdut.xbuf_q.xrp1.rbody[i]
-save @r.xdut.xbuf_q.xrp2.rbody[i]
-save @r.xdut.xbuf_q.xrn1.rbody[i]
-save @r.xdut.xbuf_q.xrn2.rbody[i]
+save @r.xdut.xaround.xbuf_i.xrp1.rbody[i]
+save @r.xdut.xaround.xbuf_i.xrp2.rbody[i]
+save @r.xdut.xaround.xbuf_i.xrn1.rbody[i]
+save @r.xdut.xaround.xbuf_i.xrn2.rbody[i]
+save @r.xdut.xaround.xbuf_q.xrp1.rbody[i]
+save @r.xdut.xaround.xbuf_q.xrp2.rbody[i]
+save @r.xdut.xaround.xbuf_q.xrn1.rbody[i]
+save @r.xdut.xaround.xbuf_q.xrn2.rbody[i]
 
 tran 5p 200n 0 5p
 let out_ip = v(out_ip)
@@ -102,14 +102,14 @@ let r_xcore_xtail_xrl1 = @r.xdut.xcore.xtail.xrl1.rbody[i]
 let r_xcore_xtail_xrl2 = @r.xdut.xcore.xtail.xrl2.rbody[i]
 let r_xcore_xtail_xrl3 = @r.xdut.xcore.xtail.xrl3.rbody[i]
 let r_xcore_xtail_xrl4 = @r.xdut.xcore.xtail.xrl4.rbody[i]
-let r_xbuf_i_xrp1 = @r.xdut.xbuf_i.xrp1.rbody[i]
-let r_xbuf_i_xrp2 = @r.xdut.xbuf_i.xrp2.rbody[i]
-let r_xbuf_i_xrn1 = @r.xdut.xbuf_i.xrn1.rbody[i]
-let r_xbuf_i_xrn2 = @r.xdut.xbuf_i.xrn2.rbody[i]
-let r_xbuf_q_xrp1 = @r.xdut.xbuf_q.xrp1.rbody[i]
-let r_xbuf_q_xrp2 = @r.xdut.xbuf_q.xrp2.rbody[i]
-let r_xbuf_q_xrn1 = @r.xdut.xbuf_q.xrn1.rbody[i]
-let r_xbuf_q_xrn2 = @r.xdut.xbuf_q.xrn2.rbody[i]
-wrdata density.dat out_ip out_in out_qp out_qn i_p i_n q_p q_n r_xcore_xrshare_i1 r_xcore_xrshare_i2 r_xcore_xrshare_i3 r_xcore_xrshare_i4 r_xcore_xrshare_i5 r_xcore_xrshare_i6 r_xcore_xrshare_q1 r_xcore_xrshare_q2 r_xcore_xrshare_q3 r_xcore_xrshare_q4 r_xcore_xrshare_q5 r_xcore_xrshare_q6 r_xcore_xrdamp r_xcore_xcore_i_xbank_p_xrl r_xcore_xcore_i_xbank_p_xrh r_xcore_xcore_i_xbank_n_xrl r_xcore_xcore_i_xbank_n_xrh r_xcore_xcore_q_xbank_p_xrl r_xcore_xcore_q_xbank_p_xrh r_xcore_xcore_q_xbank_n_xrl r_xcore_xcore_q_xbank_n_xrh r_xcore_xtail_xrin r_xcore_xtail_xrlv r_xcore_xtail_xrl0 r_xcore_xtail_xrl1 r_xcore_xtail_xrl2 r_xcore_xtail_xrl3 r_xcore_xtail_xrl4 r_xbuf_i_xrp1 r_xbuf_i_xrp2 r_xbuf_i_xrn1 r_xbuf_i_xrn2 r_xbuf_q_xrp1 r_xbuf_q_xrp2 r_xbuf_q_xrn1 r_xbuf_q_xrn2
+let r_xaround_xbuf_i_xrp1 = @r.xdut.xaround.xbuf_i.xrp1.rbody[i]
+let r_xaround_xbuf_i_xrp2 = @r.xdut.xaround.xbuf_i.xrp2.rbody[i]
+let r_xaround_xbuf_i_xrn1 = @r.xdut.xaround.xbuf_i.xrn1.rbody[i]
+let r_xaround_xbuf_i_xrn2 = @r.xdut.xaround.xbuf_i.xrn2.rbody[i]
+let r_xaround_xbuf_q_xrp1 = @r.xdut.xaround.xbuf_q.xrp1.rbody[i]
+let r_xaround_xbuf_q_xrp2 = @r.xdut.xaround.xbuf_q.xrp2.rbody[i]
+let r_xaround_xbuf_q_xrn1 = @r.xdut.xaround.xbuf_q.xrn1.rbody[i]
+let r_xaround_xbuf_q_xrn2 = @r.xdut.xaround.xbuf_q.xrn2.rbody[i]
+wrdata density.dat out_ip out_in out_qp out_qn i_p i_n q_p q_n r_xcore_xrshare_i1 r_xcore_xrshare_i2 r_xcore_xrshare_i3 r_xcore_xrshare_i4 r_xcore_xrshare_i5 r_xcore_xrshare_i6 r_xcore_xrshare_q1 r_xcore_xrshare_q2 r_xcore_xrshare_q3 r_xcore_xrshare_q4 r_xcore_xrshare_q5 r_xcore_xrshare_q6 r_xcore_xrdamp r_xcore_xcore_i_xbank_p_xrl r_xcore_xcore_i_xbank_p_xrh r_xcore_xcore_i_xbank_n_xrl r_xcore_xcore_i_xbank_n_xrh r_xcore_xcore_q_xbank_p_xrl r_xcore_xcore_q_xbank_p_xrh r_xcore_xcore_q_xbank_n_xrl r_xcore_xcore_q_xbank_n_xrh r_xcore_xtail_xrin r_xcore_xtail_xrlv r_xcore_xtail_xrl0 r_xcore_xtail_xrl1 r_xcore_xtail_xrl2 r_xcore_xtail_xrl3 r_xcore_xtail_xrl4 r_xaround_xbuf_i_xrp1 r_xaround_xbuf_i_xrp2 r_xaround_xbuf_i_xrn1 r_xaround_xbuf_i_xrn2 r_xaround_xbuf_q_xrp1 r_xaround_xbuf_q_xrp2 r_xaround_xbuf_q_xrn1 r_xaround_xbuf_q_xrn2
 .endc
 .end

@@ -38,7 +38,7 @@ xcshare_q4 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coupling capacitor
 * 2.1 pF in two 22.6 um halves. The extraction adds about 0.1 pF of plate overlap across x and y
-* and 64 fF from each to vss, and this size gave the drawn core its best lock at the top of the band.
+* and 64 fF from each to vss.
 * Two opposed halves keep the bottom-plate load equal on x and y.
 xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6

@@ -78,15 +78,20 @@ stands in ``signoff/pending``.
      - The varactor edges cannot be spread over 0.3 to 1.5 V with the nwell at vdd, and a gate at
        0 V sees 2.15 V at ff_cold.
      - serious
-     - Gate levels 0.35 and 0.55 V. The Kvco stretch row is expected to stay unmet. The large-signal
-       bench gives 0.43 to 1.86 pF a bank side and 1.96 V gate to well at ff_cold with 0.45 V
-       of tank swing, which is 10 mV over the plan's 1.95 V (open, reported).
+     - Gate levels of 0.45 and 0.65 V (first 0.35 and 0.55 V, which gave 2.01 V at ff_cold). The
+       tune bench on the extracted core gives 1.85 V at most, at ff_cold. The Kvco stretch row is
+       expected to stay unmet.
      - ``make varactor`` (``results/varactor.txt``). The tune bench prints ``vdev_max_v``.
    * - R8
      - Magic keeps each finger as its own device, and the phase row could need 12 to 34 CPU-hours.
      - serious
-     - Belongs to the drawn core, which is not built yet.
-     - Open, listed.
+     - The extracted core has 780 MOSFETs against 17 in its schematic, and a 200 ns phase run at
+       tt took 411 s of CPU against 17 s. ``scripts/merge_devices.py`` merges parallel fingers
+       into 20 devices (19 s for the same run), and every bench runs on that netlist through the
+       ``extracted`` key. LVS and the capacitance check of that key pass in the core
+       configuration.
+     - ``make extracted`` and the core configuration's lvs and pex checks. The run times are in
+       the README.
    * - R9
      - The capacitance budget left out the pair at full size and the MIM bottom plates.
      - moderate
@@ -138,5 +143,87 @@ stands in ``signoff/pending``.
      - Mismatch alone puts the I/Q phase error at up to 17 degrees over eight samples (ss_hot,
        vcont 0.9 V) and 4.5 degrees at tt, vcont 0.9 V, against the 2.5 degree budget.
      - serious
-     - Open. Larger devices and stronger coupling are the next stage's work.
+     - Closed by M1 to M2 and X1. The phase row on the extracted core reads 4.1 degrees worst of
+       96 runs (ff_cold, vcont 1.8 V). That meets the specification's 5 degrees but not the
+       budget's 2.5 degrees (open, listed).
+     - The phase row. ``make spread`` (``results/mismatch_spread.md``).
+   * - M1
+     - The 75 ohm res_generic_po share resistors (w=2 l=3.2) spread 4.7 % each, and 5 % on one
+       core alone gives 3.9 to 5.2 degrees at the band ends.
+     - serious
+     - Six res_high_po units of w 5.73 in parallel per core, 0.18 % modelled spread, side by side
+       as mirror images in the layout.
      - The phase row.
+   * - M2
+     - The lock was 3 to 4 deg/fF at vcont 0.9 V and 1.5 V on the schematic (1 deg/fF at the band
+       ends). At 0.9 V the bank's first edge sat on the swing peaks and turned amplitude into
+       frequency. Near 1.5 V the damping branch at z weakened the lock.
+     - serious
+     - Gate levels 0.45 and 0.65 V. The damping resistor stays at 100 ohm, because at 200 ohm the
+       kicked even mode did not escape at ss_hot, vcont 0.9 V (doc/failures.md).
+     - ``make lock`` (``results/lock_sensitivity.md``) on the extracted core: 0.55 to 2.0 deg/fF
+       over 0 to 1.8 V at tt, ss_hot and ff_cold, but 4.2 deg/fF at ff_cold, vcont 1.65 V.
+   * - M3
+     - The fixed MIM spread grows with the square root of the total area, about 2 fF between the
+       tanks, whatever the unit size.
+     - moderate
+     - None in the capacitors. The lock strength carries it.
+     - ``make lock`` and the phase row.
+   * - M4
+     - The README's results showed the mismatch error at one control (4.5 deg) while 15.1 deg
+       stood at another.
+     - moderate
+     - The README gives each row's worst over all its corners, controls and samples, with where
+       it occurred.
+     - Read at review.
+   * - D1
+     - Probes two instance levels below the deck are not renamed for the flat extracted core, and
+       every tune run stopped with "no such vector".
+     - serious
+     - The tune bench places nouqad_core and nouqad_around at its own top level and probes
+       ``v(xcore.xcore_i.xbank_p.gl)``.
+     - The tune bench on the extracted core at every corner.
+   * - D2
+     - wires_core put ideal capacitors into the core's schematic, and the share capacitors had
+       opposite plate orientation in the two cores.
+     - serious
+     - Estimated core wiring removed once the core was extracted, the rest at the level above.
+       Same orientation in both cores, Cc as two opposed halves.
+     - LVS of the drawn core in CI. The extracted x and y agree to 0.03 fF, source_i and
+       source_q exactly.
+   * - D3
+     - A per-finger extraction has about 774 MOSFETs against 33, 10 to 19 CPU-hours for the
+       phase row.
+     - serious
+     - As R8.
+     - As R8.
+   * - D4
+     - The share resistors carried 1.35 mA/um of poly, the buffer loads 333 uA/um DC.
+     - serious
+     - Every poly resistor is held to the kit's preferred 100 uA/um average and its 500 uA/um
+       limit: share resistors of six 5.73 um units, buffer loads of two 5.73 um units, ladder and
+       cascode-bias resistors widened.
+     - ``make density`` (``results/density.md``, schematic, ss_hot and ff_cold).
+   * - D5
+     - Eight fixed seeds on the schematic are new draws on the extracted netlist.
+     - serious
+     - The phase row runs on the extracted core, and 30 seeds at the control where the lock is
+       weakest are recorded.
+     - ``make spread`` (``results/mismatch_spread.md``).
+   * - X1
+     - On the first extraction the top of the band (vcont 0 to 0.9 V) lost its lock or drifted at
+       every corner, and the core bench read 27 to 50 degrees at vcont 0.9 V. The varactor gates'
+       parasitics lowered the tanks' common-mode resonance with Lt to twice the carrier, which
+       showed as an even-mode impedance peak of 79 ohm at 4.35 GHz at x.
+     - serious
+     - The fixed tank capacitance sits from each side to vss instead of across the tank, which
+       moves that resonance far below the band. The lock on the extracted core went from 7 to 9
+       deg/fF (or no lock) to under 1 deg/fF at the top of the band.
+     - The core configuration's row, the phase row and ``make lock`` on the extracted core.
+   * - X2
+     - With the even mode now strongly unstable, the startup bench cannot hold it before the kick
+       on the extracted core: the cores reach quadrature within about 30 ns while both see the
+       same noise.
+     - moderate
+     - Open. The kicked start needs another way to set up the even mode.
+     - The startup row (listed as open).

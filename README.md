@@ -13,13 +13,13 @@ reports which one came up. CML buffers drive the mixer load.
       Lt  |  Lt                Lt  |  Lt            Lt = 1.5 nH, Q = 10 at 2 GHz
  i_p -LLL-+-LLL- i_n      q_p -LLL-+-LLL- q_n
   |  varactor bank |       |  varactor bank |
-  +---M1 >< M2-----+       +---M3 >< M4-----+
+  +---M1 >< M2-----+       +---M3 >< M4-----+     fixed MIMs from each side to vss
          |                         |
       75R || 3.9p               75R || 3.9p       current sharing between the cores
          |x                        |y
          +--LLL--+--LLL------------+              Lc = 0.4 nH, Q = 10 at 4 GHz
          |       |z                |
-         +-------|----||-----------+              Cc = 2.2 pF, cap_mim_m3_1
+         +-------|----||-----------+              Cc = 2.1 pF, cap_mim_m3_1
                  |    Cc
                  +--100R--5.6p--vss               damping of z
                  |
@@ -28,46 +28,75 @@ reports which one came up. CML buffers drive the mixer load.
  q_p/q_n -> CML buffer Q -> out_qp/out_qn -> mixer load
 ```
 
-This is the first cut, simulated as transistor netlists (schematic). The core is not drawn yet,
-and the Verilog-A model, the planted faults and the datasheet are still to come.
+The core is drawn by a script and signed off on its extraction. The Verilog-A model, the second
+planted circuit fault and the datasheet are still to come.
+
+![Layout of nouqad_core](doc/nouqad_core.png)
+
+The drawn core is 507.6 by 216.4 um (0.110 mm2). Core I is on the left and core Q is its mirror
+image, with x, y and z on the axis, and the tail and bias ladder at the bottom.
 
 ## Results
 
-Figures at the typical corner (1.8 V, 27 C) come from `signoff sim signoff/nouqad.toml tune
---corner tt` on the schematic, except where the table names another run. The whole list of rows
-and corners that are not met stands in `signoff/pending`.
+Every figure below comes from the drawn core's extraction (fingers merged, see below) with the
+buffers as schematic, from `signoff run signoff/nouqad.toml` on commit 5944bc2, except where a row names another run. Each figure is the worst over every corner, control
+and sample of its row. The whole list of open rows is in `signoff/pending`.
 
-| Figure | Value | Specification |
+| Figure | Worst value, where | Specification |
 |---|---|---|
-| Frequency, control 0 / 0.9 / 1.8 V | 2.161 / 2.156 / 1.841 GHz | f_min < 2 GHz < f_max |
-| Tuning range, (f_max - f_min) / 2 GHz | 16.0 % | at least 10 % |
-| Tank amplitude, differential peak | 0.56 to 0.75 V | 0.5 to 1.1 V |
-| I/Q phase error, no mismatch | 0.16 degree | at most 5 degrees |
-| Sequence at control 0 / 0.9 / 1.8 V | I leads / I lags / I leads | reported |
-| Supply power, buffers included | 17.7 mW | at most 30 mW |
-| Largest device voltage | 1.92 V | 1.95 V (plan) |
-| Time to quadrature, vcont 0.9 V, worse of ramp and kick (`signoff sim signoff/nouqad.toml startup --corner tt --at vcont=0.9`) | 89.7 ns | at most 200 ns |
-| I/Q phase error, worst of 8 mismatch samples, vcont 0.9 V (`signoff sim signoff/nouqad.toml phase --corner tt --at vcont=0.9`) | 4.5 degrees | at most 5 degrees |
+| Lowest frequency f_min | 1.959 GHz, ff_cold | below 2 GHz |
+| Highest frequency f_max | 2.142 GHz, ss_hot | above 2 GHz |
+| Tuning range, (f_max - f_min) / 2 GHz | 15.9 %, ss_cold | at least 10 % |
+| Tank amplitude, differential peak | 0.563 V at ss_hot, vcont 1.8 V (largest 0.89 V, ff_cold, vcont 0) | 0.5 to 1.1 V |
+| I/Q phase error without mismatch, five controls | 0.47 degree, tt | at most 5 degrees |
+| I/Q phase error, worst of 8 mismatch samples, 3 controls, 4 corners | 4.10 degrees, ff_cold, vcont 1.8 V, sample 1 | at most 5 degrees |
+| Time to quadrature, ramp start | 105.7 ns, ss_hot, vcont 1.8 V | at most 200 ns |
+| Time to quadrature, kicked even mode | not measured (the even mode cannot be held on the drawn core, see below) | at most 200 ns |
+| Supply power, buffers included | 17.75 mW, tt | at most 30 mW |
+| Largest device voltage | 1.85 V, ff_cold | 1.95 V (plan) |
+| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.13 degree, ff_cold | at most 5 degrees |
 
-At the other corners the same bench gives 1.774 to 2.063 GHz at ss_hot, 1.778 to 2.060 GHz at
-ss_cold and 1.917 to 2.274 GHz at ff_cold, with a phase error of at most 0.31 degree without
-mismatch, amplitudes down to 0.52 V (ss_hot, vcont 1.8 V) and up to 0.76 V. The largest device
-voltage reaches 2.01 V at ff_cold, between a varactor gate and its well, which is over the
-plan's 1.95 V and is open. With mismatch the phase error is not met yet: the phase bench gives up
-to 17 degrees over eight samples (ss_hot, vcont 0.9 V), against the 2.5 degrees that the budget
-allows for mismatch.
+At tt the span runs from 2.233 GHz (vcont 0) to 1.883 GHz (vcont 1.8 V), 17.5 % of 2 GHz centred
+on 2.06 GHz. The phase error with mismatch is largest at the bottom of the band, where the lock
+is weakest. The lock sensitivity of the extracted core (`make lock`, `results/lock_sensitivity.md`)
+is 0.55 to 0.97 deg/fF of tank offset from vcont 0 to 1.35 V at tt, ss_hot and ff_cold, rises to
+1.3 to 2.0 deg/fF from 1.5 to 1.8 V, and peaks at 4.2 deg/fF at ff_cold, vcont 1.65 V. It meets the specification but not the 2.5 degrees that the budget gives mismatch. Over 30 seeds
+at vcont 1.8 V (`make spread`, `results/mismatch_spread.md`) the phase error has a sigma of
+0.86 degree at tt, 0.56 at ss_hot and 0.89 at ff_cold, with a worst of 4.14 degrees (ff_cold).
+One of the 90 runs (ff_cold, seed 21) failed the settle check with 0.23 degree of drift.
+
+Two planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
+(`tests/faults/buffer_q_input.patch`, fails function_tt with 44.9 degrees) and a layout slip
+that shorts the share resistors (`tests/faults/layout_share_short.patch`, fails LVS of the core).
+
+The kicked start holds both cores in phase with a shared noise drive until 50 ns. On the drawn
+core the odd mode now grows out of that state within about 20 ns by itself, so the bench's check
+that the cores are in phase before the kick fails in 10 of 12 runs, and the startup row stays
+open until the bench has another way to set up the even mode.
+
+### Run time
+
+| Netlist of the core | MOSFETs in the core | CPU for 200 ns, phase bench, tt |
+|---|---|---|
+| Schematic | 17 | 17.3 s (0.087 s/ns) |
+| Magic's extraction, every finger a device | 780 | 411 s (2.05 s/ns) |
+| The same, parallel fingers merged (`scripts/merge_devices.py`) | 20 | 19.2 s (0.096 s/ns) |
+
+The per-finger extraction is 24 times slower, so CI builds the merged netlist from the layout
+(`make extracted`) and every bench runs on it through the `extracted` key. These times were taken
+on an extraction before the fixed tank capacitors moved to vss, with the same device count.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| lc_core | circuit/lc_core.spice | cross-coupled nfet_01v8 pair (180 um, L 0.15), fixed MIM, two-group pfet_01v8 varactor bank |
-| tail | circuit/tail.spice | cascoded nfet_01v8 mirror (54 units of 100 uA), buffer bias lines, varactor gate-bias ladder |
-| nouqad_core | circuit/nouqad_core.spice | two lc_core, current-sharing resistors, Cc, tail |
+| lc_core | circuit/lc_core.spice, drawn by layout/lc_core.tcl | cross-coupled nfet_01v8 pair (180 um, L 0.15), fixed MIMs to vss, two-group pfet_01v8 varactor bank (gates at 0.45 and 0.65 V) |
+| tail | circuit/tail.spice, drawn by layout/tail.tcl | cascoded nfet_01v8 mirror (54 units of 100 uA), buffer bias lines, two-tap varactor gate-bias ladder |
+| nouqad_core | circuit/nouqad_core.spice, drawn by layout/nouqad_core.tcl | two lc_core, current-sharing resistors, Cc, damping of z, tail |
 | nouqad_buffer | circuit/nouqad_buffer.spice | CML buffer, nfet_01v8 pair with poly loads, 2 mA tail |
 | inductor | circuit/inductor.spice | lumped L with series R for Q = 10 at its frequency |
-| wires | circuit/wires.spice | estimated wire loads inside and outside the core |
-| nouqad | circuit/nouqad.spice | top level with the six inductors and two buffers |
+| wires | circuit/wires.spice | estimated wire loads outside the drawn core |
+| nouqad | circuit/nouqad.spice | top level: nouqad_core and nouqad_around (the six inductors, two buffers and wires) |
 
 | Port (nouqad) | Direction | Description |
 |---|---|---|
@@ -78,6 +107,10 @@ allows for mismatch.
 | out_qp, out_qn | output | Q buffer output |
 
 Frequency falls as vcont rises, and most of the tuning lies between 1.2 and 1.8 V.
+
+`make layout` draws the core with Magic's kit device generators into `build/layout/`, `make
+extracted` extracts it and merges parallel fingers into `build/merged/`, and `make layout-png`
+redraws `doc/nouqad_core.png`. No GDS or extraction is committed.
 
 ## Benches
 
@@ -90,22 +123,27 @@ I and Q frequencies, a sequence change or a phase that has not settled.
 
 | Bench | Runs | Figures |
 |---|---|---|
-| tune | vcont 0, 0.9 and 1.8 V, 200 ns each from the operating point | f_min_ghz, f_max_ghz, tuning_pct, amplitude_v, phase_error_deg, power_mw, sequence, vdev_max_v |
+| tune | vcont 0, 0.45, 0.9, 1.35 and 1.8 V, 200 ns each from the operating point | f_min_ghz, f_max_ghz, tuning_pct, amplitude_v, phase_error_deg, power_mw, sequence, vdev_max_v |
 | phase | one vcont, one mismatch sample, 200 ns | phase_error_deg, sequence |
 | startup | supply ramp and kicked even mode at one vcont, 300 ns each | t_quad_ns, kick_phase_deg |
+| core (signoff/nouqad_core.toml) | the drawn core alone with its inductors, no buffers, vcont 0.9 V, 200 ns | phase_error_deg at the tanks |
 
 Design studies are make targets whose results are committed in `results/`: `make critical` (tail
 current sweep of the kicked start), `make coupling` (odd and even impedance at x, and z with and
 without decoupling), `make varactor` (large-signal C-V of one bank side), `make noise` (tank noise
 current for the bench sources), `make tank` (small-signal resonance of the loaded tank), `make
-ramp` (ramp start against the operating-point start) and `make buffer`. `make gmid` builds the gm/ID tables that the
+ramp` (ramp start against the operating-point start), `make buffer`, `make density` (current
+over width of every poly resistor), `make crossings` (the phase bench at the crossings of the
+ranges), `make lock` (lock sensitivity of the extracted core every 0.15 V) and `make spread` (30
+mismatch seeds of the extracted core). `make gmid` builds the gm/ID tables that the
 size comments quote, and `python3 scripts/gmid.py lookup nfet_01v8 tt 0.15 --gm-id 12` reads them.
 
 ## Setting up
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and
+The project needs ngspice, Magic, netgen, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy
+and pytest (and the klayout module for the layout picture), and
 `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off, and this first cut ends in `SIGNOFF OPEN`.
+signed off, and the design now ends in `SIGNOFF OPEN`.
 
 The main job runs the whole circuit at the typical corner and prints frequency, amplitude, phase
 error and sequence:

@@ -134,10 +134,13 @@ Attempts on the extraction, each a new layout from the script:
 3. Fixed tank capacitors of 15.6 um, to move twice the carrier above the peak: still drifting at
    vcont 0 to 0.9 V at tt and ff_cold.
 
-This stays open. The lower half of the band (vcont 1.05 to 1.8 V) holds on the extraction, at
-1.2 to 2.6 deg/fF at tt. The next step is to remove the even-mode peak at its cause, the gate
-nodes' parasitics (shorter gate wiring, gate resistors closer to the varactors), or to damp the
-even mode without loading the odd one.
+The peak was the tanks' common-mode resonance. Lt (0.75 nH for the two sides in common mode)
+resonates with everything that loads both tank nodes together, and the gates' parasitics had
+pulled that resonance down to twice the carrier. The fixed tank capacitors, which had sat across
+the tank, now sit from each side to vss (four 16.2 um units a side, the same differential load),
+so they also load the common mode and move its resonance far below the band. On the extraction
+the coupling bench then shows no even-mode peak between 3.5 and 4.6 GHz, and the lock at vcont 0
+to 0.9 V went to 0.55 to 0.91 deg/fF at tt, ss_hot and ff_cold.
 
 ## Probes into the core failed on the extraction
 
@@ -158,3 +161,23 @@ Writing the GDS after Magic's DRC had switched its output style dropped the high
 implant, and every res_high_po extracted as res_generic_po. The scripts now write the GDS first.
 A dummy transistor is dropped by LVS only when its gate, drain and source are one net, so every
 dummy gate is tied to its own diffusion.
+
+## The kicked start cannot be set up on the drawn core
+
+Once the tanks' common-mode resonance had moved below the band, the startup bench's kicked start
+failed its own check in 10 of 12 runs of the drawn core: the phase between I and Q over the five
+cycles before the kick at 50 ns was about 90 degrees, not within 1 degree of 0. Both cores see the
+same noise until the kick, but the odd mode now grows out of the in-phase state within about 20
+ns by itself (at tt, vcont 0: 0.6 degree at 6 ns, 27 degrees at 20 ns, 84 degrees at 30 ns). The
+ramp start reaches quadrature in 80 to 106 ns at every corner and control.
+
+Attempts on copies of the bench, run on the extraction with the fixed capacitors moved to vss in
+the netlist (before the layout followed, same devices):
+
+1. Shared noise ten times the tank noise before the kick: the phase before the kick was still
+   about 90 degrees at tt and ss_hot.
+2. The kick at 9 ns: the check passed at vcont 0 (kicked start 18 to 21 ns) and at ss_cold and
+   ff_cold, vcont 1.8 V, but failed at tt and ss_hot, vcont 1.8 V (1.3 and 1.9 degrees before the
+   kick).
+
+The row stays open until the bench holds the even mode some other way.

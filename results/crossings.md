@@ -8,14 +8,14 @@ Each run is measured over its last 20 ns as in the phase bench. A run that the m
 
 | Crossing | Transistors | Res, cap | vdd (V) | Temp (C) | vcont (V) | Frequency (GHz) | Amplitude I / Q (V) | Phase error (deg) | Sequence | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.160 | 0.724 / 0.723 | 0.30 | I lags | pass |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 |  |  |  |  | fail: phase drifts by -0.215 deg between the two 10 ns halves |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.830 | 0.540 / 0.540 | 0.03 | I lags | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.273 | 0.761 / 0.761 | 0.39 | I leads | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.263 | 0.713 / 0.713 | 0.00 | I leads | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 1.900 | 0.598 / 0.598 | 0.02 | I lags | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.064 | 0.719 / 0.719 | 0.36 | I lags | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.060 | 0.704 / 0.704 | 0.08 | I lags | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.790 | 0.523 / 0.523 | 0.04 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.387 | 0.904 / 0.904 | 0.03 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 | 2.358 | 0.892 / 0.892 | 0.20 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.949 | 0.612 / 0.612 | 0.03 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.507 | 0.975 / 0.975 | 0.11 | I lags | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.476 | 0.961 / 0.961 | 0.32 | I lags | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 2.021 | 0.662 / 0.662 | 0.23 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.297 | 0.900 / 0.900 | 0.02 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.293 | 0.897 / 0.897 | 0.21 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.934 | 0.631 / 0.631 | 0.03 | I lags | pass |
 
-8 of 9 runs pass.
+9 of 9 runs pass.

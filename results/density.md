@@ -8,90 +8,90 @@ The SkyWater SKY130 PDK documentation gives, under Device Details, P+ poly preci
 
 ## ss_hot
 
-The oscillator runs at 2.050 GHz with tank amplitudes of 0.651 V (I) and 0.656 V (Q), a phase error of 1.15 degrees, I lags.
+The oscillator runs at 2.268 GHz with tank amplitudes of 0.893 V (I) and 0.893 V (Q), a phase error of 0.17 degrees, I leads.
 
 | Resistor | Type | w (um) | l (um) | Peak (uA) | Average (uA) | Peak (uA/um) | Average (uA/um) | Kit limit, peak / average (uA/um) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| xcore.xcore_i.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 111.8 | 0.0 | 319.4 | 0.0 | 500 / 100 | pass |
-| xcore.xcore_i.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 113.4 | 0.0 | 323.9 | 0.0 | 500 / 100 | pass |
-| xcore.xcore_i.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 111.8 | 0.0 | 319.4 | 0.0 | 500 / 100 | pass |
-| xcore.xcore_i.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 113.4 | 0.0 | 323.9 | 0.0 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 112.5 | 0.0 | 321.4 | 0.1 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 114.1 | 0.0 | 326.0 | 0.0 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 112.5 | 0.0 | 321.5 | 0.0 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 114.1 | 0.0 | 326.0 | 0.0 | 500 / 100 | pass |
-| xcore.xrshare_i1 | res_high_po | 5.73 | 6.65 | 465.1 | 451.7 | 81.2 | 78.8 | 500 / 100 | pass |
-| xcore.xrshare_i2 | res_high_po | 5.73 | 6.65 | 465.1 | 451.7 | 81.2 | 78.8 | 500 / 100 | pass |
-| xcore.xrshare_i3 | res_high_po | 5.73 | 6.65 | 465.1 | 451.7 | 81.2 | 78.8 | 500 / 100 | pass |
-| xcore.xrshare_i4 | res_high_po | 5.73 | 6.65 | 465.1 | 451.7 | 81.2 | 78.8 | 500 / 100 | pass |
-| xcore.xrshare_i5 | res_high_po | 5.73 | 6.65 | 465.1 | 451.7 | 81.2 | 78.8 | 500 / 100 | pass |
-| xcore.xrshare_i6 | res_high_po | 5.73 | 6.65 | 465.1 | 451.7 | 81.2 | 78.8 | 500 / 100 | pass |
-| xcore.xrshare_q1 | res_high_po | 5.73 | 6.65 | 466.8 | 453.4 | 81.5 | 79.1 | 500 / 100 | pass |
-| xcore.xrshare_q2 | res_high_po | 5.73 | 6.65 | 466.8 | 453.4 | 81.5 | 79.1 | 500 / 100 | pass |
-| xcore.xrshare_q3 | res_high_po | 5.73 | 6.65 | 466.8 | 453.4 | 81.5 | 79.1 | 500 / 100 | pass |
-| xcore.xrshare_q4 | res_high_po | 5.73 | 6.65 | 466.8 | 453.4 | 81.5 | 79.1 | 500 / 100 | pass |
-| xcore.xrshare_q5 | res_high_po | 5.73 | 6.65 | 466.8 | 453.4 | 81.5 | 79.1 | 500 / 100 | pass |
-| xcore.xrshare_q6 | res_high_po | 5.73 | 6.65 | 466.8 | 453.4 | 81.5 | 79.1 | 500 / 100 | pass |
-| xcore.xrdamp | res_generic_po | 2 | 4.27 | 80.0 | 0.0 | 40.0 | 0.0 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 121.5 | 0.2 | 347.1 | 0.6 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 122.5 | 0.2 | 349.9 | 0.6 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 121.5 | 0.2 | 347.1 | 0.7 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 122.5 | 0.2 | 349.9 | 0.7 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 121.5 | 0.7 | 347.1 | 2.0 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 122.5 | 0.7 | 349.9 | 2.1 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 121.5 | 0.7 | 347.1 | 2.1 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 122.5 | 0.7 | 349.9 | 2.1 | 500 / 100 | pass |
+| xcore.xrshare_i1 | res_high_po | 5.73 | 6.65 | 486.4 | 452.9 | 84.9 | 79.0 | 500 / 100 | pass |
+| xcore.xrshare_i2 | res_high_po | 5.73 | 6.65 | 486.4 | 452.9 | 84.9 | 79.0 | 500 / 100 | pass |
+| xcore.xrshare_i3 | res_high_po | 5.73 | 6.65 | 486.4 | 452.9 | 84.9 | 79.0 | 500 / 100 | pass |
+| xcore.xrshare_i4 | res_high_po | 5.73 | 6.65 | 486.4 | 452.9 | 84.9 | 79.0 | 500 / 100 | pass |
+| xcore.xrshare_i5 | res_high_po | 5.73 | 6.65 | 486.4 | 452.9 | 84.9 | 79.0 | 500 / 100 | pass |
+| xcore.xrshare_i6 | res_high_po | 5.73 | 6.65 | 486.4 | 452.9 | 84.9 | 79.0 | 500 / 100 | pass |
+| xcore.xrshare_q1 | res_high_po | 5.73 | 6.65 | 486.4 | 453.1 | 84.9 | 79.1 | 500 / 100 | pass |
+| xcore.xrshare_q2 | res_high_po | 5.73 | 6.65 | 486.4 | 453.1 | 84.9 | 79.1 | 500 / 100 | pass |
+| xcore.xrshare_q3 | res_high_po | 5.73 | 6.65 | 486.4 | 453.1 | 84.9 | 79.1 | 500 / 100 | pass |
+| xcore.xrshare_q4 | res_high_po | 5.73 | 6.65 | 486.4 | 453.1 | 84.9 | 79.1 | 500 / 100 | pass |
+| xcore.xrshare_q5 | res_high_po | 5.73 | 6.65 | 486.4 | 453.1 | 84.9 | 79.1 | 500 / 100 | pass |
+| xcore.xrshare_q6 | res_high_po | 5.73 | 6.65 | 486.4 | 453.1 | 84.9 | 79.1 | 500 / 100 | pass |
+| xcore.xrdamp | res_generic_po | 2 | 4.27 | 156.5 | 0.2 | 78.2 | 0.1 | 500 / 100 | pass |
 | xcore.xtail.xrin | res_high_po | 1.41 | 1.85 | 100.3 | 100.3 | 71.1 | 71.1 | 500 / 100 | pass |
-| xcore.xtail.xrlv | res_high_po | 0.69 | 8.66 | 100.3 | 100.3 | 145.4 | 145.3 | 500 / 100 | over (average) |
-| xcore.xtail.xrl0 | res_high_po | 2.85 | 6.14 | 245.6 | 241.0 | 86.2 | 84.6 | 500 / 100 | pass |
-| xcore.xtail.xrl1 | res_high_po | 2.85 | 1.75 | 245.6 | 241.0 | 86.2 | 84.6 | 500 / 100 | pass |
-| xcore.xtail.xrl2 | res_high_po | 2.85 | 1.75 | 242.3 | 241.0 | 85.0 | 84.6 | 500 / 100 | pass |
-| xcore.xtail.xrl3 | res_high_po | 2.85 | 1.75 | 242.0 | 241.0 | 84.9 | 84.6 | 500 / 100 | pass |
-| xcore.xtail.xrl4 | res_high_po | 2.85 | 35.37 | 242.5 | 241.0 | 85.1 | 84.6 | 500 / 100 | pass |
-| xbuf_i.xrp1 | res_high_po | 5.73 | 13.46 | 882.0 | 502.0 | 153.9 | 87.6 | 500 / 100 | pass |
-| xbuf_i.xrp2 | res_high_po | 5.73 | 13.46 | 882.0 | 502.0 | 153.9 | 87.6 | 500 / 100 | pass |
-| xbuf_i.xrn1 | res_high_po | 5.73 | 13.46 | 882.0 | 502.0 | 153.9 | 87.6 | 500 / 100 | pass |
-| xbuf_i.xrn2 | res_high_po | 5.73 | 13.46 | 882.0 | 502.0 | 153.9 | 87.6 | 500 / 100 | pass |
-| xbuf_q.xrp1 | res_high_po | 5.73 | 13.46 | 882.4 | 502.1 | 154.0 | 87.6 | 500 / 100 | pass |
-| xbuf_q.xrp2 | res_high_po | 5.73 | 13.46 | 882.4 | 502.1 | 154.0 | 87.6 | 500 / 100 | pass |
-| xbuf_q.xrn1 | res_high_po | 5.73 | 13.46 | 882.4 | 502.0 | 154.0 | 87.6 | 500 / 100 | pass |
-| xbuf_q.xrn2 | res_high_po | 5.73 | 13.46 | 882.4 | 502.0 | 154.0 | 87.6 | 500 / 100 | pass |
+| xcore.xtail.xrlv | res_high_po | 1.41 | 18.78 | 100.3 | 100.3 | 71.1 | 71.1 | 500 / 100 | pass |
+| xcore.xtail.xrl0 | res_high_po | 5.73 | 25.16 | 242.5 | 242.0 | 42.3 | 42.2 | 500 / 100 | pass |
+| xcore.xtail.xrl1 | res_high_po | 5.73 | 10.47 | 242.1 | 242.0 | 42.2 | 42.2 | 500 / 100 | pass |
+| xcore.xtail.xrl2 | res_high_po | 5.73 | 21.25 | 242.4 | 242.0 | 42.3 | 42.2 | 500 / 100 | pass |
+| xcore.xtail.xrl3 | res_high_po | 5.73 | 21.25 | 242.1 | 242.0 | 42.3 | 42.2 | 500 / 100 | pass |
+| xcore.xtail.xrl4 | res_high_po | 5.73 | 21.25 | 242.1 | 242.0 | 42.2 | 42.2 | 500 / 100 | pass |
+| xaround.xbuf_i.xrp1 | res_high_po | 5.73 | 13.46 | 887.6 | 501.2 | 154.9 | 87.5 | 500 / 100 | pass |
+| xaround.xbuf_i.xrp2 | res_high_po | 5.73 | 13.46 | 887.6 | 501.2 | 154.9 | 87.5 | 500 / 100 | pass |
+| xaround.xbuf_i.xrn1 | res_high_po | 5.73 | 13.46 | 887.6 | 503.3 | 154.9 | 87.8 | 500 / 100 | pass |
+| xaround.xbuf_i.xrn2 | res_high_po | 5.73 | 13.46 | 887.6 | 503.3 | 154.9 | 87.8 | 500 / 100 | pass |
+| xaround.xbuf_q.xrp1 | res_high_po | 5.73 | 13.46 | 887.6 | 499.9 | 154.9 | 87.2 | 500 / 100 | pass |
+| xaround.xbuf_q.xrp2 | res_high_po | 5.73 | 13.46 | 887.6 | 499.9 | 154.9 | 87.2 | 500 / 100 | pass |
+| xaround.xbuf_q.xrn1 | res_high_po | 5.73 | 13.46 | 887.6 | 504.6 | 154.9 | 88.1 | 500 / 100 | pass |
+| xaround.xbuf_q.xrn2 | res_high_po | 5.73 | 13.46 | 887.6 | 504.6 | 154.9 | 88.1 | 500 / 100 | pass |
 
 ## ff_cold
 
-The oscillator runs at 2.270 GHz with tank amplitudes of 0.751 V (I) and 0.750 V (Q), a phase error of 0.07 degrees, I leads.
+The oscillator runs at 2.508 GHz with tank amplitudes of 0.960 V (I) and 0.960 V (Q), a phase error of 0.03 degrees, I lags.
 
 | Resistor | Type | w (um) | l (um) | Peak (uA) | Average (uA) | Peak (uA/um) | Average (uA/um) | Kit limit, peak / average (uA/um) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| xcore.xcore_i.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 166.3 | 0.4 | 475.0 | 1.3 | 500 / 100 | pass |
-| xcore.xcore_i.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 167.1 | 0.4 | 477.4 | 1.3 | 500 / 100 | pass |
-| xcore.xcore_i.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 166.3 | 0.6 | 475.1 | 1.6 | 500 / 100 | pass |
-| xcore.xcore_i.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 167.1 | 0.6 | 477.4 | 1.6 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 166.0 | 0.8 | 474.3 | 2.2 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 166.8 | 0.8 | 476.6 | 2.2 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 166.0 | 0.6 | 474.3 | 1.8 | 500 / 100 | pass |
-| xcore.xcore_q.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 166.8 | 0.6 | 476.6 | 1.8 | 500 / 100 | pass |
-| xcore.xrshare_i1 | res_high_po | 5.73 | 6.65 | 479.0 | 454.7 | 83.6 | 79.4 | 500 / 100 | pass |
-| xcore.xrshare_i2 | res_high_po | 5.73 | 6.65 | 479.0 | 454.7 | 83.6 | 79.4 | 500 / 100 | pass |
-| xcore.xrshare_i3 | res_high_po | 5.73 | 6.65 | 479.0 | 454.7 | 83.6 | 79.4 | 500 / 100 | pass |
-| xcore.xrshare_i4 | res_high_po | 5.73 | 6.65 | 479.0 | 454.7 | 83.6 | 79.4 | 500 / 100 | pass |
-| xcore.xrshare_i5 | res_high_po | 5.73 | 6.65 | 479.0 | 454.7 | 83.6 | 79.4 | 500 / 100 | pass |
-| xcore.xrshare_i6 | res_high_po | 5.73 | 6.65 | 479.0 | 454.7 | 83.6 | 79.4 | 500 / 100 | pass |
-| xcore.xrshare_q1 | res_high_po | 5.73 | 6.65 | 478.3 | 454.0 | 83.5 | 79.2 | 500 / 100 | pass |
-| xcore.xrshare_q2 | res_high_po | 5.73 | 6.65 | 478.3 | 454.0 | 83.5 | 79.2 | 500 / 100 | pass |
-| xcore.xrshare_q3 | res_high_po | 5.73 | 6.65 | 478.3 | 454.0 | 83.5 | 79.2 | 500 / 100 | pass |
-| xcore.xrshare_q4 | res_high_po | 5.73 | 6.65 | 478.3 | 454.0 | 83.5 | 79.2 | 500 / 100 | pass |
-| xcore.xrshare_q5 | res_high_po | 5.73 | 6.65 | 478.3 | 454.0 | 83.5 | 79.2 | 500 / 100 | pass |
-| xcore.xrshare_q6 | res_high_po | 5.73 | 6.65 | 478.3 | 454.0 | 83.5 | 79.2 | 500 / 100 | pass |
-| xcore.xrdamp | res_generic_po | 2 | 4.27 | 170.1 | 0.3 | 85.0 | 0.1 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 171.0 | 0.4 | 488.6 | 1.3 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 171.1 | 0.4 | 488.9 | 1.3 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 171.0 | 0.5 | 488.7 | 1.3 | 500 / 100 | pass |
+| xcore.xcore_i.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 171.1 | 0.5 | 489.0 | 1.3 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_p.xrl | res_high_po | 0.35 | 2.2 | 171.0 | 0.2 | 488.7 | 0.5 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_p.xrh | res_high_po | 0.35 | 2.2 | 171.2 | 0.2 | 489.0 | 0.5 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_n.xrl | res_high_po | 0.35 | 2.2 | 171.0 | 0.2 | 488.7 | 0.5 | 500 / 100 | pass |
+| xcore.xcore_q.xbank_n.xrh | res_high_po | 0.35 | 2.2 | 171.1 | 0.2 | 489.0 | 0.5 | 500 / 100 | pass |
+| xcore.xrshare_i1 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.7 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_i2 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.7 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_i3 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.7 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_i4 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.7 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_i5 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.7 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_i6 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.7 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_q1 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.8 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_q2 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.8 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_q3 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.8 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_q4 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.8 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_q5 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.8 | 79.4 | 500 / 100 | pass |
+| xcore.xrshare_q6 | res_high_po | 5.73 | 6.65 | 502.8 | 454.8 | 87.8 | 79.4 | 500 / 100 | pass |
+| xcore.xrdamp | res_generic_po | 2 | 4.27 | 369.3 | 0.3 | 184.7 | 0.2 | 500 / 100 | pass |
 | xcore.xtail.xrin | res_high_po | 1.41 | 1.85 | 100.7 | 100.7 | 71.4 | 71.4 | 500 / 100 | pass |
-| xcore.xtail.xrlv | res_high_po | 0.69 | 8.66 | 100.7 | 100.7 | 145.9 | 145.9 | 500 / 100 | over (average) |
-| xcore.xtail.xrl0 | res_high_po | 2.85 | 6.14 | 374.4 | 370.8 | 131.4 | 130.1 | 500 / 100 | over (average) |
-| xcore.xtail.xrl1 | res_high_po | 2.85 | 1.75 | 374.4 | 370.8 | 131.4 | 130.1 | 500 / 100 | over (average) |
-| xcore.xtail.xrl2 | res_high_po | 2.85 | 1.75 | 371.7 | 370.8 | 130.4 | 130.1 | 500 / 100 | over (average) |
-| xcore.xtail.xrl3 | res_high_po | 2.85 | 1.75 | 371.6 | 370.8 | 130.4 | 130.1 | 500 / 100 | over (average) |
-| xcore.xtail.xrl4 | res_high_po | 2.85 | 35.37 | 371.9 | 370.8 | 130.5 | 130.1 | 500 / 100 | over (average) |
-| xbuf_i.xrp1 | res_high_po | 5.73 | 13.46 | 974.5 | 507.7 | 170.1 | 88.6 | 500 / 100 | pass |
-| xbuf_i.xrp2 | res_high_po | 5.73 | 13.46 | 974.5 | 507.7 | 170.1 | 88.6 | 500 / 100 | pass |
-| xbuf_i.xrn1 | res_high_po | 5.73 | 13.46 | 974.5 | 501.5 | 170.1 | 87.5 | 500 / 100 | pass |
-| xbuf_i.xrn2 | res_high_po | 5.73 | 13.46 | 974.5 | 501.5 | 170.1 | 87.5 | 500 / 100 | pass |
-| xbuf_q.xrp1 | res_high_po | 5.73 | 13.46 | 974.5 | 506.0 | 170.1 | 88.3 | 500 / 100 | pass |
-| xbuf_q.xrp2 | res_high_po | 5.73 | 13.46 | 974.5 | 506.0 | 170.1 | 88.3 | 500 / 100 | pass |
-| xbuf_q.xrn1 | res_high_po | 5.73 | 13.46 | 974.5 | 503.3 | 170.1 | 87.8 | 500 / 100 | pass |
-| xbuf_q.xrn2 | res_high_po | 5.73 | 13.46 | 974.5 | 503.3 | 170.1 | 87.8 | 500 / 100 | pass |
+| xcore.xtail.xrlv | res_high_po | 1.41 | 18.78 | 100.7 | 100.7 | 71.4 | 71.4 | 500 / 100 | pass |
+| xcore.xtail.xrl0 | res_high_po | 5.73 | 25.16 | 376.0 | 375.2 | 65.6 | 65.5 | 500 / 100 | pass |
+| xcore.xtail.xrl1 | res_high_po | 5.73 | 10.47 | 375.4 | 375.3 | 65.5 | 65.5 | 500 / 100 | pass |
+| xcore.xtail.xrl2 | res_high_po | 5.73 | 21.25 | 375.7 | 375.3 | 65.6 | 65.5 | 500 / 100 | pass |
+| xcore.xtail.xrl3 | res_high_po | 5.73 | 21.25 | 375.5 | 375.3 | 65.5 | 65.5 | 500 / 100 | pass |
+| xcore.xtail.xrl4 | res_high_po | 5.73 | 21.25 | 375.5 | 375.3 | 65.5 | 65.5 | 500 / 100 | pass |
+| xaround.xbuf_i.xrp1 | res_high_po | 5.73 | 13.46 | 966.0 | 504.1 | 168.6 | 88.0 | 500 / 100 | pass |
+| xaround.xbuf_i.xrp2 | res_high_po | 5.73 | 13.46 | 966.0 | 504.1 | 168.6 | 88.0 | 500 / 100 | pass |
+| xaround.xbuf_i.xrn1 | res_high_po | 5.73 | 13.46 | 966.0 | 506.0 | 168.6 | 88.3 | 500 / 100 | pass |
+| xaround.xbuf_i.xrn2 | res_high_po | 5.73 | 13.46 | 966.0 | 506.0 | 168.6 | 88.3 | 500 / 100 | pass |
+| xaround.xbuf_q.xrp1 | res_high_po | 5.73 | 13.46 | 966.0 | 503.6 | 168.6 | 87.9 | 500 / 100 | pass |
+| xaround.xbuf_q.xrp2 | res_high_po | 5.73 | 13.46 | 966.0 | 503.6 | 168.6 | 87.9 | 500 / 100 | pass |
+| xaround.xbuf_q.xrn1 | res_high_po | 5.73 | 13.46 | 966.0 | 506.2 | 168.6 | 88.3 | 500 / 100 | pass |
+| xaround.xbuf_q.xrn2 | res_high_po | 5.73 | 13.46 | 966.0 | 506.2 | 168.6 | 88.3 | 500 / 100 | pass |
 
 ## Summary
 
-Over the kit's figure at one corner or more: xcore.xtail.xrl0, xcore.xtail.xrl1, xcore.xtail.xrl2, xcore.xtail.xrl3, xcore.xtail.xrl4, xcore.xtail.xrlv.
+All 36 poly resistors are within the kit's figures at both corners.
