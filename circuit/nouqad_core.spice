@@ -46,10 +46,10 @@ xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 * damping at z
 * In the odd mode z is a virtual ground and this branch carries nothing. Where the cores
 * differ, z carries second harmonic, and 100 ohm in series with 5.6 pF damps it. The value is
-* a trade. More resistance strengthens the lock (ff_cold, vcont 1.2 V: 4.4 deg/fF at 100 ohm,
-* 3.5 at 150, 3.1 at 200) but slows the escape from the kicked even mode (ss_hot, vcont 0.9 V:
-* 123 ns at 100 ohm, 182 at 150, none by 300 ns at 200), and without the branch the even
-* mode held on at vcont 0.
+* a trade, set on the schematic before the fixed tank capacitors moved to vss. More resistance
+* strengthened the lock (ff_cold, vcont 1.2 V: 4.4 deg/fF at 100 ohm, 3.5 at 150, 3.1 at 200)
+* but slowed the escape from the kicked even mode (ss_hot, vcont 0.9 V: 123 ns at 100 ohm, 182
+* at 150, none by 300 ns at 200), and without the branch the even mode held on at vcont 0.
 xrdamp z damp sky130_fd_pr__res_generic_po w=2 l=4.27
 xcdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

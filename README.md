@@ -154,9 +154,11 @@ The tests of the measurement code:
 
     make test
 
-`.ci/run` installs what it needs, builds the tables, runs `make test` and then `signoff run` on
-every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone with an empty
-HOME, before the broken-bias test was added, it took 384 s of wall time on an 8-core machine,
-364 s of it in the spec check (116 simulations), and ended in `SIGNOFF OPEN` with 8 of the 10 binding rows met on the schematic and
-`phase_error` and `model_agreement` pending. The tune bench takes 48 s of ngspice analysis time
-for its 600 ns at ff_cold, about 0.08 s of CPU for each simulated nanosecond.
+`.ci/run` installs what it needs, builds the tables, draws and extracts the core (`make build`),
+runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`. On a clean clone of commit e70d1c4 with an empty HOME on an 8-core machine it
+took 630 s of wall time and 57 CPU-minutes (3335 s user, 66 s system), 420 s of it in the spec
+check of `signoff/nouqad.toml` and 121 s in its fault run. It ended in `SIGNOFF OPEN` for
+`signoff/nouqad.toml`, with startup and model_agreement open, and `SIGNOFF PASS` for
+`signoff/nouqad_core.toml`. From the CPU time, a 2-core machine would need roughly 30 minutes
+(an estimate, not run).
