@@ -83,13 +83,13 @@ results/density.md: benches/density.sp benches/harness.spice benches/mixer_load.
 results/crossings.md: benches/phase.sp benches/harness.spice benches/mixer_load.spice scripts/crossings.py circuit/*.spice
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --out $@
 
-clean:
-	rm -rf build
-
-# lock sensitivity of the extracted core, every 0.15 V of control
-results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice build/merged/nouqad_core.spice
+# studies on the extracted core, which make extracted builds from the layout first
+results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice extracted
 	$(PYTHON) scripts/lock_sensitivity.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
 
-# phase error over 30 mismatch seeds of the extracted core, at the control where the lock is weakest
-results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice build/merged/nouqad_core.spice
+# phase error over 30 mismatch seeds, at the control where the lock is weakest
+results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice extracted
 	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --cases tt:1.8 ss_hot:1.8 ff_cold:1.8 --out $@
+
+clean:
+	rm -rf build
