@@ -33,6 +33,16 @@ def one_run(task):
         return task, str(error).split(": ", 1)[-1]
 
 
+def summary(values):
+    """Mean, sample sigma and worst of the measured runs, and the failed ones (messages)."""
+    errors = np.array([value for value in values if not isinstance(value, str)])
+    failed = [(sample, value) for sample, value in enumerate(values, start=1) if isinstance(value, str)]
+    if len(errors) == 0:
+        return None, failed
+    sigma = errors.std(ddof=1) if len(errors) > 1 else 0.0
+    return (len(errors), errors.mean(), sigma, errors.max()), failed
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=6)
@@ -61,12 +71,12 @@ def main():
     failures = []
     for corner, control in cases:
         values = [results[(corner, control, sample, circuit)] for sample in range(1, args.samples + 1)]
-        errors = np.array([value for value in values if not isinstance(value, str)])
-        failed = [(sample, value) for sample, value in enumerate(values, start=1) if isinstance(value, str)]
+        figures, failed = summary(values)
         failures += [(corner, control, sample, value) for sample, value in failed]
-        if len(errors):
-            lines.append(f"| {corner} | {control:.2f} | {len(errors)} | {errors.mean():.2f} | "
-                         f"{errors.std(ddof=1) if len(errors) > 1 else 0:.2f} | {errors.max():.2f} | {len(failed)} |")
+        if figures:
+            count, mean, sigma, worst = figures
+            lines.append(f"| {corner} | {control:.2f} | {count} | {mean:.2f} | {sigma:.2f} | "
+                         f"{worst:.2f} | {len(failed)} |")
         else:
             lines.append(f"| {corner} | {control:.2f} | 0 | | | | {len(failed)} |")
     if failures:
