@@ -20,8 +20,8 @@ xdut out_ip out_in out_qp out_qn vcont iref vdd 0 nouqad
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 
 * noise, shared until t_kick
-* In the kicked run the I and Q tanks see the same two noise currents until 50 ns, which holds the
-* cores in the even mode, and then independent ones. The ramp run has independent noise throughout.
+* In the kicked run the I and Q tanks see the same two noise currents until 50 ns and then
+* independent ones. The ramp run has independent noise throughout.
 .param amplitude=3.9u kick=50n
 vshared_p shared_p 0 dc 0 trrandom(2 20p 0 1 0)
 vshared_n shared_n 0 dc 0 trrandom(2 20p 0 1 0)
@@ -34,6 +34,17 @@ bnoise_ip xdut.i_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) 
 bnoise_in xdut.i_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_in))
 bnoise_qp xdut.q_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) * v(own_qp))
 bnoise_qn xdut.q_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_qn))
+
+* even-mode hold, released at t_kick
+* Shared noise alone does not hold the even mode, because on the drawn core the odd mode grows
+* out of it within about 20 ns. Until t_kick, 100 ohm ties i_p to q_p and i_n to q_n. The tie
+* carries nothing in the even mode and damps any I/Q difference about ten times faster than the
+* odd mode grows, with no frequency to set. Its conductance falls to zero over the 5 ns before
+* the kick, so nothing is switched and the tanks are free from t_kick on.
+.param tie=10m fade=5n
+vhold hold 0 pwl(0 {1-ramp} {kick-fade} {1-ramp} {kick} 0)
+btie_p xdut.i_p xdut.q_p i = {tie} * v(hold) * (v(xdut.i_p) - v(xdut.q_p))
+btie_n xdut.i_n xdut.q_n i = {tie} * v(hold) * (v(xdut.i_n) - v(xdut.q_n))
 
 .control
 set num_threads=1
