@@ -16,6 +16,7 @@ MAX_DRIFT_DEG = 0.2
 BAND_DEG = (85.0, 95.0)
 MAX_KICK_DEG = 1.0
 KICK_CYCLES = 5
+KICK_WINDOW = 5e-9
 AMPLITUDE_CENTER = 0.8
 NOMINAL_HZ = 2e9
 STOP_TOLERANCE = 1e-6
@@ -262,12 +263,33 @@ def time_to_quadrature(waves, start, stop, label):
     return begin[first] - start
 
 
-def kick_phase(waves, kick, stop, label):
-    _, end, phases, present, _ = cycles(waves, stop, label)
-    before = np.flatnonzero(end <= kick)[-KICK_CYCLES:]
-    if len(before) < KICK_CYCLES or not present[before].all():
+def cycle_level(time, signal, label):
+    crossings = rising_crossings(time, signal)
+    if len(crossings) < 2:
+        raise MeasureError(f"{label}: too few crossings before the kick")
+    inside = (time >= crossings[0]) & (time <= crossings[-1])
+    return time_mean(time[inside], signal[inside])
+
+
+def kick_phase(waves, kick, label):
+    # Take the crossing level from the cycles before the kick, not from the settled window:
+    # the outputs' mean shifts between the even mode and quadrature, and on the drawn core the
+    # settled level put up to 0.6 deg on an in-phase pair.
+    part = select(waves, kick - KICK_WINDOW, kick, label)
+    time = part["time"]
+    signals = []
+    for positive, negative in (("out_ip", "out_in"), ("out_qp", "out_qn")):
+        signal = differential(part, positive, negative)
+        level = cycle_level(time, signal, f"{label} {positive[4].upper()}")
+        signals.append(rising_crossings(time, signal, level))
+    i_cross, q_cross = signals
+
+    begin, end = i_cross[:-1][-KICK_CYCLES:], i_cross[1:][-KICK_CYCLES:]
+    period = end - begin
+    phases, delay = phase_offsets(begin, q_cross, period)
+    if len(begin) < KICK_CYCLES or not (np.abs(delay) <= period / 2).all():
         raise MeasureError(f"{label}: fewer than {KICK_CYCLES} whole I/Q cycles before the kick")
-    return phases[before].mean()
+    return phases.mean()
 
 
 # Benches
@@ -333,7 +355,7 @@ def bench_startup(directory, ramp_name, kick_name, stop, ramp_start, kick):
     analyze(ramp, stop, ramp_label)
     analyze(kicked, stop, kick_label)
 
-    phase = kick_phase(kicked, kick, stop, kick_label)
+    phase = kick_phase(kicked, kick, kick_label)
     if abs(phase) > MAX_KICK_DEG:
         raise MeasureError(f"{kick_label}: phase before the kick is {phase:+.3f} deg, "
                            f"beyond +/- {MAX_KICK_DEG} deg (even mode not in phase)")

@@ -372,6 +372,16 @@ def kick_run(tau=8e-9, before=0.0, seed=2):
     return make_run(stop=STARTUP_STOP, phase=settling(before, tau, KICK), begin=0.0, seed=seed)
 
 
+def kick_run_shifted(shift=0.05):
+    # Q outputs move by shift (V, differential) once the kick has passed, as a buffer's mean does
+    # between the even mode and quadrature
+    waves = kick_run()
+    after = waves["time"] > KICK + 10e-9
+    waves["out_qp"][after] += shift / 2
+    waves["out_qn"][after] -= shift / 2
+    return waves
+
+
 STARTUP_RUNS = {
     "ramp_fast": lambda: ramp_run(settling(40.0, 5e-9, RAMP_START)),
     "ramp_slow": lambda: ramp_run(settling(40.0, 15e-9, RAMP_START)),
@@ -384,6 +394,8 @@ STARTUP_RUNS = {
     "kick_slow": lambda: kick_run(15e-9),
     "kick_even": lambda: make_run(stop=STARTUP_STOP, phase=0.0, begin=0.0, seed=3),
     "kick_skewed": lambda: kick_run(before=2.0),
+    "kick_lagging": lambda: kick_run(before=-0.5),
+    "kick_shifted": kick_run_shifted,
 }
 
 
@@ -450,7 +462,44 @@ def test_startup_kick_not_in_phase(startup):
     with pytest.raises(MeasureError, match="before the kick"):
         startup("ramp_fast", "kick_skewed")
     waves = measure.read_waves(startup.folder / "kick_skewed")
-    assert measure.kick_phase(waves, KICK, STARTUP_STOP, "kick") == pytest.approx(2.0, abs=0.05)
+    assert measure.kick_phase(waves, KICK, "kick") == pytest.approx(2.0, abs=0.05)
+
+
+def test_startup_kick_phase_sign(startup):
+    figures = startup("ramp_fast", "kick_lagging")
+    assert figures["kick_phase_deg"] == pytest.approx(-0.5, abs=0.05)
+
+
+def test_startup_kick_level_from_even_mode(startup):
+    # Taken from the settled window, the level would put about 1.8 deg on this in-phase pair
+    figures = startup("ramp_fast", "kick_shifted")
+    assert figures["kick_phase_deg"] == pytest.approx(0.0, abs=0.1)
+    waves = measure.read_waves(startup.folder / "kick_shifted")
+    _, _, phases, _, _ = measure.cycles(waves, STARTUP_STOP, "kick")
+    assert abs(phases[:90].mean()) > 1.0
+
+
+def test_startup_kick_needs_q_before_the_kick():
+    waves = kick_run()
+    early = (waves["time"] > KICK - 2e-9) & (waves["time"] <= KICK)
+    waves["out_qp"][early] = waves["out_qn"][early] = 1.5
+    with pytest.raises(MeasureError, match="fewer than 5 whole I/Q cycles"):
+        measure.kick_phase(waves, KICK, "kick")
+
+
+def test_startup_kick_without_q():
+    waves = kick_run()
+    waves["out_qp"] = waves["out_qn"] = np.full_like(waves["time"], 1.5)
+    with pytest.raises(MeasureError, match="kick Q: too few crossings"):
+        measure.kick_phase(waves, KICK, "kick")
+
+
+def test_startup_kick_window_not_covered():
+    waves = kick_run()
+    late = waves["time"] >= KICK - 2e-9
+    waves = {name: values[late] for name, values in waves.items()}
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.kick_phase(waves, KICK, "kick")
 
 
 # Command line
