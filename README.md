@@ -51,7 +51,7 @@ and sample of its row. The whole list of open rows is in `signoff/pending`.
 | I/Q phase error without mismatch, five controls | 0.47 degree, tt | at most 5 degrees |
 | I/Q phase error, worst of 8 mismatch samples, 3 controls, 4 corners | 4.10 degrees, ff_cold, vcont 1.8 V, sample 1 | at most 5 degrees |
 | Time to quadrature, ramp start | 105.7 ns, ss_hot, vcont 1.8 V | at most 200 ns |
-| Time to quadrature, kicked even mode | not measured (the even mode cannot be held on the drawn core, see below) | at most 200 ns |
+| Time to quadrature, kicked even mode | 78.2 ns, ss_hot, vcont 1.8 V (`signoff sim`, not yet a `signoff run`) | at most 200 ns |
 | Supply power, buffers included | 17.75 mW, tt | at most 30 mW |
 | Largest device voltage | 1.85 V, ff_cold | 1.95 V (plan) |
 | Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.13 degree, ff_cold | at most 5 degrees |
@@ -69,10 +69,11 @@ Two planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
 (`tests/faults/buffer_q_input.patch`, fails function_tt with 44.9 degrees) and a layout slip
 that shorts the share resistors (`tests/faults/layout_share_short.patch`, fails LVS of the core).
 
-The kicked start holds both cores in phase with a shared noise drive until 50 ns. On the drawn
-core the odd mode now grows out of that state within about 20 ns by itself, so the bench's check
-that the cores are in phase before the kick fails in 10 of 12 runs, and the startup row stays
-open until the bench has another way to set up the even mode.
+The kicked start holds both cores in phase until 50 ns with a bench tie of 100 ohm from i_p to
+q_p and from i_n to q_n, whose conductance falls to zero over the 5 ns before the kick. Shared
+noise alone no longer holds the even mode on the drawn core, because the odd mode grows out of it
+within about 20 ns (doc/failures.md). With the tie the cores are within 0.04 degree of each other
+before the kick at every corner and control.
 
 ### Run time
 

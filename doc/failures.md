@@ -179,5 +179,44 @@ the netlist (before the layout followed, same devices):
 2. The kick at 9 ns: the check passed at vcont 0 (kicked start 18 to 21 ns) and at ss_cold and
    ff_cold, vcont 1.8 V, but failed at tt and ss_hot, vcont 1.8 V (1.3 and 1.9 degrees before the
    kick).
+3. A bench source near the even-mode frequency, driving i_p and q_p in phase and i_n and q_n in
+   antiphase through 1 kohm with a 1 V swing, fading out over the 5 ns before the kick (tt,
+   vcont 0.9 V, the current extraction, kicked start alone through `scripts/run_deck.py`). At 2.22 GHz, the even-mode frequency there, the phase
+   crept to 1.0 degree by 45 ns and read 1.8 degrees over the cycles before the kick. At 2.06
+   GHz the cores were not held at all (83 degrees). Each core locks to the source, but the two
+   are held to each other only weakly, and the source would need its own frequency at every
+   corner and control, so injection was dropped.
 
-The row stays open until the bench holds the even mode some other way.
+   A tie between the tanks does hold the even mode. The bench connects 100 ohm from i_p to q_p
+   and from i_n to q_n until the kick, and its conductance falls linearly to zero over the 5 ns
+   before 50 ns. In the even mode the tie carries no current, so the cores run at their own
+   even-mode frequency and amplitude, while any I/Q difference is damped about ten times faster
+   than the odd mode grows. With 50 ohm the result at tt, vcont 0.9 V, was the same.
+
+The tie exposed a bias in the check itself. The phase before the kick was read at the crossing
+level of the settled quadrature window, and the outputs' mean differs between the two modes. At
+tt, vcont 0.9 V, the tanks were in phase to 0.005 degree while the check read 0.47 degree, and
+over the twelve runs it read up to 0.59 degree (ss_cold, vcont 1.8 V). The measurement now takes
+each output's level from the whole cycles in the 5 ns before the kick, and the same runs read
+0.04 degree or less. The 1 degree limit is unchanged.
+
+With the tie, `signoff sim signoff/nouqad.toml startup` passes at every corner and control on
+the drawn core:
+
+| Corner | vcont (V) | t_quad_ramp_ns | t_quad_kick_ns | kick_phase_deg |
+|---|---|---|---|---|
+| tt | 0.0 | 85.4 | 23.9 | +0.034 |
+| tt | 0.9 | 85.9 | 22.8 | +0.037 |
+| tt | 1.8 | 89.7 | 77.7 | 0.000 |
+| ss_hot | 0.0 | 84.3 | 23.2 | +0.035 |
+| ss_hot | 0.9 | 87.7 | 24.2 | +0.028 |
+| ss_hot | 1.8 | 105.7 | 78.2 | 0.000 |
+| ss_cold | 0.0 | 80.0 | 21.4 | +0.040 |
+| ss_cold | 0.9 | 81.0 | 21.0 | +0.034 |
+| ss_cold | 1.8 | 89.6 | 67.2 | 0.000 |
+| ff_cold | 0.0 | 82.9 | 25.3 | +0.036 |
+| ff_cold | 0.9 | 83.3 | 25.0 | +0.032 |
+| ff_cold | 1.8 | 91.6 | 70.3 | -0.001 |
+
+The kicked start is slowest at vcont 1.8 V (67 to 78 ns), about three times as long as at the
+lower controls. The buffers were schematic in these runs, as in every row.
