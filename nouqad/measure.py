@@ -123,10 +123,24 @@ def time_mean(time, values):
 
 def rising_crossings(time, signal, level=None):
     if level is None:
-        level = time_mean(time, signal)
+        level = periodic_mean(time, signal)
     index = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def periodic_mean(time, signal):
+    """Mean over the whole periods between the first and last rising crossing of the plain mean.
+
+    A window that ends part way through a period pulls the plain mean off the centre of the
+    wave by up to a few mV, which moves the crossings by a few tenths of a degree.
+    """
+    level = time_mean(time, signal)
+    index = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
+    if len(index) < 2 or index[-1] - index[0] < 2:
+        return level
+    span = slice(index[0], index[-1] + 1)
+    return time_mean(time[span], signal[span])
 
 
 def frequency(crossings, label):

@@ -529,3 +529,10 @@ def test_cli_needs_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["phase", "--stop", "200e-9", "run.txt"]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_periodic_mean_ignores_a_part_period():
+    time = np.linspace(0, 20e-9, 20001)
+    signal = 0.1 + 0.8 * np.sin(2 * np.pi * 2.23e9 * time + 0.3)
+    assert abs(measure.time_mean(time, signal) - 0.1) > 3e-3
+    assert measure.periodic_mean(time, signal) == pytest.approx(0.1, abs=2e-4)
