@@ -3,17 +3,24 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings lock spread clean
+.PHONY: all build gmid model test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings lock spread mismatch64 records clean
 
 all: build
 
-build: gmid extracted
+build: gmid model extracted
 
 gmid: build/gmid/.done
 
 build/gmid/.done: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py build/gmid
 	touch $@
+
+# Verilog-A model, compiled for ngspice
+model: build/model/nouqad.osdi
+
+build/model/nouqad.osdi: model/nouqad.va
+	mkdir -p build/model
+	openvaf model/nouqad.va -o $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -54,6 +61,8 @@ ramp: results/ramp_vs_op.txt
 density: results/density.md
 lock: results/lock_sensitivity.md
 spread: results/mismatch_spread.md
+mismatch64: results/mismatch_64.md
+records: results/model_tuning.md
 crossings: results/crossings.md
 
 results/coupling.txt: benches/coupling.sp circuit/*.spice
@@ -90,6 +99,14 @@ results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circui
 # phase error over 30 mismatch seeds, at the control where the lock is weakest
 results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice extracted
 	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --cases tt:1.8 ss_hot:1.8 ff_cold:1.8 --out $@
+
+# 64 seeds at tt and at the phase row's worst corner and control; about an hour of CPU
+results/mismatch_64.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice extracted
+	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --samples 64 --every --cases tt:1.8 ff_cold:1.8 --out $@
+
+# the model over the whole control range at every corner, with transistor points
+results/model_tuning.md: model/nouqad.va nouqad/model.py scripts/model_records.py benches/model_*.sp circuit/*.spice extracted
+	$(PYTHON) scripts/model_records.py --core build/merged/nouqad_core.spice --jobs 4 --out results/model_tuning
 
 clean:
 	rm -rf build
