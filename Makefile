@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings lock spread mismatch64 records clean
+.PHONY: all build gmid model test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings crossings-extracted lock spread mismatch64 records clean
 
 all: build
 
@@ -44,9 +44,14 @@ extracted: layout
 	$(PYTHON) scripts/merge_devices.py build/extracted/nouqad_core.spice build/merged/nouqad_core.spice
 
 # picture of the drawn core for the documents
-.PHONY: layout-png
+.PHONY: layout-png plots
 layout-png:
 	$(PYTHON) scripts/layout_png.py build/layout/nouqad_core.gds doc/nouqad_core.png
+
+# datasheet plots, from results/model_tuning.csv, results/mismatch_64.md, the phase row of the
+# last whole sign-off run in build/signoff/nouqad, and a startup run of their own
+plots: extracted layout-png
+	$(PYTHON) scripts/plots.py --core build/merged/nouqad_core.spice --out doc
 
 # design studies, recorded in results/
 critical:
@@ -64,6 +69,7 @@ spread: results/mismatch_spread.md
 mismatch64: results/mismatch_64.md
 records: results/model_tuning.md
 crossings: results/crossings.md
+crossings-extracted: results/crossings_extracted.md
 
 results/coupling.txt: benches/coupling.sp circuit/*.spice
 	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --out $@
@@ -91,6 +97,9 @@ results/density.md: benches/density.sp benches/harness.spice benches/mixer_load.
 
 results/crossings.md: benches/phase.sp benches/harness.spice benches/mixer_load.spice scripts/crossings.py circuit/*.spice
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --out $@
+
+results/crossings_extracted.md: benches/phase.sp benches/harness.spice benches/mixer_load.spice scripts/crossings.py circuit/*.spice extracted
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --dir build/crossings_extracted --out $@
 
 # studies on the extracted core, which make extracted builds from the layout first
 results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice extracted

@@ -33,11 +33,12 @@ stands in ``signoff/pending``.
      - Node initial conditions cannot set up an even-mode start, since ngspice holds each ``.ic``
        node through 1e10 S.
      - serious
-     - Both cores see the same two seeded noise currents until t_kick = 50 ns, then independent
-       ones. The even mode is at full amplitude within 10 ns of the operating point. The I/Q
-       phase over the five cycles before t_kick must lie within 1 degree of zero. With t_kick at
-       80 ns the odd mode grew out of rounding error at ff_cold, vcont 1.8 V, and the check
-       failed (2.6 degrees), so the kick was moved earlier.
+     - Until t_kick = 50 ns the bench ties i_p to q_p and i_n to q_n through 100 ohm, and the
+       tie's conductance falls to zero over the 5 ns before the kick, so the cores run in the
+       even mode at their own frequency and amplitude and are free from the kick on. The I/Q
+       phase over the five cycles before t_kick must lie within 1 degree of zero, read at the
+       even mode's own crossing level. Shared noise alone held the even mode on the schematic
+       but not on the drawn core (X2).
      - The startup bench prints ``kick_phase_deg`` at every corner and control and fails beyond
        1 degree.
    * - R3
@@ -221,9 +222,64 @@ stands in ``signoff/pending``.
        deg/fF (or no lock) to under 1 deg/fF at the top of the band.
      - The core configuration's row, the phase row and ``make lock`` on the extracted core.
    * - X2
-     - With the even mode now strongly unstable, the startup bench cannot hold it before the kick
-       on the extracted core: the cores reach quadrature within about 30 ns while both see the
-       same noise.
+     - With the even mode now strongly unstable, the startup bench could not hold it before the
+       kick on the extracted core: the cores reached quadrature within about 30 ns while both saw
+       the same noise.
      - moderate
-     - Open. The kicked start needs another way to set up the even mode.
-     - The startup row (listed as open).
+     - The bench holds the even mode with a fading tie between the tanks (R2). The kicked start
+       then reaches quadrature in 21 to 78 ns, slowest at vcont 1.8 V.
+     - The startup row at every corner and control.
+   * - V1
+     - The core's large-signal capacitance depends on the drive frequency: at tt, vcont 0.9 V it
+       falls 1 % from 1.9 to 2.0 GHz, and at vcont 0 it dips and rises again between 2.0 and 2.3
+       GHz, because the coupling network's response at twice the drive moves with it. A model
+       characterised at 2 GHz alone would miss the top of the band by about 1 %.
+     - serious
+     - The model bench drives the core twice: first at 2 GHz for a first resonance at each
+       control, then at that frequency for the capacitance and conductance that the model uses.
+     - The model_agreement row at every corner (0.17 to 0.25 % in ``signoff sim``).
+   * - V2
+     - The model is characterised on one side of the I tank (the p-side current under a
+       differential drive, and the p-side tank inductor) and so assumes that p and n, and I and
+       Q, are alike. A slip that breaks the p/n symmetry of both tanks keeps the quadrature but
+       moves the frequency away from the model.
+     - moderate
+     - None in the design, the symmetry is the design's. The agreement row shows such a slip.
+     - The fault ``tank_inductor_n`` (n-side tank inductors at 1.3 nH): 3.1 % at tt in a
+       direct run of the model bench on a patched copy.
+   * - V3
+     - A cubic conductance a v^2 - b cannot follow the core over the whole band: the core's
+       conductance steepens with amplitude towards vcont 1.8 V. With a and b fitted at vcont 0.9
+       V alone, the model started so slowly at 1.6 to 1.8 V that its phase had not settled after
+       60 ns.
+     - minor
+     - a and b are fitted by least squares over the settled amplitudes of every control, and the
+       model runs 100 ns. Its amplitude still falls to 0.49 V at tt, vcont 1.8 V, where the
+       transistors hold 0.61 V. The model's capacitance is taken at each control's own settled
+       amplitude, so the frequency does not depend on that fit.
+     - The model bench prints model and circuit amplitudes at 0.3, 0.9 and 1.5 V, and ``make
+       records`` lists both over the band.
+   * - V4
+     - Zero crossings were taken at the plain mean of a 20 ns window, which ends part way
+       through a cycle. On the symmetric model this read 0.31 degree of phase error where the
+       fundamentals were 90.000 degrees apart.
+     - moderate
+     - The crossing level is the mean over the whole periods between the first and last
+       crossing.
+     - ``tests/test_measure.py`` (a part-period window) and ``tests/test_model.py`` (the model in
+       quadrature).
+   * - V5
+     - The Leeson estimate takes the device noise from ``.noise`` at the balanced operating
+       point, where the pair's gm is largest, and treats the two tanks as one. It is an estimate
+       and reads pessimistic, with a noise factor of 7 to 9.
+     - minor
+     - None, it is labelled as an estimate wherever it is shown.
+     - The phase_noise stretch row (-120.1 to -120.9 dBc/Hz at 1 MHz in ``signoff sim``).
+   * - V6
+     - Kvco over 0.3 to 1.5 V spans a ratio of 190 to 570, since the varactor groups turn on
+       between 1.0 and 1.8 V and the top of the band hardly tunes.
+     - minor
+     - None. It is a stretch row, and a flatter curve would need more groups with gate levels
+       spread lower, which puts a bank edge on the swing peaks inside the band and weakens the
+       lock there (M2). Listed as unmet.
+     - The kvco_ratio stretch row and ``make records`` (``results/model_tuning.md``).

@@ -33,8 +33,8 @@ AGREEMENT_CONTROLS = (0.3, 0.9, 1.5)
 KVCO_CONTROLS = tuple(round(0.3 + 0.05 * step, 2) for step in range(25))
 NOISE_CONTROL = 0.9
 NOISE_OFFSET_HZ = 1e6
-MODEL_START = 30e-9
-MODEL_STOP = 60e-9
+MODEL_START = 70e-9
+MODEL_STOP = 100e-9
 CIRCUIT_STOP = 200e-9
 
 
@@ -143,18 +143,23 @@ def coupling_strength(capacitance_late, capacitance_early, amplitude, frequency,
     return 4 * omega * (capacitance_late - capacitance_early) / (change * amplitude ** 2)
 
 
-def van_der_pol(amplitude, conductance, slope, coupling):
-    """a and b of f(v) = a v^2 - b that give the core's conductance and its slope at amplitude.
+def van_der_pol(amplitudes, conductances, coupling):
+    """a and b of f(v) = a v^2 - b from the core's conductance at its settled amplitudes.
 
-    At quadrature the describing function of f(v) v + k v_q^2 v is -b + (3 a / 4 + k / 4) A^2.
+    At quadrature the describing function of f(v) v + k v_q^2 v is -b + (3 a / 4 + k / 4) A^2,
+    fitted over the controls by least squares.
     """
-    a = (slope - coupling * amplitude / 2) / (1.5 * amplitude)
-    b = (0.75 * a + coupling / 4) * amplitude ** 2 - conductance
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    conductances = np.asarray(conductances, dtype=float)
+    if len(amplitudes) < 2 or np.ptp(amplitudes) == 0:
+        raise ModelError("the Van der Pol fit needs two settled amplitudes or more")
+    matrix = np.column_stack([-np.ones_like(amplitudes), amplitudes ** 2])
+    (b, square), *_ = np.linalg.lstsq(matrix, conductances, rcond=None)
+    a = (square - coupling / 4) / 0.75
     if a <= 0 or b <= 0:
-        raise ModelError(f"the core's conductance {conductance * 1e3:.4f} mS with slope "
-                         f"{slope * 1e3:.4f} mS/V at {amplitude:.3f} V gives a = {a:.4g}, "
-                         f"b = {b:.4g}, which cannot oscillate as a Van der Pol tank")
-    return a, b
+        raise ModelError(f"the core's conductance over amplitudes {list(np.round(amplitudes, 3))} V "
+                         f"gives a = {a:.4g}, b = {b:.4g}, which cannot oscillate as a Van der Pol tank")
+    return float(a), float(b)
 
 
 def leeson(noise_density, conductance, amplitude, frequency, quality, offset, temperature):
@@ -407,8 +412,9 @@ def characterise(runner, temperature):
     curve, fit_error = fit_capacitance(CONTROLS, [table[control]["capacitance"] for control in CONTROLS])
     centre = table[middle]
     passive_conductance = passive[middle].real
-    a, b = van_der_pol(centre["amplitude"], centre["conductance"] - passive_conductance,
-                       centre["slope"], coupling)
+    a, b = van_der_pol([table[control]["amplitude"] for control in CONTROLS],
+                       [table[control]["conductance"] - passive[control].real for control in CONTROLS],
+                       coupling)
     names = ("c_min", "c_slope", "c_low", "v_low", "w_low", "c_high", "v_high", "w_high")
     parameters = {"l": inductance, "r_series": resistance, "r_parallel": 1 / passive_conductance,
                   **dict(zip(names, curve)), "a": a, "b": b, "k": coupling}

@@ -51,6 +51,7 @@ def main():
                         help="corner:vcont")
     parser.add_argument("--core", required=True, help="netlist that stands for circuit/nouqad_core.spice")
     parser.add_argument("--out", default="results/mismatch_spread.md")
+    parser.add_argument("--every", action="store_true", help="list the figure of every seed")
     args = parser.parse_args()
 
     circuit = TOP / "circuit"
@@ -79,6 +80,16 @@ def main():
                          f"{worst:.2f} | {len(failed)} |")
         else:
             lines.append(f"| {corner} | {control:.2f} | 0 | | | | {len(failed)} |")
+    if args.every:
+        lines += ["", "Every seed (deg, or the reason that the run gave no figure):", "",
+                  "| Seed | " + " | ".join(f"{corner}, {control:.2f} V" for corner, control in cases) + " |",
+                  "|---|" + "---|" * len(cases)]
+        for sample in range(1, args.samples + 1):
+            cells = []
+            for corner, control in cases:
+                value = results[(corner, control, sample, circuit)]
+                cells.append(value if isinstance(value, str) else f"{value:.2f}")
+            lines.append(f"| {sample} | " + " | ".join(cells) + " |")
     if failures:
         lines += ["", "Failed runs:", ""]
         lines += [f"- {corner}, vcont {control:.2f} V, seed {sample}: {value}" for corner, control, sample, value in failures]

@@ -126,16 +126,19 @@ def test_coupling_strength_recovers_k_and_its_sign():
         pytest.approx(-k)
 
 
-def test_van_der_pol_reproduces_conductance_and_slope():
-    a, b, k, amplitude = 1.3e-3, 3.4e-3, 2.4e-3, 0.85
-    conductance = -b + (0.75 * a + k / 4) * amplitude ** 2
-    slope = (1.5 * a + k / 2) * amplitude
-    assert model.van_der_pol(amplitude, conductance, slope, k) == pytest.approx((a, b))
+def test_van_der_pol_recovers_a_and_b():
+    a, b, k = 1.3e-3, 3.4e-3, 2.4e-3
+    amplitudes = np.array([0.6, 0.7, 0.85, 0.9])
+    conductances = -b + (0.75 * a + k / 4) * amplitudes ** 2
+    assert model.van_der_pol(amplitudes, conductances, k) == pytest.approx((a, b))
+    assert model.van_der_pol(amplitudes[::-1], conductances[::-1], k) == pytest.approx((a, b))
 
 
-def test_van_der_pol_refuses_a_falling_conductance():
+def test_van_der_pol_refuses_a_falling_conductance_or_one_amplitude():
     with pytest.raises(ModelError):
-        model.van_der_pol(0.8, -2e-3, -1e-3, 2e-3)
+        model.van_der_pol([0.6, 0.9], [-1e-3, -2e-3], 2e-3)
+    with pytest.raises(ModelError):
+        model.van_der_pol([0.8, 0.8], [-1e-3, -1e-3], 2e-3)
 
 
 def test_leeson_of_a_noiseless_core():

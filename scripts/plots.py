@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Datasheet plots: tuning, amplitude, phase error with mismatch, and a kicked start."""
+
+import argparse
+import csv
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import run_deck
+from nouqad import measure
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+STARTUP_STOP = 300e-9
+STARTUP_KICK = 50e-9
+STARTUP_CONTROL = 0.9
+
+
+def read_tuning(path):
+    """Model and circuit points per corner from the model records."""
+    points = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            key = (row["corner"], row["source"])
+            points.setdefault(key, []).append((float(row["vcont_v"]), float(row["freq_ghz"]),
+                                               float(row["amplitude_v"])))
+    if not points:
+        raise SystemExit(f"{path}: no points")
+    return {key: np.array(sorted(values)) for key, values in points.items()}
+
+
+def plot_tuning(points, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        model = points.get((corner, "model"))
+        circuit = points.get((corner, "circuit"))
+        if model is None or circuit is None:
+            raise SystemExit(f"no model or circuit points for {corner}")
+        axes.plot(model[:, 0], model[:, 1], color=COLOURS[corner], label=f"{corner}, model")
+        axes.plot(circuit[:, 0], circuit[:, 1], "o", color=COLOURS[corner], mfc="none",
+                  label=f"{corner}, transistors")
+    axes.axhline(2.0, color="grey", lw=0.8, ls=":")
+    axes.set_xlabel("vcont (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Tuning curve, extracted core, model lines")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_amplitude(points, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        model = points[(corner, "model")]
+        circuit = points[(corner, "circuit")]
+        axes.plot(model[:, 0], model[:, 2], color=COLOURS[corner], label=f"{corner}, model")
+        axes.plot(circuit[:, 0], circuit[:, 2], "o", color=COLOURS[corner], mfc="none",
+                  label=f"{corner}, transistors")
+    for limit in (0.5, 1.1):
+        axes.axhline(limit, color="grey", lw=0.8, ls=":")
+    axes.set_xlabel("vcont (V)")
+    axes.set_ylabel("tank amplitude, differential peak (V)")
+    axes.set_title("Tank amplitude, extracted core")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def read_phase_row(path):
+    """Phase error of every corner, control and sample from a sign-off run's values.csv."""
+    values = {}
+    pattern = re.compile(r"(\w+) vcont=([\d.]+) sample (\d+)")
+    with open(path) as handle:
+        for row in csv.reader(handle):
+            if not row or row[0] != "phase_error":
+                continue
+            match = pattern.fullmatch(row[1])
+            if not match:
+                raise SystemExit(f"{path}: cannot read {row[1]!r}")
+            values.setdefault(match.group(1), []).append((float(match.group(2)), float(row[2])))
+    if not values:
+        raise SystemExit(f"{path}: no phase_error rows; run make signoff first")
+    return values
+
+
+def read_seeds(path):
+    """Per-seed phase errors from the 64-seed record; failed runs are left out and counted."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        start = next(number for number, line in enumerate(lines) if line.startswith("| Seed |"))
+    except StopIteration:
+        raise SystemExit(f"{path}: no table of seeds") from None
+    names = [cell.strip() for cell in lines[start].strip("|").split("|")][1:]
+    seeds = {name: [] for name in names}
+    failed = {name: 0 for name in names}
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip("|").split("|")][1:]
+        for name, cell in zip(names, cells):
+            try:
+                seeds[name].append(float(cell))
+            except ValueError:
+                failed[name] += 1
+    return seeds, failed
+
+
+def plot_phase(row, seeds, failed, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 4), gridspec_kw={"width_ratios": [3, 2]})
+    for offset, corner in zip((-0.03, -0.01, 0.01, 0.03), CORNERS):
+        points = np.array(row.get(corner, []))
+        if len(points) == 0:
+            raise SystemExit(f"no phase_error rows for {corner}")
+        left.plot(points[:, 0] + offset, points[:, 1], "o", ms=3, color=COLOURS[corner], label=corner)
+    left.axhline(5.0, color="grey", lw=0.8, ls=":")
+    left.set_xlabel("vcont (V)")
+    left.set_ylabel("I/Q phase error (degrees)")
+    left.set_title("8 mismatch samples per point")
+    left.legend(fontsize=7)
+    left.grid(alpha=0.3)
+    bins = np.arange(0, 5.25, 0.25)
+    for name, values in seeds.items():
+        label = f"{name} ({len(values)} runs" + (f", {failed[name]} failed)" if failed[name] else ")")
+        right.hist(values, bins=bins, histtype="step", label=label)
+    right.set_xlabel("I/Q phase error (degrees)")
+    right.set_ylabel("seeds")
+    right.set_title("64 seeds")
+    right.legend(fontsize=7)
+    figure.suptitle("I/Q phase error at the buffer outputs, extracted core")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def run_startup(core):
+    """The startup bench at tt on the given core; returns the kicked run's waves."""
+    top = run_deck.ROOT / "build" / "plots"
+    shutil.rmtree(top, ignore_errors=True)
+    circuit = top / "circuit"
+    shutil.copytree(run_deck.ROOT / "circuit", circuit)
+    shutil.copy(core, circuit / "nouqad_core.spice")
+    deck = (run_deck.ROOT / "benches" / "startup.sp").read_text().replace(".include circuit/",
+                                                                         f".include {circuit}/")
+    (top / "startup.sp").write_text(deck)
+    run_deck.run(top / "startup.sp", "tt", top, {"vcont": STARTUP_CONTROL})
+    return measure.load_run(top, "startup_kick", STARTUP_STOP)
+
+
+def plot_startup(waves, out):
+    start, _, phase, present, _ = measure.cycles(waves, STARTUP_STOP, "startup_kick")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot(start[present] * 1e9, phase[present], ".", ms=2)
+    axes.axvline(STARTUP_KICK * 1e9, color="grey", lw=0.8, ls="--")
+    for level in (85, 90, 95, -85, -90, -95):
+        axes.axhline(level, color="grey", lw=0.5, ls=":")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("phase of I over Q (degrees)")
+    axes.set_title(f"Start from the held even mode, tt, vcont {STARTUP_CONTROL} V, extracted core")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tuning", default="results/model_tuning.csv")
+    parser.add_argument("--values", default="build/signoff/nouqad/spec/values.csv",
+                        help="values.csv of a whole sign-off run")
+    parser.add_argument("--seeds", default="results/mismatch_64.md")
+    parser.add_argument("--core", default="build/merged/nouqad_core.spice")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args()
+    out = Path(args.out)
+
+    points = read_tuning(args.tuning)
+    plot_tuning(points, out / "tuning.png")
+    plot_amplitude(points, out / "amplitude.png")
+    seeds, failed = read_seeds(args.seeds)
+    plot_phase(read_phase_row(args.values), seeds, failed, out / "phase_error.png")
+    try:
+        waves = run_startup(args.core)
+    except (RuntimeError, measure.MeasureError) as error:
+        raise SystemExit(f"startup run failed: {error}") from None
+    plot_startup(waves, out / "startup.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
