@@ -28,8 +28,12 @@ reports which one came up. CML buffers drive the mixer load.
  q_p/q_n -> CML buffer Q -> out_qp/out_qn -> mixer load
 ```
 
-The core is drawn by a script and signed off on its extraction. The Verilog-A model, the second
-planted circuit fault and the datasheet are still to come.
+The core is drawn by a script and signed off on its extraction, and a Verilog-A model of two
+coupled Van der Pol tanks, characterised on the drawn core at every corner, carries the long
+sweeps and the phase-noise estimate. The datasheet for designers who place Nouqad beside a mixer
+is [doc/datasheet.md](doc/datasheet.md).
+
+Nouqad has no logic, so there is no RTL, no RTL bench, no reset test and no OpenROAD flow.
 
 ![Layout of nouqad_core](doc/nouqad_core.png)
 

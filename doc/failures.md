@@ -220,3 +220,31 @@ the drawn core:
 
 The kicked start is slowest at vcont 1.8 V (67 to 78 ns), about three times as long as at the
 lower controls. The buffers were schematic in these runs, as in every row.
+
+## The model's phase had not settled at the bottom of the band
+
+The first model records failed at every corner between vcont 1.64 and 1.8 V: the model's phase
+drifted by 0.21 to 0.28 degree between the two halves of its last 20 ns. The Van der Pol
+conductance had been fitted at the settled amplitude of vcont 0.9 V alone, which left only
+0.3 mS of net negative conductance at small amplitude near vcont 1.8 V, where the inductors'
+loss is largest, so the model started in tens of ns. a and b are now fitted over the settled
+amplitudes of every control, and the model runs 100 ns. The records then settle everywhere. The
+model's amplitude at vcont 1.8 V stays low (0.49 V against 0.61 V at tt), because a cubic
+conductance cannot follow the core over the whole band.
+
+## A crossing level off the centre of the wave
+
+The model of two identical tanks read 0.31 degree of phase error in the tune measurement while
+its fundamentals were 90.000 degrees apart. The crossing level was the plain mean of the 20 ns
+window, which ends part way through a cycle and so sits a few mV off the centre of the wave. The
+level is now the mean over the whole periods between the first and last crossing. Every phase
+figure moves by up to a few tenths of a degree with it.
+
+## A drawn slip never reached the model bench
+
+The first planted fault for the model was a slip in the layout script that leaves one fixed tank
+capacitor out on the n side of both cores. `make extracted` refused it, since the extraction step
+compares the drawn devices with the schematic, so the slip never reached the netlist that the
+model bench simulates. The fault is now a slip in the schematic outside the drawn core, the n-side
+tank inductors entered as 1.3 nH. A direct run of the model bench on a patched copy at tt read
+3.1 % between the model and the circuit.
