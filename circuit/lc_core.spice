@@ -2,7 +2,7 @@
 .subckt lc_core p n s vcont vb_low vb_high vdd vss
 
 * cross-coupled pair
-* 180 um each carries 1.36 mA at gm/ID 14.2 (7.6 uA/um, L 0.15, tt), gm Rp 3.6 at tt and 2.6 at ss_hot
+* 180 um each carries 1.36 mA at gm/ID 14.2 (7.6 uA/um, L 0.15, 5 um fingers, tt), gm Rp 3.6 at tt and 2.6 at ss_hot
 xm1 p n s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 xm2 n p s vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 

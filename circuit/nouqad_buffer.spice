@@ -20,9 +20,9 @@ XM1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=10 ad=2.9 as=3.48
 XM2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * Tail, 20 mirror units
-* Same unit as the tail mirror: gm/ID 8.2 at L 0.18, 33 uA/um (tt)
+* Same unit as the tail mirror: gm/ID 8.2 at L 0.18, 33 uA/um (3 um fingers, tt)
 XMC tail cbias mid vss sky130_fd_pr__nfet_01v8 L=0.18 W=60 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-* Same unit as the tail mirror: gm/ID 9.9 at L 0.5, 8.3 uA/um (tt)
+* Same unit as the tail mirror: gm/ID 10.0 at L 0.5, 8.3 uA/um (12 um fingers, tt)
 XML mid nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=240 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
 
 .ends nouqad_buffer

@@ -13,15 +13,15 @@
 * w=1.41 keeps them at 71 uA/um, under the kit's preferred 100 uA/um.
 XRIN iref cbias vss sky130_fd_pr__res_high_po w=1.41 l=1.85
 XRLV cbias nbias vss sky130_fd_pr__res_high_po w=1.41 l=18.78
-* gm/ID 8.2 at L 0.18, 33 uA/um, ft 30 GHz (tt)
+* gm/ID 8.2 at L 0.18, 33 uA/um, ft 30 GHz (3 um fingers, vds 0.5 V, tt)
 XMRC nbias cbias nref vss sky130_fd_pr__nfet_01v8 L=0.18 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* gm/ID 9.9 at L 0.5, 8.3 uA/um, vdsat 0.16 V (tt)
+* gm/ID 10.0 at L 0.5, 8.3 uA/um, vdsat 0.16 V (12 um fingers, vds 0.3 V, tt)
 XMRL nref nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Output, 54 units
-* gm/ID 8.2 at L 0.18, 33 uA/um (tt), short and narrow for about 125 fF at z
+* gm/ID 8.2 at L 0.18, 33 uA/um (3 um fingers, tt), short and narrow for about 125 fF at z
 XMOC z cbias nout vss sky130_fd_pr__nfet_01v8 L=0.18 W=162 nf=54 ad=23.49 as=24.36 pd=177.66 ps=184.24
-* gm/ID 9.9 at L 0.5, 8.3 uA/um, gm/gds 28 (tt)
+* gm/ID 10.0 at L 0.5, 8.3 uA/um, gm/gds 28 (12 um fingers, vds 0.3 V, tt)
 XMOL nout nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=648 nf=54 ad=93.96 as=97.44 pd=663.66 ps=688.24
 
 * Cascode gate decoupling

@@ -25,9 +25,10 @@ VDS_VALUES = (0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2)
 VGS_STOP = 1.8
 VGS_STEP = 0.01
 
-# Characterisation device: 4 fingers of 2 um, so the density includes the
-# sidewall and overlap shares of a typical multi-finger layout.
-FINGER_WIDTH = 2.0
+# Characterisation devices: 4 fingers of each width that the circuits use (2 um buffer
+# input, 3 um mirror cascodes, 5 um pair, 12 um mirror bottoms), so the density includes the
+# sidewall and overlap shares of a multi-finger layout.
+FINGER_WIDTHS = (2.0, 3.0, 5.0, 12.0)
 FINGERS = 4
 
 OP_PARAMS = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgso", "cgdo", "cgbo", "capbd")
@@ -68,12 +69,14 @@ def op_vector(device, index, param):
     return f"@m.{instance_name(device, index)}.msky130_fd_pr__{device}[{param}]"
 
 
+def geometry(finger):
+    width = finger * FINGERS
+    ad, as_, pd, ps = diffusion(width, FINGERS)
+    return f"W={width:g} nf={FINGERS} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}"
+
+
 def write_deck(path, corner, data_file):
     section, temp = CORNERS[corner]
-    width = FINGER_WIDTH * FINGERS
-    ad, as_, pd, ps = diffusion(width, FINGERS)
-    geometry = f"W={width:g} nf={FINGERS} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}"
-
     lines = [f"gm/ID characterisation {corner}",
              f".lib {model_library()} {section}",
              f".temp {temp}",
@@ -83,18 +86,20 @@ def write_deck(path, corner, data_file):
     index = 0
     points = []
     for device in DEVICES:
-        for length in LENGTHS:
-            for vds in VDS_VALUES:
-                name = instance_name(device, index)
-                if device.startswith("n"):
-                    lines.append(f"vd{index} d{index} 0 {vds:g}")
-                    lines.append(f"{name} d{index} g 0 0 sky130_fd_pr__{device} L={length:g} {geometry}")
-                else:
-                    lines.append(f"vd{index} d{index} 0 {-vds:g}")
-                    lines.append(f"{name} d{index} gp 0 0 sky130_fd_pr__{device} L={length:g} {geometry}")
-                saves.extend(op_vector(device, index, p) for p in OP_PARAMS)
-                points.append((device, length, vds, index))
-                index += 1
+        for finger in FINGER_WIDTHS:
+            for length in LENGTHS:
+                for vds in VDS_VALUES:
+                    name = instance_name(device, index)
+                    shape = f"L={length:g} {geometry(finger)}"
+                    if device.startswith("n"):
+                        lines.append(f"vd{index} d{index} 0 {vds:g}")
+                        lines.append(f"{name} d{index} g 0 0 sky130_fd_pr__{device} {shape}")
+                    else:
+                        lines.append(f"vd{index} d{index} 0 {-vds:g}")
+                        lines.append(f"{name} d{index} gp 0 0 sky130_fd_pr__{device} {shape}")
+                    saves.extend(op_vector(device, index, p) for p in OP_PARAMS)
+                    points.append((device, finger, length, vds, index))
+                    index += 1
 
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -105,7 +110,7 @@ def write_deck(path, corner, data_file):
         lines.append("save " + " ".join(saves[start:start + 8]))
     lines.append(f"dc vg 0 {VGS_STOP:g} {VGS_STEP:g}")
     # wrdata takes a long vector list badly, so we write one file per device
-    for device, length, vds, index in points:
+    for device, finger, length, vds, index in points:
         vectors = " ".join(op_vector(device, index, p) for p in OP_PARAMS)
         lines.append(f"wrdata {data_file}.{index} {vectors}")
     lines.append(".endc")
@@ -134,7 +139,7 @@ def read_data(path):
     return header, columns
 
 
-def table_rows(device, corner, length, vds, header, columns):
+def table_rows(device, corner, finger, length, vds, header, columns):
     scale = columns[header[0]]
     values = {}
     for param in OP_PARAMS:
@@ -142,7 +147,7 @@ def table_rows(device, corner, length, vds, header, columns):
         if len(matches) != 1:
             raise RuntimeError(f"{device} {corner}: vector {param} missing")
         values[param] = columns[matches[0]]
-    width = FINGER_WIDTH * FINGERS
+    width = finger * FINGERS
     rows = []
     for k, vg in enumerate(scale):
         current = abs(values["id"][k])
@@ -198,10 +203,10 @@ def build(out_dir):
             failed.append(f"{corner}: ngspice exit {process.returncode}, see {work / (corner + '.log')}")
             continue
         try:
-            for device, length, vds, index in points:
+            for device, finger, length, vds, index in points:
                 header, columns = read_data(work / f"{corner}.dat.{index}")
                 tables.setdefault((device, corner), []).extend(
-                    table_rows(device, corner, length, vds, header, columns))
+                    table_rows(device, corner, finger, length, vds, header, columns))
         except RuntimeError as error:
             failed.append(f"{corner}: {error}")
     if failed:
@@ -269,12 +274,17 @@ def lookup(argv):
     group.add_argument("--vgs", type=float)
     group.add_argument("--id-per-um", type=float, help="current density in A/um")
     parser.add_argument("--vds", type=float, default=0.6)
+    parser.add_argument("--finger", type=float, default=2.0, help="finger width in um")
     parser.add_argument("--dir", type=Path, default=DEFAULT_OUT)
     args = parser.parse_args(argv)
 
     rows = load_table(args.dir, args.device, args.corner)
     numeric = [name for name in COLUMNS if name not in ("device", "corner")]
     rows = [{name: float(row[name]) for name in numeric} for row in rows]
+    if args.finger not in FINGER_WIDTHS:
+        raise SystemExit(f"gmid: finger {args.finger:g} um not in table, have "
+                         f"{', '.join(f'{finger:g}' for finger in FINGER_WIDTHS)}")
+    rows = [row for row in rows if abs(row["w_um"] / row["nf"] - args.finger) < 1e-6]
     rows = [row for row in rows if abs(row["l_um"] - args.length) < 1e-6]
     if not rows:
         raise SystemExit(f"gmid: length {args.length:g} not in table, have {', '.join(str(l) for l in LENGTHS)}")
@@ -296,7 +306,7 @@ def lookup(argv):
     result = {name: interpolate(args.vds, below, above, found[0][name], found[1][name])
               for name in found[0]}
 
-    print(f"{args.device} {args.corner} L={args.length:g} um, vds={args.vds:g} V")
+    print(f"{args.device} {args.corner} L={args.length:g} um, {args.finger:g} um fingers, vds={args.vds:g} V")
     print(f"gm_id = {result['gm_id']:.3g} 1/V")
     print(f"id_per_um = {result['id_per_um'] * 1e6:.4g} uA/um")
     print(f"vgs = {result['vgs']:.4g} V")
@@ -317,7 +327,7 @@ def main(argv):
         argv = argv[1:]
     parser = argparse.ArgumentParser(
         prog="gmid.py",
-        epilog="lookup: gmid.py lookup DEVICE CORNER LENGTH (--gm-id | --vgs | --id-per-um) [--vds]")
+        epilog="lookup: gmid.py lookup DEVICE CORNER LENGTH (--gm-id | --vgs | --id-per-um) [--vds] [--finger]")
     parser.add_argument("out_dir", nargs="?", type=Path, default=DEFAULT_OUT)
     args = parser.parse_args(argv)
     return build(args.out_dir)

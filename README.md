@@ -141,7 +141,7 @@ ramp` (ramp start against the operating-point start), `make buffer`, `make densi
 over width of every poly resistor), `make crossings` (the phase bench at the crossings of the
 ranges), `make lock` (lock sensitivity of the extracted core every 0.15 V) and `make spread` (30
 mismatch seeds of the extracted core). `make gmid` builds the gm/ID tables that the
-size comments quote, and `python3 scripts/gmid.py lookup nfet_01v8 tt 0.15 --gm-id 12` reads them.
+size comments quote, for the 2, 3, 5 and 12 um fingers that the circuits use, and `python3 scripts/gmid.py lookup nfet_01v8 tt 0.15 --gm-id 12 --finger 5` reads them.
 
 ## Setting up
 
