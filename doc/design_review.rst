@@ -237,7 +237,8 @@ stands in ``signoff/pending``.
      - serious
      - The model bench drives the core twice: first at 2 GHz for a first resonance at each
        control, then at that frequency for the capacitance and conductance that the model uses.
-     - The model_agreement row at every corner (0.17 to 0.25 % in ``signoff sim``).
+     - The model_agreement row at every corner (0.17 to 0.25 % in the sign-off run of CI on
+       e65e5fc).
    * - V2
      - The model is characterised on one side of the I tank (the p-side current under a
        differential drive, and the p-side tank inductor) and so assumes that p and n, and I and
@@ -245,8 +246,8 @@ stands in ``signoff/pending``.
        moves the frequency away from the model.
      - moderate
      - None in the design, the symmetry is the design's. The agreement row shows such a slip.
-     - The fault ``tank_inductor_n`` (n-side tank inductors at 1.3 nH): 3.1 % at tt in a
-       direct run of the model bench on a patched copy.
+     - The fault ``tank_inductor_n`` (n-side tank inductors at 1.3 nH), caught by the
+       model_agreement row with 3.1 to 3.3 % in the sign-off run of CI on e65e5fc.
    * - V3
      - A cubic conductance a v^2 - b cannot follow the core over the whole band: the core's
        conductance steepens with amplitude towards vcont 1.8 V. With a and b fitted at vcont 0.9
@@ -274,7 +275,8 @@ stands in ``signoff/pending``.
        and reads pessimistic, with a noise factor of 7 to 9.
      - minor
      - None, it is labelled as an estimate wherever it is shown.
-     - The phase_noise stretch row (-120.1 to -120.9 dBc/Hz at 1 MHz in ``signoff sim``).
+     - The phase_noise stretch row (-120.1 to -120.8 dBc/Hz at 1 MHz in the sign-off run of
+       CI on e65e5fc).
    * - V6
      - Kvco over 0.3 to 1.5 V spans a ratio of 190 to 570, since the varactor groups turn on
        between 1.0 and 1.8 V and the top of the band hardly tunes.

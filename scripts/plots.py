@@ -40,40 +40,22 @@ def read_tuning(path):
     return {key: np.array(sorted(values)) for key, values in points.items()}
 
 
-def plot_tuning(points, out):
+def plot_over_control(points, column, label, title, limits, out):
+    """Model lines and transistor points per corner; column 1 is frequency, 2 amplitude."""
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
         model = points.get((corner, "model"))
         circuit = points.get((corner, "circuit"))
         if model is None or circuit is None:
             raise SystemExit(f"no model or circuit points for {corner}")
-        axes.plot(model[:, 0], model[:, 1], color=COLOURS[corner], label=f"{corner}, model")
-        axes.plot(circuit[:, 0], circuit[:, 1], "o", color=COLOURS[corner], mfc="none",
+        axes.plot(model[:, 0], model[:, column], color=COLOURS[corner], label=f"{corner}, model")
+        axes.plot(circuit[:, 0], circuit[:, column], "o", color=COLOURS[corner], mfc="none",
                   label=f"{corner}, transistors")
-    axes.axhline(2.0, color="grey", lw=0.8, ls=":")
-    axes.set_xlabel("vcont (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curve, extracted core, model lines")
-    axes.legend(fontsize=7, ncol=2)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
-
-
-def plot_amplitude(points, out):
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for corner in CORNERS:
-        model = points[(corner, "model")]
-        circuit = points[(corner, "circuit")]
-        axes.plot(model[:, 0], model[:, 2], color=COLOURS[corner], label=f"{corner}, model")
-        axes.plot(circuit[:, 0], circuit[:, 2], "o", color=COLOURS[corner], mfc="none",
-                  label=f"{corner}, transistors")
-    for limit in (0.5, 1.1):
+    for limit in limits:
         axes.axhline(limit, color="grey", lw=0.8, ls=":")
     axes.set_xlabel("vcont (V)")
-    axes.set_ylabel("tank amplitude, differential peak (V)")
-    axes.set_title("Tank amplitude, extracted core")
+    axes.set_ylabel(label)
+    axes.set_title(title)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -189,8 +171,10 @@ def main():
     out = Path(args.out)
 
     points = read_tuning(args.tuning)
-    plot_tuning(points, out / "tuning.png")
-    plot_amplitude(points, out / "amplitude.png")
+    plot_over_control(points, 1, "frequency (GHz)", "Tuning curve, extracted core, model lines",
+                      (2.0,), out / "tuning.png")
+    plot_over_control(points, 2, "tank amplitude, differential peak (V)",
+                      "Tank amplitude, extracted core, model lines", (0.5, 1.1), out / "amplitude.png")
     seeds, failed = read_seeds(args.seeds)
     plot_phase(read_phase_row(args.values), seeds, failed, out / "phase_error.png")
     try:

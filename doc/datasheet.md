@@ -1,0 +1,220 @@
+# Nouqad datasheet
+
+Nouqad is a 2 GHz quadrature LC oscillator on SKY130 for the LO ports of a receive or transmit
+mixer. It gives two differential outputs, I and Q, 90 degrees apart without trimming, and tunes
+from about 1.9 to 2.2 GHz with one control voltage. There is no logic in it: it needs a supply, a
+100 uA reference current and the control.
+
+## How the quadrature arises
+
+Nouqad holds two identical cross-coupled NMOS LC cores, I and Q. The common-source node of each
+core swings at twice the carrier. The two nodes (x for I, y for Q) are joined by two coupling
+inductors and a MIM capacitor that resonate near 4 GHz, and the tail current enters at their
+midpoint z. Two modes can run:
+
+- In the even mode both cores run in phase, x and y swing together, and z carries the second
+  harmonic into the damping branch and the tail.
+- In the odd mode x and y swing in antiphase. Their second harmonics then cancel at z, which is a
+  virtual ground, and the coupling network loads the cores least. Antiphase at twice the carrier
+  means 90 degrees at the carrier.
+
+Above a critical tail current the odd mode wins, so the cores settle in quadrature. The second
+harmonic fixes only the magnitude of the phase difference: I leading Q and I lagging Q are equally
+stable, and which one comes up depends on noise at power-up. The radio reads the sequence once and
+swaps I and Q in baseband if needed.
+
+## Block diagram
+
+```
+          vdd                      vdd
+      Lt  |  Lt                Lt  |  Lt            Lt = 1.5 nH, Q = 10 at 2 GHz
+ i_p -LLL-+-LLL- i_n      q_p -LLL-+-LLL- q_n
+  |  varactor bank |       |  varactor bank |
+  +---M1 >< M2-----+       +---M3 >< M4-----+     fixed MIMs from each side to vss
+         |                         |
+      75R || 3.9p               75R || 3.9p       current sharing between the cores
+         |x                        |y
+         +--LLL--+--LLL------------+              Lc = 0.4 nH, Q = 10 at 4 GHz
+         |       |z                |
+         +-------|----||-----------+              Cc = 2.1 pF
+                 |    Cc
+                 +--100R--5.6p--vss               damping of z
+                 |
+           cascoded tail mirror, 54 x iref
+ i_p/i_n -> CML buffer I -> out_ip/out_in -> mixer LO port
+ q_p/q_n -> CML buffer Q -> out_qp/out_qn -> mixer LO port
+```
+
+The drawn core (nouqad_core) holds both LC cores with their varactor banks, the share resistors,
+Cc, the damping branch and the tail mirror with its bias ladder. The six inductors are lumped
+models with a Q of 10 and are placed outside the drawn core, as are the two CML buffers.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.7 to 1.9 V |
+| vss | supply | ground |
+| iref | input | 100 uA reference current, sunk into the mirror from vdd |
+| vcont | input | tuning control, 0 to 1.8 V. It drives the varactors' channels only, so it draws no DC current. Frequency falls as vcont rises. |
+| out_ip, out_in | output | I buffer, differential, to the mixer's LO port |
+| out_qp, out_qn | output | Q buffer, differential |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.7 to 1.9 V, from a source of 50 mohm |
+| Temperature | 0 to 85 C |
+| Process | SKY130 tt, ss (res and cap high), ff (res and cap low) |
+| Reference current | 100 uA from a source of 1 Mohm or more |
+| Control | 0 to 1.8 V, through the synthesiser's loop filter (tested with 1 kohm and 20 pF) |
+| Load on each output | one mixer LO port: two nfet_01v8 switch gates (10 um, L 0.15) with their channel at 0.6 V, and 76 fF of wiring and input, plus 20 fF of wire |
+| Load on each tank node | the buffer input and 50 fF of wire, both included in every figure |
+
+## Electrical characteristics
+
+Every row holds over the four corners of the table below, with the drawn core's extraction
+(parallel fingers merged) and the buffers as schematic, unless the row says otherwise. "Model"
+rows come from the Verilog-A model characterised on the drawn core at each corner.
+
+| Corner | Process | Supply | Temperature | Res, cap |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.7 V | 85 C | high |
+| ss_cold | ss | 1.7 V | 0 C | high |
+| ff_cold | ff | 1.9 V | 0 C | low |
+
+Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean
+clone of commit e65e5fc, on the drawn core's extraction with schematic buffers. "Records" come
+from the make targets named, on the same extraction.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Frequency, top of the band | vcont 0 | 2.142 (ss_hot) | 2.233 | 2.329 (ff_cold) | GHz | sign-off, tune |
+| Frequency, bottom of the band | vcont 1.8 V | 1.814 (ss_hot) | 1.883 | 1.959 (ff_cold) | GHz | sign-off, tune |
+| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 15.9 (ss_cold) | 17.5 | 18.5 (ff_cold) | % | sign-off, tune |
+| Kvco | vcont 0.3 to 1.5 V | 1.0 (ss_cold, near 0.3 V) | 1.4 to 624 | 669 (ff_cold) | MHz/V | model, `make records` |
+| Kvco max over min | vcont 0.3 to 1.5 V | 192 (ss_hot) | 421 | 571 (ss_cold) | | model, sign-off |
+| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.563 (ss_hot, 1.8 V) | 0.600 to 0.868 | 0.886 (ff_cold, 0) | V | sign-off, tune |
+| Buffer output, differential peak | 0.8 V differential peak in, 2 GHz | 0.70 (ff_cold) | 0.80 | 0.86 (ss_cold) | V | schematic, `make buffer` |
+| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.11 | 0.15 (ss_cold) | degree | sign-off, tune |
+| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.8 V | | 3.42 (1.8 V) | 4.15 (ff_cold, 1.8 V) | degree | sign-off, phase |
+| I/Q phase error, sigma over 64 seeds | vcont 1.8 V | | 0.81 | 0.91 (ff_cold) | degree | `make mismatch64` |
+| Time to quadrature, supply ramp | vcont 0, 0.9, 1.8 V | 80.0 (ss_cold) | 85.4 to 89.7 | 105.7 (ss_hot, 1.8 V) | ns | sign-off, startup |
+| Time to quadrature, from the even mode | vcont 0, 0.9, 1.8 V | 21.0 (ss_cold) | 22.8 to 77.7 | 78.2 (ss_hot, 1.8 V) | ns | sign-off, startup |
+| Supply power, buffers included | vcont 0, 0.9, 1.8 V | | 17.75 | | mW | sign-off, tune |
+| Largest voltage across a device | over the run | | 1.77 | 1.85 (ff_cold) | V | sign-off, tune |
+| Phase noise at 1 MHz offset (estimate) | vcont 0.9 V | -120.8 (ss_cold) | -120.6 | -120.1 (ss_hot) | dBc/Hz | model, sign-off |
+| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.17 (ss_hot) | 0.23 | 0.25 (ff_cold) | % | model, sign-off |
+
+The specification's limits are met at every corner: f_min below and f_max above 2 GHz, a tuning
+range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, at most 5 degrees of phase error with
+mismatch, quadrature within 200 ns from either start, at most 30 mW at tt and a model within 1 %.
+The two stretch rows come from the model: the phase-noise estimate meets -110 dBc/Hz, and the
+Kvco ratio misses 2.5 by far, because the varactors tune mostly between 1.0 and 1.8 V.
+
+## Sequence and start-up
+
+Either sequence can come up. The tune bench reports it as `sequence` (+1 when I leads Q), and
+the phase error is the distance of the phase's magnitude from 90 degrees, whichever the
+sequence. The runs above came up in both: at tt, for example, I led Q at vcont 0 and lagged at
+the other four controls. We expect the radio to read the sequence once after power-up
+and swap I and Q in baseband when I lags.
+
+Nouqad starts in quadrature from a supply ramp and from the even mode. The startup bench ramps
+the supply, the reference and the control together over 10 ns. For the second start it holds both
+cores in the even mode until 50 ns with a 100 ohm tie between the tanks, which fades to nothing
+over the last 5 ns, and then lets them go. The tie is bench stimulus only.
+
+![Kicked start](startup.png)
+
+## Tuning and the model
+
+![Tuning curve](tuning.png)
+
+The model (`model/nouqad.va`) is two Van der Pol tanks. Each is a differential inductance with
+its series loss, a control-dependent capacitance C(vcont), a parallel loss and a conductance
+f(v) = a v^2 - b, and each tank sees k v_other^2 v_own of coupling, which makes the quadrature
+mode the stable one. The model bench (`python3 -m nouqad.model`) takes the parameters at each
+corner from block simulations of the drawn core:
+
+| Parameter | Taken from |
+|---|---|
+| l, r_series | AC of the tank inductor as the oscillator places it (two in series) |
+| r_parallel | AC of the I tank with the tail off, vcont 0.9 V |
+| C(vcont) | the I tank's p-side current with both cores driven in quadrature, at the tank's own resonance and settled amplitude, every 0.1 V, fitted with a floor, a slope and one step for each varactor group |
+| a, b | the same drive at 0.45, 0.7 and 0.95 V: the conductance at the settled amplitude of each control, fitted over the controls |
+| k | the same drive at vcont 0.9 V with Q lagging by 80 and by 100 degrees |
+
+The model then runs in ngspice (compiled with OpenVAF) and is compared with the whole transistor
+circuit at vcont 0.3, 0.9 and 1.5 V. The model assumes that both cores and both sides of each
+tank are alike, as drawn. `make records` runs the model from 0 to 1.8 V in 20 mV steps at every
+corner (`results/model_tuning.md`).
+
+At every corner the model stays within 0.25 % of the transistors over the whole band
+(`results/model_tuning.md`, seven controls from 0 to 1.8 V). Kvco is a few MHz/V below vcont
+0.9 V and rises to 520 to 670 MHz/V between 1.4 and 1.5 V, so a synthesiser loop around Nouqad should keep
+vcont between about 1.0 and 1.8 V, where the band below 2.1 GHz lies, or allow for that gain
+change.
+
+The fitted parameters at tt, from the model bench of the sign-off run:
+
+| Parameter (tt) | Value |
+|---|---|
+| l, r_series | 3 nH, 3.77 ohm |
+| r_parallel | 6.2 kohm |
+| C(vcont) | 1.686 pF at vcont 0, 1.695 pF at 0.9 V, 2.353 pF at 1.8 V |
+| a, b | 1.41 mA/V^3, 3.53 mS |
+| k | 2.55 mA/V^3 |
+
+## Amplitude
+
+![Tank amplitude](amplitude.png)
+
+The tank amplitude falls from about 0.87 V at the top of the band to 0.56 to 0.64 V at vcont
+1.8 V, where the inductors' loss is largest against the tank's lower impedance. The model's
+cubic conductance follows the transistors to within about 1 % up to vcont 1.2 V and 5 % at 1.5 V,
+and reads 13 to 20 % low at 1.8 V (`results/model_tuning.md`), which does not move its
+frequency.
+
+## Phase error and mismatch
+
+![I/Q phase error](phase_error.png)
+
+Without mismatch the phase error stays under 0.15 degree. With the kit's mismatch it is largest
+at the bottom of the band, where the lock between the cores is weakest: the 8 fixed samples of
+the phase row stay under 0.7 degree at vcont 0 and 0.9 V and reach 4.15 degrees at ff_cold,
+vcont 1.8 V. Over 64 seeds at vcont 1.8 V (`results/mismatch_64.md`) the sigma is 0.81 degree at
+tt and 0.91 degree at ff_cold, the worst seeds read 3.39 and 4.09 degrees, and one ff_cold seed
+drifted by 0.23 degree within its last 20 ns and gave no figure. The plot's left half is the
+phase row of the sign-off run above.
+
+## Phase noise (estimate)
+
+ngspice has no periodic noise analysis, so the phase noise is a Leeson estimate, not a
+simulation. The device noise is the `.noise` short-circuit current of the core at its operating
+point (both tanks held at vdd, vcont 0.9 V, 2 GHz), the tank noise is that of the inductor loss,
+Q is the tank's loaded Q, and the amplitude is the model's. The balanced operating point has the
+pair's largest gm, so the estimate reads pessimistic, and it treats the two coupled tanks as one.
+
+| Corner | Tank Q | Noise factor | Phase noise at 1 MHz (estimate) |
+|---|---|---|---|
+| tt | 10.4 | 7.6 | -120.6 dBc/Hz |
+| ss_hot | 9.9 | 7.1 | -120.1 dBc/Hz |
+| ss_cold | 10.0 | 7.9 | -120.8 dBc/Hz |
+| ff_cold | 10.9 | 8.7 | -120.3 dBc/Hz |
+
+These come from the model bench of the sign-off run above.
+
+## Layout
+
+![Layout of nouqad_core](nouqad_core.png)
+
+The drawn core is 507.6 by 216.4 um (0.110 mm2) in SKY130 with metal 1 to 5 and MIM capacitors.
+Core I is on the left and core Q is its mirror image about the vertical axis, with x, y and z on
+the axis. The pair of each core is common-centroid (ABBA over BAAB), the varactor sides of each
+core are mirror images, and the tail and its bias ladder sit at the bottom. Every port of nouqad_core is labelled: the tank nodes i_p, i_n, q_p and q_n for the
+inductors and buffers, x, y and z for the coupling inductors, vcont, iref, the buffer bias lines
+nbias and cbias, vdd and vss. It has no DRC errors and matches its schematic in LVS (`signoff run
+signoff/nouqad_core.toml`).
