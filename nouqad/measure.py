@@ -277,14 +277,6 @@ def time_to_quadrature(waves, start, stop, label):
     return begin[first] - start
 
 
-def cycle_level(time, signal, label):
-    crossings = rising_crossings(time, signal)
-    if len(crossings) < 2:
-        raise MeasureError(f"{label}: too few crossings before the kick")
-    inside = (time >= crossings[0]) & (time <= crossings[-1])
-    return time_mean(time[inside], signal[inside])
-
-
 def kick_phase(waves, kick, label):
     # Take the crossing level from the cycles before the kick, not from the settled window:
     # the outputs' mean shifts between the even mode and quadrature, and on the drawn core the
@@ -293,9 +285,10 @@ def kick_phase(waves, kick, label):
     time = part["time"]
     signals = []
     for positive, negative in (("out_ip", "out_in"), ("out_qp", "out_qn")):
-        signal = differential(part, positive, negative)
-        level = cycle_level(time, signal, f"{label} {positive[4].upper()}")
-        signals.append(rising_crossings(time, signal, level))
+        crossings = rising_crossings(time, differential(part, positive, negative))
+        if len(crossings) < 2:
+            raise MeasureError(f"{label} {positive[4].upper()}: too few crossings before the kick")
+        signals.append(crossings)
     i_cross, q_cross = signals
 
     begin, end = i_cross[:-1][-KICK_CYCLES:], i_cross[1:][-KICK_CYCLES:]

@@ -2,7 +2,6 @@
 """The phase bench once at each crossing of the supply, temperature and process ranges."""
 
 import argparse
-import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -97,12 +96,9 @@ def main():
     deck = DECK
     netlist = "the schematic (make crossings)"
     if args.core:
-        circuit = Path(args.dir).resolve() / "circuit"
-        shutil.rmtree(circuit, ignore_errors=True)
-        shutil.copytree(ROOT / "circuit", circuit)
-        shutil.copy(args.core, circuit / "nouqad_core.spice")
+        circuit = run_deck.copy_circuit(Path(args.dir).resolve(), args.core)
         deck = Path(args.dir).resolve() / "phase.sp"
-        deck.write_text(DECK.read_text().replace(".include circuit/", f".include {circuit}/"))
+        deck.write_text(run_deck.on_circuit(DECK.read_text(), circuit))
         netlist = f"the drawn core ({args.core}) with schematic buffers (make crossings-extracted)"
     tasks = [(crossing, control, deck, args.dir) for crossing in CROSSINGS for control in CONTROLS]
     with ProcessPoolExecutor(args.jobs) as pool:

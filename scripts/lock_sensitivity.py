@@ -24,8 +24,7 @@ def prepare(folder, circuit, offset_ff):
     """Copy of the phase bench with a differential capacitor across the I tank."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    deck = (run_deck.ROOT / "benches" / "phase.sp").read_text()
-    deck = deck.replace(".include circuit/", f".include {circuit}/")
+    deck = run_deck.on_circuit((run_deck.ROOT / "benches" / "phase.sp").read_text(), circuit)
     if offset_ff:
         # a capacitor across the tank is twice its value on each side in the differential mode
         deck = deck.replace("xnoise ", f"coffset xdut.i_p xdut.i_n {offset_ff}f\nxnoise ", 1)
@@ -81,12 +80,8 @@ def main():
     label = Path(args.core).stem if args.core else circuit.name
     top = run_deck.ROOT / "build" / "lock_sensitivity" / re.sub(r"\W+", "_", label)
     if args.core:
-        core = Path(args.core).resolve()
-        copy = top / "circuit"
-        shutil.rmtree(copy, ignore_errors=True)
-        shutil.copytree(circuit, copy)
-        shutil.copy(core, copy / "nouqad_core.spice")
-        circuit, source = copy, f"the drawn core ({Path(args.core)})"
+        circuit = run_deck.copy_circuit(top, Path(args.core).resolve(), source=circuit)
+        source = f"the drawn core ({Path(args.core)})"
     else:
         source = f"the schematic ({circuit.relative_to(run_deck.ROOT) if circuit.is_relative_to(run_deck.ROOT) else circuit})"
     tasks = [(corner, control, offset, circuit, top)

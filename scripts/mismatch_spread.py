@@ -24,8 +24,8 @@ def one_run(task):
     folder = TOP / f"{corner}_{control}" / f"sample_{sample}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    deck = (run_deck.ROOT / "benches" / "phase.sp").read_text().replace(".include circuit/", f".include {circuit}/")
-    (folder / "phase.sp").write_text(deck)
+    (folder / "phase.sp").write_text(run_deck.on_circuit((run_deck.ROOT / "benches" / "phase.sp").read_text(),
+                                                         circuit))
     try:
         run_deck.run(folder / "phase.sp", corner, folder, {"vcont": control}, sample=sample)
         return task, measure.bench_phase(folder, "phase.dat", STOP)["phase_error_deg"]
@@ -54,10 +54,7 @@ def main():
     parser.add_argument("--every", action="store_true", help="list the figure of every seed")
     args = parser.parse_args()
 
-    circuit = TOP / "circuit"
-    shutil.rmtree(circuit, ignore_errors=True)
-    shutil.copytree(run_deck.ROOT / "circuit", circuit)
-    shutil.copy(args.core, circuit / "nouqad_core.spice")
+    circuit = run_deck.copy_circuit(TOP, args.core)
 
     cases = [(corner, float(control)) for corner, control in (case.split(":") for case in args.cases)]
     tasks = [(corner, control, sample, circuit) for corner, control in cases

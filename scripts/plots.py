@@ -133,12 +133,9 @@ def run_startup(core):
     """The startup bench at tt on the given core; returns the kicked run's waves."""
     top = run_deck.ROOT / "build" / "plots"
     shutil.rmtree(top, ignore_errors=True)
-    circuit = top / "circuit"
-    shutil.copytree(run_deck.ROOT / "circuit", circuit)
-    shutil.copy(core, circuit / "nouqad_core.spice")
-    deck = (run_deck.ROOT / "benches" / "startup.sp").read_text().replace(".include circuit/",
-                                                                         f".include {circuit}/")
-    (top / "startup.sp").write_text(deck)
+    circuit = run_deck.copy_circuit(top, core)
+    (top / "startup.sp").write_text(run_deck.on_circuit((run_deck.ROOT / "benches" / "startup.sp").read_text(),
+                                                        circuit))
     run_deck.run(top / "startup.sp", "tt", top, {"vcont": STARTUP_CONTROL})
     return measure.load_run(top, "startup_kick", STARTUP_STOP)
 

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -63,6 +64,21 @@ def deck_text(deck, corner, params, sample=0):
                 if kept:
                     body.append(".param " + " ".join(kept))
     return "\n".join([lines[0]] + header(corner, params, sample) + body) + "\n"
+
+
+def copy_circuit(folder, core=None, source=ROOT / "circuit"):
+    """A copy of the circuit files in folder/circuit, with nouqad_core.spice replaced by core if given."""
+    circuit = Path(folder) / "circuit"
+    shutil.rmtree(circuit, ignore_errors=True)
+    shutil.copytree(source, circuit)
+    if core:
+        shutil.copy(core, circuit / "nouqad_core.spice")
+    return circuit
+
+
+def on_circuit(text, circuit):
+    """A bench deck's text with its circuit/ includes taken from the folder circuit instead."""
+    return text.replace(".include circuit/", f".include {circuit}/")
 
 
 def run(deck, corner_name, directory, params=None, timeout=1800, corner=None, sample=0):

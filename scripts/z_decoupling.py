@@ -31,14 +31,13 @@ VARIANTS = {
 
 
 def prepare(label, bench, folder):
-    circuit = folder / "circuit"
     shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(run_deck.ROOT / "circuit", circuit)
+    circuit = run_deck.copy_circuit(folder)
     core = circuit / "nouqad_core.spice"
     core.write_text(VARIANTS[label](core.read_text()))
     deck = (run_deck.ROOT / "benches" / f"{bench}.sp").read_text()
     copy = folder / f"{bench}.sp"
-    copy.write_text(deck.replace(".include circuit/", f".include {circuit}/"))
+    copy.write_text(run_deck.on_circuit(deck, circuit))
     return copy
 
 

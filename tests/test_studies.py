@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import density
 import lock_sensitivity
 import mismatch_spread
+import run_deck
 
 
 def run(phase, amplitude_i=0.80, amplitude_q=0.78):
@@ -81,3 +82,34 @@ def test_density_verdict_per_width(peak, average, expected):
 def test_density_unknown_resistor_fails():
     with pytest.raises(KeyError):
         density.verdict({"type": "nokit_res", "w": 1.0, "peak_ua": 1.0, "average_ua": 1.0})
+
+
+# Circuit copies for the studies on the drawn core
+
+def test_copy_circuit_swaps_only_the_core(tmp_path):
+    core = tmp_path / "drawn.spice"
+    core.write_text("* drawn core\n")
+    circuit = run_deck.copy_circuit(tmp_path / "run", core)
+    assert circuit == tmp_path / "run" / "circuit"
+    assert (circuit / "nouqad_core.spice").read_text() == "* drawn core\n"
+    kept = run_deck.ROOT / "circuit" / "nouqad.spice"
+    assert (circuit / "nouqad.spice").read_text() == kept.read_text()
+
+
+def test_copy_circuit_without_core_keeps_the_schematic(tmp_path):
+    circuit = run_deck.copy_circuit(tmp_path)
+    schematic = run_deck.ROOT / "circuit" / "nouqad_core.spice"
+    assert (circuit / "nouqad_core.spice").read_text() == schematic.read_text()
+
+
+def test_copy_circuit_missing_core_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run_deck.copy_circuit(tmp_path, tmp_path / "absent.spice")
+
+
+def test_on_circuit_moves_every_circuit_include(tmp_path):
+    text = ".include circuit/nouqad.spice\n.include benches/harness.spice\n.include circuit/tail.spice\n"
+    moved = run_deck.on_circuit(text, tmp_path)
+    assert moved.splitlines() == [f".include {tmp_path}/nouqad.spice", ".include benches/harness.spice",
+                                  f".include {tmp_path}/tail.spice"]
+
