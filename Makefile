@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings crossings-extracted lock spread mismatch64 records clean
+.PHONY: all build gmid model test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records clean
 
 all: build
 
@@ -70,9 +70,13 @@ mismatch64: results/mismatch_64.md
 records: results/model_tuning.md
 crossings: results/crossings.md
 crossings-extracted: results/crossings_extracted.md
+coupling-extracted: results/coupling_extracted.txt
 
 results/coupling.txt: benches/coupling.sp circuit/*.spice
 	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --out $@
+
+results/coupling_extracted.txt: benches/coupling.sp scripts/study.py circuit/*.spice extracted
+	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --core build/merged/nouqad_core.spice --out $@
 
 results/z_decoupling.txt: benches/startup.sp circuit/*.spice
 	$(PYTHON) scripts/z_decoupling.py --out $@

@@ -1,4 +1,4 @@
-Nouqad coupling bench: odd- and even-mode impedance at x from 3.5 to 4.6 GHz
+Nouqad coupling bench: odd- and even-mode impedance at x from 2.5 to 5 GHz
 .include circuit/nouqad_core.spice
 .include circuit/inductor.spice
 .include benches/harness.spice
@@ -34,7 +34,8 @@ foreach decoupling 1f 10p
     alterparam zcap=$decoupling
     alterparam sign=$sign
     reset
-    ac lin 111 3.5g 4.6g
+    * 10 MHz steps, wide enough to show the odd-mode peak when it sits below twice the carrier
+    ac lin 251 2.5g 5g
     let impedance = abs(v(x))
     let peak_ohm = vecmax(impedance)
     let index = 0

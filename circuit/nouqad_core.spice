@@ -37,8 +37,13 @@ xcshare_q3 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcshare_q4 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coupling capacitor
-* 2.1 pF in two 22.6 um halves. The extraction adds about 0.1 pF of plate overlap across x and y
-* and 64 fF from each to vss.
+* 2.1 pF in two 22.6 um halves, the best lock of halves from 20 to 24.5 um on the drawn core
+* before the fixed tank capacitors moved to vss, and not swept again since. The extraction adds
+* about 0.1 pF of plate overlap across x and y and 64 fF from each to vss. With the pair and
+* bypass loading at x, the network's odd-mode peak sits at 3.38 GHz on the drawn core and 3.48 GHz
+* on the schematic (tt, vcont 0.9 V), below twice the carrier (3.77 to 4.47 GHz at tt), so the
+* cores lock on its upper flank. Smaller Cc let the even mode or an asymmetric lock win at vcont
+* 0 to 0.9 V in the schematic's lock study.
 * Two opposed halves keep the bottom-plate load equal on x and y.
 xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6

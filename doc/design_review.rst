@@ -45,17 +45,22 @@ stands in ``signoff/pending``.
      - One critical current found at one point says nothing at the band edges, where the
        coupling network is detuned.
      - serious
-     - Cc is set with the x and y parasitics so that the loaded odd-mode resonance sits at
-       4.1 GHz. The critical current is swept at ss_hot and ff_cold, vcont 0 and 1.8 V.
-     - ``make critical`` (``results/critical_current.md``). The startup row at every corner and
-       control.
+     - Cc was first set with the x and y parasitics so that the loaded odd-mode resonance sat at
+       4.1 GHz. The lock studies since moved it: on the current core the odd-mode peak sits at
+       3.38 GHz on the drawn core and 3.48 GHz on the schematic (tt, vcont 0.9 V), below twice
+       the carrier (3.77 to 4.47 GHz at tt), and the cores lock on its upper flank. The
+       critical current is swept at ss_hot and ff_cold, vcont 0 and 1.8 V.
+     - ``make critical`` (``results/critical_current.md``), ``make coupling`` and ``make
+       coupling-extracted`` (``results/coupling.txt``, ``results/coupling_extracted.txt``). The
+       startup row at every corner and control.
    * - R4
      - Node z carries only the cascode's drain capacitance, so the even mode sees a high
        impedance at x. It was not clear whether z should be decoupled.
      - serious
      - Decided by experiment. Without decoupling, the odd mode gave way to a locked state with
        unequal amplitudes near vcont 0.9 V (case N2). A plain capacitor at z shorts the even
-       mode at x (under 5 ohm over 3.5 to 4.6 GHz, against 35 to 119 ohm without it) and lets
+       mode at x (in the first circuit under 5 ohm over 3.5 to 4.6 GHz, against 35 to 119 ohm
+       without it; on the current schematic 1.4 to 5.3 ohm, against 26 to 32 ohm, tt) and lets
        the even mode win at vcont 1.8 V. z therefore gets 100 ohm in series with 5.6 pF to
        ground, which damps the second harmonic that z carries when the cores differ.
      - ``make coupling`` (``results/coupling.txt`` and ``results/z_decoupling.txt``).

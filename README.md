@@ -161,7 +161,7 @@ over width of every poly resistor), `make crossings` (the phase bench at the cro
 ranges), `make lock` (lock sensitivity of the extracted core every 0.15 V) and `make spread` (30
 mismatch seeds of the extracted core), `make mismatch64` (64 seeds at tt and ff_cold, vcont 1.8 V,
 every seed listed, `results/mismatch_64.md`), `make crossings-extracted` (the crossings on the
-drawn core) and `make records` (the model from 0 to 1.8 V in 20 mV steps at every corner, with
+drawn core), `make coupling-extracted` (the coupling bench on the drawn core) and `make records` (the model from 0 to 1.8 V in 20 mV steps at every corner, with
 transistor points, `results/model_tuning.md` and `.csv`). `make plots` redraws the datasheet's
 plots from those records, from the last whole sign-off run in `build/signoff/nouqad` and from a
 startup run of its own. `make gmid` builds the gm/ID tables that the

@@ -9,8 +9,9 @@ from about 1.9 to 2.2 GHz with one control voltage. There is no logic in it: it 
 
 Nouqad holds two identical cross-coupled NMOS LC cores, I and Q. The common-source node of each
 core swings at twice the carrier. The two nodes (x for I, y for Q) are joined by two coupling
-inductors and a MIM capacitor that resonate near 4 GHz, and the tail current enters at their
-midpoint z. Two modes can run:
+inductors and a MIM capacitor, and the tail current enters at their midpoint z. With the loading
+at x and y the network's odd-mode peak sits at 3.38 GHz (drawn core, tt, vcont 0.9 V,
+`make coupling-extracted`), below twice the carrier, and the cores lock on its upper flank. Two modes can run:
 
 - In the even mode both cores run in phase, x and y swing together, and z carries the second
   harmonic into the damping branch and the tail.

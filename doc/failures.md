@@ -248,3 +248,16 @@ compares the drawn devices with the schematic, so the slip never reached the net
 model bench simulates. The fault is now a slip in the schematic outside the drawn core, the n-side
 tank inductors entered as 1.3 nH. A direct run of the model bench on a patched copy at tt read
 3.1 % between the model and the circuit.
+
+## The coupling network no longer resonates at twice the carrier
+
+The first circuit set Cc so that the odd-mode peak of the coupling network sat at 4.1 GHz, twice
+the middle of the band. The lock studies since then chose Cc by the lock alone (halves of 20 to
+24.5 um on the drawn core, then the fixed tank capacitors moved to vss), and the coupling bench,
+whose sweep then stopped at 3.5 GHz, was not rerun. Rerun with a sweep from 2.5 to 5 GHz, it puts
+the odd-mode peak at 3.48 GHz on the schematic and 3.38 GHz on the drawn core (tt, vcont 0.9 V;
+`make coupling`, `make coupling-extracted`), below twice the carrier at tt (3.77 to 4.47 GHz), so
+the cores lock on the network's upper flank. The phase and function rows are met with it. Not
+fixed: the lock is weakest at the bottom of the band, where twice the carrier is nearest the peak,
+so re-centring the peak is not shown to help, and a new Cc needs a new layout and extraction.
+
