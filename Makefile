@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff layout extracted critical coupling varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records clean
+.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records clean
 
 all: build
 
@@ -25,8 +25,9 @@ build/model/nouqad.osdi: model/nouqad.va
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the whole circuit at the typical corner: frequency, amplitude, phase error, sequence
-tt:
+# the whole circuit at the typical corner: frequency, amplitude, phase error, sequence, on the
+# drawn core, which it extracts first
+tt: extracted
 	signoff sim $(CONFIG) tune --corner tt
 
 signoff: build
@@ -54,10 +55,12 @@ plots: extracted layout-png
 	$(PYTHON) scripts/plots.py --core build/merged/nouqad_core.spice --out doc
 
 # design studies, recorded in results/
-critical:
-	$(PYTHON) scripts/critical_current.py --jobs $(JOBS)
+# tail current sweep of the kicked start on the drawn core, about 1.5 CPU-hours
+critical: extracted
+	$(PYTHON) scripts/critical_current.py --jobs $(JOBS) --core build/merged/nouqad_core.spice
 
-coupling: results/coupling.txt results/z_decoupling.txt
+coupling: results/coupling.md
+even-mode: results/even_mode.md
 varactor: results/varactor.txt
 noise: results/tank_noise.txt
 buffer: results/buffer.txt
@@ -70,19 +73,20 @@ mismatch64: results/mismatch_64.md
 records: results/model_tuning.md
 crossings: results/crossings.md
 crossings-extracted: results/crossings_extracted.md
-coupling-extracted: results/coupling_extracted.txt
+coupling-extracted: results/coupling_extracted.md
 
-results/coupling.txt: benches/coupling.sp circuit/*.spice
-	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --out $@
+results/coupling.md: benches/coupling.sp benches/phase.sp scripts/coupling.py circuit/*.spice
+	$(PYTHON) scripts/coupling.py --jobs $(JOBS) --out $@
 
-results/coupling_extracted.txt: benches/coupling.sp scripts/study.py circuit/*.spice extracted
-	$(PYTHON) scripts/study.py --deck benches/coupling.sp --corners tt --keep "mode sign" --core build/merged/nouqad_core.spice --out $@
+results/coupling_extracted.md: benches/coupling.sp benches/phase.sp scripts/coupling.py circuit/*.spice extracted
+	$(PYTHON) scripts/coupling.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
 
-results/z_decoupling.txt: benches/startup.sp circuit/*.spice
-	$(PYTHON) scripts/z_decoupling.py --out $@
+# the kicked start on the drawn core and on variants of its control feed and z termination
+results/even_mode.md: benches/startup.sp scripts/even_mode.py circuit/*.spice extracted
+	$(PYTHON) scripts/even_mode.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
 
-results/varactor.txt: benches/varactor_cv.sp circuit/lc_core.spice
-	$(PYTHON) scripts/study.py --deck benches/varactor_cv.sp --corners ss_cold ff_cold --keep "capacitance_pf|vdev" --out $@
+results/varactor.txt: benches/varactor_cv.sp benches/harness.spice circuit/lc_core.spice circuit/tail.spice
+	$(PYTHON) scripts/study.py --deck benches/varactor_cv.sp --corners ss_cold ff_cold --keep "capacitance_pf|vdev|tap_" --out $@
 
 results/tank_noise.txt: benches/tank_noise.sp circuit/*.spice
 	$(PYTHON) scripts/study.py --deck benches/tank_noise.sp --corners tt ss_hot ff_cold --keep "noise_" --out $@
@@ -109,13 +113,13 @@ results/crossings_extracted.md: benches/phase.sp benches/harness.spice benches/m
 results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice extracted
 	$(PYTHON) scripts/lock_sensitivity.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
 
-# phase error over 30 mismatch seeds, at the control where the lock is weakest
-results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice extracted
-	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --cases tt:1.8 ss_hot:1.8 ff_cold:1.8 --out $@
+# phase error over 30 mismatch seeds, at each corner's control of weakest lock in the lock record
+results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice results/lock_sensitivity.md extracted
+	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --weakest-from results/lock_sensitivity.md --out $@
 
-# 64 seeds at tt and at the phase row's worst corner and control; about an hour of CPU
-results/mismatch_64.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice extracted
-	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --samples 64 --every --cases tt:1.8 ff_cold:1.8 --out $@
+# 64 seeds at the weakest lock of the whole record, every seed listed
+results/mismatch_64.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice results/lock_sensitivity.md extracted
+	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --samples 64 --every --weakest-from results/lock_sensitivity.md --weakest-of-all --out $@
 
 # the model over the whole control range at every corner, with transistor points
 results/model_tuning.md: model/nouqad.va nouqad/model.py scripts/model_records.py benches/model_*.sp circuit/*.spice extracted

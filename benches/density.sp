@@ -36,8 +36,9 @@ save @r.xdut.xcore.xrshare_q3.rbody[i]
 save @r.xdut.xcore.xrshare_q4.rbody[i]
 save @r.xdut.xcore.xrshare_q5.rbody[i]
 save @r.xdut.xcore.xrshare_q6.rbody[i]
-* damping of z
-save @r.xdut.xcore.xrdamp.rsky130_fd_pr__res_generic_po[i]
+* control feed
+save @r.xdut.xcore.xrfeed_i.rbody[i]
+save @r.xdut.xcore.xrfeed_q.rbody[i]
 * varactor gate bias
 save @r.xdut.xcore.xcore_i.xbank_p.xrl.rbody[i]
 save @r.xdut.xcore.xcore_i.xbank_p.xrh.rbody[i]
@@ -86,7 +87,8 @@ let r_xcore_xrshare_q3 = @r.xdut.xcore.xrshare_q3.rbody[i]
 let r_xcore_xrshare_q4 = @r.xdut.xcore.xrshare_q4.rbody[i]
 let r_xcore_xrshare_q5 = @r.xdut.xcore.xrshare_q5.rbody[i]
 let r_xcore_xrshare_q6 = @r.xdut.xcore.xrshare_q6.rbody[i]
-let r_xcore_xrdamp = @r.xdut.xcore.xrdamp.rsky130_fd_pr__res_generic_po[i]
+let r_xcore_xrfeed_i = @r.xdut.xcore.xrfeed_i.rbody[i]
+let r_xcore_xrfeed_q = @r.xdut.xcore.xrfeed_q.rbody[i]
 let r_xcore_xcore_i_xbank_p_xrl = @r.xdut.xcore.xcore_i.xbank_p.xrl.rbody[i]
 let r_xcore_xcore_i_xbank_p_xrh = @r.xdut.xcore.xcore_i.xbank_p.xrh.rbody[i]
 let r_xcore_xcore_i_xbank_n_xrl = @r.xdut.xcore.xcore_i.xbank_n.xrl.rbody[i]
@@ -110,6 +112,6 @@ let r_xaround_xbuf_q_xrp1 = @r.xdut.xaround.xbuf_q.xrp1.rbody[i]
 let r_xaround_xbuf_q_xrp2 = @r.xdut.xaround.xbuf_q.xrp2.rbody[i]
 let r_xaround_xbuf_q_xrn1 = @r.xdut.xaround.xbuf_q.xrn1.rbody[i]
 let r_xaround_xbuf_q_xrn2 = @r.xdut.xaround.xbuf_q.xrn2.rbody[i]
-wrdata density.dat out_ip out_in out_qp out_qn i_p i_n q_p q_n r_xcore_xrshare_i1 r_xcore_xrshare_i2 r_xcore_xrshare_i3 r_xcore_xrshare_i4 r_xcore_xrshare_i5 r_xcore_xrshare_i6 r_xcore_xrshare_q1 r_xcore_xrshare_q2 r_xcore_xrshare_q3 r_xcore_xrshare_q4 r_xcore_xrshare_q5 r_xcore_xrshare_q6 r_xcore_xrdamp r_xcore_xcore_i_xbank_p_xrl r_xcore_xcore_i_xbank_p_xrh r_xcore_xcore_i_xbank_n_xrl r_xcore_xcore_i_xbank_n_xrh r_xcore_xcore_q_xbank_p_xrl r_xcore_xcore_q_xbank_p_xrh r_xcore_xcore_q_xbank_n_xrl r_xcore_xcore_q_xbank_n_xrh r_xcore_xtail_xrin r_xcore_xtail_xrlv r_xcore_xtail_xrl0 r_xcore_xtail_xrl1 r_xcore_xtail_xrl2 r_xcore_xtail_xrl3 r_xcore_xtail_xrl4 r_xaround_xbuf_i_xrp1 r_xaround_xbuf_i_xrp2 r_xaround_xbuf_i_xrn1 r_xaround_xbuf_i_xrn2 r_xaround_xbuf_q_xrp1 r_xaround_xbuf_q_xrp2 r_xaround_xbuf_q_xrn1 r_xaround_xbuf_q_xrn2
+wrdata density.dat out_ip out_in out_qp out_qn i_p i_n q_p q_n r_xcore_xrshare_i1 r_xcore_xrshare_i2 r_xcore_xrshare_i3 r_xcore_xrshare_i4 r_xcore_xrshare_i5 r_xcore_xrshare_i6 r_xcore_xrshare_q1 r_xcore_xrshare_q2 r_xcore_xrshare_q3 r_xcore_xrshare_q4 r_xcore_xrshare_q5 r_xcore_xrshare_q6 r_xcore_xrfeed_i r_xcore_xrfeed_q r_xcore_xcore_i_xbank_p_xrl r_xcore_xcore_i_xbank_p_xrh r_xcore_xcore_i_xbank_n_xrl r_xcore_xcore_i_xbank_n_xrh r_xcore_xcore_q_xbank_p_xrl r_xcore_xcore_q_xbank_p_xrh r_xcore_xcore_q_xbank_n_xrl r_xcore_xcore_q_xbank_n_xrh r_xcore_xtail_xrin r_xcore_xtail_xrlv r_xcore_xtail_xrl0 r_xcore_xtail_xrl1 r_xcore_xtail_xrl2 r_xcore_xtail_xrl3 r_xcore_xtail_xrl4 r_xaround_xbuf_i_xrp1 r_xaround_xbuf_i_xrp2 r_xaround_xbuf_i_xrn1 r_xaround_xbuf_i_xrn2 r_xaround_xbuf_q_xrp1 r_xaround_xbuf_q_xrp2 r_xaround_xbuf_q_xrn1 r_xaround_xbuf_q_xrn2
 .endc
 .end

@@ -22,8 +22,7 @@ vdrive_qn q_n tank_dc dc 0 sin(0 -0.35 2g 0 0 -90)
 
 * the core with what hangs on its tanks in the oscillator
 xcore i_p i_n q_p q_n x y z vcont iref nbias cbias vdd 0 nouqad_core
-xlc_x x z inductor l=0.4n f=4g
-xlc_y y z inductor l=0.4n f=4g
+xcoupling x y z coupling_inductors
 xbuf_i i_p i_n out_ip out_in nbias cbias vdd 0 nouqad_buffer
 xbuf_q q_p q_n out_qp out_qn nbias cbias vdd 0 nouqad_buffer
 xwires i_p i_n q_p q_n out_ip out_in out_qp out_qn 0 wires_top

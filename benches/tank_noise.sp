@@ -12,8 +12,7 @@ xlt_ip vdd i_p inductor l=1.5n f=2g
 xlt_in vdd i_n inductor l=1.5n f=2g
 xlt_qp vdd q_p inductor l=1.5n f=2g
 xlt_qn vdd q_n inductor l=1.5n f=2g
-xlc_x x z inductor l=0.4n f=4g
-xlc_y y z inductor l=0.4n f=4g
+xcoupling x y z coupling_inductors
 itest i_n i_p dc 0 ac 1
 
 .control

@@ -1,15 +1,20 @@
 Nouqad varactor bench: large-signal capacitance of one bank side against control
 .include circuit/lc_core.spice
+.include circuit/tail.spice
+.include benches/harness.spice
 
 * tank drive
 * 0.45 V peak on one side is the tank at 0.9 V differential amplitude, the middle of its range.
 .param swing=0.45 frequency=2g
 vtank tank 0 dc {vdd} sin({vdd} {swing} {frequency})
 vcontrol vcont 0 0
-* gate levels as the tail ladder gives them, 0.35 and 0.55 V at 1.8 V
-vlow vb_low 0 {0.35 * vdd / 1.8}
-vhigh vb_high 0 {0.55 * vdd / 1.8}
 vwell vdd 0 {vdd}
+
+* gate levels from the tail's own ladder
+* The tail is placed whole, so the taps follow the netlist and the corner's resistors. Its
+* output z sits at vdd, and iref comes through the bench reference.
+xreference vdd iref reference_current
+xtail vdd iref nbias cbias vb_low vb_high vdd 0 tail
 xside tank vcont vb_low vb_high vdd 0 varactor_side
 
 .control
@@ -33,8 +38,13 @@ foreach level 0 0.2 0.4 0.6 0.8 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8
     let worst_gate_well = gate_well
   end
   echo "gate_channel_v at $level = $&gate_channel"
+  echo "gate_well_v at $level = $&gate_well"
 end
 echo "vdev_gate_channel_v = $&worst_gate_channel"
 echo "vdev_gate_well_v = $&worst_gate_well"
+let tap_low = v(vb_low)[length(time) - 1]
+let tap_high = v(vb_high)[length(time) - 1]
+echo "tap_low_v = $&tap_low"
+echo "tap_high_v = $&tap_high"
 .endc
 .end

@@ -18,8 +18,7 @@ xlt_qp vdd q_p inductor l=1.5n f=2g
 xlt_qn vdd q_n inductor l=1.5n f=2g
 
 * coupling inductors
-xlc_x x z inductor l=0.4n f=4g
-xlc_y y z inductor l=0.4n f=4g
+xcoupling x y z coupling_inductors
 
 * output buffers
 xbuf_i i_p i_n out_ip out_in nbias cbias vdd vss nouqad_buffer

@@ -6,8 +6,17 @@
 * I and Q cores
 * Gate levels of 0.45 and 0.65 V keep the bank's first edge off the swing peaks at mid control,
 * where it turned amplitude into frequency and weakened the lock (3 to 4 deg/fF at 0.35 and 0.55 V).
-xcore_i i_p i_n source_i vcont vb_low vb_high vdd vss lc_core
-xcore_q q_p q_n source_q vcont vb_low vb_high vdd vss lc_core
+xcore_i i_p i_n source_i vcont_i vb_low vb_high vdd vss lc_core
+xcore_q q_p q_n source_q vcont_q vb_low vb_high vdd vss lc_core
+
+* control feed, one resistor per core
+* Each bank's channel node carries the bank's second harmonic. On one node shared by both banks,
+* held near ground at 2f0 by the loop filter, the kicked even mode held at the bank's first edge
+* (vcont 1.2 V at ss_hot and ss_cold). 2.9 kohm per core gives each bank a node of its own, and
+* the even mode then escaped at every case of the even-mode study. vcont carries no DC current,
+* so the resistors need not match.
+xrfeed_i vcont vcont_i vss sky130_fd_pr__res_high_po w=0.35 l=2.2
+xrfeed_q vcont vcont_q vss sky130_fd_pr__res_high_po w=0.35 l=2.2
 
 * current sharing between the cores
 * Lc shorts x to y at DC, so without these the core that starts first takes the whole tail and the other stops.
@@ -37,28 +46,13 @@ xcshare_q3 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcshare_q4 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coupling capacitor
-* 2.1 pF in two 22.6 um halves, the best lock of halves from 20 to 24.5 um on the drawn core
-* before the fixed tank capacitors moved to vss, and not swept again since. The extraction adds
-* about 0.1 pF of plate overlap across x and y and 64 fF from each to vss. With the pair and
-* bypass loading at x, the network's odd-mode peak sits at 3.38 GHz on the drawn core and 3.48 GHz
-* on the schematic (tt, vcont 0.9 V), below twice the carrier (3.77 to 4.47 GHz at tt), so the
-* cores lock on its upper flank. Smaller Cc let the even mode or an asymmetric lock win at vcont
-* 0 to 0.9 V in the schematic's lock study.
+* 2.1 pF in two 22.6 um halves, which with Lc of 0.28 nH and the pair and bypass loading at x
+* puts the network's odd-mode peak near twice the middle of the band. Cc stays large against Lc
+* because a higher Lc over Cc ratio (0.4 nH with 17.3 um halves) held the kicked even mode at five
+* of six hard cases. The extraction adds about 0.1 pF of plate overlap across x and y.
 * Two opposed halves keep the bottom-plate load equal on x and y.
 xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-
-* damping at z
-* In the odd mode z is a virtual ground and this branch carries nothing. Where the cores
-* differ, z carries second harmonic, and 100 ohm in series with 5.6 pF damps it. The value is
-* a trade, set on the schematic before the fixed tank capacitors moved to vss. More resistance
-* strengthened the lock (ff_cold, vcont 1.2 V: 4.4 deg/fF at 100 ohm, 3.5 at 150, 3.1 at 200)
-* but slowed the escape from the kicked even mode (ss_hot, vcont 0.9 V: 123 ns at 100 ohm, 182
-* at 150, none by 300 ns at 200), and without the branch the even mode held on at vcont 0.
-xrdamp z damp sky130_fd_pr__res_generic_po w=2 l=4.27
-xcdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdamp3 damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail mirror and bias
 xtail z iref nbias cbias vb_low vb_high vdd vss tail

@@ -25,11 +25,9 @@ proc nouqad::read_sizes {} {
     variable tap_low [lindex [dict get $schematic xcore_i nodes] 4]
     variable tap_high [lindex [dict get $schematic xcore_i nodes] 5]
 
-    # damping of z
-    variable damp_w [param xrdamp w]
-    variable damp_l [param xrdamp l]
-    variable damp_units [count xcdamp*]
-    variable damp_cap_w [param xcdamp1 w]
+    # control feed resistors, one per core
+    variable feed_w [param xrfeed_i w]
+    variable feed_l [param xrfeed_i l]
 }
 
 # Schematic
@@ -90,6 +88,9 @@ namespace eval nouqad {
     # half gap between the Cc halves, and the x and y bridges that carry the pads
     variable cc_gap 2.5
     variable bridge 3.0
+
+    # vcont feed resistors, distance from the axis
+    variable feed_x 3.0
 }
 
 # Helpers
@@ -186,6 +187,7 @@ proc nouqad::floorplan {} {
     # rows
     set base [expr {$tail_top + $feed_gap}]
     dict set plan base $base
+    dict set plan z_top [expr {$base + 27.0}]
     set resistor_y [expr {$base + 21.0 + $share_l / 2.0 + 2.95}]
     dict set plan resistor_y $resistor_y
     set first [expr {$resistor_y + $share_l / 2.0 + 3.95 + [mim $w y]}]
@@ -195,7 +197,6 @@ proc nouqad::floorplan {} {
         lappend bypass_rows [expr {$first + $row * ($w + 1.6)}]
     }
     dict set plan bypass_rows $bypass_rows
-    dict set plan share_top [expr {[lindex $bypass_rows end] + [mim $w y]}]
     dict set plan cc_y [expr {($first + [lindex $bypass_rows end]) / 2.0}]
 }
 
@@ -301,80 +302,25 @@ proc nouqad::draw_coupling {capacitor} {
     paint m3 [expr {-$cc_gap - 4.0}] [expr {$high - 0.3}] [expr {-$cc_gap - 1.0}] \
             [expr {$high + 2.0}]
     paint m3 [expr {-$cc_gap - 4.0}] [expr {$high + 1.0}] [expr {$edge + 0.5}] [expr {$high + 2.0}]
-    dict set plan crossing_top [expr {$high + 2.0}]
-}
-
-# Damping of z
-#
-# xrdamp stands on the axis above the pair, z at its bottom end from the metal5 riser and
-# damp at its top end. The capacitors sit in one row above the share blocks, top
-# plates on a metal4 bar below them, bottom plates on one metal3 sheet that reaches out to
-# two vss straps near the core edges.
-proc nouqad::draw_damping {resistor capacitor} {
-    variable plan
-    variable damp_units
-    variable damp_cap_w
-    variable damp_l
-
-    set w $damp_cap_w
-    set half [dict get $plan half]
-    set base [dict get $plan base]
-
-    # The kit's res_generic_po ring reaches l/2 + 2.925 from the centre, and its end pads
-    # span l/2 + 0.025 to l/2 + 2.13.
-    set end [expr {$damp_l / 2.0}]
-    set ry [expr {[dict get $plan crossing_top] + 0.6 + $end + 3.015}]
-    set ry [expr {round($ry * 200.0) / 200.0}]
-    place $resistor 0 $ry
-
-    # z from below, damp upwards
-    stack -0.6 [expr {$ry - $end - 1.865}] 0.6 [expr {$ry - $end - 0.265}] 1 5
-    dict set plan z_top [expr {$ry - $end - 0.065}]
-    stack -0.6 [expr {$ry + $end + 0.265}] 0.6 [expr {$ry + $end + 1.865}] 1 4
-
-    # capacitor row
-    set bar [expr {max($ry + $end + 2.165, [dict get $plan share_top] + 0.7)}]
-    set y [expr {round(($bar + 1.2 + 0.35 + 0.14 + $w / 2.0) * 200.0) / 200.0}]
-    set pitch [expr {$w + 1.86 + 1.2}]
-    set reach 0
-    for {set unit 0} {$unit < $damp_units} {incr unit} {
-        set x [expr {($unit - ($damp_units - 1) / 2.0) * $pitch}]
-        place $capacitor $x $y [expr {$x < 0}]
-        paint m4 [expr {$x - 4.0}] $bar [expr {$x + 4.0}] [expr {$y - $w / 2.0 + 0.8}]
-        set reach [expr {max($reach, abs($x))}]
-    }
-    paint m4 [expr {-$reach - 4.0}] $bar [expr {$reach + 4.0}] [expr {$bar + 1.2}]
-    paint m4 -0.7 [expr {$ry + $end + 0.165}] 0.7 [expr {$bar + 0.6}]
-
-    # vss sheet and straps down to the vss bus
-    # The varactor capacitors of the cores reach to 0.2 um from the core edge, and unrelated
-    # metal3 must keep 1.34 um from a MIM (capm.11), so the sheet and straps stop 1.7 um short.
-    set m3_x [expr {$reach + [mim $w x]}]
-    paint m3 -$m3_x [expr {$y - [mim $w y]}] $m3_x [expr {$y + [mim $w y]}]
-    paint m3 [expr {-$half + 1.7}] [expr {$y - 4.0}] [expr {$half - 1.7}] [expr {$y + 4.0}]
-    foreach side {-1 1} {
-        paint m2 [expr {$half - 2.3}] [expr {$base + 1.2}] [expr {$half - 1.7}] \
-                [expr {$y + 0.8}] $side
-        via via2 [expr {$half - 2.2}] [expr {$base + 1.4}] [expr {$half - 1.8}] \
-                [expr {$base + 2.6}] $side
-        via via2 [expr {$half - 2.2}] [expr {$y - 0.6}] [expr {$half - 1.8}] \
-                [expr {$y + 0.6}] $side
-    }
 }
 
 # Bias and supply feeds between the tail and the core buses
 #
 # The buses of both cores run on across the column, so every net reaches both cores the same
-# way. Each tap and vcont enters its bus on the axis: metal3 runs in the gap above the tail
-# carry them to risers on the axis, vb_high on metal1, vcont on metal2 and vb_low on metal4,
-# with z on metal5 over all three. Taps leave the tail on metal4 lanes outside its edge; where
-# two share a side, the higher port takes the inner lane so that no lane crosses a stub.
-proc nouqad::draw_feeds {ports edge} {
+# way. Each tap and vcont enters on the axis: metal3 runs in the gap above the tail carry them
+# to risers on the axis, vb_high on metal1, vcont on metal2 and vb_low on metal4, with z on
+# metal5 over all three. The vcont bus alone is cut at the axis into vcont_i and vcont_q. Its
+# riser ends on a metal2 bar under two mirrored feed resistors, and their top ends land on the
+# two halves of the bus. Taps leave the tail on metal4 lanes outside its edge; where two share
+# a side, the higher port takes the inner lane so that no lane crosses a stub.
+proc nouqad::draw_feeds {ports edge resistor} {
     variable plan
     variable tail_top
     variable tap_low
     variable tap_high
     variable core_buses
+    variable feed_l
+    variable feed_x
 
     set t $tail_top
     set base [dict get $plan base]
@@ -433,9 +379,24 @@ proc nouqad::draw_feeds {ports edge} {
     stack [expr {-$u2 + 0.1}] [expr {$y - 0.2}] [expr {-$u1 - 0.1}] [expr {$y + 0.2}] 2 3
     paint m3 -$u2 [expr {$y - 0.3}] 0 [expr {$y + 0.3}]
     stack -0.2 [expr {$y - 0.2}] 0.2 [expr {$y + 0.2}] 2 3
-    paint m2 -0.3 [expr {$y - 0.3}] 0.3 $bus(vcont)
-    stack -0.2 [expr {$bus(vcont) - 0.4}] 0.2 [expr {$bus(vcont) + 0.4}] 2 3
     pin vcont m2 -$u2 0 -$u1 0.8
+
+    # feed resistors, vcont_i left and vcont_q right
+    # The kit's res_high_po heads reach from l/2 to l/2 + 2 um, and the top head is centred on
+    # the vcont bus.
+    set end [expr {$feed_l / 2.0}]
+    set ry [expr {$bus(vcont) - $end - 1.0}]
+    set low [expr {$ry - $end}]
+    set high [expr {$ry + $end}]
+    foreach side {-1 1} {
+        place $resistor [expr {$side * $feed_x}] $ry
+        stack [expr {$feed_x - 0.15}] [expr {$low - 1.75}] [expr {$feed_x + 0.15}] \
+                [expr {$low - 0.25}] 1 2 $side
+        stack [expr {$feed_x - 0.15}] [expr {$high + 0.25}] [expr {$feed_x + 0.15}] \
+                [expr {$high + 1.75}] 1 3 $side
+    }
+    paint m2 -$feed_x [expr {$low - 1.85}] $feed_x [expr {$low - 0.15}]
+    paint m2 -0.3 [expr {$y - 0.3}] 0.3 [expr {$low - 0.15}]
 
     # vdd from the tail's bottom port, under the tail and up both sides
     lassign [dict get $ports vdd] x1 y1 x2 y2
@@ -480,9 +441,9 @@ proc nouqad::draw {} {
     variable share_l
     variable bypass_w
     variable cc_w
-    variable damp_w
-    variable damp_l
-    variable damp_cap_w
+    variable feed_w
+    variable feed_l
+    variable feed_x
     variable share_units
 
     drc off
@@ -510,29 +471,30 @@ proc nouqad::draw {} {
     set share_resistor [lc_device $resistor_type l $share_l nx $share_units guard 1]
     set bypass [lc_device sky130_fd_pr__cap_mim_m3_1 w $bypass_w l $bypass_w]
     set coupling [lc_device sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_w]
-    set damp_resistor [lc_device sky130_fd_pr__res_generic_po w $damp_w l $damp_l guard 1]
-    set damp_capacitor [lc_device sky130_fd_pr__cap_mim_m3_1 w $damp_cap_w l $damp_cap_w]
+    set feed_type [format sky130_fd_pr__res_high_po_%s [string map {. p} [format %.2f $feed_w]]]
+    set feed_resistor [lc_device $feed_type w $feed_w l $feed_l guard 1]
 
     # cores and tail
     place lc_core [expr {-$half - $core_width}] $base
     place lc_core [expr {$half + $core_width}] $base 1
     place tail 0 $tail_bottom
 
-    # buses across the column
+    # buses across the column, vcont cut at the axis
     foreach {net range} $core_buses {
         lassign $range low high
-        paint m3 [expr {-$half - 0.5}] [expr {$base + $low}] [expr {$half + 0.5}] \
-                [expr {$base + $high}]
+        set gap [expr {$net eq "vcont" ? $feed_x - 1.0 : 0.0}]
+        foreach side {-1 1} {
+            paint m3 $gap [expr {$base + $low}] [expr {$half + 0.5}] [expr {$base + $high}] $side
+        }
     }
 
     draw_share -1 $share_resistor $bypass
     draw_share 1 $share_resistor $bypass
     draw_coupling $coupling
-    draw_damping $damp_resistor $damp_capacitor
-    draw_feeds $ports $edge
+    draw_feeds $ports $edge $feed_resistor
 
     # z pad on the riser, above the buses
-    pin z m5 -5.0 [expr {$base + 17.0}] 5.0 [expr {$base + 27.0}]
+    pin z m5 -5.0 [expr {$base + 17.0}] 5.0 [dict get $plan z_top]
 
     # tank ports at the top edge
     set top [expr {$base + $core_height}]

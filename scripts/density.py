@@ -158,7 +158,7 @@ def report(results, resistors):
              "",
              "# Poly resistor current density",
              "",
-             "Every res_high_po and res_generic_po in the design is listed with its peak and average "
+             "Every res_high_po in the design is listed with its peak and average "
              "current over the read window, divided by its drawn width. The whole oscillator runs with "
              "its buffers and mixer loads, so the buffer loads carry their switched current and the "
              "share resistors their part of the tail.",
@@ -166,9 +166,7 @@ def report(results, resistors):
              "The SkyWater SKY130 PDK documentation gives, under Device Details, P+ poly precision "
              "resistors, Spice Model Information, the range where the models are valid as currents up "
              "to 500 uA/um of width, with a preferred use of at most 100 uA/um. We hold the peak "
-             "current to the 500 uA/um and the average to the 100 uA/um. The Generic resistors section "
-             "of the same document gives no current figure for res_generic_po, so the damping "
-             "resistor is held to the P+ poly figures.",
+             "current to the 500 uA/um and the average to the 100 uA/um.",
              ""]
     worst = {}
     for result in results:

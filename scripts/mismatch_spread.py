@@ -43,6 +43,34 @@ def summary(values):
     return (len(errors), errors.mean(), sigma, errors.max()), failed
 
 
+def weakest_controls(record):
+    """Control and sensitivity of the weakest lock of each corner in a lock-sensitivity record."""
+    record = Path(record)
+    if not record.is_file():
+        raise ValueError(f"{record}: missing")
+    weakest = {}
+    for line in record.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != 7 or cells[0] == "Corner" or set(cells[0]) == {"-"}:
+            continue
+        if cells[2].startswith("fails"):
+            raise ValueError(f"{record}: a failed run at {cells[0]}, vcont {cells[1]} V")
+        try:
+            control, sensitivity = float(cells[1]), float(cells[4])
+        except ValueError:
+            raise ValueError(f"{record}: unreadable row {line!r}") from None
+        if cells[0] not in weakest or sensitivity > weakest[cells[0]][1]:
+            weakest[cells[0]] = (control, sensitivity)
+    if not weakest:
+        raise ValueError(f"{record}: no rows")
+    return weakest
+
+
+def weakest_of_all(weakest):
+    corner = max(weakest, key=lambda name: weakest[name][1])
+    return {corner: weakest[corner]}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=6)
@@ -52,7 +80,16 @@ def main():
     parser.add_argument("--core", required=True, help="netlist that stands for circuit/nouqad_core.spice")
     parser.add_argument("--out", default="results/mismatch_spread.md")
     parser.add_argument("--every", action="store_true", help="list the figure of every seed")
+    parser.add_argument("--weakest-from", help="a lock-sensitivity record: in place of --cases, the "
+                        "control of the weakest lock of each corner")
+    parser.add_argument("--weakest-of-all", action="store_true",
+                        help="with --weakest-from, only the weakest lock of the whole record")
     args = parser.parse_args()
+    if args.weakest_from:
+        weakest = weakest_controls(args.weakest_from)
+        if args.weakest_of_all:
+            weakest = weakest_of_all(weakest)
+        args.cases = [f"{corner}:{control:g}" for corner, (control, _) in weakest.items()]
 
     circuit = run_deck.copy_circuit(TOP, args.core)
 

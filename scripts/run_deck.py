@@ -81,6 +81,16 @@ def on_circuit(text, circuit):
     return text.replace(".include circuit/", f".include {circuit}/")
 
 
+def bench_on_circuit(folder, bench, circuit):
+    """A fresh folder holding a copy of benches/BENCH.sp whose circuit includes come from circuit."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    deck = folder / f"{bench}.sp"
+    deck.write_text(on_circuit((ROOT / "benches" / f"{bench}.sp").read_text(), circuit))
+    return deck
+
+
 def run(deck, corner_name, directory, params=None, timeout=1800, corner=None, sample=0):
     # a corner dict (process, vdd, temp, res, cap) runs a case that the specification does not list
     if corner is None:

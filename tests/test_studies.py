@@ -3,11 +3,14 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import coupling
 import density
+import even_mode
 import lock_sensitivity
 import mismatch_spread
 import run_deck
@@ -113,3 +116,124 @@ def test_on_circuit_moves_every_circuit_include(tmp_path):
     assert moved.splitlines() == [f".include {tmp_path}/nouqad.spice", ".include benches/harness.spice",
                                   f".include {tmp_path}/tail.spice"]
 
+
+
+# Coupling network
+
+def resonance(frequency, centre=4.0e9, height=30.0, q=10.0):
+    detune = q * (frequency / centre - centre / frequency)
+    return height / np.sqrt(1 + detune ** 2)
+
+
+def write_curve(path, frequency, impedance):
+    lines = ["frequency impedance_ohm phase_deg"]
+    lines += [f"{f:.8e} {z:.8e} 0.0" for f, z in zip(frequency, impedance)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_coupling_peak_and_value(tmp_path):
+    frequency = np.linspace(2.5e9, 5e9, 251)
+    write_curve(tmp_path / "coupling_odd", frequency, resonance(frequency))
+    read = coupling.read_curve(tmp_path / "coupling_odd")
+    where, height = coupling.peak(read[0], read[1])
+    assert where == pytest.approx(4.0e9, abs=10e6)
+    assert height == pytest.approx(30.0, abs=0.01)
+    # half a bandwidth off the centre the impedance is 1/sqrt(2) of the peak
+    assert coupling.at(read[0], read[1], 4.0e9 * (1 + 0.05)) == pytest.approx(30 / np.sqrt(2), rel=0.03)
+
+
+def test_coupling_peak_on_sweep_end_refused():
+    frequency = np.linspace(2.5e9, 5e9, 251)
+    with pytest.raises(coupling.CurveError, match="end"):
+        coupling.peak(frequency, resonance(frequency, centre=6e9))
+
+
+def test_coupling_outside_sweep_refused():
+    frequency = np.linspace(2.5e9, 5e9, 251)
+    with pytest.raises(coupling.CurveError, match="outside"):
+        coupling.at(frequency, resonance(frequency), 5.2e9)
+
+
+def test_coupling_missing_curve(tmp_path):
+    with pytest.raises(coupling.CurveError, match="missing"):
+        coupling.read_curve(tmp_path / "coupling_even")
+
+
+def test_coupling_garbled_curve(tmp_path):
+    (tmp_path / "coupling_odd").write_text("frequency impedance_ohm phase_deg\n2.5e9 1x0 0\n2.6e9 11 0\n2.7e9 12 0\n")
+    with pytest.raises(coupling.CurveError, match="unreadable"):
+        coupling.read_curve(tmp_path / "coupling_odd")
+    (tmp_path / "coupling_odd").write_text("frequency impedance\n2.5e9 10\n")
+    with pytest.raises(coupling.CurveError, match="header"):
+        coupling.read_curve(tmp_path / "coupling_odd")
+
+
+# Even-mode study variants
+
+CORE = """.subckt nouqad_core i_p i_n q_p q_n x y z vcont iref nbias cbias vdd vss
+X3 vcont net_a vss sky130_fd_pr__res_high_po_0p35 l=2.2
+X9 net_b vcont vss sky130_fd_pr__res_high_po_0p35 l=2.2
+X4 xcore_i_gl vb_low vss sky130_fd_pr__res_high_po_0p35 l=2.2
+.ends nouqad_core
+"""
+
+
+def test_even_mode_feed_nodes_either_orientation():
+    assert even_mode.feed_nodes(CORE) == ["net_a", "net_b"]
+
+
+def test_even_mode_shared_control_before_ends():
+    text = even_mode.shared_control(CORE)
+    assert "rjoin0 vcont net_a 1m\nrjoin1 vcont net_b 1m\n.ends" in text
+
+
+def test_even_mode_feed_nodes_missing():
+    with pytest.raises(ValueError, match="found 1"):
+        even_mode.feed_nodes(CORE.replace("X9 net_b vcont", "X9 net_b other"))
+
+
+# Weakest lock of a lock-sensitivity record
+
+HEADER = ["| Corner | vcont (V) | Frequency (GHz) | Phase error, nominal (deg) | Sensitivity (deg/fF) "
+          "| Amplitude I / Q with offset (V) | Split (V) |", "|---|---|---|---|---|---|---|"]
+
+
+def record(tmp_path, rows):
+    path = tmp_path / "lock.md"
+    path.write_text("\n".join(["Generated for a test.", ""] + HEADER + rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_weakest_control_in_either_order(tmp_path, order):
+    rows = ["| tt | 0.90 | 2.1 | 0.1 | 0.40 | 0.8 / 0.8 | +0.000 |",
+            "| tt | 1.05 | 2.1 | 0.1 | 0.90 | 0.8 / 0.8 | +0.000 |",
+            "| ff_cold | 0.00 | 2.3 | 0.1 | 1.20 | 0.8 / 0.8 | +0.000 |",
+            "| ff_cold | 1.65 | 2.0 | 0.1 | 0.30 | 0.8 / 0.8 | +0.000 |"][::order]
+    weakest = mismatch_spread.weakest_controls(record(tmp_path, rows))
+    assert weakest == {"tt": (1.05, 0.90), "ff_cold": (0.0, 1.20)}
+    assert mismatch_spread.weakest_of_all(weakest) == {"ff_cold": (0.0, 1.20)}
+
+
+def test_weakest_control_failed_run(tmp_path):
+    rows = ["| tt | 0.90 | fails: phase drifts | | | | |"]
+    with pytest.raises(ValueError, match="failed run"):
+        mismatch_spread.weakest_controls(record(tmp_path, rows))
+
+
+def test_weakest_control_garbled_or_missing(tmp_path):
+    with pytest.raises(ValueError, match="unreadable"):
+        mismatch_spread.weakest_controls(record(tmp_path, ["| tt | 0.90 | 2.1 | 0.1 | n/a | 0.8 / 0.8 | +0.000 |"]))
+    with pytest.raises(ValueError, match="no rows"):
+        mismatch_spread.weakest_controls(record(tmp_path, []))
+    with pytest.raises(ValueError, match="missing"):
+        mismatch_spread.weakest_controls(tmp_path / "none.md")
+
+
+def test_even_mode_coupling_inductance():
+    text = (Path(__file__).resolve().parent.parent / "circuit" / "inductor.spice").read_text()
+    changed = even_mode.coupling_inductance(text, "0.3n")
+    assert changed.count("inductor l=0.3n f=4g") == 2
+    assert ".subckt inductor a b l=1.5n f=2g" in changed
+    with pytest.raises(ValueError):
+        even_mode.coupling_inductance("xlc_x x z inductor l=0.28n f=4g\n", "0.3n")
