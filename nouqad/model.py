@@ -25,6 +25,7 @@ AMPLITUDES = (0.45, 0.7, 0.95)
 FIRST_GUESS_HZ = 2e9
 FIRST_AMPLITUDE = 0.7
 LAG_SPREAD_DEG = 10.0
+SETTLE_PCT = 0.05
 DRIVE_STOP = 12e-9
 DRIVE_PERIODS = 12
 
@@ -377,35 +378,45 @@ def characterise(runner, temperature):
     guess = {control: resonance(inductance, resistance, value.imag / (2 * math.pi * FIRST_GUESS_HZ))
              for control, value in zip(CONTROLS, first)}
 
-    # second pass at that frequency and three amplitudes
-    points = [(control, amplitude, guess[control], 90.0) for control in CONTROLS
-              for amplitude in AMPLITUDES]
+    # Passes at three amplitudes, each at the resonance that the one before found, until it
+    # moves by less than SETTLE_PCT. The coupling network near twice the carrier makes the tank's
+    # susceptance depend on frequency, and one pass from the 2 GHz guess left the top of the band
+    # 1 % low at ff_cold.
     middle = NOISE_CONTROL
-    points += [(middle, FIRST_AMPLITUDE, guess[middle], 90.0 + LAG_SPREAD_DEG),
-               (middle, FIRST_AMPLITUDE, guess[middle], 90.0 - LAG_SPREAD_DEG)]
-    second = drive(runner, "drive_second", points)
+    for name in ("drive_second", "drive_third", "drive_fourth", "drive_fifth"):
+        points = [(control, amplitude, guess[control], 90.0) for control in CONTROLS
+                  for amplitude in AMPLITUDES]
+        points += [(middle, FIRST_AMPLITUDE, guess[middle], 90.0 + LAG_SPREAD_DEG),
+                   (middle, FIRST_AMPLITUDE, guess[middle], 90.0 - LAG_SPREAD_DEG)]
+        second = drive(runner, name, points)
 
-    table = {}
-    for position, control in enumerate(CONTROLS):
-        frequency = guess[control]
-        omega = 2 * math.pi * frequency
-        values = second[3 * position:3 * position + 3]
-        conductances = [value.real for value in values]
-        capacitances = [value.imag / omega for value in values]
-        load = inductor_conductance(inductance, resistance, frequency)
-        amplitude, slope = settled_amplitude(AMPLITUDES, conductances, load)
-        table[control] = {
-            "frequency": frequency,
-            "amplitude": amplitude,
-            "slope": slope,
-            "conductance": at_amplitude(AMPLITUDES, conductances, amplitude),
-            "capacitance": at_amplitude(AMPLITUDES, capacitances, amplitude),
-        }
+        table = {}
+        for position, control in enumerate(CONTROLS):
+            frequency = guess[control]
+            omega = 2 * math.pi * frequency
+            values = second[3 * position:3 * position + 3]
+            conductances = [value.real for value in values]
+            capacitances = [value.imag / omega for value in values]
+            load = inductor_conductance(inductance, resistance, frequency)
+            amplitude, slope = settled_amplitude(AMPLITUDES, conductances, load)
+            table[control] = {
+                "frequency": frequency,
+                "amplitude": amplitude,
+                "slope": slope,
+                "conductance": at_amplitude(AMPLITUDES, conductances, amplitude),
+                "capacitance": at_amplitude(AMPLITUDES, capacitances, amplitude),
+            }
+        previous = guess
+        guess = {control: resonance(inductance, resistance, table[control]["capacitance"])
+                 for control in CONTROLS}
+        if max(abs(guess[control] / previous[control] - 1) for control in CONTROLS) < SETTLE_PCT / 100:
+            break
 
     late, early = second[-2:]
-    omega = 2 * math.pi * guess[middle]
+    driven = table[middle]["frequency"]
+    omega = 2 * math.pi * driven
     coupling = coupling_strength(late.imag / omega, early.imag / omega, FIRST_AMPLITUDE,
-                                 guess[middle], LAG_SPREAD_DEG)
+                                 driven, LAG_SPREAD_DEG)
     if coupling <= 0:
         raise ModelError(f"the coupling k = {coupling:.4g} favours the in-phase mode")
 
