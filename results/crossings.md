@@ -8,14 +8,14 @@ Each run is measured over its last 20 ns as in the phase bench. A run that the m
 
 | Crossing | Transistors | Res, cap | vdd (V) | Temp (C) | vcont (V) | Frequency (GHz) | Amplitude I / Q (V) | Phase error (deg) | Sequence | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.387 | 0.904 / 0.904 | 0.01 | I leads | pass |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 | 2.358 | 0.892 / 0.892 | 0.01 | I leads | pass |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.949 | 0.612 / 0.612 | 0.02 | I leads | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.507 | 0.975 / 0.975 | 0.02 | I lags | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.476 | 0.961 / 0.961 | 0.02 | I lags | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 2.021 | 0.662 / 0.662 | 0.02 | I leads | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.297 | 0.900 / 0.900 | 0.01 | I leads | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.293 | 0.897 / 0.897 | 0.01 | I leads | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.934 | 0.631 / 0.631 | 0.00 | I lags | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.373 | 0.824 / 0.824 | 0.00 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 | 2.346 | 0.811 / 0.811 | 0.01 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.942 | 0.726 / 0.726 | 0.00 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.492 | 0.881 / 0.881 | 0.03 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.462 | 0.867 / 0.868 | 0.04 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 2.020 | 0.800 / 0.800 | 0.01 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.287 | 0.813 / 0.813 | 0.01 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.282 | 0.809 / 0.809 | 0.01 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.910 | 0.725 / 0.725 | 0.00 | I leads | pass |
 
 9 of 9 runs pass.

@@ -8,14 +8,14 @@ Each run is measured over its last 20 ns as in the phase bench. A run that the m
 
 | Crossing | Transistors | Res, cap | vdd (V) | Temp (C) | vcont (V) | Frequency (GHz) | Amplitude I / Q (V) | Phase error (deg) | Sequence | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.224 | 0.830 / 0.829 | 0.10 | I lags | pass |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 | 2.204 | 0.817 / 0.816 | 0.05 | I lags | pass |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.861 | 0.565 / 0.565 | 0.02 | I lags | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.321 | 0.897 / 0.895 | 0.12 | I lags | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.300 | 0.883 / 0.882 | 0.03 | I lags | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 1.924 | 0.611 / 0.612 | 0.03 | I lags | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.151 | 0.817 / 0.817 | 0.06 | I lags | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.148 | 0.815 / 0.814 | 0.09 | I lags | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.845 | 0.582 / 0.582 | 0.02 | I lags | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.203 | 0.745 / 0.745 | 0.01 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 | 2.182 | 0.737 / 0.737 | 0.03 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.855 | 0.662 / 0.662 | 0.01 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.294 | 0.800 / 0.800 | 0.02 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.272 | 0.794 / 0.794 | 0.00 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 1.923 | 0.726 / 0.726 | 0.01 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.132 | 0.729 / 0.729 | 0.03 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.129 | 0.727 / 0.727 | 0.03 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.825 | 0.666 / 0.666 | 0.00 | I leads | pass |
 
 9 of 9 runs pass.
