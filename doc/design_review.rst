@@ -46,24 +46,24 @@ stands in ``signoff/pending``.
        coupling network is detuned.
      - serious
      - Cc was first set with the x and y parasitics so that the loaded odd-mode resonance sat at
-       4.1 GHz. The lock studies since moved it: on the current core the odd-mode peak sits at
-       3.38 GHz on the drawn core and 3.48 GHz on the schematic (tt, vcont 0.9 V), below twice
-       the carrier (3.77 to 4.47 GHz at tt), and the cores lock on its upper flank. The
-       critical current is swept at ss_hot and ff_cold, vcont 0 and 1.8 V.
-     - ``make critical`` (``results/critical_current.md``), ``make coupling`` and ``make
-       coupling-extracted`` (``results/coupling.txt``, ``results/coupling_extracted.txt``). The
-       startup row at every corner and control.
+       4.1 GHz, and the lock studies later moved it down to 3.38 GHz on the drawn core (F2). Lc is
+       now 0.28 nH, and the peak sits at 4.10 GHz at tt, 3.92 GHz at ss_hot and 4.28 GHz at ff_cold on the drawn core. The critical current is swept on the drawn core at every
+       corner, at vcont 0 and 1.8 V and where twice the carrier meets the peak.
+     - ``make critical`` (``results/critical_current.md``) and ``make coupling-extracted``
+       (``results/coupling_extracted.md``). The startup row at every corner and seven controls.
    * - R4
      - Node z carries only the cascode's drain capacitance, so the even mode sees a high
        impedance at x. It was not clear whether z should be decoupled.
      - serious
-     - Decided by experiment. Without decoupling, the odd mode gave way to a locked state with
-       unequal amplitudes near vcont 0.9 V (case N2). A plain capacitor at z shorts the even
-       mode at x (in the first circuit under 5 ohm over 3.5 to 4.6 GHz, against 35 to 119 ohm
-       without it; on the current schematic 1.4 to 5.3 ohm, against 26 to 32 ohm, tt) and lets
-       the even mode win at vcont 1.8 V. z therefore gets 100 ohm in series with 5.6 pF to
-       ground, which damps the second harmonic that z carries when the cores differ.
-     - ``make coupling`` (``results/coupling.txt`` and ``results/z_decoupling.txt``).
+     - Decided by experiment, twice. On the first circuit the odd mode gave way to a locked state
+       with unequal amplitudes near vcont 0.9 V without decoupling (case N2), a plain capacitor
+       at z shorted the even mode at x and let it win at vcont 1.8 V, and z got 100 ohm in series
+       with 5.6 pF. With the network at twice the carrier on the drawn core (F2) that branch held
+       the kicked even mode at ff_cold, vcont 0 V, and at tt and ss_cold, vcont 1.2 V, while
+       400 ohm or no branch freed them. z now carries only the tail's drain, and the lock record
+       shows no unequal lock at any control.
+     - ``make even-mode`` (``results/even_mode.md``: the core as built, both damped branches and
+       a plain capacitor at z on the drawn core) and ``make lock``.
    * - R5
      - The measurement would accept a truncated run, a dead pair, a failed operating point turned
        into a transient, a frequency offset, a sequence flip.
@@ -85,9 +85,11 @@ stands in ``signoff/pending``.
        0 V sees 2.15 V at ff_cold.
      - serious
      - Gate levels of 0.45 and 0.65 V (first 0.35 and 0.55 V, which gave 2.01 V at ff_cold). The
-       tune bench on the extracted core gives 1.85 V at most, at ff_cold. The Kvco stretch row is
+       tune bench on the extracted core gives 1.80 V at most, at ff_cold. The Kvco stretch row is
        expected to stay unmet.
-     - ``make varactor`` (``results/varactor.txt``). The tune bench prints ``vdev_max_v``.
+     - ``make varactor`` (``results/varactor.txt``, gate levels from the tail's own ladder, F5).
+       The device_voltage row of the project's configuration holds ``vdev_max_v`` of the tune
+       bench to 1.95 V at every corner.
    * - R8
      - Magic keeps each finger as its own device, and the phase row could need 12 to 34 CPU-hours.
      - serious
@@ -142,9 +144,10 @@ stands in ``signoff/pending``.
        every corner in quadrature at vcont 0.9 V. With the first ladder the branch alone fixed
        ff_cold, and with the new ladder the study finds quadrature there with any termination,
        so the share of each is not settled (doc/failures.md). I0 stays at 5.4 mA, because
-       6.2 mA still locked at ff_cold.
-     - The tune and phase benches at vcont 0.9 V at every corner. Controls between the three
-       rows are not run in CI (open, a row for the next stage).
+       6.2 mA still locked at ff_cold. The branch was removed later (R4), and with the network
+       at twice the carrier no unequal lock appears at any control.
+     - The phase row at seven controls and the lock record every 0.15 V at tt, ss_hot and
+       ff_cold (``make lock``), whose nominal runs stay within 0.04 degree of quadrature.
    * - N3
      - Mismatch alone puts the I/Q phase error at up to 17 degrees over eight samples (ss_hot,
        vcont 0.9 V) and 4.5 degrees at tt, vcont 0.9 V, against the 2.5 degree budget.
@@ -165,10 +168,12 @@ stands in ``signoff/pending``.
        ends). At 0.9 V the bank's first edge sat on the swing peaks and turned amplitude into
        frequency. Near 1.5 V the damping branch at z weakened the lock.
      - serious
-     - Gate levels 0.45 and 0.65 V. The damping resistor stays at 100 ohm, because at 200 ohm the
-       kicked even mode did not escape at ss_hot, vcont 0.9 V (doc/failures.md).
-     - ``make lock`` (``results/lock_sensitivity.md``) on the extracted core: 0.55 to 2.0 deg/fF
-       over 0 to 1.8 V at tt, ss_hot and ff_cold, but 4.2 deg/fF at ff_cold, vcont 1.65 V.
+     - Gate levels 0.45 and 0.65 V. The damping resistor stayed at 100 ohm then, because at 200
+       ohm the kicked even mode did not escape at ss_hot, vcont 0.9 V (doc/failures.md). With the
+       network at twice the carrier the branch was removed (R4, F2).
+     - ``make lock`` (``results/lock_sensitivity.md``) on the extracted core: 0.21 to 1.36 deg/fF
+       over 0 to 1.8 V at tt, ss_hot and ff_cold (it was 4.2 deg/fF at ff_cold, vcont 1.65 V,
+       before F2).
    * - M3
      - The fixed MIM spread grows with the square root of the total area, about 2 fF between the
        tanks, whatever the unit size.
@@ -290,3 +295,69 @@ stands in ``signoff/pending``.
        spread lower, which puts a bank edge on the swing peaks inside the band and weakens the
        lock there (M2). Listed as unmet.
      - The kvco_ratio stretch row and ``make records`` (``results/model_tuning.md``).
+   * - F1
+     - The phase row ran at vcont 0, 0.9 and 1.8 V only, and the lock of the drawn core was
+       weakest between them. At ff_cold, vcont 1.65 V (2.05 GHz), the row's 8 samples read up to
+       11.15 degrees, 3 of 8 over the limit, and the 30-seed spread had been closed at 1.8 V,
+       not at the weakest control of the lock record (4.18 against 1.43 deg/fF).
+     - critical
+     - The locked phase row runs at seven controls (0, 0.9, 1.2, 1.35, 1.5, 1.65 and 1.8 V). Lc
+       of 0.28 nH moves the network to twice the carrier (F2), and the weakest lock of the record
+       is now 1.36 deg/fF (ss_hot, vcont 0.9 V). The phase row reads 1.10 degrees at worst (ss_hot,
+       vcont 1.2 V, sample 5, sign-off run of CI on ede86cc). The spreads are taken at each corner's weakest
+       control of that record, which the spread targets read from it.
+     - The phase row at seven controls. ``make lock`` (``results/lock_sensitivity.md``), ``make
+       spread`` (``results/mismatch_spread.md``: 30 seeds at tt 1.05 V, ss_hot 0.9 V and ff_cold
+       1.2 V, worst 1.01 degree) and ``make mismatch64`` (``results/mismatch_64.md``: 64 seeds at ss_hot, vcont 0.9 V, sigma 0.31 degree, worst 1.48).
+   * - F2
+     - The coupling network's odd-mode peak sat at 3.38 GHz on the drawn core, below twice the
+       carrier (3.77 to 4.47 GHz at tt). Raising it with Lc made the lock about 18 times stronger
+       at the weak spot, but the kicked even mode then held to 300 ns at ff_cold, vcont 0 V.
+     - serious
+     - Lc is 0.28 nH (peak 4.10 GHz at tt on the drawn core). The even mode is suppressed by its
+       own means. The damped branch at z is gone, since 200 ohm or more, or none, let the even
+       mode escape where 100 ohm held it. Each bank now takes vcont through its own 2.9 kohm
+       resistor, because on one shared control node the kicked even mode held at the bank's
+       first edge (vcont 1.2 V). I0 was left at 5.4 mA, since 4.3 to 6.5 mA freed none of those
+       cases. Lc of 0.25 to 0.27 nH left the even mode held where twice the carrier sat 3 to 4 %
+       above the peak, and 0.28 nH frees those cases.
+     - The startup row at seven controls. ``make coupling-extracted``, ``make even-mode`` and
+       ``make critical`` on the drawn core.
+   * - F5
+     - ``benches/varactor_cv.sp`` held its own gate levels of 0.35 and 0.55 V, and its record
+       showed 1.958 V gate-to-well at ff_cold, while R7 cited it for the device voltages.
+     - moderate
+     - The bench places the tail and takes the gate levels from its ladder, so it follows the
+       netlist and the corner's resistors (0.450 and 0.655 V at ff_cold). The largest gate-to-well
+       voltage of one bank side is 1.850 V at ff_cold. The largest device voltage of the tune
+       bench is now a row of the project's configuration (device_voltage, at most 1.95 V at
+       every corner).
+     - ``make varactor`` (``results/varactor.txt``) and the device_voltage row of
+       ``signoff/nouqad.toml``.
+   * - P1
+     - With the odd-mode peak at twice the carrier inside the band, the kicked even mode had not
+       been started where the network is at its peak, and vcont 0 and 0.9 V are only 6 MHz
+       apart, so the startup row tested the top of the band twice.
+     - serious
+     - The startup row runs at the phase row's seven controls. The critical-current sweep runs
+       at the band ends and at the control where twice the carrier meets the peak, at every
+       corner.
+     - The startup row. ``make critical`` (``results/critical_current.md``).
+   * - P3
+     - The seven-control rows were first estimated at 50 s a phase run, 187 CPU-minutes for the
+       phase row alone.
+     - none
+     - No change. A phase run on the merged extraction takes about 20 s.
+     - The CI wall time and CPU-minutes recorded in the README.
+   * - P5
+     - A lock goal of 1 deg/fF would break the phase budget, whose 2.5 degrees for mismatch need
+       about 0.5 deg/fF against 2 fF of fixed-capacitor spread between the tanks.
+     - serious
+     - The goal is 0.5 deg/fF at every control and corner. The record meets it at vcont 1.35 V
+       and above at tt and ss_hot, and from 1.5 V at ff_cold. It misses it at the top of the band:
+       0.98 to 1.13 deg/fF at tt, 0.78 to 1.36 at ss_hot and 0.70 to 0.90 at ff_cold up to 1.2 V,
+       and 0.64 at ff_cold, vcont 1.35 V. The 0.28 nH that frees the even mode (F2) costs some of
+       this lock. The spreads at the weakest of those controls stay inside the mismatch budget
+       (worst 1.01 degree of 30 seeds at ss_hot, vcont 0.9 V, 1.36 deg/fF), so the modelled
+       spread between the tanks acts there as less than 1 fF. Not met as a goal.
+     - ``make lock`` and ``make spread``.

@@ -3,7 +3,8 @@
 Nouqad is a 2 GHz quadrature LC oscillator on SKY130 for the receive and transmit mixers of a
 low-power radio. Two identical cross-coupled NMOS LC cores (I and Q) are coupled through their
 second harmonic: their common-source nodes x and y are joined by two coupling inductors and a MIM
-capacitor that resonate near 4 GHz, and the tail current enters at the midpoint z. In the odd mode
+capacitor whose odd-mode peak sits at 4.10 GHz (tt, drawn core), and the tail current enters at
+the midpoint z. In the odd mode
 z is a virtual ground for the second harmonic, x and y swing in antiphase, and the fundamentals
 sit in quadrature. Either sequence (I leading or lagging) is equally stable, and the measurement
 reports which one came up. CML buffers drive the mixer load.
@@ -17,13 +18,12 @@ reports which one came up. CML buffers drive the mixer load.
          |                         |
       75R || 3.9p               75R || 3.9p       current sharing between the cores
          |x                        |y
-         +--LLL--+--LLL------------+              Lc = 0.4 nH, Q = 10 at 4 GHz
+         +--LLL--+--LLL------------+              Lc = 0.28 nH, Q = 10 at 4 GHz
          |       |z                |
          +-------|----||-----------+              Cc = 2.1 pF, cap_mim_m3_1
                  |    Cc
-                 +--100R--5.6p--vss               damping of z
-                 |
            cascoded tail mirror, 54 x iref
+ vcont -+- 2.9k - bank I       vcont -+- 2.9k - bank Q   one control feed per core
  i_p/i_n -> CML buffer I -> out_ip/out_in -> mixer load
  q_p/q_n -> CML buffer Q -> out_qp/out_qn -> mixer load
 ```
@@ -44,46 +44,54 @@ image, with x, y and z on the axis, and the tail and bias ladder at the bottom.
 
 Every figure below comes from the drawn core's extraction (fingers merged, see below) with the
 buffers as schematic, from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean clone of
-commit e65e5fc, except where a row names another run. Each figure is the worst over every corner,
-control and sample of its row. Both configurations end in `SIGNOFF PASS`, and `signoff/pending`
-holds only the unmet stretch row and a budget below the specification's limit. The datasheet
-([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical and maximum values.
+commit c2a69bd. An earlier CI run on ede86cc, with the same circuit, gave the same circuit
+figures and missed model_agreement at ff_cold with 1.03 %, which the model's characterisation
+then fixed (doc/failures.md). Each figure is the worst over every corner, control and sample of its row. The
+datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical and maximum values.
 
 | Figure | Worst value, where | Specification |
 |---|---|---|
-| Lowest frequency f_min | 1.959 GHz, ff_cold | below 2 GHz |
-| Highest frequency f_max | 2.142 GHz, ss_hot | above 2 GHz |
-| Tuning range, (f_max - f_min) / 2 GHz | 15.9 %, ss_cold | at least 10 % |
-| Tank amplitude, differential peak | 0.563 V at ss_hot, vcont 1.8 V (largest 0.886 V, ff_cold, vcont 0) | 0.5 to 1.1 V |
-| I/Q phase error without mismatch, five controls | 0.15 degree, ss_cold | at most 5 degrees |
-| I/Q phase error, worst of 8 mismatch samples, 3 controls, 4 corners | 4.15 degrees, ff_cold, vcont 1.8 V, sample 1 | at most 5 degrees |
-| Time to quadrature, ramp start | 105.7 ns, ss_hot, vcont 1.8 V | at most 200 ns |
-| Time to quadrature, from the held even mode | 78.2 ns, ss_hot, vcont 1.8 V | at most 200 ns |
-| Supply power, buffers included | 17.75 mW, tt | at most 30 mW |
-| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.25 %, ff_cold | at most 1 % |
-| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 571, ss_cold | at most 2.5 (unmet) |
-| Phase noise at 1 MHz, Leeson estimate (model, stretch) | -120.1 dBc/Hz, ss_hot | -110 dBc/Hz or better |
-| Largest device voltage | 1.85 V, ff_cold | 1.95 V (plan) |
-| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.05 degree, tt | at most 5 degrees |
+| Lowest frequency f_min | 1.955 GHz, ff_cold | below 2 GHz |
+| Highest frequency f_max | 2.129 GHz, ss_cold | above 2 GHz |
+| Tuning range, (f_max - f_min) / 2 GHz | 16.2 %, ss_cold | at least 10 % |
+| Tank amplitude, differential peak | 0.639 V at ss_hot, vcont 1.8 V (largest 0.803 V, ff_cold, vcont 0) | 0.5 to 1.1 V |
+| I/Q phase error without mismatch, five controls | 0.04 degree, ff_cold | at most 5 degrees |
+| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 1.10 degrees, ss_hot, vcont 1.2 V, sample 5 | at most 5 degrees |
+| Time to quadrature, either start, 7 controls | 110.4 ns, ff_cold, vcont 1.2 V, kicked start | at most 200 ns |
+| Supply power, buffers included | 17.74 mW, tt | at most 30 mW |
+| Largest device voltage (project row) | 1.80 V, ff_cold | at most 1.95 V |
+| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.65 %, ff_cold | at most 1 % |
+| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 470, ss_cold | at most 2.5 (unmet) |
+| Phase noise at 1 MHz, Leeson estimate (model, stretch) | -119.2 dBc/Hz, ss_hot | -110 dBc/Hz or better |
+| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.06 degree, ff_cold | at most 5 degrees |
 
-At tt the span runs from 2.233 GHz (vcont 0) to 1.883 GHz (vcont 1.8 V), 17.5 % of 2 GHz centred
-on 2.06 GHz. The phase error with mismatch is largest at the bottom of the band, where the lock
-is weakest. The lock sensitivity of the extracted core (`make lock`, `results/lock_sensitivity.md`)
-is 0.55 to 0.97 deg/fF of tank offset from vcont 0 to 1.35 V at tt, ss_hot and ff_cold, rises to
-1.3 to 2.0 deg/fF from 1.5 to 1.8 V, and peaks at 4.2 deg/fF at ff_cold, vcont 1.65 V. The phase
-error meets the specification but not the 2.5 degrees that the budget gives mismatch. Over 64
-seeds at vcont 1.8 V (`make mismatch64`, `results/mismatch_64.md`) it has a sigma of 0.81 degree
-at tt and 0.91 degree at ff_cold, with a worst of 4.09 degrees (ff_cold), and one ff_cold run
-(seed 21) failed the settle check with 0.23 degree of drift. The lock-sensitivity record and the
-30-seed record (`make spread`) were taken before the crossing level moved to whole periods, which
-moved single phase figures by up to 0.5 degree.
+At tt the span runs from 2.211 GHz (vcont 0) to 1.870 GHz (vcont 1.8 V), 17.0 % of 2 GHz centred
+on 2.04 GHz, 2 % high. The coupling network's odd-mode peak sits at 4.10 GHz at tt, 3.92 GHz at
+ss_hot and 4.28 GHz at ff_cold (`make coupling-extracted`), near twice the middle of the band.
 
-Three planted faults are [[fault]] entries, and the CI run above caught each of them: a Q buffer
-wired to q_p and i_n (`tests/faults/buffer_q_input.patch`, fails function_tt with 45.0 degrees),
-n-side tank inductors entered as 1.3 nH, which moves the frequency away from the model
-(`tests/faults/tank_inductor_n.patch`, fails model_agreement with 3.1 to 3.3 %), and a layout
-slip that shorts the share resistors (`tests/faults/layout_share_short.patch`, fails LVS of the
-core).
+The lock between the cores is the design figure for quadrature under mismatch: the phase shift
+per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). It is
+0.21 to 0.32 deg/fF from vcont 1.5 to 1.8 V and rises to 1.36 deg/fF at the top of the band
+(ss_hot, vcont 0.9 V), against 4.2 deg/fF at ff_cold, vcont 1.65 V, before the network moved.
+The plan's goal of 0.5 deg/fF is missed above vcont 1.35 V (listed in `signoff/pending`). The
+mismatch spreads are taken where the lock is weakest: 30 seeds at each corner's weakest control
+(`make spread`) give 1.01 degrees at worst (ss_hot, vcont 0.9 V), and 64 seeds there (`make
+mismatch64`) a sigma of 0.31 degree and a worst of 1.48 degrees, inside the 2.5 degrees that the
+phase budget gives mismatch.
+
+The kicked even mode escapes at every 0.15 V of control at every corner of the drawn core, in
+112 ns at most after the kick (`make even-mode`), and the tail-current sweep (`make critical`)
+finds the worst critical current at 3.24 to 3.78 mA (tt, vcont 1.3 V, where twice the carrier
+meets the network's peak), so the design's 5.4 mA runs at 1.43 times it.
+
+Three planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
+(`tests/faults/buffer_q_input.patch`, fails function_tt), n-side tank inductors entered as
+1.3 nH, which moves the frequency away from the model (`tests/faults/tank_inductor_n.patch`,
+fails model_agreement), and a layout slip that shorts the share resistors
+(`tests/faults/layout_share_short.patch`, fails LVS of the core). In the CI run on c2a69bd the
+first and the layout fault were caught, and the inductor fault was not counted: its model bench
+stopped at ff_cold, where the unequal tank sides left the circuit's phase drifting, although it
+read 3.6 to 3.8 % at the other corners (see `signoff/pending`).
 
 The kicked start holds both cores in phase until 50 ns with a bench tie of 100 ohm from i_p to
 q_p and from i_n to q_n, whose conductance falls to zero over the 5 ns before the kick. Shared
@@ -109,9 +117,9 @@ on an extraction before the fixed tank capacitors moved to vss, with the same de
 |---|---|---|
 | lc_core | circuit/lc_core.spice, drawn by layout/lc_core.tcl | cross-coupled nfet_01v8 pair (180 um, L 0.15), fixed MIMs to vss, two-group pfet_01v8 varactor bank (gates at 0.45 and 0.65 V) |
 | tail | circuit/tail.spice, drawn by layout/tail.tcl | cascoded nfet_01v8 mirror (54 units of 100 uA), buffer bias lines, two-tap varactor gate-bias ladder |
-| nouqad_core | circuit/nouqad_core.spice, drawn by layout/nouqad_core.tcl | two lc_core, current-sharing resistors, Cc, damping of z, tail |
+| nouqad_core | circuit/nouqad_core.spice, drawn by layout/nouqad_core.tcl | two lc_core, a control feed resistor for each, current-sharing resistors, Cc, tail |
 | nouqad_buffer | circuit/nouqad_buffer.spice | CML buffer, nfet_01v8 pair with poly loads, 2 mA tail |
-| inductor | circuit/inductor.spice | lumped L with series R for Q = 10 at its frequency |
+| inductor | circuit/inductor.spice | lumped L with series R for Q = 10 at its frequency, and the pair of coupling inductors |
 | wires | circuit/wires.spice | estimated wire loads outside the drawn core |
 | nouqad | circuit/nouqad.spice | top level: nouqad_core and nouqad_around (the six inductors, two buffers and wires) |
 
@@ -152,20 +160,29 @@ fits the model's parameters from it, from an AC run with the tail off, from the 
 from `.noise` at the operating point. It compiles `model/nouqad.va` with OpenVAF into its run
 folder and writes nothing else. `nouqad/model.py` holds it, with tests in `tests/test_model.py`.
 
-Design studies are make targets whose results are committed in `results/`: `make critical` (tail
-current sweep of the kicked start), `make coupling` (odd and even impedance at x, and z with and
-without decoupling), `make varactor` (large-signal C-V of one bank side), `make noise` (tank noise
-current for the bench sources), `make tank` (small-signal resonance of the loaded tank), `make
-ramp` (ramp start against the operating-point start), `make buffer`, `make density` (current
-over width of every poly resistor), `make crossings` (the phase bench at the crossings of the
-ranges), `make lock` (lock sensitivity of the extracted core every 0.15 V) and `make spread` (30
-mismatch seeds of the extracted core), `make mismatch64` (64 seeds at tt and ff_cold, vcont 1.8 V,
-every seed listed, `results/mismatch_64.md`), `make crossings-extracted` (the crossings on the
-drawn core), `make coupling-extracted` (the coupling bench on the drawn core) and `make records` (the model from 0 to 1.8 V in 20 mV steps at every corner, with
-transistor points, `results/model_tuning.md` and `.csv`). `make plots` redraws the datasheet's
-plots from those records, from the last whole sign-off run in `build/signoff/nouqad` and from a
-startup run of its own. `make gmid` builds the gm/ID tables that the
-size comments quote, for the 2, 3, 5 and 12 um fingers that the circuits use, and `python3 scripts/gmid.py lookup nfet_01v8 tt 0.15 --gm-id 12 --finger 5` reads them.
+Design studies are make targets whose results are committed in `results/`. Those marked
+"drawn" run on the merged extraction, which they build first.
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make lock` | lock_sensitivity.md | lock sensitivity every 0.15 V at tt, ss_hot and ff_cold (drawn) |
+| `make spread` | mismatch_spread.md | 30 mismatch seeds at each corner's weakest control of the lock record (drawn) |
+| `make mismatch64` | mismatch_64.md | 64 seeds at the weakest control of the whole lock record, every seed listed (drawn) |
+| `make coupling-extracted` | coupling_extracted.md | odd- and even-mode impedance at x and twice the carrier at vcont 0, 0.9 and 1.8 V, at tt, ss_hot and ff_cold (drawn) |
+| `make coupling` | coupling.md | the same on the schematic |
+| `make even-mode` | even_mode.md | the kicked start on the core as built and on variants of its control feed, z termination and Lc (drawn) |
+| `make critical` | critical_current.md | tail-current sweep of both starts at the band ends and where twice the carrier meets the odd-mode peak, every corner (drawn, about 1.5 CPU-hours) |
+| `make crossings-extracted` | crossings_extracted.md | the phase bench at the crossings of the specification's ranges (drawn) |
+| `make crossings` | crossings.md | the same on the schematic |
+| `make records` | model_tuning.md, .csv | the model from 0 to 1.8 V in 20 mV steps at every corner, with transistor points (drawn) |
+| `make varactor` | varactor.txt | large-signal C-V of one bank side, gate levels from the tail's ladder |
+| `make density` | density.md | current over width of every poly resistor |
+| `make noise`, `make tank`, `make ramp`, `make buffer` | tank_noise.txt, tank_ac.txt, ramp_vs_op.txt, buffer.txt | tank noise for the bench sources, loaded tank resonance, ramp against operating-point start, the buffer alone |
+
+`make plots` redraws the datasheet's plots from those records, from the last whole sign-off run
+in `build/signoff/nouqad` and from a startup run of its own. `make gmid` builds the gm/ID tables
+that the size comments quote, for the 2, 3, 5 and 12 um fingers that the circuits use, and
+`python3 scripts/gmid.py lookup nfet_01v8 tt 0.15 --gm-id 12 --finger 5` reads them.
 
 ## Setting up
 
@@ -174,8 +191,8 @@ with numpy, scipy, matplotlib and pytest (and the klayout module for the layout 
 `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off.
 
-The main job runs the whole circuit at the typical corner and prints frequency, amplitude, phase
-error and sequence:
+The main job draws and extracts the core, then runs the whole circuit at the typical corner and
+prints frequency, amplitude, phase error and sequence. It works on a fresh clone:
 
     make tt
 
@@ -183,14 +200,11 @@ The tests of the measurement code:
 
     make test
 
-`.ci/run` installs what it needs, builds the tables, compiles the model, draws and extracts the
-core (`make build`), runs `make test` and then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. On a clean clone of commit e65e5fc with an empty HOME
-on an 8-core machine it took 978 s of wall time and 91 CPU-minutes (5366 s user, 121 s system),
-616 s of it in the spec check of `signoff/nouqad.toml` and 264 s in its fault runs, and ended in
-`SIGNOFF PASS` for both configurations, with 135 tests passed. From the CPU time, a 2-core
-machine would need roughly 50 minutes (an estimate, not run).
-
-With every binding row met, `signoff run --release` was run on both configurations in the same
-clone after its CI run. Both ended in `SIGNOFF PASS` with the release bars on (`"release": true`
-in `report.json`): `signoff/nouqad.toml` after 915 s and `signoff/nouqad_core.toml` after 31 s.
+`.ci/run` installs what it needs, runs `make tt` before anything else is built, as a newcomer
+would, then builds the tables, compiles the model, draws and extracts the core (`make build`),
+runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`, and prints its wall time and the CPU time of its children. On a clean clone
+of commit c2a69bd with an empty HOME on an 8-core machine it took 2468 s of wall time and 190 CPU-minutes (11169 s user, 217 s system), part of it beside a model record running on the same machine. The phase row
+at seven controls (224 runs) and the startup row (28 runs) are most of it. From the CPU time, a
+2-core machine would need about 100 minutes (an estimate, not run). No release run was made
+for this change.

@@ -10,11 +10,12 @@ from about 1.9 to 2.2 GHz with one control voltage. There is no logic in it: it 
 Nouqad holds two identical cross-coupled NMOS LC cores, I and Q. The common-source node of each
 core swings at twice the carrier. The two nodes (x for I, y for Q) are joined by two coupling
 inductors and a MIM capacitor, and the tail current enters at their midpoint z. With the loading
-at x and y the network's odd-mode peak sits at 3.38 GHz (drawn core, tt, vcont 0.9 V,
-`make coupling-extracted`), below twice the carrier, and the cores lock on its upper flank. Two modes can run:
+at x and y the network's odd-mode peak sits at 4.10 GHz at tt (3.92 GHz at ss_hot, 4.28 GHz at
+ff_cold, drawn core, `make coupling-extracted`), near twice the middle of the band. Two modes can
+run:
 
-- In the even mode both cores run in phase, x and y swing together, and z carries the second
-  harmonic into the damping branch and the tail.
+- In the even mode both cores run in phase, x and y swing together, and z swings with them on
+  the tail's drain.
 - In the odd mode x and y swing in antiphase. Their second harmonics then cancel at z, which is a
   virtual ground, and the coupling network loads the cores least. Antiphase at twice the carrier
   means 90 degrees at the carrier.
@@ -35,19 +36,20 @@ swaps I and Q in baseband if needed.
          |                         |
       75R || 3.9p               75R || 3.9p       current sharing between the cores
          |x                        |y
-         +--LLL--+--LLL------------+              Lc = 0.4 nH, Q = 10 at 4 GHz
+         +--LLL--+--LLL------------+              Lc = 0.28 nH, Q = 10 at 4 GHz
          |       |z                |
          +-------|----||-----------+              Cc = 2.1 pF
                  |    Cc
-                 +--100R--5.6p--vss               damping of z
-                 |
            cascoded tail mirror, 54 x iref
+ vcont -+- 2.9k - bank I       vcont -+- 2.9k - bank Q   one control feed per core
  i_p/i_n -> CML buffer I -> out_ip/out_in -> mixer LO port
  q_p/q_n -> CML buffer Q -> out_qp/out_qn -> mixer LO port
 ```
 
-The drawn core (nouqad_core) holds both LC cores with their varactor banks, the share resistors,
-Cc, the damping branch and the tail mirror with its bias ladder. The six inductors are lumped
+The drawn core (nouqad_core) holds both LC cores with their varactor banks, a 2.9 kohm control
+feed for each bank, the share resistors, Cc and the tail mirror with its bias ladder. Each bank's
+channel node carries the bank's second harmonic, and the feed resistors keep the I and Q banks
+from meeting on one node, where in the even mode they had held each other in phase. The six inductors are lumped
 models with a Q of 10 and are placed outside the drawn core, as are the two CML buffers.
 
 ## Pins
@@ -87,27 +89,26 @@ rows come from the Verilog-A model characterised on the drawn core at each corne
 | ff_cold | ff | 1.9 V | 0 C | low |
 
 Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean
-clone of commit e65e5fc, on the drawn core's extraction with schematic buffers. "Records" come
-from the make targets named, on the same extraction.
+clone of commit c2a69bd, on the drawn core's extraction with schematic buffers.
+"Records" come from the make targets named, on the same extraction.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, top of the band | vcont 0 | 2.142 (ss_hot) | 2.233 | 2.329 (ff_cold) | GHz | sign-off, tune |
-| Frequency, bottom of the band | vcont 1.8 V | 1.814 (ss_hot) | 1.883 | 1.959 (ff_cold) | GHz | sign-off, tune |
-| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 15.9 (ss_cold) | 17.5 | 18.5 (ff_cold) | % | sign-off, tune |
-| Kvco | vcont 0.3 to 1.5 V | 1.0 (ss_cold, near 0.3 V) | 1.4 to 624 | 669 (ff_cold) | MHz/V | model, `make records` |
-| Kvco max over min | vcont 0.3 to 1.5 V | 192 (ss_hot) | 421 | 571 (ss_cold) | | model, sign-off |
-| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.563 (ss_hot, 1.8 V) | 0.600 to 0.868 | 0.886 (ff_cold, 0) | V | sign-off, tune |
-| Buffer output, differential peak | 0.8 V differential peak in, 2 GHz | 0.70 (ff_cold) | 0.80 | 0.86 (ss_cold) | V | schematic, `make buffer` |
-| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.11 | 0.15 (ss_cold) | degree | sign-off, tune |
-| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.8 V | | 3.42 (1.8 V) | 4.15 (ff_cold, 1.8 V) | degree | sign-off, phase |
-| I/Q phase error, sigma over 64 seeds | vcont 1.8 V | | 0.81 | 0.91 (ff_cold) | degree | `make mismatch64` |
-| Time to quadrature, supply ramp | vcont 0, 0.9, 1.8 V | 80.0 (ss_cold) | 85.4 to 89.7 | 105.7 (ss_hot, 1.8 V) | ns | sign-off, startup |
-| Time to quadrature, from the even mode | vcont 0, 0.9, 1.8 V | 21.0 (ss_cold) | 22.8 to 77.7 | 78.2 (ss_hot, 1.8 V) | ns | sign-off, startup |
-| Supply power, buffers included | vcont 0, 0.9, 1.8 V | | 17.75 | | mW | sign-off, tune |
-| Largest voltage across a device | over the run | | 1.77 | 1.85 (ff_cold) | V | sign-off, tune |
-| Phase noise at 1 MHz offset (estimate) | vcont 0.9 V | -120.8 (ss_cold) | -120.6 | -120.1 (ss_hot) | dBc/Hz | model, sign-off |
-| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.17 (ss_hot) | 0.23 | 0.25 (ff_cold) | % | model, sign-off |
+| Frequency, top of the band | vcont 0 | 2.129 (ss_hot) | 2.211 | 2.295 (ff_cold) | GHz | sign-off, tune |
+| Frequency, bottom of the band | vcont 1.8 V | 1.796 (ss_hot) | 1.870 | 1.955 (ff_cold) | GHz | sign-off, tune |
+| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 16.2 (ss_cold) | 17.0 | 17.0 (tt) | % | sign-off, tune |
+| Kvco max over min | vcont 0.3 to 1.5 V | 186 (ss_hot) | 312 | 470 (ss_cold) | | model, sign-off |
+| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.639 (ss_hot, 1.8 V) | 0.706 to 0.772 | 0.803 (ff_cold, 0) | V | sign-off, tune |
+| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.04 | 0.04 (ff_cold) | degree | sign-off, tune |
+| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | | 1.10 (ss_hot, 1.2 V) | degree | sign-off, phase |
+| I/Q phase error, 64 seeds at the weakest lock | ss_hot, vcont 0.9 V | | | 1.48 (sigma 0.31) | degree | `make mismatch64` |
+| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.21 (tt, 1.65 V) | 0.21 to 1.13 | 1.36 (ss_hot, 0.9 V) | deg/fF | `make lock` |
+| Time to quadrature, supply ramp | 7 controls | 72.6 (ff_cold, 0) | | 95.6 (ss_hot, 0) | ns | sign-off, startup |
+| Time to quadrature, from the even mode | 7 controls | 10.7 (ff_cold, 1.8 V) | | 110.4 (ff_cold, 1.2 V) | ns | sign-off, startup |
+| Supply power, buffers included | vcont 0 to 1.8 V | 16.67 (ss_hot) | 17.74 | 18.93 (ff_cold) | mW | sign-off, tune |
+| Largest voltage across a device | over the run | 1.65 (ss_hot) | 1.72 | 1.80 (ff_cold) | V | sign-off, tune |
+| Phase noise at 1 MHz offset (estimate) | vcont 0.9 V | -119.9 (ss_cold) | -119.6 | -119.2 (ss_hot) | dBc/Hz | model, sign-off |
+| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.18 (ss_hot) | 0.29 | 0.65 (ff_cold) | % | model, sign-off |
 
 The specification's limits are met at every corner: f_min below and f_max above 2 GHz, a tuning
 range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, at most 5 degrees of phase error with
@@ -144,7 +145,7 @@ corner from block simulations of the drawn core:
 |---|---|
 | l, r_series | AC of the tank inductor as the oscillator places it (two in series) |
 | r_parallel | AC of the I tank with the tail off, vcont 0.9 V |
-| C(vcont) | the I tank's p-side current with both cores driven in quadrature, at the tank's own resonance and settled amplitude, every 0.1 V, fitted with a floor, a slope and one step for each varactor group |
+| C(vcont) | the I tank's p-side current with both cores driven in quadrature, at the tank's own resonance (the drive repeats at each new resonance until it moves by less than 0.05 %) and settled amplitude, every 0.1 V, fitted with a floor, a slope and one step for each varactor group |
 | a, b | the same drive at 0.45, 0.7 and 0.95 V: the conductance at the settled amplitude of each control, fitted over the controls |
 | k | the same drive at vcont 0.9 V with Q lagging by 80 and by 100 degrees |
 
@@ -153,43 +154,46 @@ circuit at vcont 0.3, 0.9 and 1.5 V. The model assumes that both cores and both 
 tank are alike, as drawn. `make records` runs the model from 0 to 1.8 V in 20 mV steps at every
 corner (`results/model_tuning.md`).
 
-At every corner the model stays within 0.25 % of the transistors over the whole band
-(`results/model_tuning.md`, seven controls from 0 to 1.8 V). Kvco is a few MHz/V below vcont
-0.9 V and rises to 520 to 670 MHz/V between 1.4 and 1.5 V, so a synthesiser loop around Nouqad should keep
-vcont between about 1.0 and 1.8 V, where the band below 2.1 GHz lies, or allow for that gain
-change.
+At every corner the model stays within 0.87 % of the transistors over the whole band (worst at
+ff_cold, vcont 1.8 V, `results/model_tuning.md`, seven controls from 0 to 1.8 V). Kvco is a few MHz/V below vcont 0.9 V and rises to 570 to 660 MHz/V near 1.5 V,
+so a synthesiser loop around Nouqad should keep vcont between about 1.0 and 1.8 V, where the band
+below 2.1 GHz lies, or allow for that gain change.
 
 The fitted parameters at tt, from the model bench of the sign-off run:
 
 | Parameter (tt) | Value |
 |---|---|
 | l, r_series | 3 nH, 3.77 ohm |
-| r_parallel | 6.2 kohm |
-| C(vcont) | 1.686 pF at vcont 0, 1.695 pF at 0.9 V, 2.353 pF at 1.8 V |
-| a, b | 1.41 mA/V^3, 3.53 mS |
-| k | 2.55 mA/V^3 |
+| r_parallel | 5.78 kohm |
+| C(vcont) | 1.718 pF at vcont 0, 1.729 pF at 0.9 V, 2.413 pF at 1.8 V |
+| a, b | 9.10 mA/V^3, 6.25 mS |
+| k | 0.42 mA/V^3 |
 
 ## Amplitude
 
 ![Tank amplitude](amplitude.png)
 
-The tank amplitude falls from about 0.87 V at the top of the band to 0.56 to 0.64 V at vcont
-1.8 V, where the inductors' loss is largest against the tank's lower impedance. The model's
-cubic conductance follows the transistors to within about 1 % up to vcont 1.2 V and 5 % at 1.5 V,
-and reads 13 to 20 % low at 1.8 V (`results/model_tuning.md`), which does not move its
-frequency.
+The tank amplitude falls from about 0.74 to 0.80 V at the top of the band to 0.64 to 0.77 V at
+vcont 1.8 V, where the inductors' loss is largest against the tank's lower impedance (sign-off,
+tune). The model's cubic conductance reads the amplitude 0.1 to 3 % low up to vcont 1.2 V and
+4 to 9 % low at 1.5 and 1.8 V (`results/model_tuning.md`), which does not move its frequency.
 
 ## Phase error and mismatch
 
 ![I/Q phase error](phase_error.png)
 
-Without mismatch the phase error stays under 0.15 degree. With the kit's mismatch it is largest
-at the bottom of the band, where the lock between the cores is weakest: the 8 fixed samples of
-the phase row stay under 0.7 degree at vcont 0 and 0.9 V and reach 4.15 degrees at ff_cold,
-vcont 1.8 V. Over 64 seeds at vcont 1.8 V (`results/mismatch_64.md`) the sigma is 0.81 degree at
-tt and 0.91 degree at ff_cold, the worst seeds read 3.39 and 4.09 degrees, and one ff_cold seed
-drifted by 0.23 degree within its last 20 ns and gave no figure. The plot's left half is the
-phase row of the sign-off run above.
+The lock between the cores is measured as the shift of the I/Q phase per fF of capacitance added
+across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold on the drawn core). It is
+0.21 to 0.32 deg/fF over the bottom of the band (vcont 1.5 to 1.8 V), where twice the carrier sits
+at the coupling network's peak, and rises towards the top of the band, to 1.36 deg/fF at ss_hot,
+vcont 0.9 V. Without mismatch the phase error stays under 0.1 degree at every control.
+
+The kit's mismatch spreads the phase error most where the lock is weakest, so the spreads are
+taken there. Over 30 seeds at each corner's weakest control (`make spread`) the worst reads
+1.01 degrees (ss_hot, vcont 0.9 V), and over 64 seeds at ss_hot, vcont 0.9 V (`make mismatch64`)
+the sigma is 0.31 degree and the worst seed 1.48 degrees. The plot's left half is the phase row
+of the sign-off run, 8 fixed samples at seven controls and four corners, and its right half the
+64 seeds.
 
 ## Phase noise (estimate)
 
@@ -201,10 +205,14 @@ pair's largest gm, so the estimate reads pessimistic, and it treats the two coup
 
 | Corner | Tank Q | Noise factor | Phase noise at 1 MHz (estimate) |
 |---|---|---|---|
-| tt | 10.4 | 7.6 | -120.6 dBc/Hz |
-| ss_hot | 9.9 | 7.1 | -120.1 dBc/Hz |
-| ss_cold | 10.0 | 7.9 | -120.8 dBc/Hz |
-| ff_cold | 10.9 | 8.7 | -120.3 dBc/Hz |
+| tt | 10.2 | 7.4 | -119.6 dBc/Hz |
+| ss_hot | 9.7 | 6.9 | -119.2 dBc/Hz |
+| ss_cold | 9.8 | 7.7 | -119.9 dBc/Hz |
+| ff_cold | 10.7 | 8.5 | -119.5 dBc/Hz |
+
+The estimate leaves out the control feed: each bank's 2.9 kohm resistor puts about 7 nV/sqrt(Hz)
+on its channel node, which the steepest Kvco (about 600 MHz/V near vcont 1.5 V) turns into
+frequency noise. That path is not in the figures above.
 
 These come from the model bench of the sign-off run above.
 
@@ -215,7 +223,8 @@ These come from the model bench of the sign-off run above.
 The drawn core is 507.6 by 216.4 um (0.110 mm2) in SKY130 with metal 1 to 5 and MIM capacitors.
 Core I is on the left and core Q is its mirror image about the vertical axis, with x, y and z on
 the axis. The pair of each core is common-centroid (ABBA over BAAB), the varactor sides of each
-core are mirror images, and the tail and its bias ladder sit at the bottom. Every port of nouqad_core is labelled: the tank nodes i_p, i_n, q_p and q_n for the
+core are mirror images, and the tail and its bias ladder sit at the bottom. The vcont bus is cut
+at the axis, and the two control feed resistors sit mirrored on either side of the cut. Every port of nouqad_core is labelled: the tank nodes i_p, i_n, q_p and q_n for the
 inductors and buffers, x, y and z for the coupling inductors, vcont, iref, the buffer bias lines
 nbias and cbias, vdd and vss. It has no DRC errors and matches its schematic in LVS (`signoff run
 signoff/nouqad_core.toml`).

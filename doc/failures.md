@@ -249,15 +249,74 @@ model bench simulates. The fault is now a slip in the schematic outside the draw
 tank inductors entered as 1.3 nH. A direct run of the model bench on a patched copy at tt read
 3.1 % between the model and the circuit.
 
-## The coupling network no longer resonates at twice the carrier
+## The coupling network no longer resonated at twice the carrier
 
 The first circuit set Cc so that the odd-mode peak of the coupling network sat at 4.1 GHz, twice
 the middle of the band. The lock studies since then chose Cc by the lock alone (halves of 20 to
 24.5 um on the drawn core, then the fixed tank capacitors moved to vss), and the coupling bench,
-whose sweep then stopped at 3.5 GHz, was not rerun. Rerun with a sweep from 2.5 to 5 GHz, it puts
-the odd-mode peak at 3.48 GHz on the schematic and 3.38 GHz on the drawn core (tt, vcont 0.9 V;
-`make coupling`, `make coupling-extracted`), below twice the carrier at tt (3.77 to 4.47 GHz), so
-the cores lock on the network's upper flank. The phase and function rows are met with it. Not
-fixed: the lock is weakest at the bottom of the band, where twice the carrier is nearest the peak,
-so re-centring the peak is not shown to help, and a new Cc needs a new layout and extraction.
+whose sweep then stopped at 3.5 GHz, was not rerun. Rerun with a sweep from 2.5 to 5 GHz, it put
+the odd-mode peak at 3.48 GHz on the schematic and 3.38 GHz on the drawn core (tt, vcont 0.9 V),
+below twice the carrier at tt (3.77 to 4.47 GHz), so the cores locked on the network's upper
+flank. The next entry is what that cost. Lc is now 0.28 nH, with Cc unchanged, which puts the
+peak near twice the middle of the band (4.10 GHz at tt, 3.92 GHz at ss_hot and 4.28 GHz at ff_cold, drawn core, `make coupling-extracted`).
 
+## The phase row missed between its old controls
+
+The phase row ran at vcont 0, 0.9 and 1.8 V only, and the lock of the drawn core was weakest
+between them, at 4.18 deg/fF at ff_cold, vcont 1.65 V, against 1.43 deg/fF at 1.8 V. The phase
+bench there with the row's 8 samples (`signoff sim signoff/nouqad.toml phase --corner ff_cold
+--samples 8 --at vcont=1.65`, on the drawn core with Lc 0.4 nH) read 9.42, 2.65, 0.62, 1.64, 11.15,
+5.82, 0.06 and 0.72 degrees, so 3 of 8 samples missed the 5 degree limit. At 2.05 GHz twice the
+carrier sat 0.7 GHz above the network's peak, and the bank tunes steeply there, so the weak
+coupling met the strongest conversion of amplitude into frequency. The phase row now runs at seven
+controls, and the spreads are taken at the weakest control of the lock record. With Lc at 0.28 nH
+the lock at ff_cold, vcont 1.65 V, is 0.24 deg/fF, and the weakest point of the record is
+1.36 deg/fF at ss_hot, vcont 0.9 V (`make lock`).
+
+## The kicked even mode held on once the network sat at twice the carrier
+
+With Lc at 0.27 nH and the damped branch at z (100 ohm and 5.6 pF), the kicked start stayed in
+the even mode to 300 ns at ff_cold, vcont 0 V. On copies of the merged extraction through
+`scripts/run_deck.py`:
+
+1. The z termination. 100 ohm with 2 to 20 pF, and 30 or 60 ohm, still held the even mode at
+   ff_cold, vcont 0 V, and mostly at ss_hot, vcont 0.9 V. 200 and 400 ohm, or no branch at all,
+   let both escape in 43 to 92 ns, with no branch the fastest, and no branch also gave the
+   strongest lock (0.48 against 0.52 to 0.56 deg/fF at ff_cold, vcont 0.9 V). The branch is gone.
+   A plain capacitor at z makes z a ground for the even mode too, which the first circuit had
+   already shown to favour it.
+2. Over seven controls at four corners without the branch, the even mode still held at vcont
+   1.2 V at tt, ss_hot and ss_cold, where the bank's first edge meets the swing. A tail current
+   of 80 to 120 uA of reference (4.3 to 6.5 mA of I0) did not free it at any of them.
+3. The two banks shared their control node, which the loop filter holds near ground at 2f0, so in
+   the even mode the I and Q banks' second harmonics met there. A resistor from vcont to each
+   bank freed most cases: 0.5 kohm partly, 2 to 10 kohm at every control of the rows. The design
+   uses 2.9 kohm per core (the bank's gate resistor), drawn mirror-symmetric at the axis. With it
+   the kicked start at tt, vcont 1.05 V, between two controls of the row, still held with Lc at
+   0.27 nH (10 kohm freed it in 168 ns, 5.5 kohm did not).
+4. The weak spot followed twice the carrier at 3 to 4 % above the network's peak: Lc of 0.25 nH
+   held ss_hot at 0.9 V, 0.26 nH held ss_hot at 1.0 V, 0.27 nH held tt at 1.05 V. 0.28 nH frees
+   all of them, and costs some lock at the top of the band (1.24 to 1.36 deg/fF at ss_hot
+   against 0.97 to 1.01 at 0.27 nH). 0.3 nH freed them too but let the lock at ff_cold fall to
+   1.9 deg/fF. Lc is 0.28 nH, and on the drawn core the kicked start now escapes at every 0.15 V
+   of control at every corner, in 112 ns at most after the kick (tt, vcont 1.2 V,
+   `results/even_mode.md`).
+
+Tried and dropped: a tail inductor between the Lc midpoint and a decoupled z, sized to resonate
+the even mode at 2f0 (0.2 to 0.7 nH), which kept even the free start out of quadrature at every
+case run; a higher Lc over Cc ratio (0.33 nH with 20 um halves, 0.4 nH with 17.3 um halves) with
+the split feed, which held the even mode at five of six cases; 10 pF on the gate taps, which
+changed nothing; separate taps for the Q bank through 3 kohm, which sped up some cases but left tt
+at 1.05 V. `make even-mode` (`results/even_mode.md`) keeps the main variants on the drawn core,
+and the kicked start of the core as built every 0.15 V at every corner.
+
+## The model fell 1 % low at the top of the band
+
+With the network at twice the carrier the model bench of the sign-off run on commit ede86cc read
+the model 0.74 % (tt) to 1.03 % (ff_cold) below the transistors at vcont 0.3 and 0.9 V, and
+model_agreement failed at ff_cold. The model takes C(vcont) from the drive of the core at the
+tank's resonance, which one pass from a 2 GHz guess had estimated 1.5 % below the real frequency
+(2.260 against 2.294 GHz at ff_cold, vcont 0.3 V). Near the network's peak the tank's
+susceptance depends on frequency, so the capacitance taken at the wrong frequency was off. The
+drive now repeats at each new resonance until it moves by less than 0.05 %, and `signoff sim
+signoff/nouqad.toml model` then read 0.65 % at ff_cold and 0.18 % at ss_hot.
