@@ -89,9 +89,10 @@ Three planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
 1.3 nH, which moves the frequency away from the model (`tests/faults/tank_inductor_n.patch`,
 fails model_agreement), and a layout slip that shorts the share resistors
 (`tests/faults/layout_share_short.patch`, fails LVS of the core). In the CI run on c2a69bd the
-first and the layout fault were caught, and the inductor fault was not counted: its model bench
-stopped at ff_cold, where the unequal tank sides left the circuit's phase drifting, although it
-read 3.6 to 3.8 % at the other corners (see `signoff/pending`).
+inductor fault still entered 1.3 nH, and at ff_cold the unequal tank sides left the faulted
+circuit's phase drifting, so the model bench stopped there and the fault was not counted,
+although it read 3.6 to 3.8 % at the other corners. It now enters 1.4 nH, and `signoff run
+signoff/nouqad.toml --only faults` read 2.0 to 2.6 % at every corner.
 
 The kicked start holds both cores in phase until 50 ns with a bench tie of 100 ohm from i_p to
 q_p and from i_n to q_n, whose conductance falls to zero over the 5 ns before the kick. Shared
