@@ -16,7 +16,10 @@ rreference vdd iref 1meg
 
 vcontrol control_source 0 pwl(0 {vcont*(1-ramp)} 2n {vcont*(1-ramp)} 12n {vcont})
 xfilter control_source vcont control_filter
-xdut out_ip out_in out_qp out_qn vcont iref vdd 0 nouqad
+* inductors off their values: all six together, as on one die, and each kind on its own for studies
+.param inductor_scale=1 tank_scale=1 coupling_scale=1
+xdut out_ip out_in out_qp out_qn vcont iref vdd 0 nouqad tank_scale={inductor_scale*tank_scale}
++ coupling_scale={inductor_scale*coupling_scale}
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 
 * noise, shared until t_kick

@@ -46,8 +46,8 @@ xcshare_q3 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcshare_q4 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coupling capacitor
-* 2.1 pF in two 22.6 um halves, which with Lc of 0.28 nH and the pair and bypass loading at x
-* puts the network's odd-mode peak near twice the middle of the band. Cc stays large against Lc
+* 2.1 pF in two 22.6 um halves, which with Lc and the pair and bypass loading at x
+* sets the network's odd-mode peak near twice the carrier. Cc stays large against Lc
 * because a higher Lc over Cc ratio (0.4 nH with 17.3 um halves) held the kicked even mode at five
 * of six hard cases. The extraction adds about 0.1 pF of plate overlap across x and y.
 * Two opposed halves keep the bottom-plate load equal on x and y.

@@ -254,7 +254,8 @@ def inductor_instance():
         elif words[:1] == [".ends"]:
             inside = False
         elif inside and words and words[0].lower() == "xlt_ip":
-            return " ".join(words[3:])
+            # the model runs at the nominal value, so the placement's scale is left out
+            return " ".join(word for word in words[3:] if not word.lower().startswith("scale="))
     raise ModelError(f"{AROUND}: no tank inductor xlt_ip in nouqad_around")
 
 

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Escape from the kicked even mode on the core as built and on variants of its netlist.
-
-Each variant edits a copy of the circuit: the control nodes of the two banks joined again, the
-branches at z that earlier designs used (as ideal parts added to the core's netlist), or other
-coupling inductors. The startup bench's kicked start runs at the cases where the even mode held
-on while the design was chosen.
-"""
+"""Escape from the kicked even mode, with the inductors on and off their values."""
 
 import argparse
 import re
@@ -19,80 +13,90 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_deck
 from nouqad import measure
 
-STOP, KICK = 300e-9, 50e-9
-CASES = [("tt", 1.05), ("tt", 1.2), ("ss_hot", 0.9), ("ss_hot", 1.2), ("ss_cold", 1.2), ("ss_cold", 1.35),
-         ("ff_cold", 0.0)]
-# the core as built over the whole band as well, since a weak spot can sit between the rows' controls
-SWEEP = [(corner, round(0.15 * step, 2)) for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")
-         for step in range(13)]
-
-
-def feed_nodes(text):
-    """The bank-side node of each control feed resistor: the res_high_po instances on vcont."""
-    nodes = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 3 and words[0][0] in "xX" and "res_high_po" in line and "vcont" in words[1:3]:
-            nodes.append(words[2] if words[1] == "vcont" else words[1])
-    if len(nodes) != 2:
-        raise ValueError(f"expected two control feed resistors on vcont, found {len(nodes)}")
-    return nodes
-
-
-def add_lines(text, lines):
-    """The core's netlist with lines added before the end of nouqad_core."""
-    index = text.lower().rindex(".ends")
-    return text[:index] + "\n".join(lines) + "\n" + text[index:]
-
-
-def shared_control(text):
-    return add_lines(text, [f"rjoin{index} vcont {node} 1m" for index, node in enumerate(feed_nodes(text))])
-
-
-def coupling_inductance(text, value):
-    changed = re.sub(r"(inductor l=)\S+( f=4g)", rf"\g<1>{value}\2", text)
-    if changed.count(f"l={value} f=4g") != 2:
-        raise ValueError("expected two coupling inductors at 4 GHz")
-    return changed
-
-
-def unchanged(text):
-    return text
-
-
-# core netlist edit and inductor file edit of each variant
-VARIANTS = {
-    "as built": (unchanged, unchanged),
-    "one control node for both banks": (shared_control, unchanged),
-    "z damped, 100 ohm and 5.6 pF": (lambda text: add_lines(text, ["rstudy z zstudy 100",
-                                                                    "cstudy zstudy vss 5.6p"]), unchanged),
-    "z damped, 400 ohm and 5.6 pF": (lambda text: add_lines(text, ["rstudy z zstudy 400",
-                                                                    "cstudy zstudy vss 5.6p"]), unchanged),
-    "z to vss through 5.6 pF": (lambda text: add_lines(text, ["cstudy z vss 5.6p"]), unchanged),
-    "Lc 0.25 nH": (unchanged, lambda text: coupling_inductance(text, "0.25n")),
-    "Lc 0.27 nH": (unchanged, lambda text: coupling_inductance(text, "0.27n")),
-    "Lc 0.3 nH": (unchanged, lambda text: coupling_inductance(text, "0.3n")),
+STOP, KICK, RAMP_START = 300e-9, 50e-9, 2e-9
+LIMIT_NS = 200.0
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CONTROLS = tuple(round(0.15 * step, 2) for step in range(13))
+SEEDS = tuple(range(1, 9))
+OFF_SEEDS = (1, 2)
+# coupling inductor scales over which the window's edges are looked for, and the controls there
+EDGE_SCALES = (0.8, 0.85, 0.9, 1.1, 1.15, 1.2)
+EDGE_CONTROLS = (0.6, 0.9, 1.05, 1.2, 1.5, 1.8)
+# inductors of one die move together, so all six off together is a case of its own
+OFF_VALUE = {
+    "coupling 5 % low": {"coupling_scale": 0.95},
+    "coupling 5 % high": {"coupling_scale": 1.05},
+    "tank 5 % low": {"tank_scale": 0.95},
+    "tank 5 % high": {"tank_scale": 1.05},
+    "all six 5 % low": {"inductor_scale": 0.95},
+    "all six 5 % high": {"inductor_scale": 1.05},
 }
 
 
+def coupling_nh(path=run_deck.ROOT / "circuit" / "inductor.spice"):
+    """The coupling inductors' value in nH, as coupling_inductors places them."""
+    values = set(re.findall(r"^xlc_[xy] \S+ \S+ inductor l=([\d.]+)n f=4g", Path(path).read_text(), re.MULTILINE))
+    if len(values) != 1:
+        raise ValueError(f"{path}: expected two equal coupling inductors, found {sorted(values)}")
+    return float(values.pop())
+
+
 def one_run(task):
-    label, corner, control, core, top = task
-    folder = top / re.sub(r"\W+", "_", label) / f"{corner}_{control}"
+    """Time to quadrature in ns after the ramp or the kick, or None with the reason it failed."""
+    top, core, corner, control, start, seed, scales = task
+    name = "_".join(f"{key}{value}" for key, value in sorted(scales.items())) or "nominal"
+    folder = top / name / f"{corner}_{control}_{start}_seed{seed}"
     deck = run_deck.bench_on_circuit(folder, "startup", folder / "circuit")
-    deck.write_text(deck.read_text().replace("foreach start ramp kick", "foreach start kick"))
-    circuit = run_deck.copy_circuit(folder, core)
-    core_edit, inductor_edit = VARIANTS[label]
-    for name, edit in (("nouqad_core.spice", core_edit), ("inductor.spice", inductor_edit)):
-        (circuit / name).write_text(edit((circuit / name).read_text()))
+    deck.write_text(deck.read_text().replace("foreach start ramp kick", f"foreach start {start}"))
+    run_deck.copy_circuit(folder, core)
     try:
-        run_deck.run(deck, corner, folder, {"vcont": control})
-        kicked = measure.load_run(folder, "startup_kick", STOP)
-        phase = measure.kick_phase(kicked, KICK, str(folder))
-        t_quad = measure.time_to_quadrature(kicked, KICK, STOP, str(folder))
-        result = f"quadrature {t_quad * 1e9:.0f} ns after the kick (I/Q {phase:+.2f} deg before it)"
+        run_deck.run(deck, corner, folder, {"vcont": control, **scales}, seed=seed)
+        waves = measure.load_run(folder, f"startup_{start}", STOP)
+        if start == "kick":
+            phase = measure.kick_phase(waves, KICK, str(folder))
+            if abs(phase) > measure.MAX_KICK_DEG:
+                return task, None, f"{phase:+.2f} deg before the kick"
+        t_quad = measure.time_to_quadrature(waves, KICK if start == "kick" else RAMP_START, STOP,
+                                            str(folder))
+        return task, t_quad * 1e9, ""
     except (RuntimeError, measure.MeasureError) as error:
-        result = f"fails: {str(error).split(': ', 1)[-1]}"
-    return f"| {label} | {corner} | {control} | {result} |"
+        return task, None, str(error).split(": ", 1)[-1]
+
+
+def cell(result):
+    _, t_ns, reason = result
+    if t_ns is None:
+        return f"fails ({reason})"
+    return f"{t_ns:.0f}" + ("" if t_ns <= LIMIT_NS else " (over 200)")
+
+
+def worst(results):
+    """The slowest of a set of runs, a failed run counting as slowest of all."""
+    return max(results, key=lambda result: float("inf") if result[1] is None else result[1])
+
+
+def window(corner, start, edges):
+    """The lowest and highest scales that pass with every scale between them and 1 passing."""
+    passes = {1.0: True}
+    for result in edges:
+        task, t_ns, _ = result
+        if task[2] == corner and task[4] == start:
+            scale = task[6]["coupling_scale"]
+            ok = t_ns is not None and t_ns <= LIMIT_NS
+            passes[scale] = passes.get(scale, True) and ok
+    scales = sorted(passes)
+    centre = scales.index(1.0)
+    low = high = centre
+    while low > 0 and passes[scales[low - 1]]:
+        low -= 1
+    while high < len(scales) - 1 and passes[scales[high + 1]]:
+        high += 1
+    return scales[low], scales[high]
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(str(item) for item in row) + " |" for row in rows]
 
 
 def main():
@@ -100,22 +104,101 @@ def main():
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--core", help="netlist that stands for circuit/nouqad_core.spice "
                         "(the merged extraction of the drawn core)")
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
-    core = Path(args.core).resolve() if args.core else run_deck.ROOT / "circuit" / "nouqad_core.spice"
+    core = Path(args.core).resolve() if args.core else None
     source = f"the drawn core ({args.core})" if args.core else "the schematic"
     top = run_deck.ROOT / "build" / "even_mode" / ("drawn" if args.core else "schematic")
-    tasks = [(label, corner, control, core, top) for label in VARIANTS for corner, control in CASES]
-    sweep = [("as built", corner, control, core, top) for corner, control in SWEEP]
+    corners = args.corners
+    lc_nh = coupling_nh()
+
     with ProcessPoolExecutor(args.jobs) as pool:
-        rows = list(pool.map(one_run, tasks))
-        swept = list(pool.map(one_run, sweep))
-    header = ["| Core | Corner | vcont (V) | Kicked start |", "|---|---|---|---|"]
-    lines = [f"Generated by scripts/even_mode.py from the kicked start of benches/startup.sp on {source}. "
-             "Variants other than the core as built add ideal parts to a copy of its netlist.", "",
-             "## Variants at the hard cases", ""] + header + rows
-    lines += ["", "## The core as built, every 0.15 V", ""] + header + swept
+        def run_all(tasks):
+            return list(pool.map(one_run, tasks))
+
+        # the whole band, both starts, nominal inductors
+        sweep = run_all([(top, core, corner, control, start, 1, {}) for corner in corners
+                         for control in CONTROLS for start in ("ramp", "kick")])
+        slowest = {}
+        for corner in corners:
+            here = [result for result in sweep if result[0][2] == corner]
+            slowest[corner] = worst(here)[0][3]
+
+        # noise realisations at each corner's slowest control
+        seeded = run_all([(top, core, corner, slowest[corner], start, seed, {}) for corner in corners
+                          for start in ("ramp", "kick") for seed in SEEDS[1:]])
+        seeded += [result for result in sweep if result[0][3] == slowest[result[0][2]]]
+
+        # inductors off their values at the slowest control, both starts, every seed
+        off = run_all([(top, core, corner, slowest[corner], start, seed, scales) for corner in corners
+                       for scales in OFF_VALUE.values() for start in ("ramp", "kick")
+                       for seed in OFF_SEEDS])
+
+        # the window's edges in Lc, both starts over the controls where the even mode is hardest
+        edges = run_all([(top, core, corner, control, start, 1, {"coupling_scale": scale})
+                         for corner in corners for scale in EDGE_SCALES for control in EDGE_CONTROLS
+                         for start in ("ramp", "kick")])
+
+    lines = [f"Generated by scripts/even_mode.py from benches/startup.sp on {source}. Times are "
+             "in ns from the start of the supply ramp or from the kick, seed 1 unless a row says "
+             "otherwise; the row limit is 200 ns, and a run that leaves the 5 degree band in its "
+             "last 20 ns, or takes more than about 230 ns, fails.", "",
+             "## Nominal inductors, every 0.15 V", ""]
+    rows = []
+    for corner in corners:
+        for control in CONTROLS:
+            pair = {result[0][4]: result for result in sweep
+                    if result[0][2] == corner and result[0][3] == control}
+            rows.append([corner, control, cell(pair["ramp"]), cell(pair["kick"])])
+    lines += table(["Corner", "vcont (V)", "Ramp start", "Kicked start"], rows)
+
+    lines += ["", "## Eight noise seeds at each corner's slowest control", ""]
+    rows = []
+    for corner in corners:
+        for start in ("ramp", "kick"):
+            here = sorted((result for result in seeded if result[0][2] == corner and result[0][4] == start),
+                          key=lambda result: result[0][5])
+            rows.append([corner, slowest[corner], start, ", ".join(cell(result) for result in here),
+                         cell(worst(here))])
+    lines += table(["Corner", "vcont (V)", "Start", "Seeds 1 to 8", "Slowest"], rows)
+
+    lines += ["", "## Inductors 5 % off their values at each corner's slowest control, seeds 1 and 2", ""]
+    rows = []
+    for corner in corners:
+        for label, scales in OFF_VALUE.items():
+            for start in ("ramp", "kick"):
+                here = [result for result in off if result[0][2] == corner and result[0][6] == scales
+                        and result[0][4] == start]
+                failed = sum(result[1] is None or result[1] > LIMIT_NS for result in here)
+                rows.append([corner, slowest[corner], label, start, cell(worst(here)),
+                             f"{failed} of {len(here)}"])
+    lines += table(["Corner", "vcont (V)", "Inductors", "Start", "Slowest", "Over 200 ns"], rows)
+
+    lines += ["", f"## The window in Lc around {lc_nh:.3f} nH, both starts over vcont "
+              f"{EDGE_CONTROLS[0]} to {EDGE_CONTROLS[-1]} V", ""]
+    rows = []
+    for corner in corners:
+        for scale in EDGE_SCALES:
+            row = [corner, f"{scale:.2f}", f"{lc_nh * scale:.3f}"]
+            for start in ("ramp", "kick"):
+                here = [result for result in edges if result[0][2] == corner and result[0][4] == start
+                        and result[0][6]["coupling_scale"] == scale]
+                slow = worst(here)
+                row += [slow[0][3], cell(slow)]
+            rows.append(row)
+    lines += table(["Corner", "Lc scale", "Lc (nH)", "Slowest ramp vcont (V)", "Ramp start there",
+                    "Slowest kick vcont (V)", "Kicked start there"], rows)
+    rows = []
+    for corner in corners:
+        for start in ("ramp", "kick"):
+            low, high = window(corner, start, edges)
+            rows.append([corner, start, f"{lc_nh * low:.3f} ({100 * (low - 1):+.0f} %)",
+                         f"{lc_nh * high:.3f} ({100 * (high - 1):+.0f} %)"])
+    lines += ["", "Passing scales reached from the nominal value without a failure between:", ""]
+    lines += table(["Corner", "Start", "Lowest Lc passing (nH)", "Highest Lc passing (nH)"], rows)
+
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

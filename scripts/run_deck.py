@@ -22,15 +22,18 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def header(corner, params, sample=0):
-    """Model header; a sample above 0 switches the kit's mismatch on with that seed."""
+def header(corner, params, sample=0, seed=None):
+    """Model header; a sample above 0 switches the kit's mismatch on with that seed.
+
+    seed sets the bench noise alone, without mismatch, and defaults to the sample.
+    """
     process = corner["process"]
     res, cap = corner.get("res"), corner.get("cap")
     lines = [f"* {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C",
              f".param MC_MM_SWITCH={1 if sample else 0} MC_PR_SWITCH=0 corner_factor=1 "
              "process_mc_factor=1 mismatch_factor=1",
              # trrandom takes its seed from the clock unless one is set
-             f".option seed={sample or 1}"]
+             f".option seed={seed or sample or 1}"]
     continuous = MODELS / "continuous"
     lines += [f".include {continuous}/parameters_fet_{process}.spice",
               f".include {continuous}/parameters_res_{LEVELS[res]}.spice",
@@ -48,7 +51,7 @@ def header(corner, params, sample=0):
     return lines
 
 
-def deck_text(deck, corner, params, sample=0):
+def deck_text(deck, corner, params, sample=0, seed=None):
     lines = Path(deck).read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -63,7 +66,7 @@ def deck_text(deck, corner, params, sample=0):
                         if name not in params]
                 if kept:
                     body.append(".param " + " ".join(kept))
-    return "\n".join([lines[0]] + header(corner, params, sample) + body) + "\n"
+    return "\n".join([lines[0]] + header(corner, params, sample, seed) + body) + "\n"
 
 
 def copy_circuit(folder, core=None, source=ROOT / "circuit"):
@@ -91,7 +94,7 @@ def bench_on_circuit(folder, bench, circuit):
     return deck
 
 
-def run(deck, corner_name, directory, params=None, timeout=1800, corner=None, sample=0):
+def run(deck, corner_name, directory, params=None, timeout=1800, corner=None, sample=0, seed=None):
     # a corner dict (process, vdd, temp, res, cap) runs a case that the specification does not list
     if corner is None:
         corner = corners()[corner_name]
@@ -99,7 +102,7 @@ def run(deck, corner_name, directory, params=None, timeout=1800, corner=None, sa
         corner = {"name": corner_name, **corner}
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    (directory / "run.sp").write_text(deck_text(deck, corner, params or {}, sample))
+    (directory / "run.sp").write_text(deck_text(deck, corner, params or {}, sample, seed))
     with open(directory / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=timeout)

@@ -168,28 +168,48 @@ def test_coupling_garbled_curve(tmp_path):
         coupling.read_curve(tmp_path / "coupling_odd")
 
 
-# Even-mode study variants
+# Even-mode study
 
-CORE = """.subckt nouqad_core i_p i_n q_p q_n x y z vcont iref nbias cbias vdd vss
-X3 vcont net_a vss sky130_fd_pr__res_high_po_0p35 l=2.2
-X9 net_b vcont vss sky130_fd_pr__res_high_po_0p35 l=2.2
-X4 xcore_i_gl vb_low vss sky130_fd_pr__res_high_po_0p35 l=2.2
-.ends nouqad_core
-"""
+def result(corner, scale, t_ns, control=1.2, start="kick"):
+    return (("top", None, corner, control, start, 1, {"coupling_scale": scale}), t_ns, "" if t_ns else "stuck")
 
 
-def test_even_mode_feed_nodes_either_orientation():
-    assert even_mode.feed_nodes(CORE) == ["net_a", "net_b"]
+@pytest.mark.parametrize("order", [1, -1])
+def test_even_mode_slowest_in_either_order(order):
+    runs = [result("tt", 1.0, 80.0), result("tt", 1.0, 150.0, 1.05), result("tt", 1.0, 60.0)][::order]
+    assert even_mode.worst(runs)[1] == 150.0
+    failed = [result("tt", 1.0, 150.0), result("tt", 1.0, None, 0.9)][::order]
+    assert even_mode.worst(failed)[0][3] == 0.9
 
 
-def test_even_mode_shared_control_before_ends():
-    text = even_mode.shared_control(CORE)
-    assert "rjoin0 vcont net_a 1m\nrjoin1 vcont net_b 1m\n.ends" in text
+def test_even_mode_window_stops_at_the_first_failure():
+    edges = [result("tt", 0.85, 90.0), result("tt", 0.9, None), result("tt", 1.1, 120.0),
+             result("tt", 1.15, 250.0), result("ss_hot", 0.9, 70.0)]
+    assert even_mode.window("tt", "kick", edges) == (1.0, 1.1)
+    assert even_mode.window("ss_hot", "kick", edges) == (0.9, 1.0)
 
 
-def test_even_mode_feed_nodes_missing():
-    with pytest.raises(ValueError, match="found 1"):
-        even_mode.feed_nodes(CORE.replace("X9 net_b vcont", "X9 net_b other"))
+def test_even_mode_window_one_failed_control_fails_the_scale():
+    edges = [result("tt", 0.9, 70.0, 0.9), result("tt", 0.9, 210.0, 1.2), result("tt", 1.1, 70.0)]
+    assert even_mode.window("tt", "kick", edges) == (1.0, 1.1)
+
+
+def test_even_mode_window_keeps_the_starts_apart():
+    edges = [result("tt", 0.9, 70.0), result("tt", 0.9, None, start="ramp"),
+             result("tt", 1.1, 250.0), result("tt", 1.1, 90.0, start="ramp")]
+    assert even_mode.window("tt", "kick", edges) == (0.9, 1.0)
+    assert even_mode.window("tt", "ramp", edges) == (1.0, 1.1)
+
+
+def test_even_mode_coupling_value(tmp_path):
+    assert even_mode.coupling_nh() > 0.2
+    path = tmp_path / "inductor.spice"
+    path.write_text("xlc_x x z inductor l=0.3n f=4g\nxlc_y y z inductor l=0.31n f=4g\n")
+    with pytest.raises(ValueError, match="two equal"):
+        even_mode.coupling_nh(path)
+    path.write_text("* nothing\n")
+    with pytest.raises(ValueError):
+        even_mode.coupling_nh(path)
 
 
 # Weakest lock of a lock-sensitivity record
@@ -228,12 +248,3 @@ def test_weakest_control_garbled_or_missing(tmp_path):
         mismatch_spread.weakest_controls(record(tmp_path, []))
     with pytest.raises(ValueError, match="missing"):
         mismatch_spread.weakest_controls(tmp_path / "none.md")
-
-
-def test_even_mode_coupling_inductance():
-    text = (Path(__file__).resolve().parent.parent / "circuit" / "inductor.spice").read_text()
-    changed = even_mode.coupling_inductance(text, "0.3n")
-    assert changed.count("inductor l=0.3n f=4g") == 2
-    assert ".subckt inductor a b l=1.5n f=2g" in changed
-    with pytest.raises(ValueError):
-        even_mode.coupling_inductance("xlc_x x z inductor l=0.28n f=4g\n", "0.3n")

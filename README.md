@@ -18,7 +18,7 @@ reports which one came up. CML buffers drive the mixer load.
          |                         |
       75R || 3.9p               75R || 3.9p       current sharing between the cores
          |x                        |y
-         +--LLL--+--LLL------------+              Lc = 0.28 nH, Q = 10 at 4 GHz
+         +--LLL--+--LLL------------+              Lc = 0.33 nH, Q = 10 at 4 GHz
          |       |z                |
          +-------|----||-----------+              Cc = 2.1 pF, cap_mim_m3_1
                  |    Cc

@@ -36,7 +36,7 @@ swaps I and Q in baseband if needed.
          |                         |
       75R || 3.9p               75R || 3.9p       current sharing between the cores
          |x                        |y
-         +--LLL--+--LLL------------+              Lc = 0.28 nH, Q = 10 at 4 GHz
+         +--LLL--+--LLL------------+              Lc = 0.33 nH, Q = 10 at 4 GHz
          |       |z                |
          +-------|----||-----------+              Cc = 2.1 pF
                  |    Cc

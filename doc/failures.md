@@ -328,3 +328,19 @@ circuit's phase drifting by 1.0 degree at ff_cold, vcont 0.3 V, so the model ben
 error there, and the sign-off fault check did not count a row that errs as a caught fault (CI on
 c2a69bd). The fault now enters 1.4 nH, a smaller slip of the same kind, and the model bench reads
 2.0 to 2.6 % at every corner (`signoff run signoff/nouqad.toml --only faults`).
+
+## The even mode's escape sat at the edge of its Lc window
+
+With Lc at 0.28 nH the kicked start escaped at every control of the rows, but only 2 % above the
+value where it stops escaping. On the merged extraction through `scripts/run_deck.py`, tt, vcont
+1.1 V (between two controls of the row), Lc at 0.275 nH, the kicked start missed 200 ns on all 8
+noise seeds: seeds 3 and 7 reached quadrature 224 and 205 ns after the kick, and seeds 1, 2, 4,
+5, 6 and 8 had not settled within 5 degrees by the end of the 300 ns run. As built, tt, vcont
+1.15 V took 127 to 163 ns over the same 8 seeds. Near the edge the escape time spreads with the
+noise realisation, so one seed cannot show the margin, and a few pH of routing at x, y or z moves
+the start to the edge. Lc is now 0.33 nH. Lc of 0.297 and 0.363 nH (10 % either way) starts from
+the kick within 78 ns at every corner over vcont 0.9 to 1.8 V (seed 1), and the lock at the top
+of the band improves (1.69 against 3.18 deg/fF at 0.30 nH, ff_cold, vcont 1.2 V, on copies of the
+circuit through `scripts/lock_sensitivity.py`). The startup bench takes the inductors' scale as a
+parameter, and the row startup_inductors runs both starts with all six inductors 5 % low and 5 %
+high at the slowest controls. `make even-mode` records the window at each corner.
