@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records clean
+.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch clean
 
 all: build
 
@@ -74,6 +74,7 @@ records: results/model_tuning.md
 crossings: results/crossings.md
 crossings-extracted: results/crossings_extracted.md
 coupling-extracted: results/coupling_extracted.md
+kvco-stretch: results/kvco_stretch.md
 
 results/coupling.md: benches/coupling.sp benches/phase.sp scripts/coupling.py circuit/*.spice
 	$(PYTHON) scripts/coupling.py --jobs $(JOBS) --out $@
@@ -124,6 +125,16 @@ results/mismatch_64.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.sp
 # the model over the whole control range at every corner, with transistor points
 results/model_tuning.md: model/nouqad.va nouqad/model.py scripts/model_records.py benches/model_*.sp circuit/*.spice extracted
 	$(PYTHON) scripts/model_records.py --core build/merged/nouqad_core.spice --jobs 4 --out results/model_tuning
+
+# Kvco over 0.3 to 1.5 V with the bank's control level-shifted or the bank turned round,
+# on copies of the circuit (drawn core with a shifter in front, one bank side on the schematic)
+results/kvco_stretch.md: scripts/kvco_stretch.py benches/tune.sp benches/harness.spice results/model_tuning.csv circuit/*.spice extracted
+	rm -f build/kvco_stretch/parts.json
+	$(PYTHON) scripts/kvco_stretch.py --parts transfer cv --cv-corners tt ss_cold ff_cold
+	$(PYTHON) scripts/kvco_stretch.py --parts noise tune --tune-shifter native --tune-corners tt ss_cold ss_hot ff_cold
+	$(PYTHON) scripts/kvco_stretch.py --parts tune --tune-shifter follower --tune-corners tt ss_cold
+	$(PYTHON) scripts/kvco_stretch.py --parts tune --tune-shifter native --tune-label fine --tune-corners ss_cold \
+		--tune-controls 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
 
 clean:
 	rm -rf build

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import coupling
 import density
 import even_mode
+import kvco_stretch
 import lock_sensitivity
 import mismatch_spread
 import run_deck
@@ -248,3 +249,54 @@ def test_weakest_control_garbled_or_missing(tmp_path):
         mismatch_spread.weakest_controls(record(tmp_path, []))
     with pytest.raises(ValueError, match="missing"):
         mismatch_spread.weakest_controls(tmp_path / "none.md")
+
+
+# Kvco over the stretch row's window
+
+WINDOW_CONTROLS = [round(0.3 + 0.1 * step, 1) for step in range(13)]
+
+
+def bent(first, second, falling=False):
+    """Frequency in GHz with slope first (MHz/V) up to 0.9 V and second above it."""
+    ghz = [2.0 + (first * min(v, 0.9) + second * max(v - 0.9, 0.0)) / 1e3 for v in WINDOW_CONTROLS]
+    return [4.0 - value for value in ghz] if falling else ghz
+
+
+def test_kvco_of_a_straight_curve():
+    slopes, ratio = kvco_stretch.kvco(WINDOW_CONTROLS, bent(100, 100))
+    assert slopes.min() == pytest.approx(100) and slopes.max() == pytest.approx(100)
+    assert ratio == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(100, 250), (250, 100)])
+@pytest.mark.parametrize("falling", [False, True])
+def test_kvco_ratio_in_either_order_and_sign(first, second, falling):
+    slopes, ratio = kvco_stretch.kvco(WINDOW_CONTROLS, bent(first, second, falling))
+    assert (slopes.min(), slopes.max()) == (pytest.approx(100), pytest.approx(250))
+    assert ratio == pytest.approx(2.5)
+
+
+def test_kvco_ignores_order_and_points_outside_the_window():
+    controls = [0.0] + WINDOW_CONTROLS + [1.8]
+    ghz = [1.0] + bent(100, 250) + [9.0]
+    shuffle = np.random.default_rng(1).permutation(len(controls))
+    _, ratio = kvco_stretch.kvco(np.array(controls)[shuffle], np.array(ghz)[shuffle])
+    assert ratio == pytest.approx(2.5)
+
+
+def test_kvco_needs_three_controls_in_the_window():
+    with pytest.raises(ValueError):
+        kvco_stretch.kvco([0.0, 0.3, 1.8], [2.0, 2.1, 2.2])
+
+
+def test_model_curve_is_carried_on_its_last_slope():
+    curve = np.array([[1.6, 1.7, 1.8], [2.0, 1.9, 1.7]])
+    ghz = kvco_stretch.frequency_at(curve, np.array([1.65, 1.9]))
+    assert ghz == pytest.approx([1.95, 1.5])
+
+
+def test_garbled_model_record_fails():
+    with pytest.raises(ValueError):
+        kvco_stretch.model_curves(Path(__file__).parent / "cases" / "model_tuning_garbled.csv")
+    with pytest.raises(ValueError):
+        kvco_stretch.model_curves(Path(__file__).parent / "cases" / "missing.csv")

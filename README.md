@@ -177,6 +177,7 @@ Design studies are make targets whose results are committed in `results/`. Those
 | `make crossings` | crossings.md | the same on the schematic |
 | `make records` | model_tuning.md, .csv | the model from 0 to 1.8 V in 20 mV steps at every corner, with transistor points (drawn) |
 | `make varactor` | varactor.txt | large-signal C-V of one bank side, gate levels from the tail's ladder |
+| `make kvco-stretch` | kvco_stretch.md | Kvco over vcont 0.3 to 1.5 V with a control shifter in front of the core (drawn) or one bank side turned round, on copies of the circuit |
 | `make density` | density.md | current over width of every poly resistor |
 | `make noise`, `make tank`, `make ramp`, `make buffer` | tank_noise.txt, tank_ac.txt, ramp_vs_op.txt, buffer.txt | tank noise for the bench sources, loaded tank resonance, ramp against operating-point start, the buffer alone |
 
