@@ -348,53 +348,52 @@ high at the slowest controls. `make even-mode` records the window at each corner
 ## The Kvco ratio over vcont 0.3 to 1.5 V is out of reach of the bank as built
 
 The stretch row asks for Kvco max over min of 2.5 or less over vcont 0.3 to 1.5 V, and the model
-bench reads 186 (ss_hot) to 470 (ss_cold). A bank group inverts once its channel sits abs(Vtp)
-above its gate tap. With the wells at vdd, abs(Vtp) is 1.33 V with the channel at 0 V and 0.99 V
-with it at 1.8 V (tt), so the taps of 0.45 and 0.65 V put the edges near 1.5 and 1.7 V, and the
-swing spreads them over about 1.0 to 1.8 V of control. The model record gives 1.4 to 2.9 MHz/V
-at the bottom of the window and 571 to 656 MHz/V near 1.5 V. The edges cannot follow the taps
-down, because the lowest tap is held near 0.44 V by the 1.95 V gate-to-well limit under the 0.4 V
-swing a side at ff_cold, and no such tap puts an edge below about 1.25 V. In the model record the
-bank's own stretch of a 2.5 ratio is only about 0.6 V of channel wide and sits just under vdd
-(1.17 to 1.79 V at tt, 1.05 to 1.69 V at ss_hot). The 1.2 V of the row's window must therefore
-reach the channel with a gain of about 0.5 and an offset that follows vdd, or the bank must be
-turned so that its edges fall inside the window. Neither may load vcont with a DC current.
+bench reads 186 (ss_hot) to 470 (ss_cold). A bank group inverts once its channel sits abs(Vtp) above
+its gate tap. With the wells at vdd, abs(Vtp) is 1.33 V with the channel at 0 V and 0.99 V with it
+at 1.8 V (tt), so the taps of 0.45 and 0.65 V put the edges near 1.5 and 1.7 V, and the swing
+spreads them over about 1.0 to 1.8 V of control. The model record gives 1.4 to 2.9 MHz/V at the
+bottom of the window and 571 to 656 MHz/V near 1.5 V. The edges cannot follow the taps down, because
+the lowest tap is held near 0.44 V by the 1.95 V gate-to-well limit under the 0.4 V swing a side at
+ff_cold, and no such tap puts an edge below about 1.25 V. In the model record the bank's own stretch
+of a 2.5 ratio is only about 0.6 V of channel wide and sits just under vdd (1.17 to 1.79 V at tt,
+1.05 to 1.69 V at ss_hot). The 1.2 V of the row's window must therefore reach the channel with a
+gain of about 0.5 and an offset that follows vdd, or the bank must be turned so that its edges fall
+inside the window. Neither may load vcont with a DC current.
 
 We made three attempts on copies of the circuit (`make kvco-stretch`, `results/kvco_stretch.md`).
-The shifters sit between the bench's control filter and the drawn core's control port, so each
-bank still takes its control through its own 2.9 kohm feed. Their DC transfer on the schematic
-was composed with the model curve of `results/model_tuning.csv` at every corner, and the whole
-circuit was then run on the merged extraction, one 200 ns tune run at each of vcont 0, 0.3 to
-1.5 V in 0.2 V steps, and 1.8 V. The model bench itself was not run with a shifter.
+The shifters sit between the bench's control filter and the drawn core's control port, so each bank
+still takes its control through its own 2.9 kohm feed. Their DC transfer on the schematic was
+composed with the model curve of `results/model_tuning.csv` at every corner, and the whole circuit
+was then run on the merged extraction, one 200 ns tune run at each of vcont 0, 0.3 to 1.5 V in 0.2 V
+steps, and 1.8 V. The model bench itself was not run with a shifter.
 
 1. A pfet_01v8_lvt source follower from vcont in its own well, pulled up by 14 and 6 kohm of
-   res_high_po, with the channel node at the tap between them. The follower cannot rise above
-   vdd, so once vcont passes about vdd less abs(Vgs) the channel sits at vdd and the bank stops
-   tuning. Composed with the model the ratio is 7.9 (tt), 20 (ss_hot), 846 (ss_cold) and 2.5
-   (ff_cold, where the channel runs past the model's last point at 1.8 V). On the drawn core Kvco
-   fell from 321 MHz/V between vcont 0.5 and 0.7 V to 73 MHz/V between 1.3 and 1.5 V at tt
-   (ratio 4.4), and to 5 MHz/V at ss_cold (ratio 67), where the channel stops at 1.69 V from
-   vcont 1.3 V on. The range was 16.0 % (tt) and 14.0 % (ss_cold), and the largest device voltage
-   1.703 V. No noise filter was added, since the DC transfer already fails.
-2. The bank turned round, run as one bank side in a C-V bench (0.45 V peak at 2 GHz, schematic)
-   at tt, ss_cold and ff_cold. The gates are on vcont, the channels reach the tank through the
-   same MIMs, and they take DC taps of their own at 0.64 and 0.75 of vdd through 2.9 kohm. At
-   those taps the channel peaks stay 18 and 44 mV under the well at tt and ff_cold and pass it
-   by 9 mV at ss_cold. A group now inverts when vcont falls abs(Vtp) below its tap, and abs(Vtp)
-   is about 1.1 V with the well above the channel, so the edges sit near 0.05 and 0.25 V. The
-   capacitance falls from 1.33 pF at vcont 0.3 V to 0.45 pF at 1.0 V and 0.41 pF at 1.5 V (tt). Taken to frequency with 1.5 nH and the rest of the tank
-   side from the model at vcont 0, Kvco is about 500 MHz/V just above 0.3 V and 34 MHz/V at
-   1.1 V, and it falls to 6 MHz/V between 1.4 and 1.5 V (tt), a ratio of 87 (tt), 168 (ss_cold)
-   and 95 (ff_cold), with frequency rising with vcont.
-   The same estimate reads 229 to 250 for the bank as built. The gate sees the whole supply to
-   its well at vcont 0, 1.90 V at ff_cold. A higher tap would move the edges up only by putting
-   the channel peaks over the well, where the S/D junctions forward-bias on every cycle.
-3. A native nfet_03v3_nvt (W 40, L 0.8) driven from vcont, with 2.5 kohm of degeneration to vss
-   and a 1.05 kohm load to vdd, so that the channel node sits 0.42 times (vcont less the native's
-   Vgs) below vdd. The native device still conducts at vcont 0, so the stage stays linear over
-   the whole window, and the load to vdd moves the channel range with vdd, as the bank's steep
-   stretch moves. Frequency rises with vcont. This reaches the row on the drawn core at every
-   corner:
+   res_high_po, with the channel node at the tap between them. The follower cannot rise above vdd,
+   so once vcont passes about vdd less abs(Vgs) the channel sits at vdd and the bank stops tuning.
+   Composed with the model the ratio is 7.9 (tt), 20 (ss_hot), 846 (ss_cold) and 2.5 (ff_cold, where
+   the channel runs past the model's last point at 1.8 V). On the drawn core Kvco fell from 321
+   MHz/V between vcont 0.5 and 0.7 V to 73 MHz/V between 1.3 and 1.5 V at tt (ratio 4.4), and to 5
+   MHz/V at ss_cold (ratio 67), where the channel stops at 1.69 V from vcont 1.3 V on. The range was
+   16.0 % (tt) and 14.0 % (ss_cold), and the largest device voltage 1.703 V. No noise filter was
+   added, since the DC transfer already fails.
+2. The bank turned round, run as one bank side in a C-V bench (0.45 V peak at 2 GHz, schematic) at
+   tt, ss_cold and ff_cold. The gates are on vcont, the channels reach the tank through the same
+   MIMs, and they take DC taps of their own at 0.64 and 0.75 of vdd through 2.9 kohm. At those taps
+   the channel peaks stay 18 and 44 mV under the well at tt and ff_cold and pass it by 9 mV at
+   ss_cold. A group now inverts when vcont falls abs(Vtp) below its tap, and abs(Vtp) is about 1.1 V
+   with the well above the channel, so the edges sit near 0.05 and 0.25 V. The capacitance falls
+   from 1.33 pF at vcont 0.3 V to 0.45 pF at 1.0 V and 0.41 pF at 1.5 V (tt). Taken to frequency
+   with 1.5 nH and the rest of the tank side from the model at vcont 0, Kvco is about 500 MHz/V just
+   above 0.3 V and 34 MHz/V at 1.1 V, and it falls to 6 MHz/V between 1.4 and 1.5 V (tt), a ratio of
+   87 (tt), 168 (ss_cold) and 95 (ff_cold), with frequency rising with vcont. The same estimate
+   reads 229 to 250 for the bank as built. The gate sees the whole supply to its well at vcont 0,
+   1.90 V at ff_cold. A higher tap would move the edges up only by putting the channel peaks over
+   the well, where the S/D junctions forward-bias on every cycle.
+3. A native nfet_03v3_nvt (W 40, L 0.8) driven from vcont, with 2.5 kohm of degeneration to vss and
+   a 1.05 kohm load to vdd, so that the channel node sits 0.42 times (vcont less the native's Vgs)
+   below vdd. The native device still conducts at vcont 0, so the stage stays linear over the whole
+   window, and the load to vdd moves the channel range with vdd, as the bank's steep stretch moves.
+   Frequency rises with vcont. This reaches the row on the drawn core at every corner:
 
    | Corner | Kvco 0.3 to 1.5 V, min / max (MHz/V) | Ratio | f at vcont 0 / 1.8 V (GHz) | Range (%) | Largest device voltage (V) | Power (mW) |
    |---|---|---|---|---|---|---|
@@ -403,20 +402,19 @@ circuit was then run on the merged extraction, one 200 ns tune run at each of vc
    | ss_cold | 134 / 189 | 1.41 | 1.8377 / 2.0829 | 12.3 | 1.603 | 17.46 |
    | ff_cold | 112 / 177 | 1.59 | 1.9335 / 2.1812 | 12.4 | 1.775 | 20.04 |
 
-   At ss_cold in 0.1 V steps it reads 1.56 (122 to 191 MHz/V), and composed with the model in
-   50 mV steps 1.62 to 1.98. The tank amplitude stays between 0.644 and 0.827 V and the phase
-   error under 0.05 degree at every run. It costs tuning range, which falls from 16.2 % at worst in the
-   sign-off run to 10.0 % at ss_hot, on the specification's limit, with f_max there only 21 MHz
-   above 2 GHz, because a gain of 0.42 leaves both ends of the bank unused. The stage draws about
-   0.5 mA at vcont 1.8 V (0.9 mW more at tt), more than the 0.4 mA that the budget gives the
-   reference and bias lines together. Its output carries 4.4 to 5.8 nV/rtHz at 1 MHz (vcont
-   0.9 V) on a node that moves both cores, which at the bank's steepest slope gives an FM term
-   of -112.6 to -113.9 dBc/Hz by K^2 S / (2 fm^2), about as large as that of the two feed
-   resistors, so the FM part of the phase-noise estimate rises by about 3 dB there. The bench's
-   loop-filter resistor, on the other hand, now sees at most 191 MHz/V instead of about 660.
-   Kvco changes sign, so the synthesiser's charge pump must be turned round, and the core gains
-   a thick-oxide device.
+   At ss_cold in 0.1 V steps it reads 1.56 (122 to 191 MHz/V), and composed with the model in 50 mV
+   steps 1.62 to 1.98. The tank amplitude stays between 0.644 and 0.827 V and the phase error under
+   0.05 degree at every run. It costs tuning range, which falls from 16.2 % at worst in the sign-off
+   run to 10.0 % at ss_hot, on the specification's limit, with f_max there only 21 MHz above 2 GHz,
+   because a gain of 0.42 leaves both ends of the bank unused. The stage draws about 0.5 mA at vcont
+   1.8 V (0.9 mW more at tt), more than the 0.4 mA that the budget gives the reference and bias
+   lines together. Its output carries 4.4 to 5.8 nV/rtHz at 1 MHz (vcont 0.9 V) on a node that moves
+   both cores, which at the bank's steepest slope gives an FM term of -112.6 to -113.9 dBc/Hz by
+   K^2 S / (2 fm^2), about as large as that of the two feed resistors, so the FM part of the phase-noise
+   estimate rises by about 3 dB there. The bench's loop-filter resistor, on the other hand, now sees
+   at most 191 MHz/V instead of about 660. Kvco changes sign, so the synthesiser's charge pump must
+   be turned round, and the core gains a thick-oxide device.
 
-The circuit is unchanged. Attempt 3 meets the row on transistors at every corner, but it leaves
-no margin on the tuning range, and before it could replace the direct feed it would need the
-model bench, the phase, startup and lock records, and a review of the architecture.
+The circuit is unchanged. Attempt 3 meets the row on transistors at every corner, but it leaves no
+margin on the tuning range, and before it could replace the direct feed it would need the model
+bench, the phase, startup and lock records, and a review of the architecture.
