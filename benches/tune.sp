@@ -9,8 +9,10 @@ xsupply vdd supply level={vdd}
 xreference vdd iref reference_current
 vcontrol control_source 0 0
 xfilter control_source vcont control_filter
+* ammeter at the control pin, ahead of the core and after the filter capacitor
+vsense vcont vcont_pin 0
 * the two halves of nouqad, placed here so that the device voltages can be probed in the core
-xcore i_p i_n q_p q_n x y z vcont iref nbias cbias vdd 0 nouqad_core
+xcore i_p i_n q_p q_n x y z vcont_pin iref nbias cbias vdd 0 nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 xnoise i_p i_n q_p q_n 0 tank_noise
@@ -41,7 +43,10 @@ foreach level 0 0.45 0.9 1.35 1.8
   let i_n = v(i_n)
   let q_p = v(q_p)
   let q_n = v(q_n)
-  wrdata tune_v$level out_ip out_in out_qp out_qn i_p i_n q_p q_n psupply vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
+  let control = v(vcont)
+  let control_current = i(vsense)
+  let iref_pin = v(iref)
+  wrdata tune_v$level out_ip out_in out_qp out_qn i_p i_n q_p q_n psupply control control_current iref_pin vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
   destroy all
 end
 rusage time

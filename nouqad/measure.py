@@ -20,9 +20,13 @@ KICK_WINDOW = 5e-9
 AMPLITUDE_CENTER = 0.8
 NOMINAL_HZ = 2e9
 STOP_TOLERANCE = 1e-6
+SUPPLY_STEP_V = (0.009, 0.051)
+MAX_CONTROL_STEP_V = 1e-3
+MAX_PUSHING_SPREAD = 5.0
 
 OUTPUTS = ("out_ip", "out_in", "out_qp", "out_qn")
 TANKS = ("i_p", "i_n", "q_p", "q_n")
+PINS = ("control", "control_current", "iref_pin")
 LOG_NAME = "run.log"
 LOG_ERROR = re.compile(
     r"error|timestep too small|aborted|singular matrix|no convergence|fatal",
@@ -143,6 +147,14 @@ def periodic_mean(time, signal):
     return time_mean(time[span], signal[span])
 
 
+def cycle_mean(time, values, crossings):
+    """Mean over the whole cycles between the first and last crossing, which cancels ripple at the
+    carrier and its harmonics."""
+    span = (time >= crossings[0]) & (time <= crossings[-1])
+    inside = np.concatenate(([crossings[0]], time[span], [crossings[-1]]))
+    return time_mean(inside, np.interp(inside, time, values))
+
+
 def frequency(crossings, label):
     if len(crossings) < 3:
         raise MeasureError(f"{label}: too few zero crossings to measure a frequency")
@@ -223,6 +235,9 @@ def analyze(waves, stop, label, phase_nodes=OUTPUTS):
     }
     if "psupply" in part:
         result["power_mw"] = 1e3 * time_mean(time, part["psupply"])
+    for name in PINS:
+        if name in part:
+            result[name] = cycle_mean(time, part[name], i_cross)
     devices = [name for name in part if name.startswith("vdev_")]
     if devices:
         result["vdev_max_v"] = max(np.abs(part[name]).max() for name in devices)
@@ -310,8 +325,14 @@ def bench_tune(directory, names, stop):
         raise MeasureError("the tuning range needs runs at two controls or more")
     results = []
     for name in names:
-        waves = load_run(directory, name, stop, OUTPUTS + TANKS + ("psupply",))
-        results.append(analyze(waves, stop, str(Path(directory) / name)))
+        waves = load_run(directory, name, stop, OUTPUTS + TANKS + ("psupply",) + PINS)
+        result = analyze(waves, stop, str(Path(directory) / name))
+        # the first row is the operating point only when the run is saved from time zero
+        if waves["time"][0] != 0.0:
+            raise MeasureError(f"{Path(directory) / name}: saved from {waves['time'][0]:.6g} s, "
+                               "not from the operating point")
+        result["control_current_op"] = waves["control_current"][0]
+        results.append(result)
 
     with_devices = ["vdev_max_v" in result for result in results]
     if any(with_devices) and not all(with_devices):
@@ -334,7 +355,85 @@ def bench_tune(directory, names, stop):
     for key in ("freq_ghz", "amplitude_i", "amplitude_q", "phase_deg"):
         for index, result in enumerate(results):
             figures[f"{key}_{index}"] = result[key]
+
+    # pin levels
+    # The control current is read at the top control, where the varactor junctions conduct most.
+    # The DC figure is the operating point's. The mean over the read window adds what the swing
+    # rectifies, but the bank's charge is still settling there with a time constant near 80 ns.
+    figures["iref_pin_v"] = max(result["iref_pin"] for result in results)
+    top = max(results, key=lambda result: result["control"])
+    figures["vcont_top_v"] = top["control"]
+    figures["vcont_current_na"] = 1e9 * top["control_current_op"]
+    figures["vcont_current_window_na"] = 1e9 * top["control_current"]
+    for index, result in enumerate(results):
+        figures[f"vcont_current_na_{index}"] = 1e9 * result["control_current_op"]
     return figures
+
+
+def span_frequencies(waves, stop, periods, label):
+    """Frequency of the I tank over the last two spans of periods, with the supply and control
+    over the last span. Q must run at the same frequency."""
+    time = waves["time"]
+    result = {}
+    for core in ("i", "q"):
+        tank = differential(waves, f"{core}_p", f"{core}_n")
+        crossings = rising_crossings(time, tank)
+        if len(crossings) < 2 * periods + 1:
+            raise MeasureError(f"{label} {core.upper()}: {max(len(crossings) - 1, 0)} whole periods "
+                               f"saved, {2 * periods} needed")
+        last = crossings[-periods - 1:]
+        earlier = crossings[-2 * periods - 1:-periods]
+        swing = amplitude(tank[time >= earlier[0]])
+        if swing < MIN_AMPLITUDE:
+            raise MeasureError(f"{label} {core.upper()}: tank amplitude {swing:.3f} V is under "
+                               f"{MIN_AMPLITUDE} V (dead pair)")
+        result[core] = (periods / (earlier[-1] - earlier[0]), periods / (last[-1] - last[0]))
+        if core == "i":
+            result["supply"] = cycle_mean(time, waves["supply"], last)
+            result["control"] = cycle_mean(time, waves["control"], last)
+
+    mismatch = abs(result["i"][1] - result["q"][1]) / (0.5 * (result["i"][1] + result["q"][1]))
+    if mismatch > MAX_MISMATCH:
+        raise MeasureError(f"{label}: I at {result['i'][1] / 1e9:.6f} GHz and Q at "
+                           f"{result['q'][1] / 1e9:.6f} GHz differ by {100 * mismatch:.4f} %")
+    return {"spans": np.array(result["i"]), "supply": result["supply"],
+            "control": result["control"]}
+
+
+def bench_pushing(directory, names, stop, periods):
+    """Supply pushing from runs in pairs, each pair one control at two supplies.
+
+    Both runs of a pair start from their operating points with the same noise, so the slow
+    settling of the gate bias is common to both and drops out of the difference. The difference
+    must agree over the last two spans of periods.
+    """
+    if not names or len(names) % 2:
+        raise MeasureError("pushing needs runs in pairs, one pair per control")
+    figures = {}
+    worst = None
+    for index in range(len(names) // 2):
+        first, second = names[2 * index:2 * index + 2]
+        low, high = [span_frequencies(load_run(directory, name, stop, TANKS + ("supply", "control")),
+                                      stop, periods, str(Path(directory) / name))
+                     for name in (first, second)]
+        label = f"{Path(directory) / first} and {second}"
+        step = high["supply"] - low["supply"]
+        if not SUPPLY_STEP_V[0] <= abs(step) <= SUPPLY_STEP_V[1]:
+            raise MeasureError(f"{label}: supplies {1e3 * abs(step):.1f} mV apart, outside "
+                               f"{1e3 * SUPPLY_STEP_V[0]:.0f} to {1e3 * SUPPLY_STEP_V[1]:.0f} mV")
+        if abs(high["control"] - low["control"]) > MAX_CONTROL_STEP_V:
+            raise MeasureError(f"{label}: controls {low['control']:.4f} V and "
+                               f"{high['control']:.4f} V differ")
+        earlier, pushing = (high["spans"] - low["spans"]) / step / 1e6
+        if abs(pushing - earlier) > MAX_PUSHING_SPREAD:
+            raise MeasureError(f"{label}: pushing is {earlier:.1f} then {pushing:.1f} MHz/V over "
+                               f"the last two spans of {periods} periods (not settled)")
+        figures[f"control_v_{index}"] = low["control"]
+        figures[f"freq_ghz_{index}"] = low["spans"][1] / 1e9
+        figures[f"pushing_mhz_per_v_{index}"] = pushing
+        if worst is None or abs(pushing) > abs(worst):
+            worst = pushing
+    return {"pushing_mhz_per_v": abs(worst), **figures}
 
 
 def bench_phase(directory, name, stop):
@@ -389,6 +488,10 @@ def parse_args(argv):
     phase.add_argument("file")
     core = benches.add_parser("core", parents=[common], help="steady-state I/Q phase at the tanks")
     core.add_argument("file")
+    pushing = benches.add_parser("pushing", parents=[common], help="frequency against supply")
+    pushing.add_argument("--periods", type=int, required=True,
+                         help="periods in each read span; the last two spans must agree")
+    pushing.add_argument("files", nargs="+", help="runs in pairs, each pair one control at two supplies")
     startup = benches.add_parser("startup", parents=[common], help="time to quadrature")
     startup.add_argument("--ramp-start", type=float, required=True,
                          help="start of the supply ramp in RAMP_FILE (s)")
@@ -411,7 +514,7 @@ def main(argv=None):
         directory = args.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        if args.stop <= WINDOW:
+        if args.bench != "pushing" and args.stop <= WINDOW:
             raise MeasureError(f"stop time {args.stop:.6g} s is shorter than the read window")
         if args.bench == "tune":
             figures = bench_tune(directory, args.files, args.stop)
@@ -419,6 +522,10 @@ def main(argv=None):
             figures = bench_phase(directory, args.file, args.stop)
         elif args.bench == "core":
             figures = bench_core(directory, args.file, args.stop)
+        elif args.bench == "pushing":
+            if args.periods < 2:
+                raise MeasureError("a read span needs two periods or more")
+            figures = bench_pushing(directory, args.files, args.stop, args.periods)
         else:
             figures = bench_startup(directory, args.ramp_file, args.kick_file,
                                     args.stop, args.ramp_start, args.kick)

@@ -35,8 +35,13 @@ def as_function(value):
 
 
 def make_run(stop=STOP, freq=2.0e9, phase=90.0, amplitude=0.8, amplitude_q=None,
-             offset_q=0.0, begin=150e-9, power_mw=12.0, devices=None, seed=1):
-    """Columns of one run, with I leading Q by phase (deg, number or function of time)."""
+             offset_q=0.0, begin=150e-9, power_mw=12.0, devices=None, seed=1, control=0.9,
+             control_na=40.0, iref_pin=1.3, supply=1.8, chirp=0.0, op_na=None):
+    """Columns of one run, with I leading Q by phase (deg, number or function of time).
+
+    The frequency rises by chirp (Hz/s) from begin. The control current carries 20 uA of ripple
+    at twice the carrier, as the bank's second harmonic puts on the control pin. With op_na the
+    run starts with an operating-point row at time zero carrying that control current (nA)."""
     rng = np.random.default_rng(seed)
 
     # Jittered steps as from the adaptive solver
@@ -47,7 +52,7 @@ def make_run(stop=STOP, freq=2.0e9, phase=90.0, amplitude=0.8, amplitude_q=None,
     phase = as_function(phase)
     amplitude = as_function(amplitude)
     amplitude_q = amplitude if amplitude_q is None else as_function(amplitude_q)
-    theta_i = 2 * np.pi * freq * time
+    theta_i = 2 * np.pi * (freq * time + chirp * (time - begin) ** 2 / 2)
     theta_q = theta_i + 2 * np.pi * offset_q * time - np.radians(phase(time))
 
     columns = {"time": time}
@@ -60,9 +65,16 @@ def make_run(stop=STOP, freq=2.0e9, phase=90.0, amplitude=0.8, amplitude_q=None,
         columns[f"out_{core}p"] = 1.5 + buffered + rng.normal(0, 3e-4, len(time))
         columns[f"out_{core}n"] = 1.5 - buffered + rng.normal(0, 3e-4, len(time))
     columns["psupply"] = 1e-3 * power_mw * (1 + 0.2 * np.sin(2 * theta_i))
-    columns["v_ctrl"] = np.full_like(time, 0.9)
+    columns["control"] = control + 2e-3 * np.sin(2 * theta_i)
+    columns["control_current"] = 1e-9 * control_na + 20e-6 * np.sin(2 * theta_i + 0.4)
+    columns["iref_pin"] = iref_pin + 5e-3 * np.sin(2 * theta_i)
+    columns["supply"] = supply + 1e-3 * np.sin(2 * theta_i)
     for index, (name, peak) in enumerate((devices or {}).items()):
         columns[name] = peak * np.sin(theta_i + index)
+    if op_na is not None:
+        columns = {name: np.concatenate(([values[0]], values)) for name, values in columns.items()}
+        columns["time"][0] = 0.0
+        columns["control_current"][0] = 1e-9 * op_na
     return columns
 
 
@@ -108,7 +120,7 @@ TUNE_RUNS = {
 def pool(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pool")
     for seed, (name, options) in enumerate(TUNE_RUNS.items()):
-        write_run(folder, name, make_run(seed=seed, **options))
+        write_run(folder, name, make_run(seed=seed, op_na=1.0, **options))
     return folder
 
 
@@ -232,16 +244,176 @@ def test_tune_needs_two_controls(pool):
 
 
 def test_tune_needs_supply_power(tmp_path):
-    columns = make_run()
+    columns = make_run(op_na=1.0)
     del columns["psupply"]
     write_run(tmp_path, "run.txt", columns)
     with pytest.raises(MeasureError, match="psupply"):
         measure.bench_tune(tmp_path, ["run.txt"] * 3, STOP)
 
 
+PIN_RUNS = {
+    "top": dict(control=1.8, control_na=82.0, op_na=13.0, iref_pin=1.31),
+    "middle": dict(control=0.9, control_na=-3.0, op_na=-60.0, iref_pin=1.42),
+    "bottom": dict(control=0.0, control_na=-150.0, op_na=-1.3, iref_pin=1.30),
+}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(PIN_RUNS)))
+def test_tune_pins_in_every_order(tmp_path, order):
+    for seed, name in enumerate(PIN_RUNS):
+        write_run(tmp_path, name, make_run(seed=seed, **PIN_RUNS[name]))
+    figures = measure.bench_tune(tmp_path, order, STOP)
+    # the current at the top control, not the largest one, and the highest iref level
+    assert figures["vcont_current_na"] == pytest.approx(13.0, abs=0.01)
+    assert figures["vcont_current_window_na"] == pytest.approx(82.0, abs=2.0)
+    assert figures["vcont_top_v"] == pytest.approx(1.8, abs=1e-3)
+    assert figures["iref_pin_v"] == pytest.approx(1.42, abs=1e-3)
+    for index, name in enumerate(order):
+        assert figures[f"vcont_current_na_{index}"] == pytest.approx(PIN_RUNS[name]["op_na"], abs=0.01)
+
+
+def test_tune_control_current_sign(tmp_path):
+    write_run(tmp_path, "top", make_run(control=1.8, control_na=-82.0, op_na=-13.0))
+    write_run(tmp_path, "bottom", make_run(control=0.0, control_na=82.0, op_na=13.0, seed=2))
+    figures = measure.bench_tune(tmp_path, ["top", "bottom"], STOP)
+    assert figures["vcont_current_na"] == pytest.approx(-13.0, abs=0.01)
+    assert figures["vcont_current_window_na"] == pytest.approx(-82.0, abs=2.0)
+
+
+def test_tune_needs_the_operating_point(tmp_path):
+    write_run(tmp_path, "run.txt", make_run())
+    with pytest.raises(MeasureError, match="not from the operating point"):
+        measure.bench_tune(tmp_path, ["run.txt"] * 2, STOP)
+
+
+@pytest.mark.parametrize("column", ["control", "control_current", "iref_pin"])
+def test_tune_needs_pin_columns(tmp_path, column):
+    columns = make_run(op_na=1.0)
+    del columns[column]
+    write_run(tmp_path, "run.txt", columns)
+    with pytest.raises(MeasureError, match=f"missing column.*{column}"):
+        measure.bench_tune(tmp_path, ["run.txt"] * 2, STOP)
+
+
+def test_cycle_mean_cancels_the_ripple():
+    time = np.sort(np.random.default_rng(4).uniform(0, 20e-9, 8000))
+    carrier = np.sin(2 * np.pi * 2.13e9 * time)
+    ripple = 80e-9 + 20e-6 * np.sin(2 * np.pi * 4.26e9 * time + 0.4)
+    crossings = measure.rising_crossings(time, carrier, 0.0)
+    assert abs(measure.time_mean(time, ripple) - 80e-9) > 20e-9
+    assert measure.cycle_mean(time, ripple, crossings) == pytest.approx(80e-9, abs=2e-9)
+
+
 def test_tune_device_columns_in_some_runs_only(pool):
     with pytest.raises(MeasureError, match="vdev_"):
         measure.bench_tune(pool, ["f18", "a080", "f22"], STOP)
+
+
+# Pushing bench
+
+PUSH_STOP = 120e-9
+PUSH_BEGIN = 60e-9
+PERIODS = 40
+
+
+def pushing_run(freq, supply, control=0.9, chirp=0.0, seed=1, **options):
+    return make_run(stop=PUSH_STOP, begin=PUSH_BEGIN, freq=freq, supply=supply, control=control,
+                    chirp=chirp, seed=seed, **options)
+
+
+PUSHING_RUNS = {
+    # 100 MHz/V: 2 MHz over 20 mV
+    "a_low": dict(freq=2.000e9, supply=1.79),
+    "a_high": dict(freq=2.002e9, supply=1.81),
+    # -250 MHz/V at another control, over 40 mV
+    "b_low": dict(freq=1.900e9, supply=1.78, control=1.5),
+    "b_high": dict(freq=1.890e9, supply=1.82, control=1.5),
+    # both runs drift by the same 50 ppm per 20 ns, which drops out
+    "c_low": dict(freq=2.1e9, supply=1.79, control=1.8, chirp=5e12),
+    "c_high": dict(freq=2.1008e9, supply=1.81, control=1.8, chirp=5e12),
+    # the high run alone drifts by 300 ppm per 20 ns
+    "d_high": dict(freq=2.002e9, supply=1.81, chirp=3e13),
+    "narrow_high": dict(freq=2.0001e9, supply=1.795),
+    "wide_high": dict(freq=2.01e9, supply=1.89),
+    "other_control": dict(freq=2.002e9, supply=1.81, control=1.2),
+    "dead_high": dict(freq=2.002e9, supply=1.81, amplitude=0.1),
+    "unlocked_high": dict(freq=2.002e9, supply=1.81, offset_q=5e6),
+}
+
+
+@pytest.fixture(scope="module")
+def pushing_pool(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pushing")
+    for seed, (name, options) in enumerate(PUSHING_RUNS.items()):
+        write_run(folder, name, pushing_run(seed=seed, **options))
+    return folder
+
+
+def test_pushing_known_slope(pushing_pool):
+    figures = measure.bench_pushing(pushing_pool, ["a_low", "a_high"], PUSH_STOP, PERIODS)
+    assert figures["pushing_mhz_per_v_0"] == pytest.approx(100.0, abs=2.0)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(100.0, abs=2.0)
+    assert figures["control_v_0"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["freq_ghz_0"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_pushing_pair_in_either_order(pushing_pool):
+    swapped = measure.bench_pushing(pushing_pool, ["a_high", "a_low"], PUSH_STOP, PERIODS)
+    assert swapped["pushing_mhz_per_v_0"] == pytest.approx(100.0, abs=2.0)
+
+
+@pytest.mark.parametrize("pairs", [("a", "b"), ("b", "a")])
+def test_pushing_worst_of_controls(pushing_pool, pairs):
+    names = [f"{pair}_{side}" for pair in pairs for side in ("low", "high")]
+    figures = measure.bench_pushing(pushing_pool, names, PUSH_STOP, PERIODS)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(250.0, abs=3.0)
+    index = pairs.index("b")
+    assert figures[f"pushing_mhz_per_v_{index}"] == pytest.approx(-250.0, abs=3.0)
+    assert figures[f"pushing_mhz_per_v_{1 - index}"] == pytest.approx(100.0, abs=2.0)
+    assert figures[f"control_v_{index}"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_pushing_common_drift_drops_out(pushing_pool):
+    figures = measure.bench_pushing(pushing_pool, ["c_low", "c_high"], PUSH_STOP, PERIODS)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(40.0, abs=2.0)
+
+
+@pytest.mark.parametrize("names, message", [
+    (["a_low", "d_high"], "not settled"),
+    (["a_low", "narrow_high"], "5.0 mV apart"),
+    (["a_low", "wide_high"], "100.0 mV apart"),
+    (["a_low", "other_control"], "controls"),
+    (["a_low", "dead_high"], "dead pair"),
+    (["a_low", "unlocked_high"], "differ by"),
+    (["a_low", "a_high", "b_low"], "in pairs"),
+    (["a_low", "absent"], "file is missing"),
+])
+def test_pushing_rejects(pushing_pool, names, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.bench_pushing(pushing_pool, names, PUSH_STOP, PERIODS)
+
+
+def test_pushing_needs_enough_periods(pushing_pool):
+    with pytest.raises(MeasureError, match="160 needed"):
+        measure.bench_pushing(pushing_pool, ["a_low", "a_high"], PUSH_STOP, 80)
+
+
+def test_pushing_needs_supply_column(tmp_path):
+    columns = pushing_run(2.0e9, 1.79)
+    del columns["supply"]
+    write_run(tmp_path, "low", columns)
+    write_run(tmp_path, "high", pushing_run(2.002e9, 1.81))
+    with pytest.raises(MeasureError, match="missing column.*supply"):
+        measure.bench_pushing(tmp_path, ["low", "high"], PUSH_STOP, PERIODS)
+
+
+def test_pushing_cli(pushing_pool):
+    result = run_cli("pushing", "--stop", "120e-9", "--periods", "40", "--dir", str(pushing_pool),
+                     "a_low", "a_high", "b_low", "b_high")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["pushing_mhz_per_v"]) == pytest.approx(250.0, abs=3.0)
+    assert float(figures["pushing_mhz_per_v_1"]) == pytest.approx(-250.0, abs=3.0)
 
 
 # Failing runs
@@ -332,7 +504,7 @@ def garble(path, row, text):
 
 @pytest.mark.parametrize("text, message", [
     (lambda line: line.replace(line.split()[3], "1.2.3e-01"), "line 5001 holds a non-numeric"),
-    (lambda line: " ".join(line.split()[:-1]), "line 5001 has 10 fields, expected 11"),
+    (lambda line: " ".join(line.split()[:-1]), "line 5001 has 13 fields, expected 14"),
     (lambda line: line.replace(line.split()[2], "nan"), "non-finite"),
 ])
 def test_garbled_file(tmp_path, text, message):

@@ -69,6 +69,11 @@ At tt the span runs from 2.211 GHz (vcont 0) to 1.870 GHz (vcont 1.8 V), 17.0 % 
 on 2.04 GHz, 2 % high. The coupling network's odd-mode peak sits at 4.10 GHz at tt, 3.92 GHz at
 ss_hot and 4.28 GHz at ff_cold (`make coupling-extracted`), near twice the middle of the band.
 
+Supply pushing is not a row yet. The pushing bench on the drawn core (merged extraction, tt,
+noise seed 1, run with `scripts/run_deck.py`) gives 37, 53, 166, 263 and 112 MHz/V at vcont 0,
+0.9, 1.2, 1.5 and 1.8 V, against a goal of 100 MHz/V. Most of it comes from the bank's gate taps,
+which are a fraction of vdd, and from the body effect of the varactors, whose wells sit at vdd.
+
 The lock between the cores is the design figure for quadrature under mismatch: the phase shift
 per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). It is
 0.21 to 0.32 deg/fF from vcont 1.5 to 1.8 V and rises to 1.36 deg/fF at the top of the band
@@ -149,11 +154,26 @@ I and Q frequencies, a sequence change or a phase that has not settled.
 
 | Bench | Runs | Figures |
 |---|---|---|
-| tune | vcont 0, 0.45, 0.9, 1.35 and 1.8 V, 200 ns each from the operating point | f_min_ghz, f_max_ghz, tuning_pct, amplitude_v, phase_error_deg, power_mw, sequence, vdev_max_v |
+| tune | vcont 0, 0.45, 0.9, 1.35 and 1.8 V, 200 ns each from the operating point | f_min_ghz, f_max_ghz, tuning_pct, amplitude_v, phase_error_deg, power_mw, sequence, vdev_max_v, iref_pin_v, vcont_current_na |
+| pushing | vcont 0, 0.9, 1.2, 1.5 and 1.8 V, each at vdd - 10 mV and vdd + 10 mV, 120 ns from the operating point | pushing_mhz_per_v and each control's value |
 | phase | one vcont, one mismatch sample, 200 ns | phase_error_deg, sequence |
 | startup | supply ramp and kicked even mode at one vcont, 300 ns each | t_quad_ns, kick_phase_deg |
 | core (signoff/nouqad_core.toml) | the drawn core alone with its inductors, no buffers, vcont 0.9 V, 200 ns | phase_error_deg at the tanks |
 | model | command `python3 -m nouqad.model`: block runs of the drawn core, the Verilog-A model from vcont 0.3 to 1.5 V in 50 mV steps, and the whole circuit at 0.3, 0.9 and 1.5 V | freq_error_pct, kvco_ratio, phase_noise_dbc (estimate), model and circuit frequency and amplitude |
+
+The tune bench also reads the iref pin's level (the highest mean over the controls, which sets
+the headroom left to the reference source) and the DC current into the control pin at the top
+control. The current is taken at the operating point, where it is the varactor junctions' leakage
+alone. The mean over the read window (vcont_current_window_na) adds what the swing rectifies, but
+the bank's charge still settles there with a time constant near 80 ns, so it is printed for
+information only.
+
+The pushing bench runs each control twice from the operating point with the same noise, the
+supply 20 mV apart, and reads the frequency over the last two spans of 40 periods from 60 to
+120 ns. The frequencies themselves are still settling then, because the gate bias of the bank
+settles with a time constant near 80 ns, but the drift is common to both runs: at tt, vcont 1.5 V,
+the difference held within 1 MHz/V of its final value from 30 to 380 ns. The measurement fails a
+pair whose difference moves by more than 5 MHz/V between the two spans.
 
 The model bench drives the tank nodes of the drawn core (with its buffers, wires and coupling
 inductors) in quadrature from ideal sources, reads the admittance of one side of the I tank, and
