@@ -1,6 +1,8 @@
 # Nouqad build, tests and sign-off
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# corners of the model record at once, one ngspice run each
+RECORD_CORNERS ?= 4
 CONFIG = signoff/nouqad.toml
 
 .PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch clean
@@ -122,9 +124,10 @@ results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/
 results/mismatch_64.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice results/lock_sensitivity.md extracted
 	$(PYTHON) scripts/mismatch_spread.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --samples 64 --every --weakest-from results/lock_sensitivity.md --weakest-of-all --out $@
 
-# the model over the whole control range at every corner, with transistor points
+# the model over the whole control range at every corner, with transistor points, its Kvco and
+# its phase noise over the band (results/phase_noise.md)
 results/model_tuning.md: model/nouqad.va nouqad/model.py scripts/model_records.py benches/model_*.sp circuit/*.spice extracted
-	$(PYTHON) scripts/model_records.py --core build/merged/nouqad_core.spice --jobs 4 --out results/model_tuning
+	$(PYTHON) scripts/model_records.py --core build/merged/nouqad_core.spice --jobs $(RECORD_CORNERS) --out results/model_tuning --noise-out results/phase_noise
 
 # Kvco over 0.3 to 1.5 V with the bank's control level-shifted or the bank turned round,
 # on copies of the circuit (drawn core with a shifter in front, one bank side on the schematic)

@@ -28,6 +28,9 @@ xbuf_q q_p q_n out_qp out_qn nbias cbias vdd 0 nouqad_buffer
 xwires i_p i_n q_p q_n out_ip out_in out_qp out_qn 0 wires_top
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 
+* currents that push a varactor group's gates off their tap, set by each point
+@SOURCES@
+
 .control
 set num_threads=1
 set wr_singlescale

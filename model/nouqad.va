@@ -13,17 +13,23 @@ module nouqad_vdp(i_p, i_n, q_p, q_n, vcont, vss);
     parameter real r_series = 3.77 from [0:inf);
     parameter real r_parallel = 1k from (0:inf);
 
-    // C(vcont) = c_min + c_slope vcont + c_low s((vcont - v_low) / w_low)
-    //           + c_high s((vcont - v_high) / w_high)
-    // with s the logistic step, one step for each varactor group
+    // C(vcont) = c_min + c_slope vcont + sum over n of c_n s((vcont - v_n) / w_n)
+    // with s the logistic step, one step for each varactor group. The bench fits as many steps
+    // as the bank has groups and leaves the rest at c_n = 0.
     parameter real c_min = 1.6p from (0:inf);
     parameter real c_slope = 0;
-    parameter real c_low = 0.3p from [0:inf);
-    parameter real v_low = 1.2;
-    parameter real w_low = 0.1 from (0:inf);
-    parameter real c_high = 0.3p from [0:inf);
-    parameter real v_high = 1.5;
-    parameter real w_high = 0.1 from (0:inf);
+    parameter real c_1 = 0.3p from [0:inf);
+    parameter real v_1 = 1.2;
+    parameter real w_1 = 0.1 from (0:inf);
+    parameter real c_2 = 0.3p from [0:inf);
+    parameter real v_2 = 1.5;
+    parameter real w_2 = 0.1 from (0:inf);
+    parameter real c_3 = 0 from [0:inf);
+    parameter real v_3 = 0.9;
+    parameter real w_3 = 0.1 from (0:inf);
+    parameter real c_4 = 0 from [0:inf);
+    parameter real v_4 = 0.9;
+    parameter real w_4 = 0.1 from (0:inf);
 
     // core conductance f(v) = a v^2 - b
     parameter real a = 4m from [0:inf);
@@ -39,8 +45,9 @@ module nouqad_vdp(i_p, i_n, q_p, q_n, vcont, vss);
 
     analog begin
         control = V(vcont, vss);
-        c_tank = c_min + c_slope * control + c_low / (1 + exp(-(control - v_low) / w_low))
-                 + c_high / (1 + exp(-(control - v_high) / w_high));
+        c_tank = c_min + c_slope * control
+                 + c_1 / (1 + exp(-(control - v_1) / w_1)) + c_2 / (1 + exp(-(control - v_2) / w_2))
+                 + c_3 / (1 + exp(-(control - v_3) / w_3)) + c_4 / (1 + exp(-(control - v_4) / w_4));
         v_i = V(i_p, i_n);
         v_q = V(q_p, q_n);
 

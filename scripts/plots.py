@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Datasheet plots: tuning, amplitude, phase error with mismatch, and a kicked start."""
+"""Datasheet plots: tuning, amplitude, Kvco, phase noise, phase error with mismatch, and a kicked start."""
 
 import argparse
 import csv
 import re
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -25,6 +26,7 @@ COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_c
 STARTUP_STOP = 300e-9
 STARTUP_KICK = 50e-9
 STARTUP_CONTROL = 0.9
+PLOTS = ("tuning", "kvco", "phase_noise", "phase_error", "startup")
 
 
 def read_tuning(path):
@@ -60,6 +62,72 @@ def plot_over_control(points, column, label, title, limits, out):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def spec_limit(name):
+    """The bound of a row of the specification."""
+    with open(run_deck.LIMITS, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or not {"max", "min"} & set(rows[0]):
+        raise SystemExit(f"{run_deck.LIMITS}: no single bound for the row {name}")
+    return rows[0].get("max", rows[0].get("min"))
+
+
+def read_columns(path, columns):
+    """Rows of a record's CSV per corner, sorted by control, as an array of the named columns."""
+    if not Path(path).is_file():
+        raise SystemExit(f"{path}: file is missing")
+    points = {}
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in ("corner",) + columns if column not in (reader.fieldnames or [])]
+        if missing:
+            raise SystemExit(f"{path}: no column {' '.join(missing)}")
+        for row in reader:
+            try:
+                points.setdefault(row["corner"], []).append([float(row[column]) for column in columns])
+            except (TypeError, ValueError):
+                raise SystemExit(f"{path}: cannot read {row}") from None
+    for corner in CORNERS:
+        if corner not in points:
+            raise SystemExit(f"{path}: no points for {corner}")
+    return {corner: np.array(sorted(values)) for corner, values in points.items()}
+
+
+def plot_kvco(points, out):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        axes.plot(points[corner][:, 0], points[corner][:, 1], color=COLOURS[corner], lw=1, label=corner)
+    axes.set_xlabel("vcont (V)")
+    axes.set_ylabel("Kvco (MHz/V)")
+    axes.set_title("Kvco of the model over control, extracted core")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
+def plot_phase_noise(points, limit, out):
+    """Leeson term, FM term and their sum over control, one panel a corner."""
+    figure, panels = plt.subplots(2, 2, figsize=(7, 5), sharex=True, sharey=True)
+    for axes, corner in zip(panels.flat, CORNERS):
+        values = points[corner]
+        axes.plot(values[:, 0], values[:, 1], "--", color="tab:blue", lw=1, label="Leeson")
+        axes.plot(values[:, 0], values[:, 2], ":", color="tab:orange", lw=1.2, label="FM, resistors")
+        axes.plot(values[:, 0], values[:, 3], color="black", lw=1.2, label="sum")
+        axes.axhline(limit, color="grey", lw=0.8, ls="-.")
+        axes.set_title(corner, fontsize=9)
+        axes.grid(alpha=0.3)
+    for axes in panels[1]:
+        axes.set_xlabel("vcont (V)")
+    for axes in panels[:, 0]:
+        axes.set_ylabel("dBc/Hz at 1 MHz")
+    panels[0, 0].legend(fontsize=7)
+    figure.suptitle("Phase noise estimate of the model, extracted core", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
     plt.close(figure)
 
 
@@ -159,26 +227,38 @@ def plot_startup(waves, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tuning", default="results/model_tuning.csv")
+    parser.add_argument("--kvco", default="results/model_tuning_kvco.csv")
+    parser.add_argument("--noise", default="results/phase_noise.csv")
     parser.add_argument("--values", default="build/signoff/nouqad/spec/values.csv",
                         help="values.csv of a whole sign-off run")
     parser.add_argument("--seeds", default="results/mismatch_64.md")
     parser.add_argument("--core", default="build/merged/nouqad_core.spice")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=PLOTS,
+                        help="draw only these (default: every plot)")
     args = parser.parse_args()
     out = Path(args.out)
 
-    points = read_tuning(args.tuning)
-    plot_over_control(points, 1, "frequency (GHz)", "Tuning curve, extracted core, model lines",
-                      (2.0,), out / "tuning.png")
-    plot_over_control(points, 2, "tank amplitude, differential peak (V)",
-                      "Tank amplitude, extracted core, model lines", (0.5, 1.1), out / "amplitude.png")
-    seeds, failed = read_seeds(args.seeds)
-    plot_phase(read_phase_row(args.values), seeds, failed, out / "phase_error.png")
-    try:
-        waves = run_startup(args.core)
-    except (RuntimeError, measure.MeasureError) as error:
-        raise SystemExit(f"startup run failed: {error}") from None
-    plot_startup(waves, out / "startup.png")
+    if "tuning" in args.only:
+        points = read_tuning(args.tuning)
+        plot_over_control(points, 1, "frequency (GHz)", "Tuning curve, extracted core, model lines",
+                          (2.0,), out / "tuning.png")
+        plot_over_control(points, 2, "tank amplitude, differential peak (V)",
+                          "Tank amplitude, extracted core, model lines", (0.5, 1.1), out / "amplitude.png")
+    if "kvco" in args.only:
+        plot_kvco(read_columns(args.kvco, ("vcont_v", "kvco_mhz_per_v")), out / "kvco.png")
+    if "phase_noise" in args.only:
+        plot_phase_noise(read_columns(args.noise, ("vcont_v", "leeson_dbc", "fm_dbc", "total_dbc")),
+                         spec_limit("phase_noise"), out / "phase_noise.png")
+    if "phase_error" in args.only:
+        seeds, failed = read_seeds(args.seeds)
+        plot_phase(read_phase_row(args.values), seeds, failed, out / "phase_error.png")
+    if "startup" in args.only:
+        try:
+            waves = run_startup(args.core)
+        except (RuntimeError, measure.MeasureError) as error:
+            raise SystemExit(f"startup run failed: {error}") from None
+        plot_startup(waves, out / "startup.png")
     return 0
 
 

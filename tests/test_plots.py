@@ -48,3 +48,43 @@ def test_kvco_sign_and_scale():
     middle, slopes = model_records.kvco([0.0, 0.5, 1.0], [2.2, 2.15, 2.0])
     assert middle == pytest.approx([0.25, 0.75])
     assert slopes == pytest.approx([-100.0, -300.0])
+
+
+def noise_csv(path, corners=plots.CORNERS, extra=""):
+    lines = ["corner,vcont_v,kvco_mhz_per_v,leeson_dbc,fm_dbc,total_dbc,filter_dbc"]
+    for corner in corners:
+        lines += [f"{corner},0.15,-3.0,-119.2,-140.0,-119.16,-150.0",
+                  f"{corner},0.00,-2.0,-119.0,-141.0,-118.97,-151.0"]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_read_columns_sorts_each_corner(tmp_path):
+    points = plots.read_columns(noise_csv(tmp_path / "noise.csv"), ("vcont_v", "fm_dbc"))
+    assert points["tt"].tolist() == [[0.0, -141.0], [0.15, -140.0]]
+
+
+def test_read_columns_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.read_columns(tmp_path / "none.csv", ("vcont_v",))
+    with pytest.raises(SystemExit):
+        plots.read_columns(noise_csv(tmp_path / "a.csv"), ("vcont_v", "sum_dbc"))
+    with pytest.raises(SystemExit):
+        plots.read_columns(noise_csv(tmp_path / "b.csv", extra="tt,0.30,x,-119,-140,-119,-150\n"),
+                           ("vcont_v", "kvco_mhz_per_v"))
+    with pytest.raises(SystemExit):
+        plots.read_columns(noise_csv(tmp_path / "c.csv", corners=("tt", "ss_hot", "ss_cold")),
+                           ("vcont_v", "fm_dbc"))
+
+
+def test_spec_limit_of_the_phase_noise_row():
+    assert plots.spec_limit("phase_noise") == -110
+    with pytest.raises(SystemExit):
+        plots.spec_limit("no_such_row")
+
+
+def test_role_shares_add_to_a_hundred():
+    row = {"density": 10.0, "shares": {"feed": 6.0, "gate": 1.0, "ladder": 2.0}}
+    shares = model_records.role_shares(row)
+    assert shares == pytest.approx({"feed": 60.0, "gate": 10.0, "ladder": 20.0, "other": 0.0,
+                                    "devices": 10.0})
