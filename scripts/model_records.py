@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import os
 import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -20,6 +21,10 @@ TOP = run_deck.ROOT / "build" / "model_records"
 CONTROLS = tuple(round(0.02 * step, 2) for step in range(91))
 CIRCUIT_CONTROLS = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
 ROLES = ("feed", "gate", "ladder", "other")
+# The start-up settings that signoff gives ngspice for the kit. Without ngbehavior=hsa the model
+# bench read r_parallel 10 % low at tt against the same bench run by signoff.
+STARTUP = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+           "set ngbehavior=hsa")
 
 
 def one_corner(task):
@@ -30,6 +35,8 @@ def one_corner(task):
     corner = run_deck.corners()[name]
     temperature = corner["temp"] + 273.15
     (folder / "header.spice").write_text("\n".join(run_deck.header(corner, {})) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
     (folder / "cells.spice").write_text(Path(core).read_text() + "\n"
                                         + (run_deck.ROOT / "circuit" / "nouqad_buffer.spice").read_text())
     try:
