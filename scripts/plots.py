@@ -101,7 +101,7 @@ def plot_kvco(points, out):
         axes.plot(points[corner][:, 0], points[corner][:, 1], color=COLOURS[corner], lw=1, label=corner)
     axes.set_xlabel("vcont (V)")
     axes.set_ylabel("Kvco (MHz/V)")
-    axes.set_title("Kvco of the model over control, extracted core")
+    axes.set_title("Kvco of the model, extracted core (make records)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -125,7 +125,7 @@ def plot_phase_noise(points, limit, out):
     for axes in panels[:, 0]:
         axes.set_ylabel("dBc/Hz at 1 MHz")
     panels[0, 0].legend(fontsize=7)
-    figure.suptitle("Phase noise estimate of the model, extracted core", fontsize=10)
+    figure.suptitle("Phase noise at 1 MHz, model estimate, extracted core (make records)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
     plt.close(figure)

@@ -159,7 +159,7 @@ I and Q frequencies, a sequence change or a phase that has not settled.
 | phase | one vcont, one mismatch sample, 200 ns | phase_error_deg, sequence |
 | startup | supply ramp and kicked even mode at one vcont, 300 ns each | t_quad_ns, kick_phase_deg |
 | core (signoff/nouqad_core.toml) | the drawn core alone with its inductors, no buffers, vcont 0.9 V, 200 ns | phase_error_deg at the tanks |
-| model | command `python3 -m nouqad.model`: block runs of the drawn core, the Verilog-A model from vcont 0.3 to 1.5 V in 50 mV steps, and the whole circuit at 0.3, 0.9 and 1.5 V | freq_error_pct, kvco_ratio, phase_noise_dbc (estimate), model and circuit frequency and amplitude |
+| model | command `python3 -m nouqad.model`: block runs of the drawn core, the Verilog-A model from vcont 0.3 to 1.5 V in 50 mV steps and every 0.15 V from 0 to 1.8 V, `.noise` of the whole circuit at each of those 0.15 V steps, and the whole circuit at 0.3, 0.9 and 1.5 V | freq_error_pct, kvco_ratio, phase_noise_dbc (estimate, worst over the band) with phase_noise_vcont_v and its Leeson and FM terms, model and circuit frequency and amplitude |
 
 The tune bench also reads the iref pin's level (the highest mean over the controls, which sets
 the headroom left to the reference source) and the DC current into the control pin at the top
@@ -178,8 +178,18 @@ pair whose difference moves by more than 5 MHz/V between the two spans.
 The model bench drives the tank nodes of the drawn core (with its buffers, wires and coupling
 inductors) in quadrature from ideal sources, reads the admittance of one side of the I tank, and
 fits the model's parameters from it, from an AC run with the tail off, from the tank inductor and
-from `.noise` at the operating point. It compiles `model/nouqad.va` with OpenVAF into its run
-folder and writes nothing else. `nouqad/model.py` holds it, with tests in `tests/test_model.py`.
+from `.noise` at the operating point. C(vcont) gets one step for each varactor group, and the
+bench counts the groups in the netlist it simulates (and checks the count against
+`circuit/lc_core.spice`). It compiles `model/nouqad.va` with OpenVAF into its run folder and
+writes nothing else. `nouqad/model.py` holds it, with tests in `tests/test_model.py`.
+
+The bench's ngspice decks are independent within each step, so it runs them side by side, one
+thread each. The number at once is `NOUQAD_MODEL_JOBS`, or else the CPU count over four, since
+signoff runs the four corners together. The decks are cut the same way for any number of jobs,
+so the figures do not depend on it: at tt a serial run and a run with two jobs wrote the same
+figures and byte-identical waveforms. At tt the bench took 6 min 57 s on one thread before the
+change (`signoff sim signoff/nouqad.toml model --corner tt`, commit 21cca83) and 4 min 19 s with
+two jobs after it, with the band's phase noise added (452 CPU-seconds against 403).
 
 Design studies are make targets whose results are committed in `results/`. Those marked
 "drawn" run on the merged extraction, which they build first.
@@ -195,7 +205,7 @@ Design studies are make targets whose results are committed in `results/`. Those
 | `make critical` | critical_current.md | tail-current sweep of both starts at the band ends and where twice the carrier meets the odd-mode peak, every corner (drawn, about 1.5 CPU-hours) |
 | `make crossings-extracted` | crossings_extracted.md | the phase bench at the crossings of the specification's ranges (drawn) |
 | `make crossings` | crossings.md | the same on the schematic |
-| `make records` | model_tuning.md, .csv | the model from 0 to 1.8 V in 20 mV steps at every corner, with transistor points (drawn) |
+| `make records` | model_tuning.md, .csv, model_tuning_kvco.csv, phase_noise.md, .csv | the model from 0 to 1.8 V in 20 mV steps at every corner with transistor points, its Kvco, and its phase noise every 0.15 V (drawn) |
 | `make varactor` | varactor.txt | large-signal C-V of one bank side, gate levels from the tail's ladder |
 | `make kvco-stretch` | kvco_stretch.md | Kvco over vcont 0.3 to 1.5 V with a control shifter in front of the core (drawn) or one bank side turned round, on copies of the circuit |
 | `make density` | density.md | current over width of every poly resistor |
