@@ -64,6 +64,20 @@ def kvco(controls, frequencies):
     return (controls[1:] + controls[:-1]) / 2, slopes
 
 
+def kvco_at(tuning, level, step=0.02):
+    """Kvco (MHz/V) at a control from the nearest model points on either side of it."""
+    grid = sorted(tuning)
+    below = [point for point in grid if point < level - 1e-9]
+    above = [point for point in grid if point > level + 1e-9]
+    if not grid or grid[0] > level + step or grid[-1] < level - step:
+        raise ValueError(f"no model points around vcont {level} V")
+    low = below[-1] if below else level
+    high = above[0] if above else level
+    if low not in tuning or high not in tuning or high - low > 2 * step + 1e-9 or high == low:
+        raise ValueError(f"model points around vcont {level} V are {low} and {high} V")
+    return 1e3 * (tuning[high]["freq_ghz"] - tuning[low]["freq_ghz"]) / (high - low)
+
+
 def role_shares(row):
     """Each resistor role's share of the FM density, in percent, and what the rest of the bench gives."""
     total = row["density"]
@@ -116,8 +130,7 @@ def tuning_record(names, results, core, out):
         tuning = results[name][1]
         cells = []
         for level in shown:
-            low, high = max(0.0, round(level - 0.02, 2)), min(1.8, round(level + 0.02, 2))
-            cells.append(f"{1e3 * (tuning[high]['freq_ghz'] - tuning[low]['freq_ghz']) / (high - low):.0f}")
+            cells.append(f"{kvco_at(tuning, level):.0f}")
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
     if failed:
         lines += ["", "Failed corners:", ""] + failed

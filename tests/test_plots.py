@@ -50,6 +50,36 @@ def test_kvco_sign_and_scale():
     assert slopes == pytest.approx([-100.0, -300.0])
 
 
+def model_line(slope_mhz_per_v, step=0.02, points=91):
+    return {round(step * index, 2): {"freq_ghz": 2.2 + slope_mhz_per_v * 1e-3 * step * index}
+            for index in range(points)}
+
+
+@pytest.mark.parametrize("level", [0.0, 0.15, 0.3, 1.05, 1.8])
+def test_kvco_at_controls_off_the_grid(level):
+    assert model_records.kvco_at(model_line(-250.0), level) == pytest.approx(-250.0)
+
+
+def test_kvco_at_takes_the_local_slope():
+    tuning = model_line(-10.0)
+    for point in tuning:
+        if point >= 1.0:
+            tuning[point] = {"freq_ghz": tuning[1.0]["freq_ghz"] - 0.6 * (point - 1.0)}
+    assert model_records.kvco_at(tuning, 0.9) == pytest.approx(-10.0)
+    assert model_records.kvco_at(tuning, 1.5) == pytest.approx(-600.0)
+
+
+def test_kvco_at_fails_outside_or_across_a_gap():
+    tuning = model_line(-100.0)
+    with pytest.raises(ValueError):
+        model_records.kvco_at(tuning, 2.0)
+    del tuning[0.14], tuning[0.16]
+    with pytest.raises(ValueError):
+        model_records.kvco_at(tuning, 0.15)
+    with pytest.raises(ValueError):
+        model_records.kvco_at({}, 0.15)
+
+
 def noise_csv(path, corners=plots.CORNERS, extra=""):
     lines = ["corner,vcont_v,kvco_mhz_per_v,leeson_dbc,fm_dbc,total_dbc,filter_dbc"]
     for corner in corners:
