@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import bank_study
 import coupling
 import density
 import even_mode
@@ -300,3 +301,101 @@ def test_garbled_model_record_fails():
         kvco_stretch.model_curves(Path(__file__).parent / "cases" / "model_tuning_garbled.csv")
     with pytest.raises(ValueError):
         kvco_stretch.model_curves(Path(__file__).parent / "cases" / "missing.csv")
+
+
+# Bank study
+
+BANK_CONTROLS = [round(0.15 * step, 2) for step in range(13)]
+
+
+def bank_curve(kvco, falling=True):
+    """Frequency in GHz from 2.4 GHz at vcont 0 with the given Kvco (MHz/V) on each 0.15 V step."""
+    ghz = [2.4]
+    for slope in kvco:
+        ghz.append(ghz[-1] + (-1 if falling else 1) * slope * 0.15 / 1e3)
+    return ghz
+
+
+# flat in depletion up to 0.9 V, then 200 and 400 MHz/V
+BANK_KVCO = [1, 1, 1, 1, 1, 1, 200, 200, 400, 400, 400, 400]
+
+
+def test_bank_kvco_known_answer():
+    middles, slopes = bank_study.kvco_steps(BANK_CONTROLS, bank_curve(BANK_KVCO))
+    assert middles[0] == pytest.approx(0.075)
+    assert slopes == pytest.approx(BANK_KVCO, rel=1e-6)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_bank_working_range_and_ratio_in_either_sign(falling):
+    ghz = bank_curve(BANK_KVCO, falling)
+    # The span is 0.9 + 60 + 240 = 300.9 MHz, and a tenth of it lies 29.19 MHz into the first
+    # 200 MHz/V step and 30.09 MHz short of the end of the last 400 MHz/V step.
+    low, high = bank_study.working_range(BANK_CONTROLS, ghz)
+    assert low == pytest.approx(0.9 + 29.19 / 30 * 0.15, abs=1e-4)
+    assert high == pytest.approx(1.8 - 30.09 / 60 * 0.15, abs=1e-4)
+    item = bank_study.summary(BANK_CONTROLS, ghz)
+    assert (item["kvco_min"], item["peak_kvco"]) == (pytest.approx(200), pytest.approx(400))
+    assert item["ratio"] == pytest.approx(2.0)
+    assert item["tuning_pct"] == pytest.approx(300.9 / 2000 * 100, rel=1e-4)
+
+
+def test_bank_controls_in_any_order():
+    ghz = bank_curve(BANK_KVCO)
+    shuffle = np.random.default_rng(2).permutation(len(ghz))
+    item = bank_study.summary(np.array(BANK_CONTROLS)[shuffle], np.array(ghz)[shuffle])
+    assert item["ratio"] == pytest.approx(2.0)
+    assert item["working_v"][0] < item["working_v"][1]
+
+
+@pytest.mark.parametrize("ratios", [(1.8, 3.1), (3.1, 1.8)])
+def test_bank_worst_corner_in_either_order(ratios):
+    values = {"tt": {"ratio": ratios[0]}, "ff_cold": {"ratio": ratios[1]}}
+    corner, ratio = bank_study.worst(values, "ratio")
+    assert ratio == 3.1
+    assert corner == ("ff_cold" if ratios[1] > ratios[0] else "tt")
+
+
+def test_bank_bad_inputs_fail():
+    ghz = bank_curve(BANK_KVCO)
+    with pytest.raises(ValueError):
+        bank_study.kvco_steps(BANK_CONTROLS, ghz[:-1])
+    with pytest.raises(ValueError):
+        bank_study.kvco_steps(BANK_CONTROLS, ghz[:-1] + [float("nan")])
+    with pytest.raises(ValueError, match="monotonic"):
+        bank_study.working_range(BANK_CONTROLS, ghz[:6] + [3.0] + ghz[7:])
+    with pytest.raises(ValueError, match="tune"):
+        bank_study.working_range(BANK_CONTROLS, [2.0] * 13)
+    with pytest.raises(ValueError):
+        bank_study.worst({}, "ratio")
+    with pytest.raises(bank_study.measure.MeasureError):
+        bank_study.pushing_order("pushing_vx_s0.01")
+
+
+def test_bank_pushing_runs_in_pairs_by_control():
+    names = ["pushing_v1.5_s0.01", "pushing_v0_s-0.01", "pushing_v1.5_s-0.01", "pushing_v0_s0.01"]
+    assert sorted(names, key=bank_study.pushing_order) == [
+        "pushing_v0_s-0.01", "pushing_v0_s0.01", "pushing_v1.5_s-0.01", "pushing_v1.5_s0.01"]
+
+
+def test_bank_resistor_lengths_from_the_kit_model():
+    # the bank's own 2.9 kohm gate resistor is 2.2 um long, the ladder's 1.5 kohm 25.16 um
+    assert bank_study.res_high_po(0.35, 2955) == pytest.approx(2.2, abs=0.01)
+    assert bank_study.res_high_po(5.73, 1500) == pytest.approx(25.16, abs=0.01)
+    with pytest.raises(ValueError):
+        bank_study.res_high_po(5.73, 50)
+
+
+def test_bank_side_keeps_the_proportions_as_built():
+    text = bank_study.side_text([(0.44, 300), (0.64, 150)])
+    built = (run_deck.ROOT / "circuit" / "lc_core.spice").read_text()
+    first = [line for line in text.splitlines() if line.startswith("xv1 ")][0]
+    assert first.split("pfet_01v8")[1] == [line for line in built.splitlines()
+                                           if line.startswith("xvl ")][0].split("pfet_01v8")[1]
+    assert text.count(" g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30") == 3
+    assert text.count(" g2 sky130_fd_pr__cap_mim_m3_1") == 2
+    assert "xr2 g2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=5.26" in text
+    with pytest.raises(ValueError):
+        bank_study.side_text([(0.44, 152)])
+    with pytest.raises(ValueError):
+        bank_study.side_text([(0.44, 155)])
