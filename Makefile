@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 RECORD_CORNERS ?= 4
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch clean
+.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch bank-study clean
 
 all: build
 
@@ -77,6 +77,7 @@ crossings: results/crossings.md
 crossings-extracted: results/crossings_extracted.md
 coupling-extracted: results/coupling_extracted.md
 kvco-stretch: results/kvco_stretch.md
+bank-study: results/bank_study.md
 
 results/coupling.md: benches/coupling.sp benches/phase.sp scripts/coupling.py circuit/*.spice
 	$(PYTHON) scripts/coupling.py --jobs $(JOBS) --out $@
@@ -138,6 +139,15 @@ results/kvco_stretch.md: scripts/kvco_stretch.py benches/tune.sp benches/harness
 	$(PYTHON) scripts/kvco_stretch.py --parts tune --tune-shifter follower --tune-corners tt ss_cold
 	$(PYTHON) scripts/kvco_stretch.py --parts tune --tune-shifter native --tune-label fine --tune-corners ss_cold \
 		--tune-controls 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
+
+# varactor banks with more groups and taps from iref, on copies of the schematic circuit: every
+# candidate at tt, the baseline and the chosen bank at every corner, pushing at tt, two ngspice
+# runs at once (about 50 CPU-minutes)
+results/bank_study.md: scripts/bank_study.py benches/tune.sp benches/pushing.sp benches/harness.spice benches/mixer_load.spice circuit/*.spice
+	rm -f build/bank_study/parts.json
+	$(PYTHON) scripts/bank_study.py --parts tune --corners tt --jobs 2 --out $@
+	$(PYTHON) scripts/bank_study.py --parts tune --candidates baseline three_reference --corners ss_hot ss_cold ff_cold --jobs 2 --out $@
+	$(PYTHON) scripts/bank_study.py --parts pushing --candidates baseline four_reference three_reference --jobs 2 --out $@
 
 clean:
 	rm -rf build

@@ -25,6 +25,8 @@ PUSHING_STOP = 120e-9
 PUSHING_PERIODS = 40
 # the working range leaves out the first and last tenth of the frequency span
 EDGE_FRACTION = 0.1
+# the controls that the groups' edges can reach with the gates on the tank, a fixed window
+REACH = (1.2, 1.8)
 RATIO_LIMIT = 2.5
 VDEV_LIMIT = 1.95
 PUSHING_LIMIT = 100.0
@@ -44,6 +46,8 @@ CANDIDATES = {
     "baseline": None,
     "four_ladder": {"bias": "ladder", "groups": [(0.44, 150), (0.54, 150), (0.64, 150), (0.74, 150)]},
     "four_reference": {"bias": "reference", "groups": [(0.44, 150), (0.54, 150), (0.64, 150), (0.74, 150)]},
+    "three_reference": {"bias": "reference", "groups": [(0.45, 300), (0.70, 100), (0.95, 300)]},
+    "three_raised": {"bias": "reference", "groups": [(0.48, 300), (0.72, 100), (0.96, 300)]},
 }
 BASELINE_GATES = ["gl", "gh"]
 
@@ -292,7 +296,9 @@ def summary(controls, ghz):
     inside = (middles >= low) & (middles <= high)
     if inside.sum() < 2:
         raise ValueError("fewer than two control steps inside the working range")
+    reach = (middles >= REACH[0]) & (middles <= REACH[1])
     return {"working_v": [low, high], "kvco": slopes.tolist(), "middles": middles.tolist(),
+            "ratio_reach": float(slopes[reach].max() / slopes[reach].min()) if reach.sum() >= 2 else None,
             "inside": inside.tolist(), "kvco_min": float(slopes[inside].min()),
             "peak_kvco": float(slopes.max()), "ratio": float(slopes[inside].max() / slopes[inside].min()),
             "tuning_pct": float((max(ghz) - min(ghz)) * 1e9 / measure.NOMINAL_HZ * 100),
@@ -377,8 +383,9 @@ def record(parts, out):
             lines.append(f"| {name} | {describe(name)} |")
     lines += ["", "## Figures per corner", "",
               "| Candidate | Corner | f at vcont 0 / 1.8 V (GHz) | Tuning (%) | Working range (V) | "
-              "Kvco min / max inside (MHz/V) | Ratio | Peak Kvco (MHz/V) | Largest device voltage (V) | "
-              "Amplitude (V) | Taps (V) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+              f"Kvco min / max inside (MHz/V) | Ratio | Ratio over {REACH[0]:g} to {REACH[1]:g} V | "
+              "Peak Kvco (MHz/V) | Largest device voltage (V) | Amplitude (V) | Taps (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, corners in tune.items():
         for corner in CORNERS:
             if corner not in corners:
@@ -386,13 +393,14 @@ def record(parts, out):
             points = corners[corner]
             item = figures(points)
             if "error" in item:
-                lines.append(f"| {name} | {corner} | fails: {item['error']} | | | | | | | | |")
+                lines.append(f"| {name} | {corner} | fails: {item['error']} | | | | | | | | | |")
                 continue
             inside = [value for value, keep in zip(item["kvco"], item["inside"]) if keep]
             f0, f18 = points["0"]["freq_ghz"], points["1.8"]["freq_ghz"]
             lines.append(f"| {name} | {corner} | {f0:.4f} / {f18:.4f} | {item['tuning_pct']:.1f} | "
                          f"{item['working_v'][0]:.2f} to {item['working_v'][1]:.2f} | "
                          f"{min(inside):.0f} / {max(inside):.0f} | {item['ratio']:.2f} | "
+                         f"{item['ratio_reach']:.2f} | "
                          f"{item['peak_kvco']:.0f} | {item['vdev_max_v']:.3f} | "
                          f"{item['amplitude_v'][0]:.3f} to {item['amplitude_v'][1]:.3f} | "
                          f"{' / '.join(f'{tap:.3f}' for tap in item['taps_v'])} |")
@@ -462,6 +470,15 @@ def main():
                         parts.setdefault("pushing", {})[name] = {"error": str(error)}
                     print(f"pushing {name}: {parts['pushing'][name]}", flush=True)
     finally:
+        # another run of the study may have stored its own results meanwhile
+        stored = json.loads(store.read_text()) if store.exists() else {}
+        for part, entries in parts.items():
+            for name, value in entries.items():
+                if part == "tune":
+                    stored.setdefault(part, {}).setdefault(name, {}).update(value)
+                else:
+                    stored.setdefault(part, {})[name] = value
+        parts = stored
         store.write_text(json.dumps(parts, indent=1))
     record(parts, args.out)
     print(Path(args.out).read_text())

@@ -399,3 +399,12 @@ def test_bank_side_keeps_the_proportions_as_built():
         bank_study.side_text([(0.44, 152)])
     with pytest.raises(ValueError):
         bank_study.side_text([(0.44, 155)])
+
+
+def test_bank_ratio_over_the_fixed_reach():
+    # steps with middles 1.275, 1.425, 1.575 and 1.725 V are 200, 400, 400 and 400 MHz/V
+    kvco = [1] * 7 + [100, 200, 400, 400, 400]
+    assert bank_study.REACH == (1.2, 1.8)
+    assert bank_study.summary(BANK_CONTROLS, bank_curve(kvco))["ratio_reach"] == pytest.approx(2.0)
+    kvco[-1] = 100
+    assert bank_study.summary(BANK_CONTROLS, bank_curve(kvco))["ratio_reach"] == pytest.approx(4.0)
