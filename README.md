@@ -69,25 +69,37 @@ At tt the span runs from 2.211 GHz (vcont 0) to 1.870 GHz (vcont 1.8 V), 17.0 % 
 on 2.04 GHz, 2 % high. The coupling network's odd-mode peak sits at 4.10 GHz at tt, 3.92 GHz at
 ss_hot and 4.28 GHz at ff_cold (`make coupling-extracted`), near twice the middle of the band.
 
-Supply pushing is not a row yet. The pushing bench on the drawn core (merged extraction, tt,
-noise seed 1, run with `scripts/run_deck.py`) gives 37, 53, 166, 263 and 112 MHz/V at vcont 0,
-0.9, 1.2, 1.5 and 1.8 V, against a goal of 100 MHz/V. Most of it comes from the bank's gate taps,
-which are a fraction of vdd, and from the body effect of the varactors, whose wells sit at vdd.
+Supply pushing is a stretch row of the project's configuration at tt, against an aim of
+100 MHz/V. The pushing bench on the drawn core (`signoff sim signoff/nouqad.toml pushing --corner
+tt`) gives 35, 49, 148, 345 and 111 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
+missed where the bank is steep. Most of it comes from the bank's gate taps, which are fractions
+of vdd, and from the varactors' wells, which sit at vdd. The datasheet turns it into a
+supply-noise requirement.
 
 The lock between the cores is the design figure for quadrature under mismatch: the phase shift
-per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). It is
-0.21 to 0.32 deg/fF from vcont 1.5 to 1.8 V and rises to 1.36 deg/fF at the top of the band
-(ss_hot, vcont 0.9 V), against 4.2 deg/fF at ff_cold, vcont 1.65 V, before the network moved.
-The plan's goal of 0.5 deg/fF is missed above vcont 1.35 V (listed in `signoff/pending`). The
-mismatch spreads are taken where the lock is weakest: 30 seeds at each corner's weakest control
-(`make spread`) give 1.01 degrees at worst (ss_hot, vcont 0.9 V), and 64 seeds there (`make
-mismatch64`) a sigma of 0.31 degree and a worst of 1.48 degrees, inside the 2.5 degrees that the
-phase budget gives mismatch.
+per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). With
+Lc at 0.33 nH it is 0.20 to 0.37 deg/fF from vcont 1.65 to 1.8 V and rises to 2.52 deg/fF at
+ff_cold, vcont 1.35 V, the weakest point of the record. The plan's goal of 0.5 deg/fF is met only
+from vcont 1.65 V (listed in `signoff/pending`). The mismatch spreads are taken where the lock is
+weakest: 30 seeds at each corner's weakest control (`make spread`) give 1.72 degrees at tt, vcont
+1.35 V, 1.19 at ss_hot, vcont 1.2 V, and 2.76 at ff_cold, vcont 1.35 V (sigma 0.65 degree), within
+the specification's 5 degrees but over the 2.5 degrees that the phase budget gives mismatch. With
+Lc at 0.28 nH the weakest lock had been 1.36 deg/fF and the worst of 30 seeds 1.01 degrees
+(doc/failures.md).
 
-The kicked even mode escapes at every 0.15 V of control at every corner of the drawn core, in
-112 ns at most after the kick (`make even-mode`), and the tail-current sweep (`make critical`)
-finds the worst critical current at 3.24 to 3.78 mA (tt, vcont 1.3 V, where twice the carrier
-meets the network's peak), so the design's 5.4 mA runs at 1.43 times it.
+Lc sits at 0.33 nH, in the middle of the range where both starts reach quadrature. On the drawn
+core (`make even-mode`, seed 1 unless stated) the kicked even mode escapes within 60 ns of the kick
+at every 0.15 V of control and every corner, and the supply ramp reaches quadrature within 104 ns.
+Eight noise seeds at each corner's slowest control (tt 0, ss_hot and ss_cold 1.8, ff_cold 1.35 V)
+give 113 ns at worst. The coupling inductors 5 % low or high, the tank inductors 5 % low or high,
+and all six together 5 % low or high each pass both starts at those controls on seeds 1 and 2, in
+107 ns at worst. Over vcont 0.6 to 1.8 V, Lc from 0.264 to 0.396 nH (20 % either way) passes both
+starts at every corner except ss_hot at 0.264 nH, where the kicked start at vcont 1.05 V left the
+band in its last 20 ns, so the window reaches at least 15 % below and 20 % above the design value.
+The row startup_inductors holds all six inductors 5 % low and 5 % high at those slowest controls
+in CI. With Lc at 0.28 nH the edge had sat 2 % below the design value (doc/failures.md). The
+tail-current sweep (`make critical`, run with Lc at 0.28 nH and not rerun) had found the worst
+critical current at 3.24 to 3.78 mA, so the design's 5.4 mA ran at 1.43 times it.
 
 Three planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
 (`tests/faults/buffer_q_input.patch`, fails function_tt), n-side tank inductors entered as

@@ -345,6 +345,22 @@ circuit through `scripts/lock_sensitivity.py`). The startup bench takes the indu
 parameter, and the row startup_inductors runs both starts with all six inductors 5 % low and 5 %
 high at the slowest controls. `make even-mode` records the window at each corner.
 
+## Centring Lc weakened the lock at the top of the band
+
+Moving Lc from 0.28 to 0.33 nH to centre the even mode's escape moved the coupling network's
+odd-mode peak down, so twice the carrier at the top of the band sits further above it. The lock
+record of the merged extraction (`make lock`, no mismatch) now reads 1.03 to 1.48 deg/fF at tt
+from vcont 0 to 1.35 V, 0.87 to 1.08 at ss_hot and 1.43 to 2.52 at ff_cold, worst at ff_cold,
+vcont 1.35 V, against 0.64 to 0.90 at ff_cold with 0.28 nH. The 30-seed spread at each corner's
+weakest control (`make spread`) reads 1.72 degrees worst at tt, vcont 1.35 V, 1.19 at ss_hot,
+vcont 1.2 V, and 2.76 at ff_cold, vcont 1.35 V (sigma 0.65), against 1.01 before. That is still
+inside the specification's 5 degrees but over the 2.5 degrees that the phase budget gives
+mismatch. Of the values tried on copies of the circuit (`scripts/lock_sensitivity.py` at ff_cold,
+vcont 0.9 to 1.2 V) 0.30 nH gave 3.18 deg/fF and 0.315 nH 2.84 at vcont 1.2 V, against 1.69 at
+0.33 nH, so a smaller Lc inside the window does not win the lock back. The lock at the top of the
+band is to be restored by Cc, the source loading or I0, all in the drawn core, which was not
+redrawn here. The plan's lock goal stays open in `signoff/pending`.
+
 ## The Kvco ratio over vcont 0.3 to 1.5 V is out of reach of the bank as built
 
 The stretch row asks for Kvco max over min of 2.5 or less over vcont 0.3 to 1.5 V, and the model

@@ -4,12 +4,12 @@ the carrier from the phase bench without mismatch at each control.
 
 | Corner | Odd-mode peak | Even-mode peak | vcont (V) | 2f0 (GHz) | Odd at 2f0 (ohm) | Even at 2f0 (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 28.8 ohm at 4.10 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 0.0 | 4.420 | 25.2 | 26.9 |
-| tt | 28.8 ohm at 4.10 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 0.9 | 4.407 | 25.4 | 27.0 |
-| tt | 28.8 ohm at 4.10 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 1.8 | 3.743 | 23.8 | 30.0 |
-| ss_hot | 27.3 ohm at 3.92 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 0.0 | 4.263 | 23.1 | 26.4 |
-| ss_hot | 27.3 ohm at 3.92 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 0.9 | 4.230 | 23.7 | 26.5 |
-| ss_hot | 27.3 ohm at 3.92 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 1.8 | 3.596 | 23.1 | 29.2 |
-| ff_cold | 30.2 ohm at 4.28 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 0.0 | 4.586 | 26.9 | 26.2 |
-| ff_cold | 30.2 ohm at 4.28 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 0.9 | 4.577 | 27.1 | 26.2 |
-| ff_cold | 30.2 ohm at 4.28 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 1.8 | 3.914 | 24.9 | 29.5 |
+| tt | 30.4 ohm at 3.75 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 0.0 | 4.462 | 18.9 | 26.8 |
+| tt | 30.4 ohm at 3.75 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 0.9 | 4.450 | 19.1 | 26.8 |
+| tt | 30.4 ohm at 3.75 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 1.8 | 3.727 | 30.4 | 30.1 |
+| ss_hot | 28.6 ohm at 3.58 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 0.0 | 4.289 | 17.6 | 26.3 |
+| ss_hot | 28.6 ohm at 3.58 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 0.9 | 4.259 | 18.0 | 26.4 |
+| ss_hot | 28.6 ohm at 3.58 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 1.8 | 3.589 | 28.6 | 29.2 |
+| ff_cold | 32.3 ohm at 3.92 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 0.0 | 4.649 | 20.1 | 25.9 |
+| ff_cold | 32.3 ohm at 3.92 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 0.9 | 4.642 | 20.2 | 26.0 |
+| ff_cold | 32.3 ohm at 3.92 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 1.8 | 3.889 | 32.2 | 29.7 |
