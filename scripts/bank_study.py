@@ -48,6 +48,10 @@ CANDIDATES = {
     "four_reference": {"bias": "reference", "groups": [(0.44, 150), (0.54, 150), (0.64, 150), (0.74, 150)]},
     "three_reference": {"bias": "reference", "groups": [(0.45, 300), (0.70, 100), (0.95, 300)]},
     "three_raised": {"bias": "reference", "groups": [(0.48, 300), (0.72, 100), (0.96, 300)]},
+    "three_lvt": {"bias": "reference", "groups": [(0.48, 300), (0.72, 100), (0.96, 300)],
+                  "mirror": {"length": 2, "device": "pfet_01v8_lvt"}},
+    "three_tracking": {"bias": "tracking", "groups": [(0.48, 300), (0.72, 100), (0.96, 300)],
+                       "mirror": {"length": 2, "device": "pfet_01v8_lvt"}},
 }
 BASELINE_GATES = ["gl", "gh"]
 
@@ -110,9 +114,19 @@ def ladder_text(levels, total=6000.0, vdd=1.8, piece_max=25.0):
     return "* gate tap ladder, 6 kohm\n" + "\n".join(lines) + "\n"
 
 
-def reference_text(levels, units=3):
+def reference_text(levels, units=3, length=1, device="pfet_01v8"):
     """Taps as a current of units times iref into a res_high_po string to vss."""
     current = units * 100e-6
+    # 20 um per unit at L 1, widened with L to keep the same vsg
+    width = 20 * length
+    fingers = 4 * length
+
+    def pfet(name, drain, count):
+        inner, outer = fingers * count // 2, fingers * count // 2 + 1
+        return (f"{name} {drain} tapdiode vdd vdd sky130_fd_pr__{device} L={length} W={width * count} "
+                f"nf={fingers * count} ad={inner * 1.45:.6g} as={outer * 1.45:.6g} "
+                f"pd={inner * 11.16:.6g} ps={outer * 11.16:.6g}")
+
     lines = ["* gate taps from iref",
              "* One cascoded mirror unit pulls iref through a pfet diode, whose mirror feeds",
              f"* {units} units into a poly string to vss, so the taps follow iref and the poly",
@@ -121,16 +135,31 @@ def reference_text(levels, units=3):
              "ad=0.87 as=0.87 pd=6.58 ps=6.58",
              "xmtap_l tapsource nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 "
              "ad=3.48 as=3.48 pd=24.58 ps=24.58",
-             "xmtap_d tapdiode tapdiode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 "
-             "ad=2.9 as=4.35 pd=22.32 ps=33.48",
-             f"xmtap_o tap{len(levels)} tapdiode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W={20 * units} nf={4 * units} "
-             f"ad={2 * units * 1.45:.4g} as={(2 * units + 1) * 1.45:.4g} "
-             f"pd={2 * units * 11.16:.4g} ps={(2 * units + 1) * 11.16:.4g}"]
+             pfet("xmtap_d", "tapdiode", 1), pfet("xmtap_o", f"tap{len(levels)}", units)]
     points = [0.0] + list(levels)
     names = ["vss"] + [f"tap{index + 1}" for index in range(len(levels))]
     for index, (low, high, bottom, top) in enumerate(zip(points, points[1:], names, names[1:])):
         lines.append(f"xrtap{index} {bottom} {top} vss sky130_fd_pr__res_high_po w=5.73 "
                      f"l={res_high_po(5.73, (high - low) / current)}")
+    return "\n".join(lines) + "\n"
+
+
+def tracking_text(levels, units=3, sink=120e-6, sense_ohms=9200.0, **mirror):
+    """Taps from iref as in reference_text, less a sink at the lowest tap that grows with vdd.
+
+    The sink is an nfet mirror of (vdd - vgs) over a res_high_po, and the string above the
+    lowest tap still carries the whole mirror current, so every tap falls by the same amount
+    as vdd rises. That offsets the varactors' body effect, whose wells sit at vdd.
+    """
+    text = reference_text(levels, units, **mirror)
+    current = units * 100e-6
+    bottom = levels[0] / (current - sink)
+    lines = [line for line in text.splitlines() if not line.startswith("xrtap0 ")]
+    lines += ["* sink at the lowest tap, rising with vdd",
+              f"xrtap0 vss tap1 vss sky130_fd_pr__res_high_po w=5.73 l={res_high_po(5.73, bottom)}",
+              f"xrsense vdd sense vss sky130_fd_pr__res_high_po w=1 l={res_high_po(1, sense_ohms)}",
+              "xmsense sense sense vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74",
+              "xmsink tap1 sense vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"]
     return "\n".join(lines) + "\n"
 
 
@@ -152,7 +181,8 @@ def write_circuit(folder, candidate):
 
     tail = (circuit / "tail.spice").read_text()
     start, end = tail.index("* Varactor bias ladder"), tail.index(".ends tail")
-    bias = ladder_text(levels) if candidate["bias"] == "ladder" else reference_text(levels)
+    bias = {"ladder": ladder_text, "reference": reference_text, "tracking": tracking_text}[candidate["bias"]](
+        levels, **candidate.get("mirror", {}))
     tail = tail[:start] + bias + "\n" + tail[end:]
     (circuit / "tail.spice").write_text(tail.replace("vb_low vb_high", taps))
 
@@ -216,43 +246,70 @@ def pushing_order(name):
     return float(match.group(1)), float(match.group(2))
 
 
-# C-V screen of one bank side
+# C-V screen of single groups
 
 SCREEN_CONTROLS = [round(0.6 + 0.05 * step, 2) for step in range(25)]
+SCREEN_TAPS = [round(0.35 + 0.05 * step, 2) for step in range(13)]
+SCREEN_WIDTH = 150
+SCREEN_SWING = 0.4
+TANK_INDUCTANCE = 1.5e-9
 
 
-def screen_deck(groups, swing=0.4):
-    """One bank side with ideal taps at their tt levels, driven as a tank side at 2 GHz."""
-    taps = " ".join(f"tap{index + 1}" for index in range(len(groups)))
-    sources = "".join(f"vtap{index + 1} tap{index + 1} 0 {group[0]}\n" for index, group in enumerate(groups))
+def library_deck():
+    """One 150 um group at each screen tap, each driven by its own tank source at 2 GHz."""
+    parts = []
+    for index, tap in enumerate(SCREEN_TAPS):
+        parts.append(side_text([(tap, SCREEN_WIDTH)]).replace("varactor_side", f"group{index}"))
+        parts.append(f"vtap{index} tap{index} 0 {tap}\n"
+                     f"xgroup{index} tank{index} vcont tap{index} vdd 0 group{index}\n"
+                     f"vtank{index} tank{index} 0 dc {{vdd}} sin({{vdd}} {SCREEN_SWING} 2g)\n")
+    readings = "".join(
+        f"  let quadrature{index} = -i(vtank{index}) * cos(2 * pi * 2e9 * time)\n"
+        f"  meas tran charge{index} integ quadrature{index} from=110n to=120n\n"
+        f"  let pf{index} = charge{index} / 10n * 2 / (2 * pi * 2e9 * {SCREEN_SWING}) * 1e12\n"
+        for index in range(len(SCREEN_TAPS)))
+    values = " ".join(f"$&pf{index}" for index in range(len(SCREEN_TAPS)))
     levels = " ".join(f"{level:g}" for level in SCREEN_CONTROLS)
-    return (f"Bank side C-V screen\n{side_text(groups)}{sources}"
-            f"xside tank vcont {taps} vdd 0 varactor_side\n"
-            f"vtank tank 0 dc {{vdd}} sin({{vdd}} {swing} 2g)\nvcontrol vcont 0 0\nvwell vdd 0 {{vdd}}\n"
+    return ("Single varactor groups, large-signal C-V\n" + "".join(parts) +
+            "vcontrol vcont 0 0\nvwell vdd 0 {vdd}\n"
             ".control\nset num_threads=1\noptran 1 1 1 0 10u 0\n"
-            f"foreach level {levels}\n"
-            "  alter vcontrol dc = $level\n"
-            "  tran 2p 120n 110n 2p\n"
-            "  let quadrature = -i(vtank) * cos(2 * pi * 2e9 * time)\n"
-            "  meas tran charge integ quadrature from=110n to=120n\n"
-            f"  let capacitance_pf = charge / 10n * 2 / (2 * pi * 2e9 * {swing}) * 1e12\n"
-            "  echo \"point $level $&capacitance_pf\"\n"
-            "end\n.endc\n.end\n")
+            f"foreach level {levels}\n  alter vcontrol dc = $level\n  tran 2p 120n 110n 2p\n"
+            + readings + f"  echo \"point $level {values}\"\nend\n.endc\n.end\n")
 
 
-def screen(top, name, corner="tt"):
-    candidate = CANDIDATES[name]
-    groups = [(0.45, 300), (0.65, 300)] if candidate is None else candidate["groups"]
-    folder = top / name / "screen" / corner
+def group_library(top, corner="tt"):
+    folder = top / "library" / corner
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    deck = folder / "deck.sp"
-    deck.write_text(screen_deck(groups))
-    log = run_deck.run(deck, corner, folder / "run")
+    (folder / "deck.sp").write_text(library_deck())
+    log = run_deck.run(folder / "deck.sp", corner, folder / "run", timeout=3600)
     points = [line.split()[1:] for line in log.splitlines() if line.startswith("point ")]
     if len(points) != len(SCREEN_CONTROLS):
-        raise RuntimeError(f"C-V screen of {name}: {len(points)} points printed")
-    return np.array(points, dtype=float).T.tolist()
+        raise RuntimeError(f"group library at {corner}: {len(points)} points printed")
+    return np.array(points, dtype=float).tolist()
+
+
+def screen_estimate(library, groups, reference_ghz):
+    """Frequency (GHz) at the screen controls for a bank side built from library groups.
+
+    Each group's capacitance is the library's at the nearest screen tap, scaled by its width.
+    The rest of the tank side is set so that the baseline bank gives reference_ghz in depletion.
+    """
+    table = np.array(library, dtype=float)
+    columns = {tap: table[:, index + 1] for index, tap in enumerate(SCREEN_TAPS)}
+
+    def side(bank):
+        total = np.zeros(len(table))
+        for group in bank:
+            tap = min(SCREEN_TAPS, key=lambda level: abs(level - group[0]))
+            if abs(tap - group[0]) > 0.026:
+                raise ValueError(f"tap {group[0]} V is outside the screen's taps")
+            total += columns[tap] * group[1] / SCREEN_WIDTH
+        return total
+
+    baseline = side([(0.45, 300), (0.65, 300)])
+    rest = 1 / ((2 * math.pi * reference_ghz * 1e9) ** 2 * TANK_INDUCTANCE) * 1e12 - baseline[0]
+    return 1 / (2 * math.pi * np.sqrt(TANK_INDUCTANCE * (rest + side(groups)) * 1e-12)) / 1e9
 
 
 # Figures
@@ -360,8 +417,13 @@ def describe(name):
     groups = ", ".join(f"{group[1]:g} um at {group[0]:.2f} V"
                        + (f" with {group[2] / MIM_PER_UM:.2g} of the coupling MIM" if len(group) > 2 else "")
                        for group in candidate["groups"])
-    how = ("a 6 kohm ladder from vdd, so the taps scale with vdd" if candidate["bias"] == "ladder"
-           else "three units of iref into res_high_po to vss, so the taps do not follow vdd")
+    mirror = candidate.get("mirror", {})
+    source = (f"three units of iref from a {mirror.get('device', 'pfet_01v8')} mirror at L "
+              f"{mirror.get('length', 1)} into res_high_po to vss")
+    how = {"ladder": "a 6 kohm ladder from vdd, so the taps scale with vdd",
+           "reference": source,
+           "tracking": source + ", less a sink at the lowest tap of (vdd - vgs) over 9.2 kohm, "
+                       "120 uA at tt, so that the taps fall as vdd rises"}[candidate["bias"]]
     return f"{len(candidate['groups'])} groups ({groups}, taps given at vdd 1.8 V and nominal poly), {how}"
 
 
@@ -419,6 +481,31 @@ def record(parts, out):
             lines.append(f"| {name} | {corner} | " + " | ".join(cells) + " |")
     lines += ["", "Midpoints of the steps in volts of vcont, Kvco in MHz/V, steps inside the working "
               "range in bold.", ""]
+    if parts.get("library", {}).get("tt"):
+        reference = tune.get("baseline", {}).get("tt", {}).get("0", {}).get("freq_ghz")
+        if reference:
+            picks = [index for index, level in enumerate(SCREEN_CONTROLS) if round(level / 0.15, 6).is_integer()]
+            controls = [SCREEN_CONTROLS[index] for index in picks]
+            lines += ["## C-V screen at tt", "",
+                      f"Large-signal C-V of single {SCREEN_WIDTH} um groups at taps of "
+                      f"{SCREEN_TAPS[0]:g} to {SCREEN_TAPS[-1]:g} V in 50 mV steps, each driven as a tank side "
+                      f"({SCREEN_SWING} V peak at 2 GHz, ideal taps, schematic), summed for each bank and turned "
+                      f"into frequency with {TANK_INDUCTANCE * 1e9:g} nH, the rest of the tank set so that the "
+                      "baseline gives its tune-bench frequency at vcont 0. The candidates were chosen with it. "
+                      "It ignores the tank's own amplitude and the gate bias that the swing rectifies, and on "
+                      "the baseline it reads the peak some 15 % low.", "",
+                      "| Candidate | " + " | ".join(f"{(low + high) / 2:.3f}" for low, high
+                                                   in zip(controls, controls[1:])) + " | Peak (MHz/V) |",
+                      "|---|" + "---|" * len(controls)]
+            for name in CANDIDATES:
+                if name not in tune:
+                    continue
+                groups = [(0.45, 300), (0.65, 300)] if CANDIDATES[name] is None else CANDIDATES[name]["groups"]
+                ghz = screen_estimate(parts["library"]["tt"], groups, reference)[picks]
+                slopes = np.abs(np.diff(ghz)) / 0.15 * 1e3
+                lines.append(f"| {name} | " + " | ".join(f"{value:.0f}" for value in slopes)
+                             + f" | {slopes.max():.0f} |")
+            lines += ["", "Midpoints of the steps in volts of vcont, estimated Kvco in MHz/V.", ""]
     if parts.get("pushing"):
         lines += ["## Supply pushing at tt", "",
                   "The pushing bench at tt (vdd 1.79 and 1.81 V, noise seed 1), read over the last two "
@@ -452,8 +539,7 @@ def main():
     parts = json.loads(store.read_text()) if store.exists() else {}
     try:
         if "screen" in args.parts:
-            for name in args.candidates:
-                parts.setdefault("screen", {})[name] = screen(top, name)
+            parts.setdefault("library", {})["tt"] = group_library(top)
         if "tune" in args.parts:
             for name, corners in sweep(top, args.candidates, args.corners, args.jobs).items():
                 parts.setdefault("tune", {}).setdefault(name, {}).update(corners)

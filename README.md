@@ -220,6 +220,7 @@ Design studies are make targets whose results are committed in `results/`. Those
 | `make records` | model_tuning.md, .csv, model_tuning_kvco.csv, phase_noise.md, .csv | the model from 0 to 1.8 V in 20 mV steps at every corner with transistor points, its Kvco, and its phase noise every 0.15 V (drawn) |
 | `make varactor` | varactor.txt | large-signal C-V of one bank side, gate levels from the tail's ladder |
 | `make kvco-stretch` | kvco_stretch.md | Kvco over vcont 0.3 to 1.5 V with a control shifter in front of the core (drawn) or one bank side turned round, on copies of the circuit |
+| `make bank-study` | bank_study.md | Kvco every 0.15 V and supply pushing of banks with three or four groups and gate taps from iref, on copies of the schematic circuit |
 | `make density` | density.md | current over width of every poly resistor |
 | `make noise`, `make tank`, `make ramp`, `make buffer` | tank_noise.txt, tank_ac.txt, ramp_vs_op.txt, buffer.txt | tank noise for the bench sources, loaded tank resonance, ramp against operating-point start, the buffer alone |
 
