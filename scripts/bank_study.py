@@ -46,6 +46,7 @@ CANDIDATES = {
     "baseline": None,
     "four_ladder": {"bias": "ladder", "groups": [(0.44, 150), (0.54, 150), (0.64, 150), (0.74, 150)]},
     "four_reference": {"bias": "reference", "groups": [(0.44, 150), (0.54, 150), (0.64, 150), (0.74, 150)]},
+    "three_ladder": {"bias": "ladder", "groups": [(0.45, 300), (0.70, 100), (0.95, 300)]},
     "three_reference": {"bias": "reference", "groups": [(0.45, 300), (0.70, 100), (0.95, 300)]},
     "three_raised": {"bias": "reference", "groups": [(0.48, 300), (0.72, 100), (0.96, 300)]},
     "three_lvt": {"bias": "reference", "groups": [(0.48, 300), (0.72, 100), (0.96, 300)],
@@ -466,6 +467,22 @@ def record(parts, out):
                          f"{item['peak_kvco']:.0f} | {item['vdev_max_v']:.3f} | "
                          f"{item['amplitude_v'][0]:.3f} to {item['amplitude_v'][1]:.3f} | "
                          f"{' / '.join(f'{tap:.3f}' for tap in item['taps_v'])} |")
+    lines += ["", "## Worst over the corners run", "",
+              "| Candidate | Corners | Ratio | Peak Kvco (MHz/V) | Least tuning (%) | Largest device voltage (V) "
+              "| Pushing at tt (MHz/V) |", "|---|---|---|---|---|---|---|"]
+    for name, corners in tune.items():
+        items = {corner: figures(points) for corner, points in corners.items()}
+        if any("error" in item for item in items.values()):
+            continue
+        ratio = worst(items, "ratio")
+        peak = worst(items, "peak_kvco")
+        vdev = worst(items, "vdev_max_v")
+        least = min(items, key=lambda corner: items[corner]["tuning_pct"])
+        pushing = parts.get("pushing", {}).get(name, {}).get("pushing_mhz_per_v")
+        lines.append(f"| {name} | {', '.join(corner for corner in CORNERS if corner in items)} | "
+                     f"{ratio[1]:.2f} ({ratio[0]}) | {peak[1]:.0f} ({peak[0]}) | "
+                     f"{items[least]['tuning_pct']:.1f} ({least}) | {vdev[1]:.3f} ({vdev[0]}) | "
+                     + (f"{pushing:.0f}" if pushing is not None else "not run") + " |")
     lines += ["", "## Kvco between controls", "",
               "| Candidate | Corner | " + " | ".join(f"{0.15 * step + 0.075:.3f}" for step in range(12)) + " |",
               "|---|---|" + "---|" * 12]

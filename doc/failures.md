@@ -434,3 +434,48 @@ steps, and 1.8 V. The model bench itself was not run with a shifter.
 The circuit is unchanged. Attempt 3 meets the row on transistors at every corner, but it leaves no
 margin on the tuning range, and before it could replace the direct feed it would need the model
 bench, the phase, startup and lock records, and a review of the architecture.
+## A flatter bank did not bring the supply pushing under 100 MHz/V
+
+We tried banks of three or four groups a side with staggered gate taps, with the taps from a
+ladder on vdd as built or from iref through res_high_po, on copies of the schematic circuit (`make
+bank-study`, `results/bank_study.md`). Each candidate ran the tune bench one control at a time,
+every 0.15 V from vcont 0 to 1.8 V, and the pushing bench at tt. Kvco is taken between
+neighbouring controls, and its ratio over the working range, where the frequency lies inside its
+span less the first and last tenth. The schematic tunes faster than the drawn core: the bank as
+built peaks at 810 MHz/V at tt and 966 MHz/V at ff_cold, against about 580 MHz/V in the model
+record, and its pushing at tt is 41, 61, 176, 405 and 143 MHz/V at vcont 0, 0.9, 1.2, 1.5 and
+1.8 V. Its ratio over the working range is already within 2.5 (1.61 to 2.21), so the peak and
+the pushing are what the candidates have to improve.
+
+1. Four equal groups of 150 um at 0.44, 0.54, 0.64 and 0.74 V (tt) raised the peak at tt to 839
+   MHz/V with ladder taps and 833 MHz/V with taps from iref. With 0.4 V of swing, the
+   large-signal C-V slope of one group is a bell about 0.5 V wide whose centre follows its tap
+   one for one, and the taps that the gate-to-well limit allows put the centres between about 1.4
+   and 1.8 V of control. Four bells 0.1 V apart add up to the same bell as two. What lowers the
+   peak is a wide low group, a small middle one and a wide group whose tap is so high that it is
+   only half inverted at vcont 1.8 V, so that it carries the top of the band while the low group
+   saturates. The C-V screen in the record picked 300, 100 and 300 um at 0.45, 0.70 and 0.95 V.
+   The extra 100 um keeps f at vcont 1.8 V where it was, and it lowers f at vcont 0 by 1.6 %.
+2. That bank with taps from iref (three units of iref from a pfet_01v8 mirror into a poly string)
+   held the ratio to 2.49 at worst (ss_hot) and lowered the peak to 725 MHz/V at tt and 844 MHz/V
+   at ff_cold. The largest device voltage was 1.954 V at ff_cold, because the low poly takes the
+   lowest tap to 0.376 V there. Taps raised to 0.48, 0.72 and 0.96 V gave 1.928 V, but the ratio
+   rose to 2.89 at ss_hot, where the high poly lifts the taps by 13 % and the slow onset of the
+   low group falls inside the working range (207 MHz/V between vcont 1.05 and 1.2 V). Taps from iref move with the poly corner in the same direction
+   as abs(Vtp), whereas the ladder's taps move with vdd against it.
+3. Pushing with taps from iref fell to 240 MHz/V at vcont 1.5 V, against 405 MHz/V as built. The
+   mirror let the string current rise by 17 % per volt of vdd, because its standard-Vt pfet diode
+   left the nfet cascode of its mirror unit in triode. An lvt pfet mirror at L 2 brings that to 6
+   % per volt and the pushing to 72, 77, 116, 208 and 145 MHz/V at tt. Most of what is left
+   should come from the wells at vdd, whose body effect lifts abs(Vtp), and with it every group's
+   edge, by about 0.19 V per volt of vdd (abs(Vtp) is 1.33 V at vcont 0 and 0.99 V at 1.8 V, tt).
+   At vcont 0, where the bank is flat, the pushing is 41 to 72 MHz/V for every candidate.
+
+The bank with the ladder as built (three_ladder in the record) meets the ratio at every corner
+(2.14 at worst, ff_cold), lowers the peak by 11 to 19 % (719 MHz/V at tt, 785 MHz/V at ff_cold),
+keeps at least 18.7 % of tuning on the schematic (ss_cold, 20.5 % as built) and a largest device
+voltage of 1.846 V. Its pushing is 47, 63, 158, 351 and 282 MHz/V at tt, worse than as built at
+vcont 1.8 V, probably because its top group, whose tap is 0.53 times vdd, does most of the tuning
+there. No candidate reaches 100 MHz/V at vcont 1.5 V. Taps that fall with vdd by about as much as
+the body effect lifts the edges would be needed, or wells on a level that does not follow vdd.
+The circuit is unchanged.
