@@ -140,14 +140,14 @@ results/kvco_stretch.md: scripts/kvco_stretch.py benches/tune.sp benches/harness
 	$(PYTHON) scripts/kvco_stretch.py --parts tune --tune-shifter native --tune-label fine --tune-corners ss_cold \
 		--tune-controls 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
 
-# varactor banks with more groups and taps from iref, on copies of the schematic circuit: every
-# candidate at tt, the baseline and the chosen bank at every corner, pushing at tt, two ngspice
-# runs at once (about 50 CPU-minutes)
+# varactor banks with more groups and taps from iref, on copies of the schematic circuit: a C-V
+# screen of single groups, every candidate at tt, five at the other corners and pushing at tt, two
+# ngspice runs at once (about three CPU-hours)
 results/bank_study.md: scripts/bank_study.py benches/tune.sp benches/pushing.sp benches/harness.spice benches/mixer_load.spice circuit/*.spice
 	rm -f build/bank_study/parts.json
-	$(PYTHON) scripts/bank_study.py --parts tune --corners tt --jobs 2 --out $@
-	$(PYTHON) scripts/bank_study.py --parts tune --candidates baseline three_reference --corners ss_hot ss_cold ff_cold --jobs 2 --out $@
-	$(PYTHON) scripts/bank_study.py --parts pushing --candidates baseline four_reference three_reference --jobs 2 --out $@
+	$(PYTHON) scripts/bank_study.py --parts screen tune --corners tt --jobs 2 --out $@
+	$(PYTHON) scripts/bank_study.py --parts tune --candidates baseline three_reference three_raised three_ladder three_tracking --corners ss_hot ss_cold ff_cold --jobs 2 --out $@
+	$(PYTHON) scripts/bank_study.py --parts pushing --candidates baseline three_reference three_ladder three_lvt three_tracking --jobs 2 --out $@
 
 clean:
 	rm -rf build

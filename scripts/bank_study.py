@@ -424,7 +424,7 @@ def describe(name):
     how = {"ladder": "a 6 kohm ladder from vdd, so the taps scale with vdd",
            "reference": source,
            "tracking": source + ", less a sink at the lowest tap of (vdd - vgs) over 9.2 kohm, "
-                       "120 uA at tt, so that the taps fall as vdd rises"}[candidate["bias"]]
+                       "about 110 uA at tt, so that the taps fall as vdd rises"}[candidate["bias"]]
     return f"{len(candidate['groups'])} groups ({groups}, taps given at vdd 1.8 V and nominal poly), {how}"
 
 
@@ -434,7 +434,7 @@ def record(parts, out):
              "the circuit.", "",
              "Each candidate's tune runs are every 0.15 V from vcont 0 to 1.8 V, 200 ns from the operating "
              "point, read by nouqad/measure.py. Kvco is taken between neighbouring controls. The working "
-             f"range is where the frequency lies inside its span less the first and last {EDGE_FRACTION:.0%}, "
+             f"range is where the frequency lies inside its span less the first and last {EDGE_FRACTION * 100:g} %, "
              "and a step counts in it when its middle does. The tuning range is over 0 to 1.8 V. "
              f"Goals: ratio at most {RATIO_LIMIT}, peak Kvco under the baseline's, tuning at least "
              f"{TUNING_LIMIT:g} % with margin, largest device voltage under {VDEV_LIMIT} V and pushing "

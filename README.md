@@ -76,6 +76,17 @@ missed where the bank is steep. Most of it comes from the bank's gate taps, whic
 of vdd, and from the varactors' wells, which sit at vdd. The datasheet turns it into a
 supply-noise requirement.
 
+The bank study (`make bank-study`, on copies of the schematic circuit) looked for a flatter bank
+and for taps that do not follow vdd. Three groups a side of 300, 100 and 300 um with taps at 0.25,
+0.389 and 0.528 of vdd lower the peak Kvco by 11 to 19 % at every corner (719 MHz/V at tt against
+810 MHz/V on the schematic as built), hold Kvco max over min within 2.14 over the working range
+and keep at least 18.7 % of tuning, but the pushing at vcont 1.8 V rises from 143 to 282 MHz/V.
+Taps from iref through poly alone take the pushing at vcont 1.5 V from 405 to 208 MHz/V, and what
+is left comes mostly from the wells at vdd. Taps that fall with vdd bring it within 93 MHz/V at
+every control at tt, but their spread over the corners leaves 13.2 % of tuning at ss_cold on the
+schematic and 1.946 V of gate to well at ff_cold, so none of the candidates is taken into the
+circuit (doc/failures.md).
+
 The lock between the cores is the design figure for quadrature under mismatch: the phase shift
 per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). With
 Lc at 0.33 nH it is 0.20 to 0.37 deg/fF from vcont 1.65 to 1.8 V and rises to 2.52 deg/fF at

@@ -434,7 +434,7 @@ steps, and 1.8 V. The model bench itself was not run with a shifter.
 The circuit is unchanged. Attempt 3 meets the row on transistors at every corner, but it leaves no
 margin on the tuning range, and before it could replace the direct feed it would need the model
 bench, the phase, startup and lock records, and a review of the architecture.
-## A flatter bank did not bring the supply pushing under 100 MHz/V
+## A flatter bank with taps from iref met the pushing goal only at tt
 
 We tried banks of three or four groups a side with staggered gate taps, with the taps from a
 ladder on vdd as built or from iref through res_high_po, on copies of the schematic circuit (`make
@@ -469,13 +469,32 @@ the pushing are what the candidates have to improve.
    % per volt and the pushing to 72, 77, 116, 208 and 145 MHz/V at tt. Most of what is left
    should come from the wells at vdd, whose body effect lifts abs(Vtp), and with it every group's
    edge, by about 0.19 V per volt of vdd (abs(Vtp) is 1.33 V at vcont 0 and 0.99 V at 1.8 V, tt).
-   At vcont 0, where the bank is flat, the pushing is 41 to 72 MHz/V for every candidate.
+   At vcont 0, where the bank is flat, the pushing is 41 to 72 MHz/V with the taps fixed or on
+   the ladder.
+4. Taps that fall as vdd rises offset the body effect. A sink at the lowest tap, an nfet mirror
+   of (vdd - vgs) over 9.2 kohm of poly, takes about 110 uA out of the string at tt, and since the
+   lvt mirror still feeds the whole string from the top, every tap falls by about the same 0.17 V
+   per volt of vdd (DC, tt). With the raised taps this gives 89, 88, 84, 93 and 67 MHz/V at tt,
+   the only candidate within 100 MHz/V at every control, with a ratio of 2.19 and a peak of 737
+   MHz/V at tt. The sink current follows the nfet's vgs as well as the poly, so the lowest tap
+   spreads from 0.383 V (ff_cold) to 0.642 V (ss_hot).
+
+The same bank with taps that fall with vdd (three_tracking in the record) holds the ratio to 2.19
+at worst and lowers the peak at every corner (737, 569, 644 and 838 MHz/V at tt, ss_hot, ss_cold
+and ff_cold, against 810, 724, 810 and 966 MHz/V as built). It misses on margins. The high poly and
+the nfet's vgs lift its taps at ss_cold to 0.615, 0.879 and 1.142 V, so the top group hardly
+inverts and the tuning falls to 13.2 % on the schematic, which the ratio of drawn to schematic
+range as built (16.2 over 20.5 % at ss_cold) would take to about 10.4 % on the drawn core. The low
+poly leaves it 1.946 V of gate to well at ff_cold, 4 mV under the limit. Kvco over vcont 1.2 to 1.8
+V at ss_cold varies by 4.25, because the bank only starts to tune at 1.3 V there. Pushing was run
+at tt alone.
 
 The bank with the ladder as built (three_ladder in the record) meets the ratio at every corner
 (2.14 at worst, ff_cold), lowers the peak by 11 to 19 % (719 MHz/V at tt, 785 MHz/V at ff_cold),
 keeps at least 18.7 % of tuning on the schematic (ss_cold, 20.5 % as built) and a largest device
 voltage of 1.846 V. Its pushing is 47, 63, 158, 351 and 282 MHz/V at tt, worse than as built at
 vcont 1.8 V, probably because its top group, whose tap is 0.53 times vdd, does most of the tuning
-there. No candidate reaches 100 MHz/V at vcont 1.5 V. Taps that fall with vdd by about as much as
-the body effect lifts the edges would be needed, or wells on a level that does not follow vdd.
-The circuit is unchanged.
+there. Every three-group bank lowers f at vcont 0 by 1.4 to 2.3 %, since its extra 100 um adds
+depletion capacitance (the four-group banks of 600 um lowered it by 0.2 % at tt). To keep the tracking taps' benefit without their corner spread, the sink would need a
+level that follows the poly and not vgs, or the lowest tap would need its own margin to the
+gate-to-well limit. The circuit is unchanged.
