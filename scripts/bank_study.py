@@ -41,7 +41,9 @@ MIM_SIDE_MAX = 30.0
 FINGER = 5.0
 
 # Candidates. Taps are in volts at vdd 1.8 V: "ladder" scales them with vdd as the tail's ladder
-# does, "reference" takes them from iref through poly and they do not follow vdd.
+# does, "reference" takes them from iref through poly so that they do not follow vdd, and
+# "tracking" pulls them down as vdd rises. A group is (tap, width in um) with an optional third
+# entry, its coupling MIM area per um of varactor.
 CANDIDATES = {
     "baseline": None,
     "four_ladder": {"bias": "ladder", "groups": [(0.44, 150), (0.54, 150), (0.64, 150), (0.74, 150)]},

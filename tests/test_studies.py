@@ -408,3 +408,13 @@ def test_bank_ratio_over_the_fixed_reach():
     assert bank_study.summary(BANK_CONTROLS, bank_curve(kvco))["ratio_reach"] == pytest.approx(2.0)
     kvco[-1] = 100
     assert bank_study.summary(BANK_CONTROLS, bank_curve(kvco))["ratio_reach"] == pytest.approx(4.0)
+
+
+def test_bank_failed_run_is_reported_not_measured():
+    ghz = bank_curve(BANK_KVCO)
+    points = {f"{control:g}": {"freq_ghz": value, "vdev_max_v": 1.7, "amplitude_i": 0.8, "amplitude_q": 0.8,
+                               "phase_error_deg": 0.1, "power_mw": 17.0, "taps_v": [0.45, 0.65]}
+              for control, value in zip(BANK_CONTROLS, ghz)}
+    assert bank_study.figures(points)["ratio"] == pytest.approx(2.0)
+    points["1.35"] = {"error": "tank amplitude under 0.25 V (dead pair)"}
+    assert bank_study.figures(points) == {"error": "runs failed at vcont 1.35"}
