@@ -454,29 +454,32 @@ the pushing are what the candidates have to improve.
    and 1.8 V of control. Four bells 0.1 V apart add up to the same bell as two. What lowers the
    peak is a wide low group, a small middle one and a wide group whose tap is so high that it is
    only half inverted at vcont 1.8 V, so that it carries the top of the band while the low group
-   saturates. The C-V screen in the record picked 300, 100 and 300 um at 0.45, 0.70 and 0.95 V.
+   saturates. From the C-V screen in the record we chose 300, 100 and 300 um at 0.45, 0.70 and
+   0.95 V.
    The extra 100 um keeps f at vcont 1.8 V where it was, and it lowers f at vcont 0 by 1.6 %.
 2. That bank with taps from iref (three units of iref from a pfet_01v8 mirror into a poly string)
    held the ratio to 2.49 at worst (ss_hot) and lowered the peak to 725 MHz/V at tt and 844 MHz/V
    at ff_cold. The largest device voltage was 1.954 V at ff_cold, because the low poly takes the
    lowest tap to 0.376 V there. Taps raised to 0.48, 0.72 and 0.96 V gave 1.928 V, but the ratio
    rose to 2.89 at ss_hot, where the high poly lifts the taps by 13 % and the slow onset of the
-   low group falls inside the working range (207 MHz/V between vcont 1.05 and 1.2 V). Taps from iref move with the poly corner in the same direction
-   as abs(Vtp), whereas the ladder's taps move with vdd against it.
+   low group falls inside the working range (207 MHz/V between vcont 1.05 and 1.2 V). Taps from
+   iref move with the poly corner in the same direction as abs(Vtp), whereas the ladder's taps
+   move with vdd against it.
 3. Pushing with taps from iref fell to 240 MHz/V at vcont 1.5 V, against 405 MHz/V as built. The
-   mirror let the string current rise by 17 % per volt of vdd, because its standard-Vt pfet diode
-   left the nfet cascode of its mirror unit in triode. An lvt pfet mirror at L 2 brings that to 6
-   % per volt and the pushing to 72, 77, 116, 208 and 145 MHz/V at tt. Most of what is left
+   mirror let the string current rise by 17 % per volt of vdd (operating point of the tail copy at
+   vdd 1.79 and 1.81 V, tt), because its standard-Vt pfet diode left only about 0.16 V across the
+   nfet cascode of its mirror unit. An lvt pfet mirror at L 2 brings that to 6 % per volt and the
+   pushing to 72, 77, 116, 208 and 145 MHz/V at tt. Most of what is left
    should come from the wells at vdd, whose body effect lifts abs(Vtp), and with it every group's
    edge, by about 0.19 V per volt of vdd (abs(Vtp) is 1.33 V at vcont 0 and 0.99 V at 1.8 V, tt).
    At vcont 0, where the bank is flat, the pushing is 41 to 72 MHz/V with the taps fixed or on
    the ladder.
 4. Taps that fall as vdd rises offset the body effect. A sink at the lowest tap, an nfet mirror
    of (vdd - vgs) over 9.2 kohm of poly, takes about 110 uA out of the string at tt, and since the
-   lvt mirror still feeds the whole string from the top, every tap falls by about the same 0.17 V
-   per volt of vdd (DC, tt). With the raised taps this gives 89, 88, 84, 93 and 67 MHz/V at tt,
-   the only candidate within 100 MHz/V at every control, with a ratio of 2.19 and a peak of 737
-   MHz/V at tt. The sink current follows the nfet's vgs as well as the poly, so the lowest tap
+   lvt mirror still feeds the whole string from the top, every tap falls by about as much, 0.16 to
+   0.19 V per volt of vdd (operating point, tt). With the raised taps this gives 89, 88, 84, 93 and
+   67 MHz/V at tt, the only candidate within 100 MHz/V at every control, with a ratio of 2.19 and a
+   peak of 737 MHz/V at tt. The sink current follows the nfet's vgs as well as the poly, so the lowest tap
    spreads from 0.383 V (ff_cold) to 0.642 V (ss_hot).
 
 The same bank with taps that fall with vdd (three_tracking in the record) holds the ratio to 2.19
