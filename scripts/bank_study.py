@@ -510,7 +510,7 @@ def record(parts, out):
                       f"{SCREEN_TAPS[0]:g} to {SCREEN_TAPS[-1]:g} V in 50 mV steps, each driven as a tank side "
                       f"({SCREEN_SWING} V peak at 2 GHz, ideal taps, schematic), summed for each bank and turned "
                       f"into frequency with {TANK_INDUCTANCE * 1e9:g} nH, the rest of the tank set so that the "
-                      "baseline gives its tune-bench frequency at vcont 0. The candidates were chosen with it. "
+                      "baseline gives its tune-bench frequency at vcont 0. The three-group bank was chosen with it. "
                       "It ignores the tank's own amplitude and the gate bias that the swing rectifies, and on "
                       "the baseline it reads the peak some 15 % low.", "",
                       "| Candidate | " + " | ".join(f"{(low + high) / 2:.3f}" for low, high

@@ -88,7 +88,7 @@ Midpoints of the steps in volts of vcont, Kvco in MHz/V, steps inside the workin
 
 ## C-V screen at tt
 
-Large-signal C-V of single 150 um groups at taps of 0.35 to 0.95 V in 50 mV steps, each driven as a tank side (0.4 V peak at 2 GHz, ideal taps, schematic), summed for each bank and turned into frequency with 1.5 nH, the rest of the tank set so that the baseline gives its tune-bench frequency at vcont 0. The candidates were chosen with it. It ignores the tank's own amplitude and the gate bias that the swing rectifies, and on the baseline it reads the peak some 15 % low.
+Large-signal C-V of single 150 um groups at taps of 0.35 to 0.95 V in 50 mV steps, each driven as a tank side (0.4 V peak at 2 GHz, ideal taps, schematic), summed for each bank and turned into frequency with 1.5 nH, the rest of the tank set so that the baseline gives its tune-bench frequency at vcont 0. The three-group bank was chosen with it. It ignores the tank's own amplitude and the gate bias that the swing rectifies, and on the baseline it reads the peak some 15 % low.
 
 | Candidate | 0.675 | 0.825 | 0.975 | 1.125 | 1.275 | 1.425 | 1.575 | 1.725 | Peak (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|
