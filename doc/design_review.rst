@@ -47,8 +47,9 @@ stands in ``signoff/pending``.
      - serious
      - Cc was first set with the x and y parasitics so that the loaded odd-mode resonance sat at
        4.1 GHz, and the lock studies later moved it down to 3.38 GHz on the drawn core (F2). Lc is
-       now 0.28 nH, and the peak sits at 4.10 GHz at tt, 3.92 GHz at ss_hot and 4.28 GHz at ff_cold on the drawn core. The critical current is swept on the drawn core at every
-       corner, at vcont 0 and 1.8 V and where twice the carrier meets the peak.
+       now 0.33 nH (G2), and the peak sits at 3.75 GHz at tt, 3.58 GHz at ss_hot and 3.92 GHz at
+       ff_cold on the drawn core. The critical current was swept on the drawn core at every
+       corner, at vcont 0 and 1.8 V and where twice the carrier meets the peak, with Lc at 0.28 nH, and was not rerun at 0.33 nH. The even-mode record (G2) and the startup rows cover the start at 0.33 nH.
      - ``make critical`` (``results/critical_current.md``) and ``make coupling-extracted``
        (``results/coupling_extracted.md``). The startup row at every corner and seven controls.
    * - R4
@@ -314,15 +315,34 @@ stands in ``signoff/pending``.
        carrier (3.77 to 4.47 GHz at tt). Raising it with Lc made the lock about 18 times stronger
        at the weak spot, but the kicked even mode then held to 300 ns at ff_cold, vcont 0 V.
      - serious
-     - Lc is 0.28 nH (peak 4.10 GHz at tt on the drawn core). The even mode is suppressed by its
+     - Lc was set to 0.28 nH (peak 4.10 GHz at tt on the drawn core). The even mode is suppressed by its
        own means. The damped branch at z is gone, since 200 ohm or more, or none, let the even
        mode escape where 100 ohm held it. Each bank now takes vcont through its own 2.9 kohm
        resistor, because on one shared control node the kicked even mode held at the bank's
        first edge (vcont 1.2 V). I0 was left at 5.4 mA, since 4.3 to 6.5 mA freed none of those
        cases. Lc of 0.25 to 0.27 nH left the even mode held where twice the carrier sat 3 to 4 %
-       above the peak, and 0.28 nH frees those cases.
+       above the peak, and 0.28 nH freed those cases. Lc then moved to 0.33 nH, the middle of its
+       window (G2), which puts the peak at 3.75 GHz at tt.
      - The startup row at seven controls. ``make coupling-extracted``, ``make even-mode`` and
        ``make critical`` on the drawn core.
+   * - F3
+     - With the wells at vdd, abs(Vtp) is 1.33 V at vcont 0 and 0.99 V at 1.8 V (tt), so both
+       bank edges sit near 1.5 to 1.7 V. Kvco is a few MHz/V from 0 to 0.9 V and up to about
+       670 MHz/V near 1.5 V, and at ff_cold 2 GHz needs vcont 1.73 V.
+     - serious
+     - Open. The bank is still two groups. Three and four groups with staggered taps are a
+       study on copies of the circuit (``make bank-study``), not yet drawn. The 0.3 to 1.5 V
+       stretch row is out of reach of the bank as built, by analysis and three recorded
+       attempts (``make kvco-stretch``).
+     - ``make records`` (``results/model_tuning_kvco.csv``: the model's Kvco over control at
+       every corner), ``results/kvco_stretch.md`` and the kvco_ratio stretch row.
+   * - F4
+     - Supply pushing was 290 MHz/V at vcont 1.5 V (tt, 1.80 to 1.75 V), half of Kvco, because
+       the taps follow vdd and the wells sit at vdd.
+     - serious
+     - Open. The taps are still fixed fractions of vdd. The pushing bench prints the figure at
+       five controls at tt (P2 replaces the 60 MHz/V goal by 100 MHz/V with the wells at vdd).
+     - The pushing row of the project's configuration (stretch, tt).
    * - F5
      - ``benches/varactor_cv.sp`` held its own gate levels of 0.35 and 0.55 V, and its record
        showed 1.958 V gate-to-well at ff_cold, while R7 cited it for the device voltages.
@@ -343,21 +363,108 @@ stands in ``signoff/pending``.
        at the band ends and at the control where twice the carrier meets the peak, at every
        corner.
      - The startup row. ``make critical`` (``results/critical_current.md``).
+   * - P2
+     - An RC filter passes DC, so filtered wells would still give about 0.17 times Kvco of
+       pushing, and after a ramp at vcont 1.8 V a 1 us well would lag vcont by more than 0.5 V,
+       forward-biasing the S/D junctions and loading vcont.
+     - serious
+     - The wells stay tied to vdd, and the pushing goal is 100 MHz/V at tt. Taps that fall
+       about 0.2 V per volt of vdd are the planned way to cancel the well's share, not yet built.
+     - The pushing row (five controls at tt) and the ramp start at vcont 1.8 V in the startup
+       row.
    * - P3
      - The seven-control rows were first estimated at 50 s a phase run, 187 CPU-minutes for the
        phase row alone.
      - none
      - No change. A phase run on the merged extraction takes about 20 s.
      - The CI wall time and CPU-minutes recorded in the README.
+   * - P4
+     - A 0.35 V lowest tap taken from iref through poly would fall to 0.315 V at 10 % low poly,
+       which puts 1.985 V across the gate at ff_cold, vcont 0, and the device voltage was only
+       printed.
+     - serious
+     - The taps come from a resistor ratio (0.25 and 0.361 of vdd), so the poly corner does not
+       move them, and the lowest sits at 0.45 V. The largest device voltage is a row of the
+       project's configuration at every corner.
+     - The device_voltage row.
    * - P5
      - A lock goal of 1 deg/fF would break the phase budget, whose 2.5 degrees for mismatch need
        about 0.5 deg/fF against 2 fF of fixed-capacitor spread between the tanks.
      - serious
-     - The goal is 0.5 deg/fF at every control and corner. The record meets it at vcont 1.35 V
-       and above at tt and ss_hot, and from 1.5 V at ff_cold. It misses it at the top of the band:
-       0.98 to 1.13 deg/fF at tt, 0.78 to 1.36 at ss_hot and 0.70 to 0.90 at ff_cold up to 1.2 V,
-       and 0.64 at ff_cold, vcont 1.35 V. The 0.28 nH that frees the even mode (F2) costs some of
-       this lock. The spreads at the weakest of those controls stay inside the mismatch budget
-       (worst 1.01 degree of 30 seeds at ss_hot, vcont 0.9 V, 1.36 deg/fF), so the modelled
-       spread between the tanks acts there as less than 1 fF. Not met as a goal.
+     - The goal is 0.5 deg/fF at every control and corner. With Lc at 0.33 nH the record meets
+       it only from vcont 1.65 V. It reads 1.03 to 1.48 deg/fF at tt and 0.87 to 1.08 at ss_hot
+       up to 1.35 V, and 1.43 to 2.52 at ff_cold, worst at vcont 1.35 V. The 30-seed spreads at
+       each corner's weakest control read 1.72, 1.19 and 2.76 degrees worst (tt, ss_hot,
+       ff_cold), inside the specification's 5 degrees, but ff_cold is over the 2.5 degrees that
+       the budget gives mismatch. Lc at 0.28 nH had held the weakest lock to 1.36 deg/fF, at the
+       cost of the even mode's margin (G2). Not met as a goal, and Cc, the source loading and I0
+       are left to restore it in a redraw.
      - ``make lock`` and ``make spread``.
+   * - G1
+     - The phase-noise figure was a Leeson estimate at vcont 0.9 V, where Kvco is small. At each
+       corner's steepest control the 2.9 kohm feed resistors and the gate resistors with the
+       ladder put the estimate near -111 to -112 dBc/Hz at 1 MHz, against the printed -119.2.
+     - serious
+     - The model's estimate runs every 0.15 V and adds the frequency noise of every resistor
+       that reaches a varactor terminal, from ``.noise`` of the whole circuit and the model's
+       sensitivities. With Lc at 0.33 nH the worst is -108.7 dBc/Hz (tt, vcont 1.5 V), so the
+       stretch row is now unmet. Lowering the FM term through Kvco is open (F3, P8).
+     - ``make records`` (``results/phase_noise.md``, every 0.15 V at every corner) and the
+       phase_noise stretch row, which reads the worst over the band.
+   * - G2
+     - The kicked even mode's escape sat at the bottom edge of its Lc window with Lc at 0.28 nH,
+       where its time spreads with the noise realisation. At tt, vcont 1.1 V, Lc 0.275 nH (2 %
+       low) missed 200 ns on all 8 noise seeds, and as built tt, vcont 1.15 V took 127 to 163 ns.
+     - critical
+     - Lc is 0.33 nH, in the middle of the window. Both starts pass at every corner with Lc from
+       0.264 to 0.396 nH over vcont 0.6 to 1.8 V, except the kicked start at ss_hot, vcont
+       1.05 V, at 0.264 nH. Every 5 % case of the coupling inductors, the tank inductors and all
+       six together passes at each corner's slowest control, in 107 ns at worst. The lock at the
+       top of the band is weaker for it (P5).
+     - ``make even-mode`` (``results/even_mode.md``: every 0.15 V, 8 seeds at the slowest
+       control of each corner, the 5 % cases, the window's edges) and the startup_inductors row
+       of the project's configuration.
+   * - G3
+     - Supply pushing was 262 MHz/V at tt, vcont 1.5 V, and no record or document gave it. 20
+       nV/sqrt(Hz) of supply noise at 1 MHz alone gives -108.6 dBc/Hz through this path.
+     - serious
+     - Open in the circuit (F4). The pushing bench prints the figure at five controls at tt as a
+       stretch row of the project's configuration (345 MHz/V at vcont 1.5 V with Lc at 0.33 nH),
+       and the datasheet states the supply noise that the radio must hold.
+     - The pushing row, and the supply-noise requirement in the datasheet.
+   * - G4
+     - The iref pin sits at 1.42 V at ss_hot and ss_cold (vdd 1.7 V), leaving about 0.28 V for the
+       radio's reference source, and the benches' ideal source hid it.
+     - moderate
+     - The datasheet states the headroom that the reference source must work in. A kit pfet
+       mirror as the source comes with the power-down work, where the pin must open.
+     - The iref pin's voltage printed by the tune bench at every corner (1.419 V at ss_hot).
+   * - G5
+     - At ss_hot with vcont at 1.8 V, above vdd of 1.7 V, the varactors' S/D junctions draw
+       current from vcont, while the datasheet said that vcont draws no DC current.
+     - moderate
+     - The datasheet gives the current. The bank's arrangement is unchanged, so the junctions
+       still conduct when vcont is above vdd.
+     - The control current printed by the tune bench at vcont 1.8 V (13 nA at the operating
+       point at ss_hot, 45 nA averaged over the swing while the bank settles).
+   * - P8
+     - Neither gate-resistor lever works. A gate is quieter at 1 MHz only above about 200 kohm,
+       where a supply ramp leaves it following its tank for microseconds with about 2.2 V across
+       it, and about 300 ohm in two groups drops the amplitude at ss_hot to about 0.41 V.
+     - serious
+     - The gate resistors stay at 2.9 kohm. The FM term is to be lowered through the
+       sensitivities (peak Kvco, the steep region shared by groups, the feed). The three-group
+       bank of the bank study lowers the peak Kvco by 11 to 19 % on the schematic but is not in
+       the circuit.
+     - The phase-noise record over the band and the amplitude row.
+   * - P10
+     - With the gates on the tank a 0.44 V tap puts the lowest edge near 1.49 V, so a Kvco ratio
+       of 2.5 over 1.0 to 1.8 V cannot be reached, and the 70 MHz/V pushing estimate assumed a
+       curve that cannot be had.
+     - moderate
+     - The ratio is judged over the working range that the edges allow. On the schematic the
+       bank as built already holds 1.61 to 2.21 over its working range (the frequency span less
+       its first and last tenth, 1.02 to 1.73 V over the corners), and the three-group bank 1.74
+       to 2.14 with a lower peak. Pushing with the wells at vdd stays above 100 MHz/V unless the
+       taps fall with vdd.
+     - ``make bank-study`` (``results/bank_study.md``), ``make records`` and the pushing row.

@@ -3,7 +3,7 @@
 Nouqad is a 2 GHz quadrature LC oscillator on SKY130 for the receive and transmit mixers of a
 low-power radio. Two identical cross-coupled NMOS LC cores (I and Q) are coupled through their
 second harmonic: their common-source nodes x and y are joined by two coupling inductors and a MIM
-capacitor whose odd-mode peak sits at 4.10 GHz (tt, drawn core), and the tail current enters at
+capacitor whose odd-mode peak sits at 3.75 GHz (tt, drawn core), and the tail current enters at
 the midpoint z. In the odd mode
 z is a virtual ground for the second harmonic, x and y swing in antiphase, and the fundamentals
 sit in quadrature. Either sequence (I leading or lagging) is equally stable, and the measurement
@@ -66,8 +66,9 @@ datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical and maxi
 | Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.06 degree, ff_cold | at most 5 degrees |
 
 At tt the span runs from 2.211 GHz (vcont 0) to 1.870 GHz (vcont 1.8 V), 17.0 % of 2 GHz centred
-on 2.04 GHz, 2 % high. The coupling network's odd-mode peak sits at 4.10 GHz at tt, 3.92 GHz at
-ss_hot and 4.28 GHz at ff_cold (`make coupling-extracted`), near twice the middle of the band.
+on 2.04 GHz, 2 % high. The coupling network's odd-mode peak sits at 3.75 GHz at tt, 3.58 GHz at
+ss_hot and 3.92 GHz at ff_cold (`make coupling-extracted`), twice the carrier near the bottom of
+the band (vcont 1.8 V), where the lock is strongest.
 
 Supply pushing is a stretch row of the project's configuration at tt, against an aim of
 100 MHz/V. The pushing bench on the drawn core (`signoff sim signoff/nouqad.toml pushing --corner

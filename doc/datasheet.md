@@ -10,8 +10,8 @@ from about 1.9 to 2.2 GHz with one control voltage. There is no logic in it: it 
 Nouqad holds two identical cross-coupled NMOS LC cores, I and Q. The common-source node of each
 core swings at twice the carrier. The two nodes (x for I, y for Q) are joined by two coupling
 inductors and a MIM capacitor, and the tail current enters at their midpoint z. With the loading
-at x and y the network's odd-mode peak sits at 4.10 GHz at tt (3.92 GHz at ss_hot, 4.28 GHz at
-ff_cold, drawn core, `make coupling-extracted`), near twice the middle of the band. Two modes can
+at x and y the network's odd-mode peak sits at 3.75 GHz at tt (3.58 GHz at ss_hot, 3.92 GHz at
+ff_cold, drawn core, `make coupling-extracted`), near twice the bottom of the band. Two modes can
 run:
 
 - In the even mode both cores run in phase, x and y swing together, and z swings with them on
@@ -58,8 +58,8 @@ models with a Q of 10 and are placed outside the drawn core, as are the two CML 
 |---|---|---|
 | vdd | supply | 1.7 to 1.9 V |
 | vss | supply | ground |
-| iref | input | 100 uA reference current, sunk into the mirror from vdd |
-| vcont | input | tuning control, 0 to 1.8 V. It drives the varactors' channels only, so it draws no DC current. Frequency falls as vcont rises. |
+| iref | input | 100 uA reference current, sunk into the mirror from vdd. The pin sits at up to 1.42 V (ss_hot, vdd 1.7 V), so the radio's reference source must work with 0.28 V across it |
+| vcont | input | tuning control, 0 to 1.8 V. It drives the varactors' channels only, so its DC current is the junction leakage of their S/D, 13 nA at ss_hot with vcont at 1.8 V, above vdd (operating point). Frequency falls as vcont rises. |
 | out_ip, out_in | output | I buffer, differential, to the mixer's LO port |
 | out_qp, out_qn | output | Q buffer, differential |
 
@@ -154,10 +154,42 @@ circuit at vcont 0.3, 0.9 and 1.5 V. The model assumes that both cores and both 
 tank are alike, as drawn. `make records` runs the model from 0 to 1.8 V in 20 mV steps at every
 corner (`results/model_tuning.md`).
 
-At every corner the model stays within 0.87 % of the transistors over the whole band (worst at
-ff_cold, vcont 1.8 V, `results/model_tuning.md`, seven controls from 0 to 1.8 V). Kvco is a few MHz/V below vcont 0.9 V and rises to 570 to 660 MHz/V near 1.5 V,
-so a synthesiser loop around Nouqad should keep vcont between about 1.0 and 1.8 V, where the band
-below 2.1 GHz lies, or allow for that gain change.
+At every corner the model stays within 0.68 % of the transistors over the whole band (worst at
+ss_cold and ff_cold, `make records`, `results/model_tuning.md`, seven controls from 0 to 1.8 V).
+
+![Kvco over control](kvco.png)
+
+Kvco is a few MHz/V below vcont 0.9 V and peaks at 650 to 850 MHz/V near 1.5 V. A synthesiser
+loop around Nouqad should keep vcont in the working range below, where the frequency lies inside
+its span less the first and last tenth, and allow for the gain change inside it. The table comes
+from the model record (`make records`, 20 mV steps, model characterised on the drawn core).
+
+| Corner | Span, vcont 0 to 1.8 V (GHz) | Working range (V) | Kvco inside (MHz/V) | Peak Kvco (MHz/V) | vcont at 2 GHz (V) | Kvco at 2 GHz (MHz/V) |
+|---|---|---|---|---|---|---|
+| tt | 2.230 to 1.857 | 1.18 to 1.68 | 257 to 782 | 782 at 1.53 V | 1.54 | 780 |
+| ss_hot | 2.141 to 1.789 | 1.06 to 1.64 | 222 to 652 | 652 at 1.43 V | 1.33 | 579 |
+| ss_cold | 2.142 to 1.797 | 1.22 to 1.70 | 258 to 778 | 778 at 1.55 V | 1.46 | 674 |
+| ff_cold | 2.324 to 1.937 | 1.24 to 1.72 | 287 to 849 | 849 at 1.57 V | 1.69 | 702 |
+
+Kvco max over min inside the working range is 2.94 to 3.04, above the 2.5 aimed for, and the
+stretch row's window of 0.3 to 1.5 V takes in the flat top of the band, where the ratio is
+several hundred (listed in `signoff/pending`).
+
+## Supply pushing
+
+The gate taps of the bank are fixed fractions of vdd and the varactors' wells sit at vdd, so the
+frequency moves with the supply. The pushing bench runs each control at two supplies 20 mV apart
+(`signoff sim signoff/nouqad.toml pushing --corner tt`, drawn core):
+
+| vcont (V) | 0 | 0.9 | 1.2 | 1.5 | 1.8 |
+|---|---|---|---|---|---|
+| Pushing at tt (MHz/V) | 35 | 49 | 148 | 345 | 111 |
+
+The supply noise reaches the carrier as frequency noise, L = (Kp S_v)^2 / (2 fm^2) for a pushing
+Kp and a supply noise density S_v at offset fm. To keep the supply's share 10 dB under -110 dBc/Hz
+at 1 MHz with 345 MHz/V, the supply noise must stay under 4 nV/sqrt(Hz) at 1 MHz. At 20
+nV/sqrt(Hz) the supply alone gives -106 dBc/Hz at vcont 1.5 V. Nouqad should therefore sit on a
+quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`signoff/pending`).
 
 The fitted parameters at tt, from the model bench of the sign-off run:
 
@@ -197,24 +229,35 @@ of the sign-off run, 8 fixed samples at seven controls and four corners, and its
 
 ## Phase noise (estimate)
 
-ngspice has no periodic noise analysis, so the phase noise is a Leeson estimate, not a
-simulation. The device noise is the `.noise` short-circuit current of the core at its operating
-point (both tanks held at vdd, vcont 0.9 V, 2 GHz), the tank noise is that of the inductor loss,
-Q is the tank's loaded Q, and the amplitude is the model's. The balanced operating point has the
-pair's largest gm, so the estimate reads pessimistic, and it treats the two coupled tanks as one.
+![Phase noise over control](phase_noise.png)
 
-| Corner | Tank Q | Noise factor | Phase noise at 1 MHz (estimate) |
-|---|---|---|---|
-| tt | 10.2 | 7.4 | -119.6 dBc/Hz |
-| ss_hot | 9.7 | 6.9 | -119.2 dBc/Hz |
-| ss_cold | 9.8 | 7.7 | -119.9 dBc/Hz |
-| ff_cold | 10.7 | 8.5 | -119.5 dBc/Hz |
+ngspice has no periodic noise analysis, so the phase noise is an estimate, not a simulation. It
+is the sum of two terms at 1 MHz offset, computed by the model bench every 0.15 V (`make records`,
+`results/phase_noise.md`):
 
-The estimate leaves out the control feed: each bank's 2.9 kohm resistor puts about 7 nV/sqrt(Hz)
-on its channel node, which the steepest Kvco (about 600 MHz/V near vcont 1.5 V) turns into
-frequency noise. That path is not in the figures above.
+- A Leeson term from the `.noise` short-circuit current of the core at its operating point and
+  the inductors' loss, with the model's amplitude, frequency and tank Q at each control. It is
+  about -120 dBc/Hz over the whole band and reads pessimistic, because the balanced operating
+  point has the pair's largest gm.
+- An FM term, S_f / (2 fm^2), from the low-frequency noise that reaches a varactor terminal. S_f
+  comes from one `.noise` run of the whole circuit at each control, weighted by the model's Kvco
+  at the channel nodes and by the frequency's sensitivity to each group's gates. The resistors
+  that reach a varactor terminal are the two 2.9 kohm control feed resistors, the eight 2.9 kohm
+  gate resistors (four a core) and the five segments of the bias ladder. The other resistors and
+  the devices are in the sum too, with a small share.
 
-These come from the model bench of the sign-off run above.
+| Corner | Worst sum (dBc/Hz) | At vcont (V) | Leeson | FM | Loop filter's 1 kohm | Sum with the loop filter |
+|---|---|---|---|---|---|---|
+| tt | -108.7 | 1.50 | -120.1 | -109.1 | -113.4 | -107.4 |
+| ss_hot | -109.4 | 1.35 | -119.6 | -109.9 | -114.8 | -108.3 |
+| ss_cold | -109.2 | 1.50 | -120.3 | -109.5 | -114.2 | -108.0 |
+| ff_cold | -109.3 | 1.65 | -120.0 | -109.7 | -113.8 | -108.0 |
+
+Below vcont 1.0 V the FM term is under -125 dBc/Hz and the Leeson term sets the figure. In the
+working range the FM term dominates, and the worst over the band misses the stretch row's
+-110 dBc/Hz by up to 1.3 dB. The loop filter's resistor is the radio's own term. The bench's
+1 kohm in series with vcont is given in its own column, and its share scales with the resistance
+that the radio's loop filter puts in series with vcont.
 
 ## Layout
 
