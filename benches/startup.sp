@@ -64,7 +64,12 @@ foreach start ramp kick
     alterparam ramp=0
   end
   reset
-  tran 5p 300n 0 5p
+  * The ramp run lasts longer, because the gate taps settle with about 110 ns after the ramp.
+  if $other = 0
+    tran 5p 400n 0 5p
+  else
+    tran 5p 300n 0 5p
+  end
   let out_ip = v(out_ip)
   let out_in = v(out_in)
   let out_qp = v(out_qp)

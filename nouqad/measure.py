@@ -450,15 +450,18 @@ def bench_core(directory, name, stop):
                                          "amplitude_i", "amplitude_q")}
 
 
-def bench_startup(directory, ramp_name, kick_name, stop, ramp_start, kick):
+def bench_startup(directory, ramp_name, kick_name, stop, ramp_start, kick, ramp_stop=None):
+    """Time to quadrature of both starts. The ramp run may run longer than the kicked one
+    (ramp_stop), because the gate taps are still settling after the supply ramp."""
+    ramp_stop = stop if ramp_stop is None else ramp_stop
     ramp_label = str(Path(directory) / ramp_name)
     kick_label = str(Path(directory) / kick_name)
-    ramp = load_run(directory, ramp_name, stop)
+    ramp = load_run(directory, ramp_name, ramp_stop)
     kicked = load_run(directory, kick_name, stop)
 
-    t_ramp = time_to_quadrature(ramp, ramp_start, stop, ramp_label)
+    t_ramp = time_to_quadrature(ramp, ramp_start, ramp_stop, ramp_label)
     t_kick = time_to_quadrature(kicked, kick, stop, kick_label)
-    analyze(ramp, stop, ramp_label)
+    analyze(ramp, ramp_stop, ramp_label)
     analyze(kicked, stop, kick_label)
 
     phase = kick_phase(kicked, kick, kick_label)
@@ -497,6 +500,8 @@ def parse_args(argv):
                          help="start of the supply ramp in RAMP_FILE (s)")
     startup.add_argument("--kick", type=float, required=True,
                          help="release of the even-mode drive in KICK_FILE (s)")
+    startup.add_argument("--ramp-stop", type=float,
+                         help="stop time of RAMP_FILE, if it differs from --stop (s)")
     startup.add_argument("ramp_file")
     startup.add_argument("kick_file")
     return parser.parse_args(argv)
@@ -516,6 +521,8 @@ def main(argv=None):
             raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
         if args.bench != "pushing" and args.stop <= WINDOW:
             raise MeasureError(f"stop time {args.stop:.6g} s is shorter than the read window")
+        if args.bench == "startup" and args.ramp_stop is not None and args.ramp_stop <= WINDOW:
+            raise MeasureError(f"ramp stop time {args.ramp_stop:.6g} s is shorter than the read window")
         if args.bench == "tune":
             figures = bench_tune(directory, args.files, args.stop)
         elif args.bench == "phase":
@@ -528,7 +535,7 @@ def main(argv=None):
             figures = bench_pushing(directory, args.files, args.stop, args.periods)
         else:
             figures = bench_startup(directory, args.ramp_file, args.kick_file,
-                                    args.stop, args.ramp_start, args.kick)
+                                    args.stop, args.ramp_start, args.kick, args.ramp_stop)
     except MeasureError as error:
         print(f"measure {args.bench}: FAIL: {error}", file=sys.stderr)
         return 2

@@ -26,7 +26,7 @@ CASES = [("tt", 0.0), ("tt", MEET["tt"]), ("tt", 1.8),
          ("ff_cold", 0.0), ("ff_cold", MEET["ff_cold"]), ("ff_cold", 1.8)]
 REFERENCES_UA = [40, 50, 60, 70, 80, 100]
 MIRROR_RATIO = 54
-STOP, KICK, RAMP_START = 300e-9, 50e-9, 2e-9
+STOP, RAMP_STOP, KICK, RAMP_START = 300e-9, 400e-9, 50e-9, 2e-9
 
 
 def one_run(task):
@@ -48,7 +48,7 @@ def one_run(task):
         row["amplitude_v"] = None
     try:
         figures = measure.bench_startup(directory, "startup_ramp", "startup_kick",
-                                        STOP, RAMP_START, KICK)
+                                        STOP, RAMP_START, KICK, RAMP_STOP)
         row["result"] = f"quadrature, t_quad {figures['t_quad_ns']:.1f} ns"
         row["quadrature"] = True
     except measure.MeasureError as error:

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_deck
 from nouqad import measure
 
-STOP, KICK, RAMP_START = 300e-9, 50e-9, 2e-9
+STOP, RAMP_STOP, KICK, RAMP_START = 300e-9, 400e-9, 50e-9, 2e-9
 LIMIT_NS = 200.0
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CONTROLS = tuple(round(0.15 * step, 2) for step in range(13))
@@ -51,12 +51,13 @@ def one_run(task):
     run_deck.copy_circuit(folder, core)
     try:
         run_deck.run(deck, corner, folder, {"vcont": control, **scales}, seed=seed)
-        waves = measure.load_run(folder, f"startup_{start}", STOP)
+        stop = RAMP_STOP if start == "ramp" else STOP
+        waves = measure.load_run(folder, f"startup_{start}", stop)
         if start == "kick":
             phase = measure.kick_phase(waves, KICK, str(folder))
             if abs(phase) > measure.MAX_KICK_DEG:
                 return task, None, f"{phase:+.2f} deg before the kick"
-        t_quad = measure.time_to_quadrature(waves, KICK if start == "kick" else RAMP_START, STOP,
+        t_quad = measure.time_to_quadrature(waves, KICK if start == "kick" else RAMP_START, stop,
                                             str(folder))
         return task, t_quad * 1e9, ""
     except (RuntimeError, measure.MeasureError) as error:

@@ -530,9 +530,9 @@ def test_window_not_covered(tmp_path):
 
 # Start-up bench
 
-def ramp_run(phase, growth=6e-9, seed=1):
+def ramp_run(phase, growth=6e-9, seed=1, stop=STARTUP_STOP):
     envelope = lambda time: 0.8 * (time > RAMP_START) / (1 + np.exp(-(time - RAMP_START - growth) / 1e-9))
-    return make_run(stop=STARTUP_STOP, phase=phase, amplitude=envelope, begin=0.0, seed=seed)
+    return make_run(stop=stop, phase=phase, amplitude=envelope, begin=0.0, seed=seed)
 
 
 def settling(initial, tau, start):
@@ -594,6 +594,34 @@ def test_startup_worse_of_two(startup, ramp, kick):
     assert figures["t_quad_kick_ns"] == pytest.approx(kick_ns, abs=0.6)
     assert figures["t_quad_ns"] == pytest.approx(max(ramp_ns, kick_ns), abs=0.6)
     assert figures["kick_phase_deg"] == pytest.approx(0.0, abs=0.1)
+
+
+RAMP_STOP = 400e-9
+
+
+def test_startup_ramp_read_at_its_own_stop(startup, tmp_path):
+    # a ramp that settles with 110 ns, as the gate taps do after the supply ramp: still drifting
+    # at 300 ns, settled enough at 400 ns
+    slow = settling(40.0, 110e-9, RAMP_START)
+    write_run(tmp_path, "ramp_long", ramp_run(slow, stop=RAMP_STOP))
+    write_run(tmp_path, "ramp_short", ramp_run(slow))
+    write_run(tmp_path, "kick_fast", STARTUP_RUNS["kick_fast"]())
+    figures = measure.bench_startup(tmp_path, "ramp_long", "kick_fast", STARTUP_STOP, RAMP_START,
+                                    KICK, RAMP_STOP)
+    assert figures["t_quad_ramp_ns"] == pytest.approx(110.0 * np.log(10.0), abs=1.0)
+    assert figures["t_quad_ns"] == pytest.approx(figures["t_quad_ramp_ns"])
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.bench_startup(tmp_path, "ramp_short", "kick_fast", STARTUP_STOP, RAMP_START, KICK)
+
+
+@pytest.mark.parametrize("ramp, ramp_stop", [("ramp_long", None), ("ramp_short", RAMP_STOP)])
+def test_startup_ramp_stop_must_match_the_file(tmp_path, ramp, ramp_stop):
+    settled = settling(40.0, 5e-9, RAMP_START)
+    write_run(tmp_path, "ramp_long", ramp_run(settled, stop=RAMP_STOP))
+    write_run(tmp_path, "ramp_short", ramp_run(settled))
+    write_run(tmp_path, "kick_fast", STARTUP_RUNS["kick_fast"]())
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path, ramp, "kick_fast", STARTUP_STOP, RAMP_START, KICK, ramp_stop)
 
 
 def test_startup_waits_for_tank_swing(startup):

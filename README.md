@@ -100,7 +100,7 @@ Lc at 0.28 nH the weakest lock had been 1.36 deg/fF and the worst of 30 seeds 1.
 (doc/failures.md).
 
 Lc sits at 0.33 nH, in the middle of the range where both starts reach quadrature. On the drawn
-core (`make even-mode`, seed 1 unless stated) the kicked even mode escapes within 60 ns of the kick
+core (`make even-mode`, run with 300 ns ramp runs before they grew to 400 ns, seed 1 unless stated) the kicked even mode escapes within 60 ns of the kick
 at every 0.15 V of control and every corner, and the supply ramp reaches quadrature within 104 ns.
 Eight noise seeds at each corner's slowest control (tt 0, ss_hot and ss_cold 1.8, ff_cold 1.35 V)
 give 113 ns at worst. The coupling inductors 5 % low or high, the tank inductors 5 % low or high,
@@ -181,7 +181,7 @@ I and Q frequencies, a sequence change or a phase that has not settled.
 | tune | vcont 0, 0.45, 0.9, 1.35 and 1.8 V, 200 ns each from the operating point | f_min_ghz, f_max_ghz, tuning_pct, amplitude_v, phase_error_deg, power_mw, sequence, vdev_max_v, iref_pin_v, vcont_current_na |
 | pushing | vcont 0, 0.9, 1.2, 1.5 and 1.8 V, each at vdd - 10 mV and vdd + 10 mV, 120 ns from the operating point | pushing_mhz_per_v and each control's value |
 | phase | one vcont, one mismatch sample, 200 ns | phase_error_deg, sequence |
-| startup | supply ramp and kicked even mode at one vcont, 300 ns each | t_quad_ns, kick_phase_deg |
+| startup | supply ramp (400 ns) and kicked even mode (300 ns) at one vcont | t_quad_ns, kick_phase_deg |
 | core (signoff/nouqad_core.toml) | the drawn core alone with its inductors, no buffers, vcont 0.9 V, 200 ns | phase_error_deg at the tanks |
 | model | command `python3 -m nouqad.model`: block runs of the drawn core, the Verilog-A model from vcont 0.3 to 1.5 V in 50 mV steps and every 0.15 V from 0 to 1.8 V, `.noise` of the whole circuit at each of those 0.15 V steps, and the whole circuit at 0.3, 0.9 and 1.5 V | freq_error_pct, kvco_ratio, phase_noise_dbc (estimate, worst over the band) with phase_noise_vcont_v and its Leeson and FM terms, model and circuit frequency and amplitude |
 

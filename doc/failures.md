@@ -361,6 +361,22 @@ vcont 0.9 to 1.2 V) 0.30 nH gave 3.18 deg/fF and 0.315 nH 2.84 at vcont 1.2 V, a
 band is to be restored by Cc, the source loading or I0, all in the drawn core, which was not
 redrawn here. The plan's lock goal stays open in `signoff/pending`.
 
+## The ramp start was still drifting at 300 ns with Lc at 0.33 nH
+
+In the CI run on commit 5e667af the startup row gave no value at ss_cold, vcont 1.65 V, because
+the phase of the ramp start moved by 0.219 degree between the two halves of its last 20 ns, over
+the 0.2 degree that the settle check allows. It had reached quadrature in 78 ns and stayed inside
+the 5 degree band. A 500 ns ramp run at that point with the gate tap and the control probed
+(through `scripts/run_deck.py`) showed the cause. The gate tap vb_low settles after the ramp with
+a time constant of about 110 ns, from 0.68 V at 100 ns to 0.43 V at 475 ns, and the frequency
+follows it from 2.06 to 1.86 GHz. The phase tracks that sweep, from 81 degrees at 100 ns to 90
+degrees at 450 ns, because the lock at the top of the band is weaker with Lc at 0.33 nH (see the
+entry above). At 300 ns it still moved by about 0.15 degree in 10 ns. The ramp run now lasts
+400 ns and the kicked run, which starts from the operating point, stays at 300 ns. Both starts
+then read 78 and 29 ns at ss_cold, vcont 1.65 V, with the settle check passed (`signoff sim
+signoff/nouqad.toml startup --corner ss_cold --at vcont=1.65`). A faster tap, from a stiffer
+ladder, would need the tail redrawn.
+
 ## The Kvco ratio over vcont 0.3 to 1.5 V is out of reach of the bank as built
 
 The stretch row asks for Kvco max over min of 2.5 or less over vcont 0.3 to 1.5 V, and the model
