@@ -302,14 +302,16 @@ stands in ``signoff/pending``.
        11.15 degrees, 3 of 8 over the limit, and the 30-seed spread had been closed at 1.8 V,
        not at the weakest control of the lock record (4.18 against 1.43 deg/fF).
      - critical
-     - The locked phase row runs at seven controls (0, 0.9, 1.2, 1.35, 1.5, 1.65 and 1.8 V). Lc
-       of 0.28 nH moves the network to twice the carrier (F2), and the weakest lock of the record
-       is now 1.36 deg/fF (ss_hot, vcont 0.9 V). The phase row reads 1.10 degrees at worst (ss_hot,
-       vcont 1.2 V, sample 5, sign-off run of CI on ede86cc). The spreads are taken at each corner's weakest
-       control of that record, which the spread targets read from it.
+     - The locked phase row runs at seven controls (0, 0.9, 1.2, 1.35, 1.5, 1.65 and 1.8 V). The
+       network moved to twice the carrier (F2), and with Lc at 0.33 nH (G2) the weakest lock of
+       the record is 2.52 deg/fF (ff_cold, vcont 1.35 V). The phase row reads 2.33 degrees at
+       worst (ff_cold, vcont 1.35 V, sample 6, sign-off run of CI on 5b4a36f). The spreads are
+       taken at each corner's weakest control of that record, which the spread targets read
+       from it.
      - The phase row at seven controls. ``make lock`` (``results/lock_sensitivity.md``), ``make
-       spread`` (``results/mismatch_spread.md``: 30 seeds at tt 1.05 V, ss_hot 0.9 V and ff_cold
-       1.2 V, worst 1.01 degree) and ``make mismatch64`` (``results/mismatch_64.md``: 64 seeds at ss_hot, vcont 0.9 V, sigma 0.31 degree, worst 1.48).
+       spread`` (``results/mismatch_spread.md``: 30 seeds at tt 1.35 V, ss_hot 1.2 V and ff_cold
+       1.35 V, worst 2.76 degrees) and ``make mismatch64`` (``results/mismatch_64.md``: 64 seeds
+       at ff_cold, vcont 1.35 V, sigma 0.62 degree, worst 2.76).
    * - F2
      - The coupling network's odd-mode peak sat at 3.38 GHz on the drawn core, below twice the
        carrier (3.77 to 4.47 GHz at tt). Raising it with Lc made the lock about 18 times stronger

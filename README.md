@@ -44,29 +44,30 @@ image, with x, y and z on the axis, and the tail and bias ladder at the bottom.
 
 Every figure below comes from the drawn core's extraction (fingers merged, see below) with the
 buffers as schematic, from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean clone of
-commit c2a69bd. An earlier CI run on ede86cc, with the same circuit, gave the same circuit
-figures and missed model_agreement at ff_cold with 1.03 %, which the model's characterisation
-then fixed (doc/failures.md). Each figure is the worst over every corner, control and sample of its row. The
-datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical and maximum values.
+commit 5b4a36f, with Lc at 0.33 nH. Each figure is the worst over every corner, control and
+sample of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
+and maximum values.
 
 | Figure | Worst value, where | Specification |
 |---|---|---|
-| Lowest frequency f_min | 1.955 GHz, ff_cold | below 2 GHz |
-| Highest frequency f_max | 2.129 GHz, ss_cold | above 2 GHz |
-| Tuning range, (f_max - f_min) / 2 GHz | 16.2 %, ss_cold | at least 10 % |
-| Tank amplitude, differential peak | 0.639 V at ss_hot, vcont 1.8 V (largest 0.803 V, ff_cold, vcont 0) | 0.5 to 1.1 V |
-| I/Q phase error without mismatch, five controls | 0.04 degree, ff_cold | at most 5 degrees |
-| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 1.10 degrees, ss_hot, vcont 1.2 V, sample 5 | at most 5 degrees |
-| Time to quadrature, either start, 7 controls | 110.4 ns, ff_cold, vcont 1.2 V, kicked start | at most 200 ns |
-| Supply power, buffers included | 17.74 mW, tt | at most 30 mW |
-| Largest device voltage (project row) | 1.80 V, ff_cold | at most 1.95 V |
-| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.65 %, ff_cold | at most 1 % |
-| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 470, ss_cold | at most 2.5 (unmet) |
-| Phase noise at 1 MHz, Leeson estimate (model, stretch) | -119.2 dBc/Hz, ss_hot | -110 dBc/Hz or better |
-| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.06 degree, ff_cold | at most 5 degrees |
+| Lowest frequency f_min | 1.943 GHz, ff_cold | below 2 GHz |
+| Highest frequency f_max | 2.143 GHz, ss_hot | above 2 GHz |
+| Tuning range, (f_max - f_min) / 2 GHz | 17.2 %, ss_cold | at least 10 % |
+| Tank amplitude, differential peak | 0.579 V at ss_hot, vcont 1.8 V (largest 0.841 V, ff_cold, vcont 0) | 0.5 to 1.1 V |
+| I/Q phase error without mismatch, five controls | 0.24 degree, ff_cold | at most 5 degrees |
+| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 2.33 degrees, ff_cold, vcont 1.35 V, sample 6 | at most 5 degrees |
+| Time to quadrature, either start, 7 controls | 94.2 ns, ss_hot, vcont 1.2 V, supply ramp (kicked start 71.4 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
+| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 99.9 ns, ss_hot, all six 5 % high, vcont 1.35 V, supply ramp | at most 200 ns |
+| Supply power, buffers included | 17.75 mW, tt | at most 30 mW |
+| Largest device voltage (project row) | 1.83 V, ff_cold | at most 1.95 V |
+| Supply pushing over five controls, tt (project row, stretch) | 345 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
+| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.68 %, ff_cold | at most 1 % |
+| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 455, ss_cold | at most 2.5 (unmet) |
+| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.7 dBc/Hz, tt, vcont 1.5 V | -110 dBc/Hz or better (unmet) |
+| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.05 degree, ff_cold | at most 5 degrees |
 
-At tt the span runs from 2.211 GHz (vcont 0) to 1.870 GHz (vcont 1.8 V), 17.0 % of 2 GHz centred
-on 2.04 GHz, 2 % high. The coupling network's odd-mode peak sits at 3.75 GHz at tt, 3.58 GHz at
+At tt the span runs from 2.232 GHz (vcont 0) to 1.862 GHz (vcont 1.8 V), 18.5 % of 2 GHz centred
+on 2.05 GHz, 2.4 % high. The coupling network's odd-mode peak sits at 3.75 GHz at tt, 3.58 GHz at
 ss_hot and 3.92 GHz at ff_cold (`make coupling-extracted`), twice the carrier near the bottom of
 the band (vcont 1.8 V), where the lock is strongest.
 
@@ -261,7 +262,10 @@ The tests of the measurement code:
 would, then builds the tables, compiles the model, draws and extracts the core (`make build`),
 runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`, and prints its wall time and the CPU time of its children. On a clean clone
-of commit c2a69bd with an empty HOME on an 8-core machine it took 2468 s of wall time and 190 CPU-minutes (11169 s user, 217 s system), part of it beside a model record running on the same machine. The phase row
-at seven controls (224 runs) and the startup row (28 runs) are most of it. From the CPU time, a
-2-core machine would need about 100 minutes (an estimate, not run). No release run was made
-for this change.
+of commit 5b4a36f with an empty HOME on an 8-core machine it took 2292 s of wall time (38.2
+minutes) and 270 CPU-minutes (15875 s user, 299 s system), over the 30 minutes aimed for (listed
+in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 1688 s and its faults 362 s.
+The phase row at seven controls (224 runs), the startup rows (28 and 24 runs) and the model bench
+(once for its rows and once for its fault, with the phase noise every 0.15 V) are most of it, and
+the pushing bench runs as one serial deck. From the CPU time, a 2-core machine would need about
+140 minutes (an estimate, not run). No release run was made for this change.

@@ -89,38 +89,48 @@ rows come from the Verilog-A model characterised on the drawn core at each corne
 | ff_cold | ff | 1.9 V | 0 C | low |
 
 Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean
-clone of commit c2a69bd, on the drawn core's extraction with schematic buffers.
+clone of commit 5b4a36f, on the drawn core's extraction with schematic buffers.
 "Records" come from the make targets named, on the same extraction.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, top of the band | vcont 0 | 2.129 (ss_hot) | 2.211 | 2.295 (ff_cold) | GHz | sign-off, tune |
-| Frequency, bottom of the band | vcont 1.8 V | 1.796 (ss_hot) | 1.870 | 1.955 (ff_cold) | GHz | sign-off, tune |
-| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 16.2 (ss_cold) | 17.0 | 17.0 (tt) | % | sign-off, tune |
-| Kvco max over min | vcont 0.3 to 1.5 V | 186 (ss_hot) | 312 | 470 (ss_cold) | | model, sign-off |
-| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.639 (ss_hot, 1.8 V) | 0.706 to 0.772 | 0.803 (ff_cold, 0) | V | sign-off, tune |
-| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.04 | 0.04 (ff_cold) | degree | sign-off, tune |
-| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | | 1.10 (ss_hot, 1.2 V) | degree | sign-off, phase |
-| I/Q phase error, 64 seeds at the weakest lock | ss_hot, vcont 0.9 V | | | 1.48 (sigma 0.31) | degree | `make mismatch64` |
-| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.21 (tt, 1.65 V) | 0.21 to 1.13 | 1.36 (ss_hot, 0.9 V) | deg/fF | `make lock` |
-| Time to quadrature, supply ramp | 7 controls | 72.6 (ff_cold, 0) | | 95.6 (ss_hot, 0) | ns | sign-off, startup |
-| Time to quadrature, from the even mode | 7 controls | 10.7 (ff_cold, 1.8 V) | | 110.4 (ff_cold, 1.2 V) | ns | sign-off, startup |
-| Supply power, buffers included | vcont 0 to 1.8 V | 16.67 (ss_hot) | 17.74 | 18.93 (ff_cold) | mW | sign-off, tune |
-| Largest voltage across a device | over the run | 1.65 (ss_hot) | 1.72 | 1.80 (ff_cold) | V | sign-off, tune |
-| Phase noise at 1 MHz offset (estimate) | vcont 0.9 V | -119.9 (ss_cold) | -119.6 | -119.2 (ss_hot) | dBc/Hz | model, sign-off |
-| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.18 (ss_hot) | 0.29 | 0.65 (ff_cold) | % | model, sign-off |
+| Frequency, top of the band | vcont 0 | 2.143 (ss_hot) | 2.232 | 2.326 (ff_cold) | GHz | sign-off, tune |
+| Frequency, bottom of the band | vcont 1.8 V | 1.793 (ss_hot) | 1.862 | 1.943 (ff_cold) | GHz | sign-off, tune |
+| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 17.2 (ss_cold) | 18.5 | 19.1 (ff_cold) | % | sign-off, tune |
+| Kvco, working range | see "Tuning and the model" | 222 (ss_hot) | 257 to 782 | 849 (ff_cold) | MHz/V | model, `make records` |
+| Kvco max over min | vcont 0.3 to 1.5 V | 210 (ss_hot) | 360 | 455 (ss_cold) | | model, sign-off |
+| Supply pushing | vcont 0 to 1.8 V, tt | 35 (0 V) | | 345 (1.5 V) | MHz/V | sign-off, pushing |
+| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.579 (ss_hot, 1.8 V) | 0.645 to 0.828 | 0.841 (ff_cold, 0) | V | sign-off, tune |
+| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.03 | 0.24 (ff_cold) | degree | sign-off, tune |
+| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.64 (1.5 V) | 2.33 (ff_cold, 1.35 V) | degree | sign-off, phase |
+| I/Q phase error, 64 seeds at the weakest lock | ff_cold, vcont 1.35 V | | | 2.76 (sigma 0.62) | degree | `make mismatch64` |
+| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.20 (ff_cold, 1.8 V) | 0.25 to 1.48 | 2.52 (ff_cold, 1.35 V) | deg/fF | `make lock` |
+| Time to quadrature, supply ramp | 7 controls | 76.9 (ff_cold, 0) | | 94.2 (ss_hot, 1.2 V) | ns | sign-off, startup |
+| Time to quadrature, from the even mode | 7 controls | 20.4 (ff_cold, 1.8 V) | | 71.4 (ff_cold, 1.35 V) | ns | sign-off, startup |
+| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 99.9 (ss_hot, 5 % high, 1.35 V) | ns | sign-off, startup |
+| Supply power, buffers included | vcont 0 to 1.8 V | 16.67 (ss_hot) | 17.75 | 18.94 (ff_cold) | mW | sign-off, tune |
+| Largest voltage across a device | over the run | 1.66 (ss_hot) | 1.75 | 1.83 (ff_cold) | V | sign-off, tune |
+| iref pin voltage | 100 uA, highest over the controls | 1.244 (ff_cold) | 1.331 | 1.419 (ss_hot) | V | sign-off, tune |
+| Current into vcont | vcont 1.8 V, operating point | | 0.00 | 13 (ss_hot) | nA | sign-off, tune |
+| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.4 (ss_hot) | -108.7 (1.5 V) | -108.7 (tt) | dBc/Hz | model, sign-off |
+| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.31 (ss_hot) | 0.64 | 0.68 (ff_cold) | % | model, sign-off |
 
 The specification's limits are met at every corner: f_min below and f_max above 2 GHz, a tuning
 range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, at most 5 degrees of phase error with
 mismatch, quadrature within 200 ns from either start, at most 30 mW at tt and a model within 1 %.
-The two stretch rows come from the model: the phase-noise estimate meets -110 dBc/Hz, and the
-Kvco ratio misses 2.5 by far, because the varactors tune mostly between 1.0 and 1.8 V.
+Both stretch rows from the model are missed. The Kvco ratio misses 2.5 by far, because the
+varactors tune mostly between 1.0 and 1.8 V, and the phase-noise estimate, now the worst over the
+band with the resistors' frequency noise, misses -110 dBc/Hz by up to 1.3 dB where Kvco peaks.
+The iref pin leaves the radio's reference source 0.28 V at ss_hot and ss_cold (vdd 1.7 V, pin at
+1.42 V). The current into vcont is the varactors' S/D leakage, which only matters when vcont sits
+above vdd (ss_hot). Averaged over the read window of a tune run it reads 31 to 49 nA at every
+corner, because the bank's charge is still settling then.
 
 ## Sequence and start-up
 
 Either sequence can come up. The tune bench reports it as `sequence` (+1 when I leads Q), and
 the phase error is the distance of the phase's magnitude from 90 degrees, whichever the
-sequence. The runs above came up in both: at tt, for example, I led Q at vcont 0 and lagged at
+sequence. The runs above came up in both: at every corner I lagged Q at vcont 0 and led it at
 the other four controls. We expect the radio to read the sequence once after power-up
 and swap I and Q in baseband when I lags.
 
@@ -175,11 +185,21 @@ Kvco max over min inside the working range is 2.94 to 3.04, above the 2.5 aimed 
 stretch row's window of 0.3 to 1.5 V takes in the flat top of the band, where the ratio is
 several hundred (listed in `signoff/pending`).
 
+The fitted parameters at tt, from the model bench of the sign-off run:
+
+| Parameter (tt) | Value |
+|---|---|
+| l, r_series | 3 nH, 3.77 ohm |
+| r_parallel | 5.78 kohm |
+| C(vcont) | 1.684 pF at vcont 0, 1.693 pF at 0.9 V, 2.421 pF at 1.8 V, with steps of 74 fF at 1.21 V and 744 fF at 1.56 V |
+| a, b | 2.51 mA/V^3, 3.81 mS |
+| k | 1.79 mA/V^3 |
+
 ## Supply pushing
 
 The gate taps of the bank are fixed fractions of vdd and the varactors' wells sit at vdd, so the
 frequency moves with the supply. The pushing bench runs each control at two supplies 20 mV apart
-(`signoff sim signoff/nouqad.toml pushing --corner tt`, drawn core):
+(sign-off run, drawn core):
 
 | vcont (V) | 0 | 0.9 | 1.2 | 1.5 | 1.8 |
 |---|---|---|---|---|---|
@@ -191,24 +211,15 @@ at 1 MHz with 345 MHz/V, the supply noise must stay under 4 nV/sqrt(Hz) at 1 MHz
 nV/sqrt(Hz) the supply alone gives -106 dBc/Hz at vcont 1.5 V. Nouqad should therefore sit on a
 quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`signoff/pending`).
 
-The fitted parameters at tt, from the model bench of the sign-off run:
-
-| Parameter (tt) | Value |
-|---|---|
-| l, r_series | 3 nH, 3.77 ohm |
-| r_parallel | 5.78 kohm |
-| C(vcont) | 1.718 pF at vcont 0, 1.729 pF at 0.9 V, 2.413 pF at 1.8 V |
-| a, b | 9.10 mA/V^3, 6.25 mS |
-| k | 0.42 mA/V^3 |
-
 ## Amplitude
 
 ![Tank amplitude](amplitude.png)
 
-The tank amplitude falls from about 0.74 to 0.80 V at the top of the band to 0.64 to 0.77 V at
+The tank amplitude falls from 0.80 to 0.84 V at the top of the band to 0.58 to 0.72 V at
 vcont 1.8 V, where the inductors' loss is largest against the tank's lower impedance (sign-off,
-tune). The model's cubic conductance reads the amplitude 0.1 to 3 % low up to vcont 1.2 V and
-4 to 9 % low at 1.5 and 1.8 V (`results/model_tuning.md`), which does not move its frequency.
+tune). The model's cubic conductance reads the amplitude within 3 % of the transistors up to
+vcont 1.5 V and 19 to 22 % low at 1.8 V (`results/model_tuning.md`), which does not move its
+frequency.
 
 ## Phase error and mismatch
 
@@ -216,16 +227,17 @@ tune). The model's cubic conductance reads the amplitude 0.1 to 3 % low up to vc
 
 The lock between the cores is measured as the shift of the I/Q phase per fF of capacitance added
 across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold on the drawn core). It is
-0.21 to 0.32 deg/fF over the bottom of the band (vcont 1.5 to 1.8 V), where twice the carrier sits
-at the coupling network's peak, and rises towards the top of the band, to 1.36 deg/fF at ss_hot,
-vcont 0.9 V. Without mismatch the phase error stays under 0.1 degree at every control.
+0.20 to 0.37 deg/fF at vcont 1.65 and 1.8 V, where twice the carrier sits at the coupling
+network's peak, and rises towards the top of the band, to 2.52 deg/fF at ff_cold, vcont 1.35 V.
+Without mismatch the phase error stays under 0.25 degree at every control (sign-off, tune).
 
 The kit's mismatch spreads the phase error most where the lock is weakest, so the spreads are
-taken there. Over 30 seeds at each corner's weakest control (`make spread`) the worst reads
-1.01 degrees (ss_hot, vcont 0.9 V), and over 64 seeds at ss_hot, vcont 0.9 V (`make mismatch64`)
-the sigma is 0.31 degree and the worst seed 1.48 degrees. The plot's left half is the phase row
-of the sign-off run, 8 fixed samples at seven controls and four corners, and its right half the
-64 seeds.
+taken there. Over 30 seeds at each corner's weakest control (`make spread`) the worst reads 1.72
+degrees at tt (vcont 1.35 V), 1.19 at ss_hot (1.2 V) and 2.76 at ff_cold (1.35 V), and over 64
+seeds at ff_cold, vcont 1.35 V (`make mismatch64`) the sigma is 0.62 degree and the worst seed
+2.76 degrees. That is within the specification's 5 degrees but over the 2.5 degrees that the
+design's phase budget gives mismatch. The plot's left half is the phase row of the sign-off run,
+8 fixed samples at seven controls and four corners, and its right half the 64 seeds.
 
 ## Phase noise (estimate)
 

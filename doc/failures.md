@@ -458,10 +458,12 @@ bank-study`, `results/bank_study.md`). Each candidate ran the tune bench one con
 every 0.15 V from vcont 0 to 1.8 V, and the pushing bench at tt. Kvco is taken between
 neighbouring controls, and its ratio over the working range, where the frequency lies inside its
 span less the first and last tenth. The schematic tunes faster than the drawn core: the bank as
-built peaks at 810 MHz/V at tt and 966 MHz/V at ff_cold, against about 580 MHz/V in the model
-record, and its pushing at tt is 41, 61, 176, 405 and 143 MHz/V at vcont 0, 0.9, 1.2, 1.5 and
-1.8 V. Its ratio over the working range is already within 2.5 (1.61 to 2.21), so the peak and
-the pushing are what the candidates have to improve.
+built peaks at 810 MHz/V at tt and 966 MHz/V at ff_cold, against 652 to 849 MHz/V in the model
+record of the drawn core, and its pushing at tt is 41, 61, 176, 405 and 143 MHz/V at vcont 0,
+0.9, 1.2, 1.5 and 1.8 V. Its ratio over the working range is within 2.5 on the schematic in
+0.15 V steps (1.61 to 2.21), while the drawn core's model record in 20 mV steps gives 2.94 to
+3.04 by the same definition, so the peak, the ratio and the pushing are what the candidates have
+to improve.
 
 1. Four equal groups of 150 um at 0.44, 0.54, 0.64 and 0.74 V (tt) raised the peak at tt to 839
    MHz/V with ladder taps and 833 MHz/V with taps from iref. With 0.4 V of swing, the
