@@ -16,7 +16,7 @@ vbuf vdd vdd_buffer 0
 iref vdd iref 100u
 vz z 0 1.0
 vlo lo 0 0.6
-xbias z iref nbias cbias vb_low vb_high vdd 0 tail
+xbias z iref 0 nbias cbias vb_low vb_high vdd 0 tail
 
 * Tank stand-in: sine at the supply level behind the tank resistance
 vsp src_p vdd sin(0 {amp} {freq} 0 0 0)

@@ -7,7 +7,7 @@ xsupply vdd supply level={vdd}
 xreference vdd iref reference_current
 vcontrol control_source 0 0.9
 xfilter control_source vcont control_filter
-xdut i_p i_n q_p q_n x y z vcont iref nbias cbias vdd 0 nouqad_core
+xdut i_p i_n q_p q_n x y z vcont iref 0 nbias cbias vdd 0 nouqad_core
 
 * tank and coupling inductors
 xlt_ip vdd i_p inductor l=1.5n f=2g

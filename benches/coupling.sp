@@ -11,7 +11,7 @@ xsupply vdd supply level={vdd}
 xreference vdd iref reference_current
 vcontrol control_source 0 {vcont}
 xfilter control_source vcont control_filter
-xcore i_p i_n q_p q_n x y z vcont iref nbias cbias vdd 0 nouqad_core
+xcore i_p i_n q_p q_n x y z vcont iref 0 nbias cbias vdd 0 nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 

@@ -6,10 +6,16 @@ vsupply vdd_source 0 {level}
 rsupply vdd_source vdd 0.05
 .ends supply
 
-* reference current, 100 uA from a source with 1 Mohm output resistance
-.subckt reference_current vdd iref
-ireference vdd iref 100u
-rreference vdd iref 1meg
+* reference current from the radio's bias block, a kit pfet mirror from vdd
+* The mirror's own 100 uA reference stays on in power-down, so its output collapses when the iref
+* pin opens. Its diode side runs from a copy of vdd, so that only the output branch is drawn from
+* vdd. With ramp=1 the reference rises with the supply ramp of the startup bench (2 to 12 ns).
+* vdsat about 0.12 V at ss_cold, under the 0.26 V left above the iref pin there
+.subckt reference_current vdd iref reference=100u ramp=0
+ebias bias_supply 0 vdd 0 1
+ireference bias_gate 0 pwl(0 {reference*(1-ramp)} 2n {reference*(1-ramp)} 12n {reference})
+XMD bias_gate bias_gate bias_supply bias_supply sky130_fd_pr__pfet_01v8 L=1 W=300 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
+XMO iref bias_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=300 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
 .ends reference_current
 
 * loop filter of the radio's synthesiser between the control source and vcont

@@ -21,7 +21,7 @@ vdrive_qp q_p tank_dc dc 0 sin(0 0.35 2g 0 0 -90)
 vdrive_qn q_n tank_dc dc 0 sin(0 -0.35 2g 0 0 -90)
 
 * the core with what hangs on its tanks in the oscillator
-xcore i_p i_n q_p q_n x y z vcont iref nbias cbias vdd 0 nouqad_core
+xcore i_p i_n q_p q_n x y z vcont iref 0 nbias cbias vdd 0 nouqad_core
 xcoupling x y z coupling_inductors
 xbuf_i i_p i_n out_ip out_in nbias cbias vdd 0 nouqad_buffer
 xbuf_q q_p q_n out_qp out_qn nbias cbias vdd 0 nouqad_buffer

@@ -16,7 +16,7 @@ vcontrol control_source 0 dc @CONTROL@ ac 1
 rfilter control_source vcont 1k noisy=0
 cfilter vcont 0 20p
 
-xcore i_p i_n q_p q_n x y z vcont iref nbias cbias vdd 0 nouqad_core
+xcore i_p i_n q_p q_n x y z vcont iref 0 nbias cbias vdd 0 nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 

@@ -8,18 +8,19 @@ Nouqad startup bench: time to quadrature from a supply ramp and from a kicked ev
 * supply and reference
 * The ramp run raises them and the control from zero, starting at 2 ns, the supply through its own
 * resistance.
-.param ramp=1 reference=100u
+.param ramp=1
 vsupply vdd_source 0 pwl(0 {vdd*(1-ramp)} 2n {vdd*(1-ramp)} 12n {vdd})
 rsupply vdd_source vdd 0.05
-ireference vdd iref pwl(0 {reference*(1-ramp)} 2n {reference*(1-ramp)} 12n {reference})
-rreference vdd iref 1meg
+xreference vdd iref reference_current ramp={ramp}
 
 vcontrol control_source 0 pwl(0 {vcont*(1-ramp)} 2n {vcont*(1-ramp)} 12n {vcont})
 xfilter control_source vcont control_filter
 * inductors off their values: all six together, as on one die, and each kind on its own for studies
 .param inductor_scale=1 tank_scale=1 coupling_scale=1
-xdut out_ip out_in out_qp out_qn vcont iref vdd 0 nouqad tank_scale={inductor_scale*tank_scale}
-+ coupling_scale={inductor_scale*coupling_scale}
+* the two halves of nouqad, placed here so that the device voltages can be probed in the core
+xcore i_p i_n q_p q_n x y z vcont iref 0 nbias cbias vdd 0 nouqad_core
+xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
++ tank_scale={inductor_scale*tank_scale} coupling_scale={inductor_scale*coupling_scale}
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 
 * noise, shared until t_kick
@@ -33,10 +34,10 @@ vown_in own_in 0 dc 0 trrandom(2 20p 0 1 0)
 vown_qp own_qp 0 dc 0 trrandom(2 20p 0 1 0)
 vown_qn own_qn 0 dc 0 trrandom(2 20p 0 1 0)
 vshare share 0 pwl(0 {1-ramp} {kick} {1-ramp} {kick+20p} 0)
-bnoise_ip xdut.i_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) * v(own_ip))
-bnoise_in xdut.i_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_in))
-bnoise_qp xdut.q_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) * v(own_qp))
-bnoise_qn xdut.q_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_qn))
+bnoise_ip i_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) * v(own_ip))
+bnoise_in i_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_in))
+bnoise_qp q_p 0 i = {amplitude} * (v(share) * v(shared_p) + (1 - v(share)) * v(own_qp))
+bnoise_qn q_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) * v(own_qn))
 
 * even-mode hold, released at t_kick
 * Shared noise alone does not hold the even mode, because on the drawn core the odd mode grows
@@ -46,8 +47,8 @@ bnoise_qn xdut.q_n 0 i = {amplitude} * (v(share) * v(shared_n) + (1 - v(share)) 
 * the kick, so nothing is switched and the tanks are free from t_kick on.
 .param tie=10m fade=5n
 vhold hold 0 pwl(0 {1-ramp} {kick-fade} {1-ramp} {kick} 0)
-btie_p xdut.i_p xdut.q_p i = {tie} * v(hold) * (v(xdut.i_p) - v(xdut.q_p))
-btie_n xdut.i_n xdut.q_n i = {tie} * v(hold) * (v(xdut.i_n) - v(xdut.q_n))
+btie_p i_p q_p i = {tie} * v(hold) * (v(i_p) - v(q_p))
+btie_n i_n q_n i = {tie} * v(hold) * (v(i_n) - v(q_n))
 
 .control
 set num_threads=1
@@ -74,11 +75,18 @@ foreach start ramp kick
   let out_in = v(out_in)
   let out_qp = v(out_qp)
   let out_qn = v(out_qn)
-  let i_p = v(xdut.i_p)
-  let i_n = v(xdut.i_n)
-  let q_p = v(xdut.q_p)
-  let q_n = v(xdut.q_n)
-  wrdata startup_$start out_ip out_in out_qp out_qn i_p i_n q_p q_n
+  let i_p = v(i_p)
+  let i_n = v(i_n)
+  let q_p = v(q_p)
+  let q_n = v(q_n)
+  let vdev_pair_gs = v(i_n) - v(xcore.source_i)
+  let vdev_pair_gd = v(i_n) - v(i_p)
+  let vdev_pair_ds = v(i_p) - v(xcore.source_i)
+  let vdev_varactor_low_gc = v(xcore.xcore_i.xbank_p.gl) - v(vcont)
+  let vdev_varactor_low_gw = v(xcore.xcore_i.xbank_p.gl) - v(vdd)
+  let vdev_varactor_high_gc = v(xcore.xcore_i.xbank_p.gh) - v(vcont)
+  let vdev_varactor_high_gw = v(xcore.xcore_i.xbank_p.gh) - v(vdd)
+  wrdata startup_$start out_ip out_in out_qp out_qn i_p i_n q_p q_n vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
   destroy all
 end
 .endc

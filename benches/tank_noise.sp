@@ -7,7 +7,7 @@ xsupply vdd supply level={vdd}
 xreference vdd iref reference_current
 vcontrol control_source 0 0.9
 xfilter control_source vcont control_filter
-xcore i_p i_n q_p q_n x y z vcont iref nbias cbias vdd 0 nouqad_core
+xcore i_p i_n q_p q_n x y z vcont iref 0 nbias cbias vdd 0 nouqad_core
 xlt_ip vdd i_p inductor l=1.5n f=2g
 xlt_in vdd i_n inductor l=1.5n f=2g
 xlt_qp vdd q_p inductor l=1.5n f=2g

@@ -12,7 +12,7 @@ xfilter control_source vcont control_filter
 * ammeter at the control pin, ahead of the core and after the filter capacitor
 vsense vcont vcont_pin 0
 * the two halves of nouqad, placed here so that the device voltages can be probed in the core
-xcore i_p i_n q_p q_n x y z vcont_pin iref nbias cbias vdd 0 nouqad_core
+xcore i_p i_n q_p q_n x y z vcont_pin iref 0 nbias cbias vdd 0 nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 xnoise i_p i_n q_p q_n 0 tank_noise

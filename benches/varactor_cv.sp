@@ -14,7 +14,7 @@ vwell vdd 0 {vdd}
 * The tail is placed whole, so the taps follow the netlist and the corner's resistors. Its
 * output z sits at vdd, and iref comes through the bench reference.
 xreference vdd iref reference_current
-xtail vdd iref nbias cbias vb_low vb_high vdd 0 tail
+xtail vdd iref 0 nbias cbias vb_low vb_high vdd 0 tail
 xside tank vcont vb_low vb_high vdd 0 varactor_side
 
 .control

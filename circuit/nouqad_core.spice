@@ -1,7 +1,7 @@
 * Two LC cores, superharmonic coupling capacitor and tail
 .include lc_core.spice
 .include tail.spice
-.subckt nouqad_core i_p i_n q_p q_n x y z vcont iref nbias cbias vdd vss
+.subckt nouqad_core i_p i_n q_p q_n x y z vcont iref pd nbias cbias vdd vss
 
 * I and Q cores
 * Gate levels of 0.45 and 0.65 V keep the bank's first edge off the swing peaks at mid control,
@@ -55,5 +55,5 @@ xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * tail mirror and bias
-xtail z iref nbias cbias vb_low vb_high vdd vss tail
+xtail z iref pd nbias cbias vb_low vb_high vdd vss tail
 .ends nouqad_core

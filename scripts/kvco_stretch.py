@@ -153,7 +153,7 @@ def cv_deck(turned):
     else:
         side = (".include circuit/lc_core.spice\n.include circuit/tail.spice\n"
                 "xreference vdd iref reference_current\n"
-                "xtail vdd iref nbias cbias vb_low vb_high vdd 0 tail\n"
+                "xtail vdd iref 0 nbias cbias vb_low vb_high vdd 0 tail\n"
                 "xside tank vcont vb_low vb_high vdd 0 varactor_side\n")
         probes = ("let gate_channel = vecmax(abs(v(xside.gl) - v(vcont)))\n"
                   "let gate_well = vecmax(abs(v(xside.gl) - v(vdd)))\n"
@@ -217,8 +217,8 @@ def tune_deck(shifter, control, circuit):
     text = text.replace("xfilter control_source vcont control_filter",
                         "xfilter control_source vcont control_filter\n"
                         "xshift vcont shifted vdd 0 control_shift\n" + SHIFTERS[shifter])
-    text = text.replace("x y z vcont iref nbias cbias vdd 0 nouqad_core",
-                        "x y z shifted iref nbias cbias vdd 0 nouqad_core")
+    text = text.replace("x y z vcont iref 0 nbias cbias vdd 0 nouqad_core",
+                        "x y z shifted iref 0 nbias cbias vdd 0 nouqad_core")
     text = re.sub(r"- v\(vcont\)", "- v(shifted)", text)
     text = re.sub(r"foreach level [0-9. ]+\n", f"foreach level {control:g}\n", text)
     text = text.replace("let psupply", "let shifted = v(shifted)\n  let psupply")
