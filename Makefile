@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 RECORD_CORNERS ?= 4
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch bank-study clean
+.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch bank-study modes clean
 
 all: build
 
@@ -78,6 +78,7 @@ crossings-extracted: results/crossings_extracted.md
 coupling-extracted: results/coupling_extracted.md
 kvco-stretch: results/kvco_stretch.md
 bank-study: results/bank_study.md
+modes: results/mode_changes.md
 
 results/coupling.md: benches/coupling.sp benches/phase.sp scripts/coupling.py circuit/*.spice
 	$(PYTHON) scripts/coupling.py --jobs $(JOBS) --out $@
@@ -151,3 +152,8 @@ results/bank_study.md: scripts/bank_study.py benches/tune.sp benches/pushing.sp 
 
 clean:
 	rm -rf build
+
+# pd stepped with the supply up: a stop in quadrature, two wakes 500 ns apart, and a wake at each
+# corner's slowest start control, on the drawn core, about 25 CPU-minutes
+results/mode_changes.md: scripts/mode_changes.py benches/modes.sp benches/wake.sp benches/harness.spice circuit/*.spice | extracted
+	$(PYTHON) scripts/mode_changes.py --core build/merged/nouqad_core.spice --jobs 4 --out $@

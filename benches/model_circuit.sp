@@ -4,12 +4,13 @@ Nouqad model bench: the whole transistor circuit at the controls that the model 
 .include @ROOT@/circuit/nouqad.spice
 .include @ROOT@/benches/mixer_load.spice
 .include @ROOT@/benches/harness.spice
+.include @ROOT@/benches/nouqad_inputs.spice
 
 xsupply vdd supply level={vdd}
 xreference vdd iref reference_current
 vcontrol control_source 0 0
 xfilter control_source vcont control_filter
-xdut out_ip out_in out_qp out_qn vcont iref 0 vdd 0 nouqad
+xdut out_ip out_in out_qp out_qn vcont iref 0 vdd 0 nouqad_inputs
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 xnoise xdut.i_p xdut.i_n xdut.q_p xdut.q_n 0 tank_noise
 

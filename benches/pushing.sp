@@ -4,6 +4,7 @@ Nouqad pushing bench: frequency at two supplies 20 mV apart, control 0, 0.9, 1.2
 .include circuit/nouqad_buffer.spice
 .include benches/mixer_load.spice
 .include benches/harness.spice
+.include benches/nouqad_inputs.spice
 
 * supply step
 * vstep sits in series with the bench supply, so the two runs of a control lie 10 mV either
@@ -13,7 +14,7 @@ vstep vdd supply_nominal 0
 xreference vdd iref reference_current
 vcontrol control_source 0 0
 xfilter control_source vcont control_filter
-xdut out_ip out_in out_qp out_qn vcont iref 0 vdd 0 nouqad
+xdut out_ip out_in out_qp out_qn vcont iref 0 vdd 0 nouqad_inputs
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 xnoise xdut.i_p xdut.i_n xdut.q_p xdut.q_n 0 tank_noise
 

@@ -21,6 +21,9 @@ xfilter control_source vcont control_filter
 xcore i_p i_n q_p q_n x y z vcont iref 0 nbias cbias vdd 0 nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
 + tank_scale={inductor_scale*tank_scale} coupling_scale={inductor_scale*coupling_scale}
+* the sequence detector's input stages, the buffers' real load, without the rest of the detector
+xinput_i out_ip out_in detect_ip detect_in nbias cbias vdd 0 seq_input
+xinput_q out_qp out_qn detect_qp detect_qn nbias cbias vdd 0 seq_input
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 
 * noise, shared until t_kick

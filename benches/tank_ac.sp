@@ -9,7 +9,8 @@ xsupply vdd supply level={vdd}
 xreference vdd iref reference_current
 vcontrol control_source 0 0
 xfilter control_source vcont control_filter
-xdut out_ip out_in out_qp out_qn vcont iref 0 vdd 0 nouqad
+xdut out_ip out_in out_qp out_qn seq vcont iref 0 vdd 0 nouqad
+cseq seq 0 30f
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 itest xdut.i_n xdut.i_p dc 0 ac 1
 

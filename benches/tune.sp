@@ -14,6 +14,9 @@ vsense vcont vcont_pin 0
 * the two halves of nouqad, placed here so that the device voltages can be probed in the core
 xcore i_p i_n q_p q_n x y z vcont_pin iref 0 nbias cbias vdd 0 nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
+xdetect out_ip out_in out_qp out_qn seq 0 nbias cbias vdd 0 seq_detect
+* a CMOS gate and its wire on seq
+cseq seq 0 30f
 xloads out_ip out_in out_qp out_qn 0 mixer_loads
 xnoise i_p i_n q_p q_n 0 tank_noise
 
@@ -46,7 +49,9 @@ foreach level 0 0.45 0.9 1.35 1.8
   let control = v(vcont)
   let control_current = i(vsense)
   let iref_pin = v(iref)
-  wrdata tune_v$level out_ip out_in out_qp out_qn i_p i_n q_p q_n psupply control control_current iref_pin vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
+  let seq = v(seq)
+  let supply = v(vdd)
+  wrdata tune_v$level out_ip out_in out_qp out_qn i_p i_n q_p q_n psupply control control_current iref_pin seq supply vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
   destroy all
 end
 rusage time

@@ -1,10 +1,12 @@
 * Nouqad top level
 .include inductor.spice
 .include wires.spice
-.subckt nouqad out_ip out_in out_qp out_qn vcont iref pd vdd vss tank_scale=1 coupling_scale=1
+.include seq_detect.spice
+.subckt nouqad out_ip out_in out_qp out_qn seq vcont iref pd vdd vss tank_scale=1 coupling_scale=1
 xcore i_p i_n q_p q_n x y z vcont iref pd nbias cbias vdd vss nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd vss nouqad_around
 + tank_scale={tank_scale} coupling_scale={coupling_scale}
+xdetect out_ip out_in out_qp out_qn seq pd nbias cbias vdd vss seq_detect
 .ends nouqad
 
 * Everything around the drawn core

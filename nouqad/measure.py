@@ -23,6 +23,9 @@ STOP_TOLERANCE = 1e-6
 SUPPLY_STEP_V = (0.009, 0.051)
 MAX_CONTROL_STEP_V = 1e-3
 MAX_PUSHING_SPREAD = 5.0
+SEQ_MARGIN = 0.1
+MAX_STANDBY_DRIFT = 0.05
+MAX_STANDBY_SWING_V = 0.01
 
 OUTPUTS = ("out_ip", "out_in", "out_qp", "out_qn")
 TANKS = ("i_p", "i_n", "q_p", "q_n")
@@ -314,6 +317,104 @@ def kick_phase(waves, kick, label):
     return phases.mean()
 
 
+# Sequence output and power-down
+
+def device_peak(waves, start=0.0):
+    """Largest device voltage of the vdev_ columns from start to the end of the run."""
+    devices = [name for name in waves if name.startswith("vdev_")]
+    if not devices:
+        raise MeasureError("no vdev_ columns")
+    keep = waves["time"] >= start
+    return max(np.abs(waves[name][keep]).max() for name in devices)
+
+
+def seq_reading(waves, stop, release, label):
+    """Final bit on seq, and the time from which seq stays within its margin of that rail."""
+    if "seq" not in waves or "supply" not in waves:
+        raise MeasureError(f"{label}: reading seq needs the seq and supply columns")
+    final = select(waves, stop - WINDOW, stop, label)
+    supply = time_mean(final["time"], final["supply"])
+    margin = SEQ_MARGIN * supply
+    if (final["seq"] >= supply - margin).all():
+        bit, rail = 1, supply
+    elif (final["seq"] <= margin).all():
+        bit, rail = 0, 0.0
+    else:
+        raise MeasureError(f"{label}: seq is not settled at either rail in the final window "
+                           f"({final['seq'].min():.3f} to {final['seq'].max():.3f} V)")
+    time = waves["time"]
+    outside = np.flatnonzero((time >= release) & (np.abs(waves["seq"] - rail) > margin))
+    settled = time[outside[-1] + 1] if len(outside) else release
+    return bit, settled
+
+
+def bench_sequence(directory, lead_name, lag_name, stop, release):
+    """seq against the sequence measured from the outputs, for one run brought up in each
+    sequence, and the time from entering the 5 deg band to seq settling."""
+    figures = {}
+    disagreements = 0
+    delays = []
+    for name, intended, tag in ((lead_name, 1, "lead"), (lag_name, -1, "lag")):
+        label = str(Path(directory) / name)
+        waves = load_run(directory, name, stop, OUTPUTS + TANKS + ("seq", "supply"))
+        result = analyze(waves, stop, label)
+        if result["sequence"] != intended:
+            raise MeasureError(f"{label}: came up with I {'leading' if intended < 0 else 'lagging'} "
+                               f"Q, so this run does not test the intended sequence")
+        band = release + time_to_quadrature(waves, release, stop, label)
+        bit, settled = seq_reading(waves, stop, release, label)
+        disagreements += int(bit != (result["sequence"] > 0))
+        delays.append(max(0.0, settled - band))
+        figures[f"seq_{tag}"] = bit
+        figures[f"t_band_{tag}_ns"] = (band - release) * 1e9
+        figures[f"t_seq_{tag}_ns"] = (settled - release) * 1e9
+    return {"disagreements": disagreements, "seq_time_ns": max(delays) * 1e9, **figures}
+
+
+def bench_wake(directory, name, stop, release):
+    """Time to quadrature after pd falls, seq afterwards, and the device voltages of the run."""
+    label = str(Path(directory) / name)
+    waves = load_run(directory, name, stop, OUTPUTS + TANKS + ("seq", "supply"))
+    result = analyze(waves, stop, label)
+    wake = time_to_quadrature(waves, release, stop, label)
+    bit, settled = seq_reading(waves, stop, release, label)
+    return {
+        "t_wake_ns": wake * 1e9,
+        "disagreements": int(bit != (result["sequence"] > 0)),
+        "seq": bit,
+        "sequence": result["sequence"],
+        "seq_time_ns": max(0.0, settled - release - wake) * 1e9,
+        "vdev_max_v": device_peak(waves),
+    }
+
+
+def bench_standby(directory, name, stop, window):
+    """Supply current with pd high, averaged over the last window of the run."""
+    label = str(Path(directory) / name)
+    waves = load_run(directory, name, stop, TANKS + ("seq", "supply", "supply_current", "iref_pin"))
+    part = select(waves, stop - window, stop, label)
+    time = part["time"]
+    middle = stop - window / 2
+    halves = [time_mean(time[keep], part["supply_current"][keep])
+              for keep in (time <= middle, time >= middle)]
+    current = time_mean(time, part["supply_current"])
+    if abs(halves[1] - halves[0]) > MAX_STANDBY_DRIFT * abs(current):
+        raise MeasureError(f"{label}: standby current moves from {1e6 * halves[0]:.4f} to "
+                           f"{1e6 * halves[1]:.4f} uA across the window (not settled)")
+    swing = max(amplitude(differential(part, "i_p", "i_n")), amplitude(differential(part, "q_p", "q_n")))
+    if swing > MAX_STANDBY_SWING_V:
+        raise MeasureError(f"{label}: tanks swing {1e3 * swing:.1f} mV in power-down")
+    supply = time_mean(time, part["supply"])
+    if part["seq"].max() > SEQ_MARGIN * supply:
+        raise MeasureError(f"{label}: seq reaches {part['seq'].max():.3f} V in power-down")
+    return {
+        "standby_ua": current * 1e6,
+        "iref_pin_v": time_mean(time, part["iref_pin"]),
+        "tank_swing_mv": swing * 1e3,
+        "seq_v": part["seq"].max(),
+    }
+
+
 # Benches
 
 def farthest_from_center(values):
@@ -332,6 +433,11 @@ def bench_tune(directory, names, stop):
             raise MeasureError(f"{Path(directory) / name}: saved from {waves['time'][0]:.6g} s, "
                                "not from the operating point")
         result["control_current_op"] = waves["control_current"][0]
+        if "seq" in waves:
+            try:
+                result["seq"], _ = seq_reading(waves, stop, 0.0, str(Path(directory) / name))
+            except MeasureError:
+                result["seq"] = None
         results.append(result)
 
     with_devices = ["vdev_max_v" in result for result in results]
@@ -350,6 +456,11 @@ def bench_tune(directory, names, stop):
     }
     for index, result in enumerate(results):
         figures[f"sequence_{index}"] = result["sequence"]
+    # seq, where the tune runs carry the sequence detector: a run whose seq has not settled at a
+    # rail counts as a disagreement
+    if "seq" in results[0]:
+        figures["seq_disagreements"] = sum(result["seq"] != (result["sequence"] > 0)
+                                           for result in results)
     if all(with_devices):
         figures["vdev_max_v"] = max(result["vdev_max_v"] for result in results)
     for key in ("freq_ghz", "amplitude_i", "amplitude_q", "phase_deg"):
@@ -468,12 +579,20 @@ def bench_startup(directory, ramp_name, kick_name, stop, ramp_start, kick, ramp_
     if abs(phase) > MAX_KICK_DEG:
         raise MeasureError(f"{kick_label}: phase before the kick is {phase:+.3f} deg, "
                            f"beyond +/- {MAX_KICK_DEG} deg (even mode not in phase)")
-    return {
+    figures = {
         "t_quad_ramp_ns": t_ramp * 1e9,
         "t_quad_kick_ns": t_kick * 1e9,
         "t_quad_ns": max(t_ramp, t_kick) * 1e9,
         "kick_phase_deg": phase,
     }
+
+    # device voltages over the whole of both runs
+    probed = [any(name.startswith("vdev_") for name in waves) for waves in (ramp, kicked)]
+    if any(probed) and not all(probed):
+        raise MeasureError("vdev_ columns are present in one startup run only")
+    if all(probed):
+        figures["vdev_max_v"] = max(device_peak(ramp), device_peak(kicked))
+    return figures
 
 
 # Command line
@@ -504,6 +623,18 @@ def parse_args(argv):
                          help="stop time of RAMP_FILE, if it differs from --stop (s)")
     startup.add_argument("ramp_file")
     startup.add_argument("kick_file")
+    sequence = benches.add_parser("sequence", parents=[common], help="seq against the sequence")
+    sequence.add_argument("--release", type=float, required=True,
+                          help="time at which the sequence is set (s)")
+    sequence.add_argument("lead_file", help="run brought up with I leading Q")
+    sequence.add_argument("lag_file", help="run brought up with I lagging Q")
+    wake = benches.add_parser("wake", parents=[common], help="time to quadrature after pd falls")
+    wake.add_argument("--release", type=float, required=True, help="time at which pd falls (s)")
+    wake.add_argument("file")
+    standby = benches.add_parser("standby", parents=[common], help="supply current with pd high")
+    standby.add_argument("--window", type=float, required=True,
+                         help="span at the end of the run that the current is averaged over (s)")
+    standby.add_argument("file")
     return parser.parse_args(argv)
 
 
@@ -519,7 +650,7 @@ def main(argv=None):
         directory = args.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        if args.bench != "pushing" and args.stop <= WINDOW:
+        if args.bench not in ("pushing", "standby") and args.stop <= WINDOW:
             raise MeasureError(f"stop time {args.stop:.6g} s is shorter than the read window")
         if args.bench == "startup" and args.ramp_stop is not None and args.ramp_stop <= WINDOW:
             raise MeasureError(f"ramp stop time {args.ramp_stop:.6g} s is shorter than the read window")
@@ -533,9 +664,18 @@ def main(argv=None):
             if args.periods < 2:
                 raise MeasureError("a read span needs two periods or more")
             figures = bench_pushing(directory, args.files, args.stop, args.periods)
-        else:
+        elif args.bench == "startup":
             figures = bench_startup(directory, args.ramp_file, args.kick_file,
                                     args.stop, args.ramp_start, args.kick, args.ramp_stop)
+        elif args.bench == "sequence":
+            figures = bench_sequence(directory, args.lead_file, args.lag_file, args.stop,
+                                     args.release)
+        elif args.bench == "wake":
+            figures = bench_wake(directory, args.file, args.stop, args.release)
+        else:
+            if not 0 < args.window < args.stop:
+                raise MeasureError(f"window {args.window:.6g} s does not fit in the run")
+            figures = bench_standby(directory, args.file, args.stop, args.window)
     except MeasureError as error:
         print(f"measure {args.bench}: FAIL: {error}", file=sys.stderr)
         return 2

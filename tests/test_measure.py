@@ -736,3 +736,223 @@ def test_periodic_mean_ignores_a_part_period():
     signal = 0.1 + 0.8 * np.sin(2 * np.pi * 2.23e9 * time + 0.3)
     assert abs(measure.time_mean(time, signal) - 0.1) > 3e-3
     assert measure.periodic_mean(time, signal) == pytest.approx(0.1, abs=2e-4)
+
+
+# Startup device voltages
+
+def test_startup_device_peak_over_whole_run(tmp_path):
+    # the peak sits in the ramp, long before the read window
+    ramp = ramp_run(settling(40.0, 5e-9, RAMP_START))
+    ramp["vdev_gate"] = np.where(np.abs(ramp["time"] - 20e-9) < 1e-9, 1.97, 1.2)
+    kicked = kick_run(5e-9)
+    kicked["vdev_gate"] = np.full_like(kicked["time"], -1.5)
+    write_run(tmp_path, "ramp", ramp)
+    write_run(tmp_path, "kick", kicked)
+    figures = measure.bench_startup(tmp_path, "ramp", "kick", STARTUP_STOP, RAMP_START, KICK)
+    assert figures["vdev_max_v"] == pytest.approx(1.97)
+    figures = measure.bench_startup(tmp_path, "kick", "kick", STARTUP_STOP, KICK, KICK)
+    assert figures["vdev_max_v"] == pytest.approx(1.5)
+
+
+def test_startup_device_columns_in_one_run_only(tmp_path):
+    ramp = ramp_run(settling(40.0, 5e-9, RAMP_START))
+    ramp["vdev_gate"] = np.full_like(ramp["time"], 1.2)
+    write_run(tmp_path, "ramp", ramp)
+    write_run(tmp_path, "kick", kick_run(5e-9))
+    with pytest.raises(MeasureError, match="one startup run only"):
+        measure.bench_startup(tmp_path, "ramp", "kick", STARTUP_STOP, RAMP_START, KICK)
+
+
+# Sequence output
+
+RELEASE = 5e-9
+SEQ_STOP = 200e-9
+
+
+def seq_edge(rise_ns, high=1.8, low=0.0):
+    """seq from low to high over 100 ps at rise_ns after the release; None keeps it low."""
+    if rise_ns is None:
+        return lambda time: np.full_like(time, low)
+    return lambda time: low + (high - low) * np.clip((time - RELEASE - rise_ns * 1e-9) / 100e-12, 0, 1)
+
+
+def sequence_run(sign=1, tau=5e-9, seq=None, seed=4, supply=1.8):
+    """I leading Q (sign 1) or lagging, settling into quadrature from 40 deg off at the release."""
+    run = make_run(stop=SEQ_STOP, phase=lambda time: sign * settling(40.0, tau, RELEASE)(time),
+                   begin=0.0, seed=seed, supply=supply)
+    run["seq"] = (seq or seq_edge(None))(run["time"])
+    return run
+
+
+@pytest.fixture(scope="module")
+def sequence_pool(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sequence")
+    runs = {
+        "lead_60": sequence_run(1, seq=seq_edge(60.0)),
+        "lead_30": sequence_run(1, seq=seq_edge(30.0)),
+        "lead_early": sequence_run(1, seq=seq_edge(2.0)),
+        "lead_low": sequence_run(1),
+        "lag_low": sequence_run(-1),
+        "lag_high": sequence_run(-1, seq=seq_edge(20.0)),
+        # seq high at first, then low from 40 ns: the lag run settles only at 40 ns
+        "lag_late": sequence_run(-1, seq=lambda time: 1.8 * ((time > RELEASE) & (time < RELEASE + 40e-9))),
+        "lead_toggling": sequence_run(1, seq=lambda time: 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 50e6 * time))),
+        "lead_middle": sequence_run(1, seq=lambda time: np.full_like(time, 0.9)),
+    }
+    for seed, (name, run) in enumerate(runs.items()):
+        write_run(folder, name, run)
+    return folder
+
+
+def test_sequence_known_delay(sequence_pool):
+    figures = measure.bench_sequence(sequence_pool, "lead_60", "lag_low", SEQ_STOP, RELEASE)
+    band_ns = 5.0 * np.log(10.0)
+    assert figures["t_band_lead_ns"] == pytest.approx(band_ns, abs=0.6)
+    assert figures["seq_time_ns"] == pytest.approx(60.1 - band_ns, abs=0.6)
+    assert figures["disagreements"] == 0
+    assert (figures["seq_lead"], figures["seq_lag"]) == (1, 0)
+    # seq settled before the band is a delay of zero, never a negative one
+    figures = measure.bench_sequence(sequence_pool, "lead_early", "lag_low", SEQ_STOP, RELEASE)
+    assert figures["seq_time_ns"] == 0.0
+
+
+@pytest.mark.parametrize("lead, lag, expected", [("lead_60", "lag_late", 60.1), ("lead_30", "lag_late", 40.0)])
+def test_sequence_worst_of_both_runs(sequence_pool, lead, lag, expected):
+    figures = measure.bench_sequence(sequence_pool, lead, lag, SEQ_STOP, RELEASE)
+    assert figures["seq_time_ns"] == pytest.approx(expected - 5.0 * np.log(10.0), abs=0.6)
+
+
+@pytest.mark.parametrize("lead, lag, count", [("lead_low", "lag_low", 1), ("lead_60", "lag_high", 1),
+                                              ("lead_low", "lag_high", 2)])
+def test_sequence_counts_disagreements(sequence_pool, lead, lag, count):
+    assert measure.bench_sequence(sequence_pool, lead, lag, SEQ_STOP, RELEASE)["disagreements"] == count
+
+
+@pytest.mark.parametrize("lead", ["lead_toggling", "lead_middle"])
+def test_sequence_unsettled_seq_fails(sequence_pool, lead):
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.bench_sequence(sequence_pool, lead, "lag_low", SEQ_STOP, RELEASE)
+
+
+def test_sequence_runs_swapped_fail(sequence_pool):
+    with pytest.raises(MeasureError, match="does not test the intended sequence"):
+        measure.bench_sequence(sequence_pool, "lag_low", "lead_60", SEQ_STOP, RELEASE)
+
+
+def test_sequence_missing_trace(tmp_path):
+    run = sequence_run(1, seq=seq_edge(60.0))
+    del run["seq"]
+    write_run(tmp_path, "lead", run)
+    write_run(tmp_path, "lag", sequence_run(-1))
+    with pytest.raises(MeasureError, match="missing column"):
+        measure.bench_sequence(tmp_path, "lead", "lag", SEQ_STOP, RELEASE)
+
+
+def test_sequence_levels_follow_the_supply(tmp_path):
+    # at 1.7 V a seq of 1.62 V is high, and the same seq on a 1.9 V supply is not settled
+    write_run(tmp_path, "lead", sequence_run(1, seq=seq_edge(60.0, high=1.62), supply=1.7))
+    write_run(tmp_path, "lag", sequence_run(-1, supply=1.7))
+    assert measure.bench_sequence(tmp_path, "lead", "lag", SEQ_STOP, RELEASE)["seq_lead"] == 1
+    write_run(tmp_path, "lead", sequence_run(1, seq=seq_edge(60.0, high=1.62), supply=1.9))
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.bench_sequence(tmp_path, "lead", "lag", SEQ_STOP, RELEASE)
+
+
+# Wake from power-down
+
+def test_wake_known_time_and_device_peak(tmp_path):
+    run = sequence_run(1, tau=15e-9, seq=seq_edge(80.0))
+    run["vdev_gate"] = np.where(np.abs(run["time"] - 12e-9) < 0.5e-9, -1.99, 1.1)
+    run["vdev_pair"] = np.full_like(run["time"], 0.9)
+    write_run(tmp_path, "wake", run)
+    figures = measure.bench_wake(tmp_path, "wake", SEQ_STOP, RELEASE)
+    assert figures["t_wake_ns"] == pytest.approx(15.0 * np.log(10.0), abs=0.6)
+    assert figures["vdev_max_v"] == pytest.approx(1.99)
+    assert (figures["disagreements"], figures["seq"], figures["sequence"]) == (0, 1, 1)
+    assert figures["seq_time_ns"] == pytest.approx(80.1 - 15.0 * np.log(10.0), abs=0.6)
+
+
+def test_wake_wrong_seq_counts(tmp_path):
+    run = sequence_run(-1, seq=seq_edge(30.0))
+    run["vdev_gate"] = np.full_like(run["time"], 1.1)
+    write_run(tmp_path, "wake", run)
+    assert measure.bench_wake(tmp_path, "wake", SEQ_STOP, RELEASE)["disagreements"] == 1
+
+
+def test_wake_needs_device_columns(tmp_path):
+    write_run(tmp_path, "wake", sequence_run(1, seq=seq_edge(30.0)))
+    with pytest.raises(MeasureError, match="no vdev_ columns"):
+        measure.bench_wake(tmp_path, "wake", SEQ_STOP, RELEASE)
+
+
+# Standby
+
+STANDBY_STOP = 2e-6
+
+
+def standby_run(current=lambda time: np.full_like(time, 1.2e-6), swing=0.0, seq=0.0, supply=1.8):
+    time = np.linspace(0.0, STANDBY_STOP, 4001)
+    tank = swing * np.sin(2 * np.pi * 1.97e9 * time + 0.3)
+    return {
+        "time": time,
+        "i_p": supply + tank / 2, "i_n": supply - tank / 2,
+        "q_p": supply + tank / 2, "q_n": supply - tank / 2,
+        "seq": np.full_like(time, seq),
+        "supply": np.full_like(time, supply),
+        "supply_current": current(time) + 1e-8 * np.sin(2 * np.pi * 37e6 * time),
+        "iref_pin": np.full_like(time, supply - 1e-4),
+    }
+
+
+def test_standby_known_current(tmp_path):
+    write_run(tmp_path, "standby", standby_run())
+    figures = measure.bench_standby(tmp_path, "standby", STANDBY_STOP, 0.5e-6)
+    assert figures["standby_ua"] == pytest.approx(1.2, abs=0.01)
+    assert figures["iref_pin_v"] == pytest.approx(1.7999)
+    # a current that has settled only by the window is read as it ends
+    write_run(tmp_path, "standby", standby_run(lambda time: 0.8e-6 + 5e-6 * np.exp(-time / 50e-9)))
+    assert measure.bench_standby(tmp_path, "standby", STANDBY_STOP, 0.5e-6)["standby_ua"] == \
+        pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("run, message", [
+    (dict(current=lambda time: 1e-6 + 1e-6 * time / STANDBY_STOP), "not settled"),
+    (dict(swing=0.2), "swing"),
+    (dict(seq=1.8), "seq reaches"),
+])
+def test_standby_rejects(tmp_path, run, message):
+    write_run(tmp_path, "standby", standby_run(**run))
+    with pytest.raises(MeasureError, match=message):
+        measure.bench_standby(tmp_path, "standby", STANDBY_STOP, 0.5e-6)
+
+
+def test_standby_missing_current(tmp_path):
+    run = standby_run()
+    del run["supply_current"]
+    write_run(tmp_path, "standby", run)
+    with pytest.raises(MeasureError, match="missing column"):
+        measure.bench_standby(tmp_path, "standby", STANDBY_STOP, 0.5e-6)
+
+
+def test_standby_cli_window(tmp_path):
+    write_run(tmp_path, "standby", standby_run())
+    result = run_cli("standby", "--stop", str(STANDBY_STOP), "--window", "3e-6", "--dir",
+                     str(tmp_path), "standby")
+    assert result.returncode == 2 and "does not fit" in result.stderr
+    result = run_cli("standby", "--stop", str(STANDBY_STOP), "--window", "5e-7", "--dir",
+                     str(tmp_path), "standby")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["standby_ua"]) == pytest.approx(1.2, abs=0.01)
+
+
+def test_tune_counts_seq_disagreements(tmp_path):
+    names = []
+    for index, (phase, seq) in enumerate(((90.5, 1.8), (-89.0, 0.0), (91.0, 0.0), (-90.0, 0.9))):
+        run = make_run(freq=(1.9 + 0.1 * index) * 1e9, phase=phase, seed=index, op_na=1.0)
+        run["seq"] = np.full_like(run["time"], seq)
+        names.append(write_run(tmp_path, f"run{index}", run))
+    figures = measure.bench_tune(tmp_path, names, STOP)
+    # the third run's seq is wrong and the fourth's sits between the rails
+    assert figures["seq_disagreements"] == 2
+    assert measure.bench_tune(tmp_path, names[:2], STOP)["seq_disagreements"] == 0

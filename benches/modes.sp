@@ -1,0 +1,56 @@
+Nouqad mode changes: pd steps at times set by the study, with the supply up
+.include circuit/nouqad.spice
+.include circuit/nouqad_core.spice
+.include circuit/nouqad_buffer.spice
+.include benches/mixer_load.spice
+.include benches/harness.spice
+
+xsupply vdd supply level={vdd}
+xreference vdd iref reference_current
+vcontrol control_source 0 {vcont}
+xfilter control_source vcont control_filter
+
+* pd from a 1 kohm CMOS driver with 100 ps edges: level first (1 high, 0 low), then a step to the
+* other level at each of the three times
+.param first=1 step1=5n step2=505n step3=1005n
+.param second={1-first}
+vpd pd_source 0 pwl(0 {vdd*first} {step1} {vdd*first} {step1+100p} {vdd*second} {step2} {vdd*second}
++ {step2+100p} {vdd*first} {step3} {vdd*first} {step3+100p} {vdd*second})
+rpd pd_source pd 1k
+
+xcore i_p i_n q_p q_n x y z vcont iref pd nbias cbias vdd 0 nouqad_core
+xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd 0 nouqad_around
+xdetect out_ip out_in out_qp out_qn seq pd nbias cbias vdd 0 seq_detect
+cseq seq 0 30f
+xloads out_ip out_in out_qp out_qn 0 mixer_loads
+xnoise i_p i_n q_p q_n 0 tank_noise
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+optran 1 1 1 0 10u 0
+
+tran 5p @STOP@ 0 5p
+let out_ip = v(out_ip)
+let out_in = v(out_in)
+let out_qp = v(out_qp)
+let out_qn = v(out_qn)
+let i_p = v(i_p)
+let i_n = v(i_n)
+let q_p = v(q_p)
+let q_n = v(q_n)
+let seq = v(seq)
+let supply = v(vdd)
+let pd = v(pd)
+let vdev_pair_gs = v(i_n) - v(xcore.source_i)
+let vdev_pair_gd = v(i_n) - v(i_p)
+let vdev_pair_ds = v(i_p) - v(xcore.source_i)
+let vdev_varactor_low_gc = v(xcore.xcore_i.xbank_p.gl) - v(vcont)
+let vdev_varactor_low_gw = v(xcore.xcore_i.xbank_p.gl) - v(vdd)
+let vdev_varactor_high_gc = v(xcore.xcore_i.xbank_p.gh) - v(vcont)
+let vdev_varactor_high_gw = v(xcore.xcore_i.xbank_p.gh) - v(vdd)
+wrdata modes out_ip out_in out_qp out_qn i_p i_n q_p q_n seq supply pd vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
+rusage time
+.endc
+.end
