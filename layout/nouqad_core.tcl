@@ -418,8 +418,8 @@ proc nouqad::draw_feeds {ports edge resistor} {
     }
     pin vss m2 -[expr {$edge + 0.6}] 0 -$edge 0.8
 
-    # mirror ports down to the bottom edge
-    foreach net {iref nbias cbias} {
+    # mirror and power-down ports down to the bottom edge
+    foreach net {iref pd nbias cbias} {
         lassign [dict get $ports $net] x1 y1 x2 y2
         paint m3 $x1 0 $x2 $y2
         pin $net m3 $x1 0 $x2 0.8
@@ -452,7 +452,7 @@ proc nouqad::draw {} {
 
     # tail ports, in place
     set ports [dict create]
-    foreach name {z iref nbias cbias vb_low vb_high vdd vss} {
+    foreach name {z iref pd nbias cbias vb_low vb_high vdd vss} {
         lassign [label_box tail $name] x1 y1 x2 y2
         dict set ports $name [list $x1 [expr {$y1 + $tail_bottom}] $x2 [expr {$y2 + $tail_bottom}]]
     }

@@ -1,13 +1,18 @@
-# Tail cell (tail) of Nouqad: mirror, reference, cbias decoupling and varactor bias ladder
+# Tail cell (tail) of Nouqad: mirror, reference, cbias decoupling, varactor bias ladder and
+# power-down switches
 #
 # Coordinates are in um, with x = 0 on the axis of symmetry and y = 0 on the bottom edge.
 
 namespace eval tail {
-    # generated nfet geometry: finger pitch for L 0.18, 0.5 and 1, and the span of the gate
+    # generated nfet geometry: finger pitch for L 0.15, 0.18, 0.5 and 1, and the span of the gate
     # contacts beyond the diffusion
-    variable pitch [dict create 0.18 0.48 0.5 0.79 1 1.29]
+    variable pitch [dict create 0.15 0.48 0.18 0.48 0.5 0.79 1 1.29]
     variable pad_low 0.16
     variable pad_high 0.39
+
+    # the pfet's gate contacts stand further out
+    variable pfet_pad_low 0.205
+    variable pfet_pad_high 0.435
 
     # rows and columns
     variable y_cascode 64.84
@@ -26,6 +31,25 @@ namespace eval tail {
     variable edge [expr {$x_decap + 8.6}]
     variable x_cbias [expr {$strap + 2.0}]
     variable x_nbias [expr {-$strap - 0.2}]
+
+    # Power-down switches, in the room below the ladder: XMLT under XRL4 with XMSI beside it,
+    # XMLB and the diode XMKD under XRL0, and the keep-alive pfets under XRL2
+    variable y_switch 14.3
+    variable x_iref_switch 4.02
+    variable x_inverter -3.81
+    variable x_ladder_switch -11.55
+    variable y_ladder_switch 10.6
+    variable y_diode 12.15
+    variable x_keep 13.605
+    variable y_keep 13.015
+
+    # the keep-alive pfets, turned, abut at their wells
+    variable keep_pitch 2.61
+
+    # pd bus, vdd rail and vss rail, all on metal2
+    variable y_pd 0.9
+    variable y_vdd 2.3
+    variable y_vss 7.2
 }
 
 # Helpers
@@ -85,6 +109,10 @@ proc tail::port {name layer x1 y1 x2 y2 index} {
 proc tail::place {name device x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
+    centre $name $x $y
+}
+
+proc tail::centre {name x y} {
     select clear
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -92,6 +120,14 @@ proc tail::place {name device x y args} {
     set bottom [expr {round($y * 200) - ($y2 - $y1) / 2}]
     move to $left $bottom
     select clear
+}
+
+# Turns a placed device a quarter turn clockwise, keeping its centre at x y
+proc tail::turn {name x y} {
+    select clear
+    select cell $name
+    clockwise 90
+    centre $name $x $y
 }
 
 proc tail::stripe_x {x nf length j} {
@@ -136,6 +172,31 @@ proc tail::tie_dummy {x_gate y width side} {
         paint metal1 [expr {$x_gate + 0.28}] [expr {$bottom - $pad_high}] [expr {$x_gate + 0.51}] \
                 [expr {$bottom + 0.1}]
     }
+}
+
+# Gate strips above and below a row of alternating gate contacts, from x1 to a joint at x_join
+proc tail::gate_strips {x1 x_join y width pad_low pad_high} {
+    set low [expr {$width / 2.0 + $pad_low - 0.02}]
+    set high [expr {$width / 2.0 + $pad_high + 0.07}]
+    paint metal1 $x1 [expr {$y - $high}] [expr {$x_join + 0.15}] [expr {$y - $low}]
+    paint metal1 $x1 [expr {$y + $low}] [expr {$x_join + 0.15}] [expr {$y + $high}]
+    paint metal1 [expr {$x_join - 0.15}] [expr {$y - $high}] [expr {$x_join + 0.15}] \
+            [expr {$y + $high}]
+}
+
+# Ties an outer stripe to the guard ring wall beside it (side -1 on the left, 1 on the right).
+# The generator puts the middle of the wall 0.57 um outside the outer stripe.
+proc tail::tie_ring {x_stripe side y} {
+    set band [expr {$x_stripe + $side * 0.57}]
+    via mcon [expr {$band - 0.085}] [expr {$y - 0.085}] [expr {$band + 0.085}] \
+            [expr {$y + 0.085}] {0 0} {0.03 0.06}
+    paint metal1 $band [expr {$y - 0.2}] [expr {$x_stripe - $side * 0.115}] [expr {$y + 0.2}]
+}
+
+# A single finger's unused gate contact is under metal1's minimum area, so it is widened away
+# from the device. y is its inner edge and side is 1 above the device, -1 below.
+proc tail::widen_contact {x y side} {
+    paint metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y + $side * 0.33}]
 }
 
 # Cascode row: 27 + 1 + 27 fingers of 3 um at L 0.18
@@ -413,6 +474,13 @@ proc tail::draw_resistors {} {
     variable strap
     variable x_nbias
     variable edge
+    variable y_switch
+    variable x_ladder_switch
+    variable y_ladder_switch
+    variable y_diode
+    variable x_keep
+    variable y_keep
+    variable keep_pitch
     set p $ladder_pitch
 
     # segment, column and l; the kit's rings reach l/2 + 2.855 above and below the centre, and
@@ -436,11 +504,14 @@ proc tail::draw_resistors {} {
         place $name sky130_fd_pr__res_high_po_1p41 $x($name) $yc l $l
     }
 
-    # vss at the top of XRL0, up to the vss line above the column
-    set xs $x(XRL0)
-    via via1 [expr {$xs - 0.3}] [expr {$top(XRL0) - 0.3}] [expr {$xs + 0.3}] \
-            [expr {$top(XRL0) + 0.3}]
-    paint metal2 [expr {$xs - 0.3}] [expr {$top(XRL0) - 0.3}] [expr {$xs + 0.3}] 47.3
+    # ladder_bottom at the top of XRL0, down on metal3 to XMLB
+    set xs [expr {$x_ladder_switch - 1.25}]
+    set y [expr {$y_ladder_switch + 1.6}]
+    stack $xs $top(XRL0) 1 3
+    paint metal3 [expr {$xs - 0.25}] [expr {$y - 0.3}] [expr {$xs + 0.25}] $top(XRL0)
+    stack $xs $y 2 3
+
+    # vss line above the column, across both edge straps
     paint metal2 -$edge 46.3 $edge 47.3
 
     # vb_low: XRL0 and XRL1 bottoms on metal4, then to the left edge
@@ -452,7 +523,12 @@ proc tail::draw_resistors {} {
     paint metal4 -$edge [expr {$bottom(XRL1) - 0.3}] [expr {$x(XRL1) + 0.3}] \
             [expr {$bottom(XRL1) + 0.3}]
     port vb_low metal4 -$edge [expr {$bottom(XRL1) - 0.3}] [expr {-$edge + 0.5}] \
-            [expr {$bottom(XRL1) + 0.3}] 5
+            [expr {$bottom(XRL1) + 0.3}] 6
+
+    # and on metal2 down to the drain of XMKD
+    set xs $x(XRL0)
+    paint metal2 [expr {$xs - 0.185}] [expr {$y_diode + 0.34}] [expr {$xs + 0.555}] \
+            [expr {$bottom(XRL0) + 0.185}]
 
     # vb_high: XRL1 and XRL2 tops on metal2 over the column, then metal4 to the right edge
     set y [expr {$top(XRL1) + 0.5}]
@@ -463,16 +539,21 @@ proc tail::draw_resistors {} {
     paint metal2 [expr {$x(XRL1) - 0.5}] [expr {$y - 0.3}] [expr {$x(XRL2) + 1.2}] [expr {$y + 0.3}]
     stack [expr {$x(XRL2) + 0.9}] $y 2 4
     paint metal4 [expr {$x(XRL2) + 0.6}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
-    port vb_high metal4 [expr {$edge - 0.5}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}] 6
+    port vb_high metal4 [expr {$edge - 0.5}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}] 7
+
+    # and on metal4 down to the drain of XMKA2
+    set xs [expr {$x_keep + $keep_pitch}]
+    paint metal4 [expr {$xs - 0.3}] [expr {$y_keep - 4.445}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
 
     # top1 and top2 on metal1 between neighbours
     paint metal1 $x(XRL4) [expr {$top(XRL4) - 0.4}] $x(XRL3) [expr {$top(XRL4) + 0.4}]
     paint metal1 $x(XRL3) [expr {$bottom(XRL3) - 0.4}] $x(XRL2) [expr {$bottom(XRL3) + 0.4}]
 
-    # vdd at the bottom of XRL4, straight down to the port
+    # ladder_top at the bottom of XRL4, down the axis to XMLT
+    set y [expr {$y_switch + 1.6}]
     stack 0 $bottom(XRL4) 1 3
-    paint metal3 -0.4 0 0.4 $bottom(XRL4)
-    port vdd metal3 -0.4 0 0.4 0.8 7
+    paint metal3 -0.4 [expr {$y - 0.3}] 0.4 $bottom(XRL4)
+    stack 0 $y 2 3
 
     # XRLV: cbias at the top to the left strap, nbias at the bottom to the nbias column
     set xs $x(XRLV)
@@ -488,16 +569,14 @@ proc tail::draw_resistors {} {
     via via2 [expr {$x_nbias - 0.14}] [expr {$y - 0.14}] [expr {$x_nbias + 0.14}] \
             [expr {$y + 0.14}] {0.16 0.16} {0.11 0.16}
 
-    # XRIN: cbias at the top to the right strap, iref at the bottom down to the port
+    # XRIN: cbias at the top to the right strap, iref_in at the bottom, where XMSI's track ends
     set xs $x(XRIN)
     set y $top(XRIN)
     via via1 [expr {$xs - 0.3}] [expr {$y - 0.3}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
     paint metal2 [expr {$xs - 0.3}] [expr {$y - 0.3}] [expr {$strap + 0.4}] [expr {$y + 0.3}]
     via via1 [expr {$strap + 0.07}] [expr {$y - 0.13}] [expr {$strap + 0.33}] \
             [expr {$y + 0.13}] {0 0.03} {0.03 0.03}
-    stack $xs $bottom(XRIN) 1 3
-    paint metal3 [expr {$xs - 0.4}] 0 [expr {$xs + 0.4}] $bottom(XRIN)
-    port iref metal3 [expr {$xs - 0.4}] 0 [expr {$xs + 0.4}] 0.8 2
+    stack $xs $bottom(XRIN) 1 2
 
     # guard rings: along the top line to each other and to the capacitor rings, and XRLV and
     # XRIN up to the rings above them
@@ -514,6 +593,220 @@ proc tail::draw_resistors {} {
         paint locali [expr {$x($name) - 0.2}] [expr {$ring_top($name) - 0.2}] \
                 [expr {$x($name) + 0.2}] [expr {$ring_bottom($above) + 0.2}]
     }
+}
+
+# Ladder and iref switches: XMLT, XMSI, the inverter and XMLB
+#
+# XMLT and XMSI have equal heights, so their rings can share one wall and their gate strips run
+# on through both to the pd spine at the right. XMPI's well abuts XMLT's, and the metal1 that
+# takes XMPI's source to XMLT's outer stripe also ties both rings to vdd.
+proc tail::draw_switches {} {
+    variable ladder_pitch
+    variable y_switch
+    variable x_iref_switch
+    variable x_inverter
+    variable x_ladder_switch
+    variable y_ladder_switch
+    variable y_pd
+    variable y_vss
+    variable pad_low
+    variable pad_high
+    variable pfet_pad_low
+    variable pfet_pad_high
+    set y $y_switch
+    set xs $x_iref_switch
+    set l 0.15
+
+    place XMLT sky130_fd_pr__pfet_01v8 0 $y w 5 l $l nf 8 guard 1
+    place XMSI sky130_fd_pr__pfet_01v8 $xs $y w 5 l $l nf 4 guard 1
+
+    # ladder_top and iref on the upper tracks, vdd and iref_in on the lower ones
+    set top_nets {}
+    set iref_nets {}
+    for {set j 0} {$j <= 8} {incr j} {
+        lappend top_nets [expr {$j % 2 ? "ladder_top" : "vdd"}]
+        lappend iref_nets [expr {$j % 2 ? "iref_in" : "iref"}]
+    }
+    stripe_vias 0 8 $l $top_nets ladder_top [expr {$y + 1.0}] [expr {$y + 2.2}]
+    stripe_vias 0 8 $l $top_nets vdd [expr {$y - 2.2}] [expr {$y - 1.0}]
+    stripe_vias $xs 4 $l $iref_nets iref [expr {$y + 1.0}] [expr {$y + 2.2}]
+    stripe_vias $xs 4 $l $iref_nets iref_in [expr {$y - 2.2}] [expr {$y - 1.0}]
+    paint metal2 -1.74 [expr {$y + 0.94}] 1.74 [expr {$y + 2.26}]
+    paint metal2 -2.22 [expr {$y - 2.26}] 2.22 [expr {$y - 0.94}]
+    paint metal2 [expr {$xs - 1.26}] [expr {$y + 0.94}] [expr {$xs + 1.26}] [expr {$y + 2.26}]
+    paint metal2 [expr {$xs - 0.78}] [expr {$y - 2.26}] [expr {$ladder_pitch + 0.185}] \
+            [expr {$y - 0.94}]
+
+    # vdd and iref down to their ports
+    stack 0 [expr {$y - 1.6}] 2 3
+    paint metal3 -0.4 0 0.4 [expr {$y - 1.3}]
+    port vdd metal3 -0.4 0 0.4 0.8 8
+    stack $xs [expr {$y + 1.6}] 2 3
+    paint metal3 [expr {$xs - 0.3}] 0 [expr {$xs + 0.3}] [expr {$y + 1.9}]
+    port iref metal3 [expr {$xs - 0.3}] 0 [expr {$xs + 0.3}] 0.8 2
+
+    # pd: gate strips, the spine down to the bus, and the port
+    set spine [expr {$xs + 1.88}]
+    gate_strips [expr {[gate_x 0 8 $l 1] - 0.15}] $spine $y 5 $pfet_pad_low $pfet_pad_high
+    paint metal1 [expr {$spine - 0.15}] [expr {$y_pd - 0.3}] [expr {$spine + 0.15}] $y
+    stack $spine $y_pd 1 3
+    paint metal3 [expr {$spine - 0.3}] 0 [expr {$spine + 0.3}] [expr {$y_pd + 0.3}]
+    port pd metal3 [expr {$spine - 0.3}] 0 [expr {$spine + 0.3}] 0.8 3
+
+    # inverter: XMPI above XMNI, pd_b on the left stripes
+    set xi $x_inverter
+    set y_p [expr {$y - 2.0}]
+    set y_n [expr {$y_p - 3.105}]
+    place XMPI sky130_fd_pr__pfet_01v8 $xi $y_p w 0.84 l $l nf 1 guard 1
+    place XMNI sky130_fd_pr__nfet_01v8 $xi $y_n w 0.42 l $l nf 1 guard 1
+
+    # XMPI's gate hangs from XMLT's lower strip, and XMNI's from XMPI's
+    paint metal1 [expr {$xi - 0.145}] [expr {$y - 2.5 - $pfet_pad_high - 0.07}] [gate_x 0 8 $l 1] \
+            [expr {$y - 2.5 - $pfet_pad_low + 0.02}]
+    paint metal1 [expr {$xi - 0.145}] [expr {$y_n + 0.37}] [expr {$xi + 0.145}] \
+            [expr {$y_p - 0.625}]
+    widen_contact $xi [expr {$y_p + 0.625}] 1
+    widen_contact $xi [expr {$y_n - 0.37}] -1
+
+    # vdd from XMPI's source to XMLT's outer stripe, over both ring walls
+    paint metal1 [expr {$xi + 0.105}] [expr {$y_p - 0.2}] [expr {[stripe_x 0 8 $l 0] + 0.115}] \
+            [expr {$y_p + 0.2}]
+    tie_ring [expr {$xi + 0.22}] 1 $y_p
+    tie_ring [stripe_x 0 8 $l 0] -1 $y_p
+
+    # vss from XMNI's source, out to the right and down to the vss rail
+    tie_ring [expr {$xi + 0.22}] 1 $y_n
+    paint metal1 [expr {$xi + 0.105}] [expr {$y_n - 0.195}] [expr {$xi + 1.31}] \
+            [expr {$y_n + 0.195}]
+    paint metal1 [expr {$xi + 1.01}] [expr {$y_vss - 0.3}] [expr {$xi + 1.31}] \
+            [expr {$y_n + 0.195}]
+    stack [expr {$xi + 1.16}] $y_vss 1 2
+
+    # pd_b between the drains, then left to XMLB's gate joint
+    set xd [expr {$xi - 0.22}]
+    stack $xd $y_p 1 2
+    stack $xd $y_n 1 2
+    paint metal2 [expr {$xd - 0.16}] [expr {$y_n - 0.16}] [expr {$xd + 0.16}] [expr {$y_p + 0.16}]
+    set xb $x_ladder_switch
+    set yb $y_ladder_switch
+    set joint [expr {$xb + 2.05}]
+    set y_b [expr {$yb - 0.7}]
+    stack $joint $y_b 1 2
+    paint metal2 [expr {$joint - 0.16}] [expr {$y_b - 0.2}] [expr {$xd + 0.16}] [expr {$y_b + 0.2}]
+
+    # XMLB: ladder_bottom on the upper track, which reaches left to the riser from XRL0, vss
+    # on the lower one, widened down to the vss rail
+    place XMLB sky130_fd_pr__nfet_01v8 $xb $yb w 5 l $l nf 4 guard 1
+    set nets {}
+    for {set j 0} {$j <= 4} {incr j} {
+        lappend nets [expr {$j % 2 ? "ladder_bottom" : "vss"}]
+    }
+    stripe_vias $xb 4 $l $nets ladder_bottom [expr {$yb + 1.0}] [expr {$yb + 2.2}]
+    stripe_vias $xb 4 $l $nets vss [expr {$yb - 2.2}] [expr {$yb - 1.0}]
+    paint metal2 [expr {$xb - 1.5}] [expr {$yb + 0.94}] [expr {$xb + 0.78}] [expr {$yb + 2.26}]
+    paint metal2 [expr {$xb - 1.26}] [expr {$y_vss - 0.3}] [expr {$xb + 1.26}] [expr {$yb - 0.94}]
+    gate_strips [expr {[gate_x $xb 4 $l 1] - 0.15}] $joint $yb 5 $pad_low $pad_high
+    tie_ring [stripe_x $xb 4 $l 0] -1 $yb
+}
+
+# Pull-downs of nbias and cbias, the tap diode XMKD, and the pd bus and vss rail
+#
+# The vss rail runs from the left capacitor's lower vss track to the inverter. XMPC reaches the
+# right capacitor's track instead.
+proc tail::draw_pulldowns {} {
+    variable ladder_pitch
+    variable strap
+    variable y_diode
+    variable y_pd
+    variable y_vss
+    set l 0.15
+
+    paint metal2 -17.3 [expr {$y_pd - 0.3}] 17.9 [expr {$y_pd + 0.3}]
+    paint metal2 -20.0 [expr {$y_vss - 0.3}] -2.4 [expr {$y_vss + 0.3}]
+
+    # XMPN: drain up to the nbias line from XRLV, source out to the left and up to the rail
+    set x -17.0
+    set y 3.5
+    place XMPN sky130_fd_pr__nfet_01v8 $x $y w 2 l $l nf 1 guard 1
+    stack [expr {$x + 0.22}] [expr {$y + 0.6}] 1 2
+    paint metal2 [expr {$x + 0.06}] [expr {$y + 0.44}] [expr {$x + 0.38}] 6.0
+    tie_ring [expr {$x - 0.22}] -1 $y
+    paint metal1 [expr {$x - 1.6}] [expr {$y - 0.2}] [expr {$x - 0.79}] [expr {$y + 0.2}]
+    paint metal1 [expr {$x - 1.6}] [expr {$y - 0.2}] [expr {$x - 1.3}] [expr {$y_vss + 0.3}]
+    stack [expr {$x - 1.45}] $y_vss 1 2
+    paint metal1 [expr {$x - 0.145}] [expr {$y_pd - 0.3}] [expr {$x + 0.145}] [expr {$y - 1.16}]
+    stack $x $y_pd 1 2
+    widen_contact $x [expr {$y + 1.16}] 1
+
+    # XMPC: drain to the cbias strap, source on metal2 to the right capacitor's vss track
+    set x 17.6
+    set y 4.6
+    place XMPC sky130_fd_pr__nfet_01v8 $x $y w 2 l $l nf 1 guard 1
+    paint metal1 [expr {$x + 0.105}] [expr {$y - 0.3}] [expr {$strap + 0.1}] [expr {$y + 0.3}]
+    tie_ring [expr {$x - 0.22}] -1 $y
+    stack [expr {$x - 0.22}] $y 1 2
+    paint metal2 [expr {$x - 0.38}] [expr {$y - 0.16}] [expr {$strap + 1.3}] [expr {$y + 0.16}]
+    paint metal2 [expr {$strap + 0.95}] [expr {$y - 0.16}] [expr {$strap + 1.3}] $y_vss
+    paint metal1 [expr {$x - 0.145}] [expr {$y_pd - 0.3}] [expr {$x + 0.145}] [expr {$y - 1.16}]
+    stack $x $y_pd 1 2
+    widen_contact $x [expr {$y + 1.16}] 1
+
+    # XMKD under XRL0: gate tied to the drain (vb_low) as the mirror's dummies are, source down
+    # to the rail
+    set x [expr {-2 * $ladder_pitch}]
+    set y $y_diode
+    place XMKD sky130_fd_pr__nfet_01v8 $x $y w 2 l 0.5 nf 1 guard 1
+    tie_dummy $x $y 2 1
+    stack [expr {$x + 0.395}] [expr {$y + 0.5}] 1 2
+    stack [expr {$x - 0.395}] [expr {$y - 0.7}] 1 2
+    paint metal2 [expr {$x - 0.555}] [expr {$y_vss - 0.3}] [expr {$x - 0.235}] [expr {$y - 0.54}]
+    tie_ring [expr {$x - 0.395}] -1 $y
+}
+
+# Keep-alive pfets XMKA1 and XMKA2, turned upright under XRL2 with their wells abutting
+#
+# keep_top joins the upper ends. XMKA1's lower end takes vdd from the rail and ties both rings,
+# XMKA2's lower end is vb_high, and all four gate strips meet on one bar to vss.
+proc tail::draw_keep_alive {} {
+    variable x_keep
+    variable y_keep
+    variable keep_pitch
+    variable y_vdd
+    variable strap
+    set x1 $x_keep
+    set x2 [expr {$x_keep + $keep_pitch}]
+    set y $y_keep
+    set high [expr {$y + 4.145}]
+    set low [expr {$y - 4.145}]
+
+    foreach name {XMKA1 XMKA2} x [list $x1 $x2] {
+        place $name sky130_fd_pr__pfet_01v8 $x $y w 0.42 l 8 nf 1 guard 1
+        turn $name $x $y
+        stack $x $high 1 2
+        stack $x $low 1 2
+    }
+    paint metal2 [expr {$x1 - 0.16}] [expr {$high - 0.16}] [expr {$x2 + 0.16}] [expr {$high + 0.16}]
+
+    # vdd rail from the axis to XMKA1, and the rings
+    stack 0 $y_vdd 2 3
+    paint metal2 -0.3 [expr {$y_vdd - 0.3}] [expr {$x1 + 0.16}] [expr {$y_vdd + 0.3}]
+    paint metal2 [expr {$x1 - 0.16}] [expr {$y_vdd - 0.3}] [expr {$x1 + 0.16}] $low
+    via mcon [expr {$x1 - 0.085}] [expr {$y - 4.8}] [expr {$x1 + 0.085}] [expr {$y - 4.63}] \
+            {0 0} {0.03 0.06}
+    paint metal1 [expr {$x1 - 0.16}] [expr {$y - 4.86}] [expr {$x1 + 0.16}] [expr {$low + 0.115}]
+    paint locali [expr {$x1 + 0.955}] [expr {$y - 0.2}] [expr {$x2 - 0.955}] [expr {$y + 0.2}]
+
+    # vb_high, which rises on metal4 from here
+    stack $x2 $low 2 4
+
+    # gates to the right capacitor's vss track
+    set y_gate [expr {$y - 1.865}]
+    paint metal1 [expr {$x1 - 0.645}] [expr {$y_gate - 0.15}] [expr {$x2 + 0.645}] \
+            [expr {$y_gate + 0.15}]
+    set xv [expr {$x2 + 0.53}]
+    stack $xv $y_gate 1 2
+    paint metal2 [expr {$xv - 0.16}] [expr {$y_gate - 0.16}] [expr {$strap + 1.0}] \
+            [expr {$y_gate + 0.16}]
 }
 
 # Ports that leave the rows: z at the top, nbias, cbias and vss
@@ -534,14 +827,14 @@ proc tail::draw_ports {} {
     set x1 [expr {$x_nbias - 0.25}]
     set x2 [expr {$x_nbias + 0.25}]
     paint metal3 $x1 0 $x2 [expr {$y_mirror + 6.6}]
-    port nbias metal3 $x1 0 $x2 0.8 3
+    port nbias metal3 $x1 0 $x2 0.8 4
 
     # cbias from the right strap to the port
     set xc [expr {$strap + 0.2}]
     paint metal1 $strap 0.4 [expr {$strap + 0.4}] [expr {$y_decap - 20.665}]
     stack $xc 0.9 1 3
     paint metal3 [expr {$xc - 0.35}] 0 [expr {$xc + 0.35}] 1.2
-    port cbias metal3 [expr {$xc - 0.35}] 0 [expr {$xc + 0.35}] 0.8 4
+    port cbias metal3 [expr {$xc - 0.35}] 0 [expr {$xc + 0.35}] 0.8 5
 
     # vss straps on both edges
     foreach side {-1 1} {
@@ -549,7 +842,7 @@ proc tail::draw_ports {} {
         set x2 [expr {$side * ($edge - 0.8)}]
         paint metal2 $x1 2.0 $x2 [expr {$y_mirror - 1.9}]
     }
-    port vss metal2 -$edge 2.0 [expr {-$edge + 0.8}] 3.0 8
+    port vss metal2 -$edge 2.0 [expr {-$edge + 0.8}] 3.0 9
 }
 
 # Draws the cell tail and leaves it loaded. Placement works in internal units, so the user's
@@ -565,6 +858,9 @@ proc draw_tail {} {
     tail::draw_row_links
     tail::draw_decap
     tail::draw_resistors
+    tail::draw_switches
+    tail::draw_pulldowns
+    tail::draw_keep_alive
     tail::draw_ports
     select top cell
     units $saved_units
