@@ -16,10 +16,15 @@ xloads out_ip out_in out_qp out_qn 0 mixer_loads
 xnoise xdut.i_p xdut.i_n xdut.q_p xdut.q_n 0 tank_noise
 
 * sequence set by a burst
-* From the operating point, 1 mA bursts of four cycles at 2 GHz enter the I tank at 5 ns and the
-* Q tank a quarter cycle later (lead = 1, I leads Q) or earlier (lead = -1). That is some 200 times
-* the tank noise, so the sequence is the burst's and not the noise's.
-.param lead=1 release=5n burst=2n kick=1m
+* Until 4 ns a 100 ohm tie across each tank holds both cores still, and its conductance falls to
+* zero by the release at 5 ns. From the release, 1 mA bursts of four cycles at 2 GHz enter the I
+* tank and, a quarter cycle later (lead = 1, I leads Q) or earlier (lead = -1), the Q tank. That
+* is some 200 times the tank noise, so the sequence is the burst's and not the noise's. Without the
+* tie the cores leave the operating point within 5 ns on their own.
+.param lead=1 release=5n burst=2n kick=1m tie=10m
+vhold hold 0 pwl(0 1 {release-1n} 1 {release} 0)
+btie_i xdut.i_p xdut.i_n i = {tie} * v(hold) * (v(xdut.i_p) - v(xdut.i_n))
+btie_q xdut.q_p xdut.q_n i = {tie} * v(hold) * (v(xdut.q_p) - v(xdut.q_n))
 bburst_i xdut.i_n xdut.i_p i = {kick} * sin(2 * 3.14159265 * 2g * (time - {release})) * u(time - {release}) * u({release + burst} - time)
 bburst_q xdut.q_n xdut.q_p i = {kick} * sin(2 * 3.14159265 * 2g * (time - {release}) - {lead} * 1.57079633) * u(time - {release}) * u({release + burst} - time)
 

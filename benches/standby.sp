@@ -26,8 +26,11 @@ xloads out_ip out_in out_qp out_qn 0 mixer_loads
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Gear integration, since the trapezoidal rule rings by several uA on the supply current once the
+* steps grow long
+option method=gear
 
-tran 100p 2u 0 2n
+tran 1n 40u 0 50n
 let supply_current = -i(vsupply)
 let supply = v(vdd)
 let iref_pin = v(iref)
