@@ -10,6 +10,8 @@ Nouqad model: low-frequency noise of the bank's nodes, weighted by the frequency
 
 * supply, reference and loop filter, with the bench's own resistors noiseless
 vsupply vdd 0 {vdd}
+* An ideal reference here, not the pfet mirror of the other benches: this deck estimates the
+* IP's own noise, and the mirror would add the bias block's noise to it. No power-down is run.
 ireference vdd iref 100u
 rreference vdd iref 1meg noisy=0
 vcontrol control_source 0 dc @CONTROL@ ac 1

@@ -10,6 +10,8 @@ Nouqad model characterisation: tank loss with the tail off, the tank inductor, a
 
 * supply, reference and control
 vsupply vdd 0 {vdd}
+* An ideal reference here, not the pfet mirror of the other benches: this deck estimates the
+* IP's own noise, and the mirror would add the bias block's noise to it. No power-down is run.
 ireference vdd iref {reference}
 rreference vdd iref 1meg
 vcontrol vcont 0 {control}

@@ -43,6 +43,7 @@ let q_p = v(q_p)
 let q_n = v(q_n)
 let seq = v(seq)
 let supply = v(vdd)
+let pd = v(pd)
 let vdev_pair_gs = v(i_n) - v(xcore.source_i)
 let vdev_pair_gd = v(i_n) - v(i_p)
 let vdev_pair_ds = v(i_p) - v(xcore.source_i)
@@ -50,7 +51,7 @@ let vdev_varactor_low_gc = v(xcore.xcore_i.xbank_p.gl) - v(vcont)
 let vdev_varactor_low_gw = v(xcore.xcore_i.xbank_p.gl) - v(vdd)
 let vdev_varactor_high_gc = v(xcore.xcore_i.xbank_p.gh) - v(vcont)
 let vdev_varactor_high_gw = v(xcore.xcore_i.xbank_p.gh) - v(vdd)
-wrdata wake out_ip out_in out_qp out_qn i_p i_n q_p q_n seq supply vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
+wrdata wake out_ip out_in out_qp out_qn i_p i_n q_p q_n seq supply pd vdev_pair_gs vdev_pair_gd vdev_pair_ds vdev_varactor_low_gc vdev_varactor_low_gw vdev_varactor_high_gc vdev_varactor_high_gw
 rusage time
 .endc
 .end

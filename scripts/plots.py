@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots: tuning, amplitude, Kvco, phase noise, phase error with mismatch, and a kicked start."""
+"""Datasheet plots: tuning, amplitude, Kvco, phase noise, phase error with mismatch, a kicked start and a wake."""
 
 import argparse
 import csv
@@ -26,7 +26,10 @@ COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_c
 STARTUP_STOP = 300e-9
 STARTUP_KICK = 50e-9
 STARTUP_CONTROL = 0.9
-PLOTS = ("tuning", "kvco", "phase_noise", "phase_error", "startup")
+WAKE_STOP = 300e-9
+WAKE_RELEASE = 5e-9
+WAKE_CONTROL = 0.9
+PLOTS = ("tuning", "kvco", "phase_noise", "phase_error", "startup", "wake")
 
 
 def read_tuning(path):
@@ -197,15 +200,49 @@ def plot_phase(row, seeds, failed, out):
     plt.close(figure)
 
 
-def run_startup(core):
-    """The startup bench at tt on the given core; returns the kicked run's waves."""
-    top = run_deck.ROOT / "build" / "plots"
+def run_bench(core, bench, control):
+    """One bench at tt on the given core, in a folder of its own."""
+    top = run_deck.ROOT / "build" / "plots" / bench
     shutil.rmtree(top, ignore_errors=True)
     circuit = run_deck.copy_circuit(top, core)
-    (top / "startup.sp").write_text(run_deck.on_circuit((run_deck.ROOT / "benches" / "startup.sp").read_text(),
-                                                        circuit))
-    run_deck.run(top / "startup.sp", "tt", top, {"vcont": STARTUP_CONTROL})
-    return measure.load_run(top, "startup_kick", STARTUP_STOP)
+    (top / f"{bench}.sp").write_text(run_deck.on_circuit((run_deck.ROOT / "benches" / f"{bench}.sp").read_text(),
+                                                         circuit))
+    run_deck.run(top / f"{bench}.sp", "tt", top, {"vcont": control})
+    return top
+
+
+def run_startup(core):
+    """The startup bench at tt on the given core; returns the kicked run's waves."""
+    return measure.load_run(run_bench(core, "startup", STARTUP_CONTROL), "startup_kick", STARTUP_STOP)
+
+
+def plot_wake(waves, out):
+    """pd, the tank swings, the I/Q phase per cycle and seq over a wake."""
+    time = waves["time"] * 1e9
+    start, _, phase, present, _ = measure.cycles(waves, WAKE_STOP, "wake")
+    wake = measure.time_to_quadrature(waves, WAKE_RELEASE, WAKE_STOP, "wake")
+    figure, axes = plt.subplots(4, 1, figsize=(6, 6.5), sharex=True)
+    axes[0].plot(time, waves["pd"], lw=0.8)
+    axes[0].set_ylabel("pd (V)")
+    axes[1].plot(time, waves["i_p"] - waves["i_n"], lw=0.3, label="I")
+    axes[1].plot(time, waves["q_p"] - waves["q_n"], lw=0.3, alpha=0.6, label="Q")
+    axes[1].set_ylabel("tank (V)")
+    axes[1].legend(loc="lower right", fontsize=7)
+    axes[2].plot(start[present] * 1e9, phase[present], ".", ms=2)
+    for level in (85, 95, -85, -95):
+        axes[2].axhline(level, color="grey", lw=0.5, ls=":")
+    axes[2].set_ylabel("I over Q (deg)")
+    axes[3].plot(time, waves["seq"], lw=0.8)
+    axes[3].set_ylabel("seq (V)")
+    axes[3].set_xlabel("time (ns)")
+    for axis in axes:
+        axis.axvline((WAKE_RELEASE + wake) * 1e9, color="grey", lw=0.8, ls="--")
+        axis.grid(alpha=0.3)
+    axes[0].set_title(f"Wake from power-down, tt, vcont {WAKE_CONTROL} V, extracted core "
+                      f"(quadrature at {wake * 1e9:.0f} ns)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
 
 
 def plot_startup(waves, out):
@@ -259,6 +296,13 @@ def main():
         except (RuntimeError, measure.MeasureError) as error:
             raise SystemExit(f"startup run failed: {error}") from None
         plot_startup(waves, out / "startup.png")
+    if "wake" in args.only:
+        try:
+            folder = run_bench(args.core, "wake", WAKE_CONTROL)
+            waves = measure.load_run(folder, "wake", WAKE_STOP, measure.OUTPUTS + measure.TANKS + ("seq", "pd"))
+        except (RuntimeError, measure.MeasureError) as error:
+            raise SystemExit(f"wake run failed: {error}") from None
+        plot_wake(waves, out / "wake.png")
     return 0
 
 

@@ -519,3 +519,46 @@ there. Every three-group bank lowers f at vcont 0 by 1.4 to 2.3 %, since its ext
 depletion capacitance (the four-group banks of 600 um lowered it by 0.2 % at tt). To keep the tracking taps' benefit without their corner spread, the sink would need a
 level that follows the poly and not vgs, or the lowest tap would need its own margin to the
 gate-to-well limit. The circuit is unchanged.
+
+## Tap keep-alive held the gates too high
+
+The first keep-alive for the varactor taps in power-down was a pfet of L 20 feeding two stacked
+diode-connected nfets of L 4. The kit's pfet model stops at ss with "Pclm is not positive" at L 20,
+and the two weak diodes held the taps at 1.30 to 1.41 V (operating point with pd high, tail
+alone), which would put a gate near 1.95 V from its channel on a wake at vcont 0. The keep-alive
+is now two L 8 pfets in series into one diode-connected nfet of W 2, L 0.5, which holds the taps at
+0.57 to 0.63 V and draws 0.5 to 1 uA.
+
+## The sequence bench's bursts came too late
+
+The first sequence bench set the sequence with 1 mA bursts at 5 ns from the operating point. At
+tt, vcont 0.9 V, both runs came up with I lagging Q, because the tanks had already left the
+operating point on their own and swung 0.47 V by 5 ns. A 100 ohm tie across each tank now holds
+both cores still until the release, and its conductance falls to zero over the nanosecond before
+the bursts. The measurement fails a run that comes up in the other sequence, so the bench cannot
+pass while testing one sequence only.
+
+## Standby current read before it settled
+
+The standby bench first ran 2 us and read the last 0.5 us. The supply current still fell from 3.1
+to 2.6 uA across that window at tt: with the tails off, the cores' common-source nodes and the
+buffers' tail nodes charge towards vdd through subthreshold current, which decays slowly. With
+longer steps the trapezoidal rule also rang by several uA on the supply current. The bench now
+runs 40 us with Gear integration and reads the last 10 us, and the measurement fails a window
+whose two halves differ by more than 5 %.
+
+## Sequence detector output stage
+
+The detector's differential-to-CMOS pair first had a pfet mirror of L 0.5, W 2, which needs
+1.57 V of source-to-gate voltage at 50 uA and crushed the pair's tail. The mirror is now L 0.15,
+W 4. The pair sits at the slave latch's low level, so its output falls only to 0.39 to 0.45 V at
+tt and 0.65 V at ff_cold. The NOR that follows takes it on a long, narrow nfet (W 0.42, L 2) whose
+threshold sits at 0.88 to 1.13 V over the corners, and under 0.4 uA flows through the NOR in that
+state. A stage that reaches the rail would give more margin.
+
+## Minimum metal1 area on unused gate pads
+
+When the tail was redrawn with its power-down switches, Magic's DRC found metal1 below its
+minimum area in four places: the kit's generator gives a single-finger device a 0.29 by 0.23 um
+metal1 pad on both gate contacts, and where one is left unconnected (XMPI, XMPN and XMPC at the
+top, XMNI at the bottom) it is 0.067 um2 against 0.083 um2. Each unused pad is widened outward.
