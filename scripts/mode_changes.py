@@ -34,13 +34,13 @@ def one_run(task):
     try:
         if case == "wake":
             deck = run_deck.bench_on_circuit(folder, "wake", folder / "circuit")
-            run_deck.copy_circuit(folder, core)
+            run_deck.flatten_probes(deck, run_deck.copy_circuit(folder, core))
             run_deck.run(deck, corner, folder, {"vcont": SLOWEST[corner]})
             return task, measure.bench_wake(folder, "wake", WAKE_END, WAKES[0]), ""
         params, stop = case_params(case)
         deck = run_deck.bench_on_circuit(folder, "modes", folder / "circuit")
         deck.write_text(deck.read_text().replace("@STOP@", f"{stop:.6g}"))
-        run_deck.copy_circuit(folder, core)
+        run_deck.flatten_probes(deck, run_deck.copy_circuit(folder, core))
         run_deck.run(deck, corner, folder, {"vcont": 0.9, **params})
         waves = measure.load_run(folder, "modes", stop, measure.OUTPUTS + measure.TANKS + ("seq", "supply"))
         return task, (stopped(waves, str(folder)) if case == "stop" else toggled(waves, str(folder))), ""
@@ -120,7 +120,7 @@ def main():
     over = [f"{corner} {case}" for (_, _, corner, case), figures, _ in results
             if figures and figures["vdev_max_v"] > MAX_DEVICE_V]
     lines += ["", "Runs that failed: " + ("; ".join(failed) if failed else "none") + ".",
-              "Runs with a device over 1.95 V: " + (", ".join(over) if over else "none") + ".", ""]
+              "Runs with a device over 1.95 V, of those that gave figures: " + (", ".join(over) if over else "none") + ".", ""]
     Path(args.out).write_text("\n".join(lines))
     print("\n".join(lines))
     return 1 if failed else 0

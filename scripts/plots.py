@@ -207,6 +207,7 @@ def run_bench(core, bench, control):
     circuit = run_deck.copy_circuit(top, core)
     (top / f"{bench}.sp").write_text(run_deck.on_circuit((run_deck.ROOT / "benches" / f"{bench}.sp").read_text(),
                                                          circuit))
+    run_deck.flatten_probes(top / f"{bench}.sp", circuit)
     run_deck.run(top / f"{bench}.sp", "tt", top, {"vcont": control})
     return top
 

@@ -94,6 +94,15 @@ def bench_on_circuit(folder, bench, circuit):
     return deck
 
 
+def flatten_probes(deck, circuit):
+    """Rewrites a deck's probes below the core's instances, where the extraction in circuit has
+    flattened them (xcore.xcore_i.xbank_p.gl becomes xcore.xcore_i_xbank_p_gl)."""
+    deck = Path(deck)
+    if "xcore_i_xbank_p_gl" in (Path(circuit) / "nouqad_core.spice").read_text():
+        deck.write_text(deck.read_text().replace("xcore.xcore_i.xbank_p.", "xcore.xcore_i_xbank_p_"))
+    return deck
+
+
 def run(deck, corner_name, directory, params=None, timeout=1800, corner=None, sample=0, seed=None):
     # a corner dict (process, vdd, temp, res, cap) runs a case that the specification does not list
     if corner is None:
@@ -103,6 +112,9 @@ def run(deck, corner_name, directory, params=None, timeout=1800, corner=None, sa
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "run.sp").write_text(deck_text(deck, corner, params or {}, sample, seed))
+    # The sign-off reads the kit in HSPICE-compatible mode, and without it ngspice rejects the
+    # latch devices of the sequence detector at ff_cold (u0 below zero)
+    (directory / ".spiceinit").write_text("set ngbehavior=hsa\n")
     with open(directory / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=timeout)

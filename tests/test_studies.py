@@ -418,3 +418,14 @@ def test_bank_failed_run_is_reported_not_measured():
     assert bank_study.figures(points)["ratio"] == pytest.approx(2.0)
     points["1.35"] = {"error": "tank amplitude under 0.25 V (dead pair)"}
     assert bank_study.figures(points) == {"error": "runs failed at vcont 1.35"}
+
+
+def test_flatten_probes_only_on_a_flattened_core(tmp_path):
+    deck = tmp_path / "bench.sp"
+    text = "let gate = v(xcore.xcore_i.xbank_p.gl) - v(vdd)\n"
+    (tmp_path / "nouqad_core.spice").write_text("X0 vcont_i xcore_i_xbank_p_gl vcont_i vdd pfet\n")
+    deck.write_text(text)
+    assert "v(xcore.xcore_i_xbank_p_gl)" in run_deck.flatten_probes(deck, tmp_path).read_text()
+    (tmp_path / "nouqad_core.spice").write_text("xbank_p p vcont vb_low vb_high vdd vss varactor_side\n")
+    deck.write_text(text)
+    assert run_deck.flatten_probes(deck, tmp_path).read_text() == text

@@ -6,8 +6,10 @@ second harmonic: their common-source nodes x and y are joined by two coupling in
 capacitor whose odd-mode peak sits at 3.75 GHz (tt, drawn core), and the tail current enters at
 the midpoint z. In the odd mode
 z is a virtual ground for the second harmonic, x and y swing in antiphase, and the fundamentals
-sit in quadrature. Either sequence (I leading or lagging) is equally stable, and the measurement
-reports which one came up. CML buffers drive the mixer load.
+sit in quadrature. Either sequence (I leading or lagging) is equally stable, and a sequence
+detector on the buffer outputs reports on the pin seq which one came up. CML buffers drive the
+mixer load. A power-down input, pd, leaves Nouqad drawing leakage only and wakes it into
+quadrature in under 100 ns.
 
 ```
           vdd                      vdd
@@ -26,6 +28,10 @@ reports which one came up. CML buffers drive the mixer load.
  vcont -+- 2.9k - bank I       vcont -+- 2.9k - bank Q   one control feed per core
  i_p/i_n -> CML buffer I -> out_ip/out_in -> mixer load
  q_p/q_n -> CML buffer Q -> out_qp/out_qn -> mixer load
+ out_ip/out_in -> input stage -> clock --+
+                                         +-> master-slave CML flip-flop -> to CMOS, NOR pd -> seq
+ out_qp/out_qn -> input stage -> data ---+
+ pd -> tail: opens iref, pulls nbias and cbias to vss, cuts the ladder, taps on a keep-alive
 ```
 
 The core is drawn by a script and signed off on its extraction, and a Verilog-A model of two
@@ -147,20 +153,25 @@ on an extraction before the fixed tank capacitors moved to vss, with the same de
 | Block | File | Contents |
 |---|---|---|
 | lc_core | circuit/lc_core.spice, drawn by layout/lc_core.tcl | cross-coupled nfet_01v8 pair (180 um, L 0.15), fixed MIMs to vss, two-group pfet_01v8 varactor bank (gates at 0.45 and 0.65 V) |
-| tail | circuit/tail.spice, drawn by layout/tail.tcl | cascoded nfet_01v8 mirror (54 units of 100 uA), buffer bias lines, two-tap varactor gate-bias ladder |
+| tail | circuit/tail.spice, drawn by layout/tail.tcl | cascoded nfet_01v8 mirror (54 units of 100 uA), buffer and detector bias lines, two-tap varactor gate-bias ladder, power-down switches and the taps' keep-alive |
 | nouqad_core | circuit/nouqad_core.spice, drawn by layout/nouqad_core.tcl | two lc_core, a control feed resistor for each, current-sharing resistors, Cc, tail |
 | nouqad_buffer | circuit/nouqad_buffer.spice | CML buffer, nfet_01v8 pair with poly loads, 2 mA tail |
+| seq_detect | circuit/seq_detect.spice | two CML input stages (0.3 mA each), a CML master-slave flip-flop clocked by I (two latches of 0.4 mA), a pair with a pfet mirror (0.1 mA) into a NOR with pd, 34 MOSFETs |
 | inductor | circuit/inductor.spice | lumped L with series R for Q = 10 at its frequency, and the pair of coupling inductors |
 | wires | circuit/wires.spice | estimated wire loads outside the drawn core |
-| nouqad | circuit/nouqad.spice | top level: nouqad_core and nouqad_around (the six inductors, two buffers and wires) |
+| nouqad | circuit/nouqad.spice | top level: nouqad_core, nouqad_around (the six inductors, two buffers and wires) and seq_detect |
 
 | Port (nouqad) | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, ground |
-| iref | input | 100 uA reference current into the mirror |
+| iref | input | 100 uA reference current into the mirror, from a current mirror (the pin opens in power-down) |
 | vcont | input | tuning control, 0 to 1.8 V, capacitive only |
+| pd | input | power-down, 1.8 V CMOS, high = off |
 | out_ip, out_in | output | I buffer output, to the mixer load |
 | out_qp, out_qn | output | Q buffer output |
+| seq | output | sequence, 1.8 V CMOS, high when I leads Q, low while pd is high |
+
+The subcircuit's pins are in the order out_ip out_in out_qp out_qn seq vcont iref pd vdd vss.
 
 Frequency falls as vcont rises, and most of the tuning lies between 1.2 and 1.8 V.
 
@@ -170,10 +181,13 @@ redraws `doc/nouqad_core.png`. No GDS or extraction is committed.
 
 ## Benches
 
-The sign-off benches are plain ngspice decks in `benches/`. Each feeds iref from a current source
-with 1 Mohm of output resistance, feeds vcont through a 1 kohm and 20 pF filter, loads every buffer
-output with the mixer load of `benches/mixer_load.spice`, and releases the oscillator with seeded
-noise currents at the tank nodes (`benches/harness.spice`). The waveforms are read by
+The sign-off benches are plain ngspice decks in `benches/`. Each feeds iref from a kit pfet
+mirror (100 uA, L 1, W 300 um), as the radio's bias block would, whose own reference stays on in
+power-down and whose diode side runs from a copy of vdd, so that only its output branch is drawn
+from vdd. Each bench feeds vcont through a 1 kohm and 20 pF filter, loads every buffer output with
+the mixer load of `benches/mixer_load.spice` and seq with 30 fF, and releases the oscillator with
+seeded noise currents at the tank nodes (`benches/harness.spice`). The two small-signal decks of
+the model keep an ideal, noiseless reference, because they estimate Nouqad's own noise. The waveforms are read by
 `nouqad/measure.py`, which fails a run that is cut short, logs an error, has a dead tank, unequal
 I and Q frequencies, a sequence change or a phase that has not settled.
 
@@ -182,9 +196,19 @@ I and Q frequencies, a sequence change or a phase that has not settled.
 | tune | vcont 0, 0.45, 0.9, 1.35 and 1.8 V, 200 ns each from the operating point | f_min_ghz, f_max_ghz, tuning_pct, amplitude_v, phase_error_deg, power_mw, sequence, vdev_max_v, iref_pin_v, vcont_current_na |
 | pushing | vcont 0, 0.9, 1.2, 1.5 and 1.8 V, each at vdd - 10 mV and vdd + 10 mV, 120 ns from the operating point | pushing_mhz_per_v and each control's value |
 | phase | one vcont, one mismatch sample, 200 ns | phase_error_deg, sequence |
-| startup | supply ramp (400 ns) and kicked even mode (300 ns) at one vcont | t_quad_ns, kick_phase_deg |
+| startup | supply ramp (400 ns) and kicked even mode (300 ns) at one vcont | t_quad_ns, kick_phase_deg, vdev_max_v over both whole runs |
+| sequence | each sequence in turn at one vcont, 200 ns each: the tanks held still by a 100 ohm tie until 5 ns, then 1 mA bursts into I and, a quarter cycle later or earlier, into Q | disagreements (seq against the sequence read from the outputs), seq_time_ns (from entering the 5 degree band to seq settling) |
+| wake | pd falling at 5 ns with the supply up, 300 ns at one vcont, from the power-down operating point | t_wake_ns, disagreements, vdev_max_v over the whole run |
+| standby | supply ramp with pd high, 40 us (Gear), current read over the last 10 us | standby_ua, iref_pin_v |
 | core (signoff/nouqad_core.toml) | the drawn core alone with its inductors, no buffers, vcont 0.9 V, 200 ns | phase_error_deg at the tanks |
 | model | command `python3 -m nouqad.model`: block runs of the drawn core, the Verilog-A model from vcont 0.3 to 1.5 V in 50 mV steps and every 0.15 V from 0 to 1.8 V, `.noise` of the whole circuit at each of those 0.15 V steps, and the whole circuit at 0.3, 0.9 and 1.5 V | freq_error_pct, kvco_ratio, phase_noise_dbc (estimate, worst over the band) with phase_noise_vcont_v and its Leeson and FM terms, model and circuit frequency and amplitude |
+
+The tune, sequence, wake and standby benches carry the whole sequence detector. The phase,
+startup, pushing and model benches carry only its two input stages (`benches/nouqad_inputs.spice`),
+which are its whole load on the buffers, because the rest of it would nearly double their CPU
+time (see Run time). The measurement reads seq against the supply: high within 10 % of vdd, low
+within 10 % of vss, over the last 20 ns. It fails a seq that sits at neither rail there, and a
+sequence run that comes up in the other sequence than its bursts set.
 
 The tune bench also reads the iref pin's level (the highest mean over the controls, which sets
 the headroom left to the reference source) and the DC current into the control pin at the top
@@ -234,6 +258,7 @@ Design studies are make targets whose results are committed in `results/`. Those
 | `make varactor` | varactor.txt | large-signal C-V of one bank side, gate levels from the tail's ladder |
 | `make kvco-stretch` | kvco_stretch.md | Kvco over vcont 0.3 to 1.5 V with a control shifter in front of the core (drawn) or one bank side turned round, on copies of the circuit |
 | `make bank-study` | bank_study.md | Kvco every 0.15 V and supply pushing of banks with three or four groups and gate taps from iref, on copies of the schematic circuit |
+| `make modes` | mode_changes.md | pd rising in quadrature, pd toggled with 500 ns between, and a wake at each corner's slowest start control, every corner (drawn) |
 | `make density` | density.md | current over width of every poly resistor |
 | `make noise`, `make tank`, `make ramp`, `make buffer` | tank_noise.txt, tank_ac.txt, ramp_vs_op.txt, buffer.txt | tank noise for the bench sources, loaded tank resonance, ramp against operating-point start, the buffer alone |
 

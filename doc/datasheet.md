@@ -2,8 +2,9 @@
 
 Nouqad is a 2 GHz quadrature LC oscillator on SKY130 for the LO ports of a receive or transmit
 mixer. It gives two differential outputs, I and Q, 90 degrees apart without trimming, and tunes
-from about 1.9 to 2.2 GHz with one control voltage. There is no logic in it: it needs a supply, a
-100 uA reference current and the control.
+from about 1.9 to 2.2 GHz with one control voltage. It needs a supply, a 100 uA reference current
+and the control. A CMOS output, seq, tells the radio which sequence came up, and a CMOS input, pd,
+turns it off between bursts.
 
 ## How the quadrature arises
 
@@ -22,8 +23,8 @@ run:
 
 Above a critical tail current the odd mode wins, so the cores settle in quadrature. The second
 harmonic fixes only the magnitude of the phase difference: I leading Q and I lagging Q are equally
-stable, and which one comes up depends on noise at power-up. The radio reads the sequence once and
-swaps I and Q in baseband if needed.
+stable, and which one comes up depends on noise at power-up. The radio reads the sequence on seq
+after each power-up or wake and swaps I and Q in baseband if needed.
 
 ## Block diagram
 
@@ -44,13 +45,24 @@ swaps I and Q in baseband if needed.
  vcont -+- 2.9k - bank I       vcont -+- 2.9k - bank Q   one control feed per core
  i_p/i_n -> CML buffer I -> out_ip/out_in -> mixer LO port
  q_p/q_n -> CML buffer Q -> out_qp/out_qn -> mixer LO port
+ out_ip/out_in -> input stage -> clock --+
+                                         +-> master-slave CML flip-flop -> to CMOS, NOR pd -> seq
+ out_qp/out_qn -> input stage -> data ---+
+ pd -> tail: opens iref, pulls nbias and cbias to vss, cuts the ladder, taps on a keep-alive
 ```
 
 The drawn core (nouqad_core) holds both LC cores with their varactor banks, a 2.9 kohm control
 feed for each bank, the share resistors, Cc and the tail mirror with its bias ladder. Each bank's
 channel node carries the bank's second harmonic, and the feed resistors keep the I and Q banks
 from meeting on one node, where in the even mode they had held each other in phase. The six inductors are lumped
-models with a Q of 10 and are placed outside the drawn core, as are the two CML buffers.
+models with a Q of 10 and are placed outside the drawn core, as are the two CML buffers and the
+sequence detector.
+
+The detector takes each buffer output through its own CML input stage, so both buffers carry the
+same load. A CML master-slave flip-flop clocked by the I stage samples the Q stage at I's rising
+edge, where Q sits at a peak, so the bit has the whole swing as its margin against latch offset
+and phase error. A pair with a pfet mirror load and a NOR with pd turn it into the CMOS level on
+seq. All its tails are mirror units of the tail block's bias lines, so power-down stops them too.
 
 ## Pins
 
@@ -58,10 +70,12 @@ models with a Q of 10 and are placed outside the drawn core, as are the two CML 
 |---|---|---|
 | vdd | supply | 1.7 to 1.9 V |
 | vss | supply | ground |
-| iref | input | 100 uA reference current, sunk into the mirror from vdd. The pin sits at up to 1.42 V (ss_hot, vdd 1.7 V), so the radio's reference source must work with 0.28 V across it |
+| iref | input | 100 uA reference current, sunk into the mirror from vdd. It must come from a current mirror (or another source whose current collapses when its output reaches vdd), because pd opens the pin. The pin sits at up to 1.42 V (vdd 1.7 V), so the radio's reference must work with 0.28 V across it |
+| pd | input | power-down, 1.8 V CMOS, high = off |
 | vcont | input | tuning control, 0 to 1.8 V. It drives the varactors' channels only, so its DC current is the junction leakage of their S/D, 13 nA at ss_hot with vcont at 1.8 V, above vdd (operating point). Frequency falls as vcont rises. |
 | out_ip, out_in | output | I buffer, differential, to the mixer's LO port |
 | out_qp, out_qn | output | Q buffer, differential |
+| seq | output | sequence, 1.8 V CMOS into about 30 fF, high when I leads Q, low while pd is high |
 
 ## Operating conditions
 
@@ -70,7 +84,8 @@ models with a Q of 10 and are placed outside the drawn core, as are the two CML 
 | Supply | 1.7 to 1.9 V, from a source of 50 mohm |
 | Temperature | 0 to 85 C |
 | Process | SKY130 tt, ss (res and cap high), ff (res and cap low) |
-| Reference current | 100 uA from a source of 1 Mohm or more |
+| Reference current | 100 uA from a pfet mirror from vdd (tested with L 1, W 300 um) |
+| pd | 1.8 V CMOS (tested from 1 kohm with 100 ps edges) |
 | Control | 0 to 1.8 V, through the synthesiser's loop filter (tested with 1 kohm and 20 pF) |
 | Load on each output | one mixer LO port: two nfet_01v8 switch gates (10 um, L 0.15) with their channel at 0.6 V, and 76 fF of wiring and input, plus 20 fF of wire |
 | Load on each tank node | the buffer input and 50 fF of wire, both included in every figure |

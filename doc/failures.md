@@ -562,3 +562,14 @@ When the tail was redrawn with its power-down switches, Magic's DRC found metal1
 minimum area in four places: the kit's generator gives a single-finger device a 0.29 by 0.23 um
 metal1 pad on both gate contacts, and where one is left unconnected (XMPI, XMPN and XMPC at the
 top, XMNI at the bottom) it is 0.067 um2 against 0.083 um2. Each unused pad is widened outward.
+
+## Study runs rejected the detector at ff_cold
+
+The first run of the mode-change study stopped at ff_cold in all three runs: ngspice's model check
+found u0 below zero in a latch device of the sequence detector (xdetect.xslave.xmx2, nfet_01v8, 3 um
+fingers at L 0.15), while the sign-off's own run of the wake bench at ff_cold went through. The
+sign-off reads the kit with `set ngbehavior=hsa`, and without it ngspice reads that instance
+differently. The study runner (`scripts/run_deck.py`) now gives each run the same setting. The
+earlier records were made without it and were not rerun. The first pass of the study had also
+failed at every corner, because the deck probed the varactor gates by their schematic names, which
+the merged extraction flattens (`run_deck.flatten_probes` now renames them).
