@@ -305,7 +305,8 @@ stands in ``signoff/pending``.
      - The locked phase row runs at seven controls (0, 0.9, 1.2, 1.35, 1.5, 1.65 and 1.8 V). The
        network moved to twice the carrier (F2), and with Lc at 0.33 nH (G2) the weakest lock of
        the record is 2.52 deg/fF (ff_cold, vcont 1.35 V). The phase row reads 2.33 degrees at
-       worst (ff_cold, vcont 1.35 V, sample 6, sign-off run of CI on 5b4a36f). The spreads are
+       worst (ff_cold, vcont 1.35 V, sample 6, sign-off run of CI on 5b4a36f), and 3.00 degrees
+       (sample 7) on 61e6bd1, with the pfet-mirror reference and the detector's input stages. The spreads are
        taken at each corner's weakest control of that record, which the spread targets read
        from it.
      - The phase row at seven controls. ``make lock`` (``results/lock_sensitivity.md``), ``make
@@ -449,6 +450,36 @@ stands in ``signoff/pending``.
        still conduct when vcont is above vdd.
      - The control current printed by the tune bench at vcont 1.8 V (13 nA at the operating
        point at ss_hot, 45 nA averaged over the swing while the bank settles).
+   * - P6
+     - Waking from power-down overstresses the varactor gates. With the taps off in power-down
+       the gates rest at 0 V, and on waking the swing is full within a few ns while each gate
+       climbs through 2.9 kohm and about 6.5 pF (19 ns). At ff_cold, vcont 0, a gate at 0.23 to
+       0.32 V under full swing sees about 2.0 to 2.07 V to its well. The device-voltage row read
+       only the tune bench.
+     - serious
+     - A keep-alive holds the taps in power-down: two L 8 pfets in series feed the taps, which
+       the ladder's middle segment joins once both ends are cut, and a diode-connected nfet holds
+       them at 0.57 to 0.63 V, for 0.5 to 1 uA. The startup and wake benches probe the device
+       voltages over their whole runs, with rows of their own beside the tune bench's.
+     - The rows device_voltage_startup and device_voltage_wake. In the CI run on 61e6bd1 the
+       wake at ff_cold, vcont 0, reads 1.819 V at worst and every start and wake stays within
+       1.820 V. ``make modes`` (``results/mode_changes.md``) adds pd rising in quadrature, a
+       toggle with 500 ns between and a wake at each corner's slowest start control, all within
+       1.82 V.
+   * - P7
+     - The iref pin cannot be opened against a current source: behind a pfet switch the 100 uA
+       flows into vdd through the drain junction, behind an nfet switch the pin rises without
+       bound. The standby row would read 100 uA, or pass falsely if it counted vdd only.
+     - serious
+     - The benches feed iref from a kit pfet mirror (L 1, W 300 um) whose own reference stays on
+       from a copy of vdd, so only its output branch is drawn from vdd, and the tail opens the pin
+       with a pfet switch. The standby bench counts every current that vdd delivers and prints
+       the pin's voltage. The two small-signal model decks keep an ideal reference, since they
+       estimate Nouqad's own noise and run no power-down.
+     - The standby row at every corner: 0.48 to 0.97 uA in the CI run on 61e6bd1, with the iref
+       pin at vdd. The planted fault
+       ``pd_switch_on_iref`` (the cbias pull-down drawn onto iref, which holds the pin at vss)
+       reads about 102 uA at tt.
    * - P8
      - Neither gate-resistor lever works. A gate is quieter at 1 MHz only above about 200 kohm,
        where a supply ramp leaves it following its tank for microseconds with about 2.2 V across
@@ -470,3 +501,15 @@ stands in ``signoff/pending``.
        to 2.14 with a lower peak. Pushing with the wells at vdd stays above 100 MHz/V unless the
        taps fall with vdd.
      - ``make bank-study`` (``results/bank_study.md``), ``make records`` and the pushing row.
+   * - P9
+     - The detector's roughly 30 MOSFETs at about 0.5 s of CPU each per 200 ns run would raise the
+       phase row from 75 to about 130 CPU-minutes and CI to about 290, some 60 minutes on 8 cores.
+     - serious
+     - The phase, startup, pushing and model benches carry only the detector's two input stages,
+       the buffers' real load. Tune, sequence, wake and standby carry the whole detector. One
+       phase run was timed with each form (README, Run time): 33.0 s with the input stages and
+       42.8 s with the whole detector on the drawn core, against 29.2 s without. The model bench
+       runs its block simulations in parallel.
+     - CI wall time and CPU-minutes recorded with each change: the clean-clone run on
+       61e6bd1 took 3934 s and 439 CPU-minutes, against an estimate of about 400, so CI is over
+       its 30 minutes (open, ``ci_time``).

@@ -39,7 +39,9 @@ coupled Van der Pol tanks, characterised on the drawn core at every corner, carr
 sweeps and the phase-noise estimate. The datasheet for designers who place Nouqad beside a mixer
 is [doc/datasheet.md](doc/datasheet.md).
 
-Nouqad has no logic, so there is no RTL, no RTL bench, no reset test and no OpenROAD flow.
+Nouqad has no synthesised logic. The sequence detector's flip-flop is a CML circuit and its
+output a transistor-level NOR, simulated with the rest of the circuit, so there is no RTL, no RTL
+bench, no reset test and no OpenROAD flow.
 
 ![Layout of nouqad_core](doc/nouqad_core.png)
 
@@ -49,28 +51,42 @@ image, with x, y and z on the axis, and the tail and bias ladder at the bottom.
 ## Results
 
 Every figure below comes from the drawn core's extraction (fingers merged, see below) with the
-buffers as schematic, from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean clone of
-commit 5b4a36f, with Lc at 0.33 nH. Each figure is the worst over every corner, control and
-sample of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
-and maximum values.
+buffers and the sequence detector as schematic, from `signoff run signoff/nouqad.toml` in `.ci/run`
+on a clean clone of commit 61e6bd1. Each figure is the worst over every corner, control and sample
+of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical and maximum
+values.
 
 | Figure | Worst value, where | Specification |
 |---|---|---|
-| Lowest frequency f_min | 1.943 GHz, ff_cold | below 2 GHz |
-| Highest frequency f_max | 2.143 GHz, ss_hot | above 2 GHz |
+| Lowest frequency f_min | 1.942 GHz, ff_cold | below 2 GHz |
+| Highest frequency f_max | 2.142 GHz, ss_hot | above 2 GHz |
 | Tuning range, (f_max - f_min) / 2 GHz | 17.2 %, ss_cold | at least 10 % |
-| Tank amplitude, differential peak | 0.579 V at ss_hot, vcont 1.8 V (largest 0.841 V, ff_cold, vcont 0) | 0.5 to 1.1 V |
-| I/Q phase error without mismatch, five controls | 0.24 degree, ff_cold | at most 5 degrees |
-| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 2.33 degrees, ff_cold, vcont 1.35 V, sample 6 | at most 5 degrees |
-| Time to quadrature, either start, 7 controls | 94.2 ns, ss_hot, vcont 1.2 V, supply ramp (kicked start 71.4 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
-| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 99.9 ns, ss_hot, all six 5 % high, vcont 1.35 V, supply ramp | at most 200 ns |
-| Supply power, buffers included | 17.75 mW, tt | at most 30 mW |
-| Largest device voltage (project row) | 1.83 V, ff_cold | at most 1.95 V |
-| Supply pushing over five controls, tt (project row, stretch) | 345 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
-| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.68 %, ff_cold | at most 1 % |
-| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 455, ss_cold | at most 2.5 (unmet) |
-| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.7 dBc/Hz, tt, vcont 1.5 V | -110 dBc/Hz or better (unmet) |
-| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.05 degree, ff_cold | at most 5 degrees |
+| Tank amplitude, differential peak | 0.555 V at ss_hot (largest 0.699 V, ff_cold) | 0.5 to 1.1 V |
+| I/Q phase error without mismatch, five controls | 0.10 degree, ss_hot | at most 5 degrees |
+| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 3.00 degrees, ff_cold, vcont 1.35 V, sample 7 | at most 5 degrees |
+| Time to quadrature, either start, 7 controls | 127.5 ns, ss_hot, vcont 1.65 V, supply ramp (kicked start 77.0 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
+| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 127.8 ns, ss_hot, all six 5 % low, vcont 1.8 V, supply ramp | at most 200 ns |
+| Supply power, buffers and detector included | 19.87 mW, tt | at most 30 mW |
+| Largest device voltage, tune, startup and wake runs (project rows) | 1.820 V, ff_cold, vcont 0 (tune 1.820, startup 1.820, wake 1.819 V) | at most 1.95 V |
+| seq against the sequence, each sequence brought up at vcont 0, 0.9 and 1.8 V (project row) | no disagreement in 24 runs | none |
+| seq settled after entering the 5 degree band (project row) | 1.9 ns, ss_cold, vcont 0 | at most 100 ns |
+| Time to quadrature after pd falls, vcont 0, 0.9, 1.2, 1.5 and 1.8 V (project row) | 101.9 ns, ss_hot, vcont 1.5 V | at most 200 ns |
+| seq against the sequence after a wake (project row) | no disagreement in 20 runs | none |
+| Supply current with pd high, the reference mirror's output branch included (project row) | 0.97 uA, ff_cold (0.48 uA at ss_cold) | at most 2 uA |
+| Supply pushing over five controls, tt (project row, stretch) | 351 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
+| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.66 %, ff_cold | at most 1 % |
+| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 452, ss_cold | at most 2.5 (unmet) |
+| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.6 dBc/Hz, tt | -110 dBc/Hz or better (unmet) |
+| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.04 degree, ff_cold | at most 5 degrees |
+
+The benches now take iref from a pfet mirror and load the buffers with the detector's input
+stages, and both cost some margin against the CI run before them (on 5b4a36f). The supply-ramp
+start reads up to 128 ns against 94 ns. A ramp run at tt, vcont 1.65 V, outside the project,
+gave 122.7 ns as built, 95.7 ns with the old ideal reference and 105.3 ns without the input stages,
+because the mirror gives its current only once vdd is well up. The smallest tank amplitude fell
+from 0.579 to 0.555 V (ss_hot), where the mirror's output device has 0.28 V across it and gives a
+little less than 100 uA, and the worst phase error with mismatch rose from 2.33 to 3.00 degrees
+(ff_cold, vcont 1.35 V, where the lock is weakest).
 
 At tt the span runs from 2.232 GHz (vcont 0) to 1.862 GHz (vcont 1.8 V), 18.5 % of 2 GHz centred
 on 2.05 GHz, 2.4 % high. The coupling network's odd-mode peak sits at 3.75 GHz at tt, 3.58 GHz at
@@ -78,8 +94,8 @@ ss_hot and 3.92 GHz at ff_cold (`make coupling-extracted`), twice the carrier ne
 the band (vcont 1.8 V), where the lock is strongest.
 
 Supply pushing is a stretch row of the project's configuration at tt, against an aim of
-100 MHz/V. The pushing bench on the drawn core (`signoff sim signoff/nouqad.toml pushing --corner
-tt`) gives 35, 49, 148, 345 and 111 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
+100 MHz/V. In the CI run on 61e6bd1 the pushing bench on the drawn core gave 35, 49, 147, 351
+and 111 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
 missed where the bank is steep. Most of it comes from the bank's gate taps, which are fractions
 of vdd, and from the varactors' wells, which sit at vdd. The datasheet turns it into a
 supply-noise requirement.
@@ -120,15 +136,17 @@ in CI. With Lc at 0.28 nH the edge had sat 2 % below the design value (doc/failu
 tail-current sweep (`make critical`, run with Lc at 0.28 nH and not rerun) had found the worst
 critical current at 3.24 to 3.78 mA, so the design's 5.4 mA ran at 1.43 times it.
 
-Three planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
+Five planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
 (`tests/faults/buffer_q_input.patch`, fails function_tt), n-side tank inductors entered as
-1.3 nH, which moves the frequency away from the model (`tests/faults/tank_inductor_n.patch`,
-fails model_agreement), and a layout slip that shorts the share resistors
-(`tests/faults/layout_share_short.patch`, fails LVS of the core). In the CI run on c2a69bd the
-inductor fault still entered 1.3 nH, and at ff_cold the unequal tank sides left the faulted
-circuit's phase drifting, so the model bench stopped there and the fault was not counted,
-although it read 3.6 to 3.8 % at the other corners. It now enters 1.4 nH, and `signoff run
-signoff/nouqad.toml --only faults` read 2.0 to 2.6 % at every corner.
+1.4 nH, which moves the frequency away from the model (`tests/faults/tank_inductor_n.patch`,
+fails model_agreement), the sequence detector's flip-flop with its clock and data exchanged
+(`tests/faults/flip_flop_clock_data.patch`, fails the sequence row, 2 disagreements at tt, vcont
+0.9 V), the cbias pull-down drawn onto iref in the schematic and the layout alike, which holds the
+pin at vss in power-down so that the reference mirror sends its whole current into it
+(`tests/faults/pd_switch_on_iref.patch`, built with `make extracted`, fails the standby row with
+about 102 uA at tt), and a layout slip that shorts the share resistors
+(`tests/faults/layout_share_short.patch`, fails LVS of the core). Each caught its check in the CI
+run on 61e6bd1.
 
 The kicked start holds both cores in phase until 50 ns with a bench tie of 100 ohm from i_p to
 q_p and from i_n to q_n, whose conductance falls to zero over the 5 ns before the kick. Shared
@@ -147,6 +165,59 @@ before the kick at every corner and control.
 The per-finger extraction is 24 times slower, so CI builds the merged netlist from the layout
 (`make extracted`) and every bench runs on it through the `extracted` key. These times were taken
 on an extraction before the fixed tank capacitors moved to vss, with the same device count.
+
+The sequence detector's 34 MOSFETs cost more than their share, because every one of them switches
+at the carrier. One phase run was timed with each form of the detector, at tt, vcont 0.9 V:
+
+| Phase bench, 200 ns, one thread | Schematic core (ngspice's analysis time) | Merged extraction (wall time, 5 runs at once) |
+|---|---|---|
+| No detector | 21.7 to 24.0 s | 29.2 s |
+| The detector's two input stages (8 MOSFETs) | 27.6 to 27.8 s | 33.0 s |
+| The whole detector (34 MOSFETs) | 43.2 to 46.0 s | 42.8 s |
+
+The steps were the same in number with and without the detector, so the added time is device
+evaluation, about 0.6 s per MOSFET per 200 ns on the schematic. The phase and startup benches
+therefore carry only the input stages, which are the detector's whole load on the buffers. From
+these times and the runs of the last CI, whole CI was estimated as below before the new rows
+joined it.
+
+| Work, whole CI (estimate) | Runs | CPU |
+|---|---|---|
+| phase, 8 samples x 7 controls x 4 corners, input stages only | 224 | 123 min (33 s each) |
+| startup, both starts at 7 controls and with the inductors off at 3, input stages only | 52 | 101 min (89 min in the last CI, 13 % more) |
+| model, 4 corners, and its fault | 8 | 75 min |
+| wake, 5 controls x 4 corners, whole detector | 20 | 28 min (83 s each) |
+| sequence, 2 sequences x 3 controls x 4 corners, whole detector | 12 | 22 min (110 s each) |
+| faults of the detector and the power-down, each rerunning its row | 16 | 23 min |
+| tune, 5 controls x 4 corners, whole detector | 4 | 17 min (250 s each) |
+| build, tests, layout checks, pushing, standby, the buffer fault | | 15 min |
+| Total | | about 400 CPU-minutes, 50 minutes on 8 cores |
+
+So CI runs past its 30 minutes (listed in `signoff/pending`). The measured figures are under
+Setting up.
+
+## Sequence output and power-down
+
+seq is high when I leads Q and low when I lags, and it is low while pd is high. The radio reads it
+once the oscillator is in quadrature after each power-up or wake, because each start can bring up
+either sequence. With pd high the tail opens the iref pin, pulls the mirror's bias lines to vss,
+which stops the cores, the buffers and the detector, and cuts the varactor ladder, while a
+keep-alive of about 1 uA holds the ladder's taps near 0.6 V so that a wake does not overstress
+the varactor gates.
+
+![Wake from power-down](doc/wake.png)
+
+| Supply current at tt | Value | Source |
+|---|---|---|
+| Whole circuit, pd low | 11.04 mA (19.87 mW at 1.8 V) | tune, CI run on 61e6bd1 |
+| of which the sequence detector | 1.46 mA (input stages 0.29 mA each, latches 0.39 mA each, output 0.10 mA) | detector bench, schematic |
+| pd high, after a supply ramp | 0.69 uA (0.48 to 0.97 uA over the corners) | standby, CI run on 61e6bd1 |
+
+A wake reaches quadrature within 73.8 to 101.9 ns over the corners and controls (wake row, CI run
+on 61e6bd1), and seq settles within 1.9 ns of the phase entering the 5 degree band in the
+sequence row. The datasheet gives the figures per corner, and `make modes`
+(`results/mode_changes.md`) records pd rising in quadrature, two wakes 500 ns apart and a wake at
+each corner's slowest start control.
 
 ## Blocks
 
@@ -287,10 +358,10 @@ The tests of the measurement code:
 would, then builds the tables, compiles the model, draws and extracts the core (`make build`),
 runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`, and prints its wall time and the CPU time of its children. On a clean clone
-of commit 5b4a36f with an empty HOME on an 8-core machine it took 2292 s of wall time (38.2
-minutes) and 270 CPU-minutes (15875 s user, 299 s system), over the 30 minutes aimed for (listed
-in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 1688 s and its faults 362 s.
-The phase row at seven controls (224 runs), the startup rows (28 and 24 runs) and the model bench
-(once for its rows and once for its fault, with the phase noise every 0.15 V) are most of it, and
-the pushing bench runs as one serial deck. From the CPU time, a 2-core machine would need about
-140 minutes (an estimate, not run). No release run was made for this change.
+of commit 61e6bd1 with an empty HOME on an 8-core machine it took 3934 s of wall time (65.6
+minutes) and 439 CPU-minutes (25959 s user, 401 s system), far over the 30 minutes aimed for
+(listed in `signoff/pending`), against the estimate of about 400 CPU-minutes above. The spec part
+of `signoff/nouqad.toml` took 2676 s and its faults 854 s, and 269 tests passed. The phase row at
+seven controls (224 runs), the startup rows (28 and 24 runs) and the model bench (once for its
+rows and once for its fault) are most of it. From the CPU time, a 2-core machine would need about
+220 minutes (an estimate, not run). No release run was made for this change.

@@ -52,7 +52,8 @@ after each power-up or wake and swaps I and Q in baseband if needed.
 ```
 
 The drawn core (nouqad_core) holds both LC cores with their varactor banks, a 2.9 kohm control
-feed for each bank, the share resistors, Cc and the tail mirror with its bias ladder. Each bank's
+feed for each bank, the share resistors, Cc and the tail mirror with its bias ladder and its
+power-down switches. Each bank's
 channel node carries the bank's second harmonic, and the feed resistors keep the I and Q banks
 from meeting on one node, where in the even mode they had held each other in phase. The six inductors are lumped
 models with a Q of 10 and are placed outside the drawn core, as are the two CML buffers and the
@@ -93,8 +94,9 @@ seq. All its tails are mirror units of the tail block's bias lines, so power-dow
 ## Electrical characteristics
 
 Every row holds over the four corners of the table below, with the drawn core's extraction
-(parallel fingers merged) and the buffers as schematic, unless the row says otherwise. "Model"
-rows come from the Verilog-A model characterised on the drawn core at each corner.
+(parallel fingers merged) and the buffers and the sequence detector as schematic, unless the row
+says otherwise. "Model" rows come from the Verilog-A model characterised on the drawn core at each
+corner.
 
 | Corner | Process | Supply | Temperature | Res, cap |
 |---|---|---|---|---|
@@ -104,38 +106,43 @@ rows come from the Verilog-A model characterised on the drawn core at each corne
 | ff_cold | ff | 1.9 V | 0 C | low |
 
 Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean
-clone of commit 5b4a36f, on the drawn core's extraction with schematic buffers.
+clone of commit 61e6bd1, on the drawn core's extraction with the buffers and the sequence
+detector as schematic.
 "Records" come from the make targets named, on the same extraction.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, top of the band | vcont 0 | 2.143 (ss_hot) | 2.232 | 2.326 (ff_cold) | GHz | sign-off, tune |
-| Frequency, bottom of the band | vcont 1.8 V | 1.793 (ss_hot) | 1.862 | 1.943 (ff_cold) | GHz | sign-off, tune |
+| Frequency, top of the band | vcont 0 | 2.142 (ss_hot) | 2.232 | 2.326 (ff_cold) | GHz | sign-off, tune |
+| Frequency, bottom of the band | vcont 1.8 V | 1.793 (ss_hot) | 1.862 | 1.942 (ff_cold) | GHz | sign-off, tune |
 | Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 17.2 (ss_cold) | 18.5 | 19.1 (ff_cold) | % | sign-off, tune |
 | Kvco, working range | see "Tuning and the model" | 222 (ss_hot) | 257 to 782 | 849 (ff_cold) | MHz/V | model, `make records` |
-| Kvco max over min | vcont 0.3 to 1.5 V | 210 (ss_hot) | 360 | 455 (ss_cold) | | model, sign-off |
-| Supply pushing | vcont 0 to 1.8 V, tt | 35 (0 V) | | 345 (1.5 V) | MHz/V | sign-off, pushing |
-| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.579 (ss_hot, 1.8 V) | 0.645 to 0.828 | 0.841 (ff_cold, 0) | V | sign-off, tune |
-| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.03 | 0.24 (ff_cold) | degree | sign-off, tune |
-| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.64 (1.5 V) | 2.33 (ff_cold, 1.35 V) | degree | sign-off, phase |
+| Kvco max over min | vcont 0.3 to 1.5 V | 214 (ss_hot) | 359 | 452 (ss_cold) | | model, sign-off |
+| Supply pushing | vcont 0 to 1.8 V, tt | 35 (0 V) | | 351 (1.5 V) | MHz/V | sign-off, pushing |
+| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.555 (ss_hot) | 0.625 to 0.806 | 0.823 (ff_cold) | V | sign-off, tune |
+| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.07 | 0.10 (ss_hot) | degree | sign-off, tune |
+| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.01 (1.35 V) | 3.00 (ff_cold, 1.35 V) | degree | sign-off, phase |
 | I/Q phase error, 64 seeds at the weakest lock | ff_cold, vcont 1.35 V | | | 2.76 (sigma 0.62) | degree | `make mismatch64` |
 | Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.20 (ff_cold, 1.8 V) | 0.25 to 1.48 | 2.52 (ff_cold, 1.35 V) | deg/fF | `make lock` |
-| Time to quadrature, supply ramp | 7 controls | 76.9 (ff_cold, 0) | | 94.2 (ss_hot, 1.2 V) | ns | sign-off, startup |
-| Time to quadrature, from the even mode | 7 controls | 20.4 (ff_cold, 1.8 V) | | 71.4 (ff_cold, 1.35 V) | ns | sign-off, startup |
-| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 99.9 (ss_hot, 5 % high, 1.35 V) | ns | sign-off, startup |
-| Supply power, buffers included | vcont 0 to 1.8 V | 16.67 (ss_hot) | 17.75 | 18.94 (ff_cold) | mW | sign-off, tune |
-| Largest voltage across a device | over the run | 1.66 (ss_hot) | 1.75 | 1.83 (ff_cold) | V | sign-off, tune |
+| Time to quadrature, supply ramp | 7 controls | 94.3 (ff_cold, 0) | | 127.5 (ss_hot, 1.65 V) | ns | sign-off, startup |
+| Time to quadrature, from the even mode | 7 controls | 21.4 (ff_cold, 1.65 V) | | 77.0 (ff_cold, 1.35 V) | ns | sign-off, startup |
+| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 127.8 (ss_hot, 5 % low, 1.8 V) | ns | sign-off, startup |
+| Supply power, buffers and detector included | vcont 0 to 1.8 V | 18.49 (ss_cold) | 19.87 | 21.30 (ff_cold) | mW | sign-off, tune |
+| Sequence detector current | tt | | 1.46 | | mA | detector bench, schematic |
+| Supply current in power-down | pd high, after a supply ramp | 0.48 (ss_cold) | 0.69 | 0.97 (ff_cold) | uA | sign-off, standby |
+| Time to quadrature after pd falls | vcont 0, 0.9, 1.2, 1.5, 1.8 V | 73.8 (ff_cold, 1.2 V) | 84 to 96 | 101.9 (ss_hot, 1.5 V) | ns | sign-off, wake |
+| seq settled after the phase enters the 5 degree band | each sequence, vcont 0, 0.9, 1.8 V | 0 | 0 | 1.9 (ss_cold, 0) | ns | sign-off, sequence |
+| Largest voltage across a device | tune, startup and wake runs | 1.64 (ss_hot) | 1.74 | 1.82 (ff_cold) | V | sign-off, tune, startup, wake |
 | iref pin voltage | 100 uA, highest over the controls | 1.244 (ff_cold) | 1.331 | 1.419 (ss_hot) | V | sign-off, tune |
 | Current into vcont | vcont 1.8 V, operating point | | 0.00 | 13 (ss_hot) | nA | sign-off, tune |
-| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.4 (ss_hot) | -108.7 (1.5 V) | -108.7 (tt) | dBc/Hz | model, sign-off |
-| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.31 (ss_hot) | 0.64 | 0.68 (ff_cold) | % | model, sign-off |
+| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.3 (ss_hot) | -108.6 | -108.6 (tt) | dBc/Hz | model, sign-off |
+| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.29 (ss_hot) | 0.62 | 0.66 (ff_cold) | % | model, sign-off |
 
 The specification's limits are met at every corner: f_min below and f_max above 2 GHz, a tuning
 range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, at most 5 degrees of phase error with
 mismatch, quadrature within 200 ns from either start, at most 30 mW at tt and a model within 1 %.
 Both stretch rows from the model are missed. The Kvco ratio misses 2.5 by far, because the
 varactors tune mostly between 1.0 and 1.8 V, and the phase-noise estimate, now the worst over the
-band with the resistors' frequency noise, misses -110 dBc/Hz by up to 1.3 dB where Kvco peaks.
+band with the resistors' frequency noise, misses -110 dBc/Hz by up to 1.4 dB where Kvco peaks.
 The iref pin leaves the radio's reference source 0.28 V at ss_hot and ss_cold (vdd 1.7 V, pin at
 1.42 V). The current into vcont is the varactors' S/D leakage, which only matters when vcont sits
 above vdd (ss_hot). Averaged over the read window of a tune run it reads 31 to 49 nA at every
@@ -143,11 +150,11 @@ corner, because the bank's charge is still settling then.
 
 ## Sequence and start-up
 
-Either sequence can come up. The tune bench reports it as `sequence` (+1 when I leads Q), and
-the phase error is the distance of the phase's magnitude from 90 degrees, whichever the
-sequence. The runs above came up in both: at every corner I lagged Q at vcont 0 and led it at
-the other four controls. We expect the radio to read the sequence once after power-up
-and swap I and Q in baseband when I lags.
+Either sequence can come up, and seq tells the radio which one did: high when I leads Q, low when
+I lags. The phase error is the distance of the phase's magnitude from 90 degrees, whichever the
+sequence. We expect the radio to read seq once after each power-up or wake, once the oscillator is
+in quadrature, and to swap I and Q in baseband when seq is low. seq means nothing before the tanks
+swing: with no input the detector's own offset sets it, high at tt in the wake below.
 
 Nouqad starts in quadrature from a supply ramp and from the even mode. The startup bench ramps
 the supply, the reference and the control together over 10 ns. For the second start it holds both
@@ -155,6 +162,43 @@ cores in the even mode until 50 ns with a 100 ohm tie between the tanks, which f
 over the last 5 ns, and then lets them go. The tie is bench stimulus only.
 
 ![Kicked start](startup.png)
+
+## Power-down and wake
+
+With pd high the tail opens the iref pin, pulls the mirror's two bias lines to vss (which stops
+the cores, the buffers and the detector) and cuts the varactor bias ladder at both ends. The
+detector holds seq low. Two long pfets and a diode-connected nfet keep the ladder's taps at 0.57 to
+0.63 V (operating point with pd high, tail alone), so that the varactor gates are not at 0 V when
+the tail current returns. Left at 0 V they would see about 2.0 V to their wells at ff_cold, vcont 0,
+while climbing back to their taps. The keep-alive is the largest part of the standby current. The
+reference must come from a current mirror, whose current collapses when the pin opens. An ideal
+current source would push the pin above vdd.
+
+When pd falls the reference charges the bias lines, the tail current rises and the cores start as
+from a supply ramp, with the even mode as near. The wake below comes from the wake bench at tt,
+vcont 0.9 V, on the drawn core (`make plots`).
+
+![Wake from power-down](wake.png)
+
+| Corner | Supply current, pd high | iref pin, pd high | Slowest wake, control | Largest device voltage in a wake |
+|---|---|---|---|---|
+| tt | 0.69 uA | 1.80 V | 96.2 ns, vcont 0 | 1.737 V |
+| ss_hot | 0.50 uA | 1.70 V | 101.9 ns, vcont 1.5 V | 1.642 V |
+| ss_cold | 0.48 uA | 1.70 V | 95.1 ns, vcont 1.5 V | 1.642 V |
+| ff_cold | 0.97 uA | 1.90 V | 80.0 ns, vcont 1.5 V | 1.819 V |
+
+These come from the sign-off run on 61e6bd1 (standby and wake rows, drawn core). The supply
+current counts everything that vdd delivers, the reference mirror's output branch included. With
+the pin open that branch carries nothing and the pin sits at vdd. The largest device voltage of a
+wake is at vcont 0 at every corner, 1.819 V at ff_cold, where the gates would have seen about 2.0 V
+without the keep-alive. seq was right after every wake.
+
+A wake is a start of its own, so the sequence can change from one wake to the next, and seq must
+be read again after each. In the mode-change record (`make modes`, one run per case, on the drawn
+core) the two wakes of a pd toggle 500 ns apart came up in different sequences at tt, and seq was
+right after each. pd rising in quadrature stops the oscillator cleanly: 130 ns later the tanks
+swing under 0.6 mV and seq is low, with no device above 1.82 V at any corner. A supply ramp with
+pd held high starts nothing (the standby row).
 
 ## Tuning and the model
 
@@ -200,7 +244,8 @@ Kvco max over min inside the working range is 2.94 to 3.04, above the 2.5 aimed 
 stretch row's window of 0.3 to 1.5 V takes in the flat top of the band, where the ratio is
 several hundred (listed in `signoff/pending`).
 
-The fitted parameters at tt, from the model bench of the sign-off run:
+The fitted parameters at tt, from the model bench of the sign-off run on 5b4a36f (k from the run
+on 61e6bd1, 1.77 mA/V^3; the others were not read again):
 
 | Parameter (tt) | Value |
 |---|---|
@@ -214,15 +259,15 @@ The fitted parameters at tt, from the model bench of the sign-off run:
 
 The gate taps of the bank are fixed fractions of vdd and the varactors' wells sit at vdd, so the
 frequency moves with the supply. The pushing bench runs each control at two supplies 20 mV apart
-(sign-off run, drawn core):
+(sign-off run on 61e6bd1, drawn core):
 
 | vcont (V) | 0 | 0.9 | 1.2 | 1.5 | 1.8 |
 |---|---|---|---|---|---|
-| Pushing at tt (MHz/V) | 35 | 49 | 148 | 345 | 111 |
+| Pushing at tt (MHz/V) | 35 | 49 | 147 | 351 | 111 |
 
 The supply noise reaches the carrier as frequency noise, L = (Kp S_v)^2 / (2 fm^2) for a pushing
 Kp and a supply noise density S_v at offset fm. To keep the supply's share 10 dB under -110 dBc/Hz
-at 1 MHz with 345 MHz/V, the supply noise must stay under 4 nV/sqrt(Hz) at 1 MHz. At 20
+at 1 MHz with 351 MHz/V, the supply noise must stay under 4 nV/sqrt(Hz) at 1 MHz. At 20
 nV/sqrt(Hz) the supply alone gives -106 dBc/Hz at vcont 1.5 V. Nouqad should therefore sit on a
 quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`signoff/pending`).
 
@@ -230,9 +275,9 @@ quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`s
 
 ![Tank amplitude](amplitude.png)
 
-The tank amplitude falls from 0.80 to 0.84 V at the top of the band to 0.58 to 0.72 V at
-vcont 1.8 V, where the inductors' loss is largest against the tank's lower impedance (sign-off,
-tune). The model's cubic conductance reads the amplitude within 3 % of the transistors up to
+The tank amplitude falls from 0.77 to 0.82 V at the top of the band to 0.56 to 0.70 V at
+vcont 1.8 V, where the inductors' loss is largest against the tank's lower impedance (sign-off
+run on 61e6bd1, tune). The model's cubic conductance reads the amplitude within 3 % of the transistors up to
 vcont 1.5 V and 19 to 22 % low at 1.8 V (`results/model_tuning.md`), which does not move its
 frequency.
 
@@ -244,15 +289,19 @@ The lock between the cores is measured as the shift of the I/Q phase per fF of c
 across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold on the drawn core). It is
 0.20 to 0.37 deg/fF at vcont 1.65 and 1.8 V, where twice the carrier sits at the coupling
 network's peak, and rises towards the top of the band, to 2.52 deg/fF at ff_cold, vcont 1.35 V.
-Without mismatch the phase error stays under 0.25 degree at every control (sign-off, tune).
+Without mismatch the phase error stays under 0.11 degree at every control (sign-off run on
+61e6bd1, tune).
 
 The kit's mismatch spreads the phase error most where the lock is weakest, so the spreads are
 taken there. Over 30 seeds at each corner's weakest control (`make spread`) the worst reads 1.72
 degrees at tt (vcont 1.35 V), 1.19 at ss_hot (1.2 V) and 2.76 at ff_cold (1.35 V), and over 64
 seeds at ff_cold, vcont 1.35 V (`make mismatch64`) the sigma is 0.62 degree and the worst seed
 2.76 degrees. That is within the specification's 5 degrees but over the 2.5 degrees that the
-design's phase budget gives mismatch. The plot's left half is the phase row of the sign-off run,
-8 fixed samples at seven controls and four corners, and its right half the 64 seeds.
+design's phase budget gives mismatch. The spreads were taken before the benches' reference
+became a pfet mirror and the buffers gained the detector's input stages, and were not rerun. In
+the sign-off run on 61e6bd1 the phase row reads 3.00 degrees at worst, at ff_cold, vcont 1.35 V
+(sample 7), against 2.33 degrees before the change. The plot's left half is that phase row, 8
+fixed samples at seven controls and four corners, and its right half the 64 seeds.
 
 ## Phase noise (estimate)
 
@@ -295,6 +344,7 @@ Core I is on the left and core Q is its mirror image about the vertical axis, wi
 the axis. The pair of each core is common-centroid (ABBA over BAAB), the varactor sides of each
 core are mirror images, and the tail and its bias ladder sit at the bottom. The vcont bus is cut
 at the axis, and the two control feed resistors sit mirrored on either side of the cut. Every port of nouqad_core is labelled: the tank nodes i_p, i_n, q_p and q_n for the
-inductors and buffers, x, y and z for the coupling inductors, vcont, iref, the buffer bias lines
-nbias and cbias, vdd and vss. It has no DRC errors and matches its schematic in LVS (`signoff run
+inductors and buffers, x, y and z for the coupling inductors, vcont, iref, pd, the bias lines
+nbias and cbias for the buffers and the detector, vdd and vss. The power-down switches and the
+taps' keep-alive sit below the ladder in the tail, which kept its size. It has no DRC errors and matches its schematic in LVS (`signoff run
 signoff/nouqad_core.toml`).
