@@ -10,7 +10,9 @@ rsupply vdd_source vdd 0.05
 * The mirror's own 100 uA reference stays on in power-down, so its output collapses when the iref
 * pin opens. Its diode side runs from a copy of vdd, so that only the output branch is drawn from
 * vdd. With ramp=1 the reference rises with the supply ramp of the startup bench (2 to 12 ns).
-* vdsat about 0.12 V at ss_cold, under the 0.26 V left above the iref pin there
+* Sized for a vdsat near 0.12 V (hand estimate), under the 0.28 V left above the iref pin at ss.
+* With it and the detector's input stages in place of an ideal source, the smallest tank
+* amplitude (ss_hot) fell from 0.579 to 0.555 V in CI.
 .subckt reference_current vdd iref reference=100u ramp=0
 ebias bias_supply 0 vdd 0 1
 ireference bias_gate 0 pwl(0 {reference*(1-ramp)} 2n {reference*(1-ramp)} 12n {reference})

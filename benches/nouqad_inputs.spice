@@ -1,6 +1,6 @@
 * Nouqad with only the sequence detector's input stages, for the long benches
 * The input stages are the whole of the detector's load on the buffers. Leaving out the flip-flop
-* and the output stage saves about a third of the CPU time of a run.
+* and the output stage saves a quarter to a third of the CPU time of a run.
 .subckt nouqad_inputs out_ip out_in out_qp out_qn vcont iref pd vdd vss tank_scale=1 coupling_scale=1
 xcore i_p i_n q_p q_n x y z vcont iref pd nbias cbias vdd vss nouqad_core
 xaround i_p i_n q_p q_n x y z out_ip out_in out_qp out_qn nbias cbias vdd vss nouqad_around

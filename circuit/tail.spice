@@ -35,12 +35,12 @@ XMDC vss cbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=800 nf=40 ad=116 as=121.8 p
 * reference must come from a current mirror, whose output collapses against the open pin.
 XMPI pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNI pd_b pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 15 mV at 100 uA, which the reference's output device has to spare at ss_cold
+* about 15 mV at 100 uA (hand estimate), against the 0.28 V left to the reference at ss
 XMSI iref_in pd iref vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=2.9 pd=23.48 ps=23.48
 * a few hundred ohm each, which empties the 6 pF on cbias within a few ns
 XMPN nbias pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC cbias pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* About 50 and 20 ohm in series with the 6 kohm ladder, which moves the taps by under 1 mV.
+* About 50 and 20 ohm in series with the 6 kohm ladder (hand estimates). With the keep-alive they put the taps at 0.453 and 0.649 V at tt (tail alone).
 XMLT ladder_top pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=46.96 ps=46.96
 XMLB ladder_bottom pd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=2.9 pd=23.48 ps=23.48
 

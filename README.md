@@ -84,8 +84,8 @@ stages, and both cost some margin against the CI run before them (on 5b4a36f). T
 start reads up to 128 ns against 94 ns. A ramp run at tt, vcont 1.65 V, outside the project,
 gave 122.7 ns as built, 95.7 ns with the old ideal reference and 105.3 ns without the input stages,
 because the mirror gives its current only once vdd is well up. The smallest tank amplitude fell
-from 0.579 to 0.555 V (ss_hot), where the mirror's output device has 0.28 V across it and gives a
-little less than 100 uA, and the worst phase error with mismatch rose from 2.33 to 3.00 degrees
+from 0.579 to 0.555 V (ss_hot), where the mirror's output device has only 0.28 V across it
+(the share of each change in this was not run apart), and the worst phase error with mismatch rose from 2.33 to 3.00 degrees
 (ff_cold, vcont 1.35 V, where the lock is weakest).
 
 At tt the span runs from 2.232 GHz (vcont 0) to 1.862 GHz (vcont 1.8 V), 18.5 % of 2 GHz centred
