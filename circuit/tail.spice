@@ -33,6 +33,7 @@ XMDC vss cbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=800 nf=40 ad=116 as=121.8 p
 * Power-down
 * pd opens the iref input, pulls both bias lines to vss and cuts the ladder at both ends. The
 * reference must come from a current mirror, whose output collapses against the open pin.
+* minimum inverter, since pd_b drives only XMLB's gate
 XMPI pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNI pd_b pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 15 mV at 100 uA (hand estimate), against the 0.28 V left to the reference at ss
@@ -40,7 +41,8 @@ XMSI iref_in pd iref vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=2.9 
 * a few hundred ohm each, which empties the 6 pF on cbias within a few ns
 XMPN nbias pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC cbias pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* About 50 and 20 ohm in series with the 6 kohm ladder (hand estimates). With the keep-alive they put the taps at 0.453 and 0.649 V at tt (tail alone).
+* About 50 and 20 ohm in series with the 6 kohm ladder (hand estimates). With the keep-alive the
+* taps sit at 0.453 and 0.649 V at tt (operating point, tail alone).
 XMLT ladder_top pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=46.96 ps=46.96
 XMLB ladder_bottom pd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=2.9 pd=23.48 ps=23.48
 
@@ -48,7 +50,7 @@ XMLB ladder_bottom pd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 
 * With the ladder cut the gates would rest at 0 V, and a wake at ff_cold puts 2 V from gate to
 * well while they climb back. Two long pfets feed 0.5 to 1 uA into the taps, which XRL1 joins in
 * power-down, and a diode-connected nfet holds them at 0.57 to 0.63 V over the corners. In
-* operation the diode sits 0.15 V lower and carries a few nA.
+* operation the diode sits about 0.15 V lower, which leaves it a few nA (hand estimate).
 XMKA1 keep_top vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMKA2 vb_high vss keep_top vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMKD vb_low vb_low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -241,9 +241,8 @@ def analyze(waves, stop, label, phase_nodes=OUTPUTS):
     for name in PINS:
         if name in part:
             result[name] = cycle_mean(time, part[name], i_cross)
-    devices = [name for name in part if name.startswith("vdev_")]
-    if devices:
-        result["vdev_max_v"] = max(np.abs(part[name]).max() for name in devices)
+    if any(name.startswith("vdev_") for name in part):
+        result["vdev_max_v"] = device_peak(part)
     return result
 
 
@@ -319,13 +318,12 @@ def kick_phase(waves, kick, label):
 
 # Sequence output and power-down
 
-def device_peak(waves, start=0.0):
-    """Largest device voltage of the vdev_ columns from start to the end of the run."""
+def device_peak(waves):
+    """Largest device voltage of the vdev_ columns over the waves given."""
     devices = [name for name in waves if name.startswith("vdev_")]
     if not devices:
         raise MeasureError("no vdev_ columns")
-    keep = waves["time"] >= start
-    return max(np.abs(waves[name][keep]).max() for name in devices)
+    return max(np.abs(waves[name]).max() for name in devices)
 
 
 def seq_reading(waves, stop, release, label):

@@ -223,10 +223,7 @@ def tune_deck(shifter, control, circuit):
     text = re.sub(r"foreach level [0-9. ]+\n", f"foreach level {control:g}\n", text)
     text = text.replace("let psupply", "let shifted = v(shifted)\n  let psupply")
     text = text.replace("wrdata tune_v$level ", "wrdata tune_v$level shifted ")
-    if "xcore_i_xbank_p_gl" in (circuit / "nouqad_core.spice").read_text():
-        # the extraction flattens the gate nodes below nouqad_core
-        text = text.replace("xcore.xcore_i.xbank_p.", "xcore.xcore_i_xbank_p_")
-    return text
+    return run_deck.flatten_probe_text(text, circuit)
 
 
 def tune(top, shifter, corners, controls, core):

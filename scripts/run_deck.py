@@ -94,12 +94,18 @@ def bench_on_circuit(folder, bench, circuit):
     return deck
 
 
-def flatten_probes(deck, circuit):
-    """Rewrites a deck's probes below the core's instances, where the extraction in circuit has
-    flattened them (xcore.xcore_i.xbank_p.gl becomes xcore.xcore_i_xbank_p_gl)."""
-    deck = Path(deck)
+def flatten_probe_text(text, circuit):
+    """A deck's text with its probes below the core's instances renamed, where the extraction in
+    circuit has flattened them (xcore.xcore_i.xbank_p.gl becomes xcore.xcore_i_xbank_p_gl)."""
     if "xcore_i_xbank_p_gl" in (Path(circuit) / "nouqad_core.spice").read_text():
-        deck.write_text(deck.read_text().replace("xcore.xcore_i.xbank_p.", "xcore.xcore_i_xbank_p_"))
+        return text.replace("xcore.xcore_i.xbank_p.", "xcore.xcore_i_xbank_p_")
+    return text
+
+
+def flatten_probes(deck, circuit):
+    """The same, in place on a deck file."""
+    deck = Path(deck)
+    deck.write_text(flatten_probe_text(deck.read_text(), circuit))
     return deck
 
 
