@@ -515,6 +515,7 @@ proc nouqad::draw {} {
 
 # A script error would leave Magic waiting at its prompt with status 0, so fail loudly instead.
 if {[catch {
+    source [file join $nouqad::root layout common.tcl]
     source [file join $nouqad::root layout lc_core.tcl]
     source [file join $nouqad::root layout tail.tcl]
     nouqad::read_sizes

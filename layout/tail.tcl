@@ -4,15 +4,7 @@
 # Coordinates are in um, with x = 0 on the axis of symmetry and y = 0 on the bottom edge.
 
 namespace eval tail {
-    # generated nfet geometry: finger pitch for L 0.15, 0.18, 0.5 and 1, and the span of the gate
-    # contacts beyond the diffusion
-    variable pitch [dict create 0.15 0.48 0.18 0.48 0.5 0.79 1 1.29]
-    variable pad_low 0.16
-    variable pad_high 0.39
-
-    # the pfet's gate contacts stand further out
-    variable pfet_pad_low 0.205
-    variable pfet_pad_high 0.435
+    namespace import ::draw::*
 
     # rows and columns
     variable y_cascode 64.84
@@ -50,153 +42,6 @@ namespace eval tail {
     variable y_pd 0.9
     variable y_vdd 2.3
     variable y_vss 7.2
-}
-
-# Helpers
-
-proc tail::um {value} {
-    return [format %.3fum $value]
-}
-
-proc tail::paint {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    magic::paint $layer
-}
-
-# A contact area with its two metals around it. The margins are {dx dy} for the lower and the
-# upper metal, and the defaults meet the kit's enclosures on every side.
-proc tail::via {kind x1 y1 x2 y2 {lower {}} {upper {}}} {
-    set layers [dict create mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} \
-            via3 {metal3 metal4}]
-    set margins [dict create mcon {{0 0} {0.06 0.06}} via1 {{0.03 0.03} {0.03 0.03}} \
-            via2 {{0.045 0.045} {0.045 0.045}} via3 {{0.03 0.03} {0.03 0.03}}]
-    lassign [dict get $layers $kind] low high
-    lassign [dict get $margins $kind] low_margin high_margin
-    if {$lower ne {}} {set low_margin $lower}
-    if {$upper ne {}} {set high_margin $upper}
-    lassign $low_margin dx dy
-    paint $low [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-    lassign $high_margin dx dy
-    paint $high [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-    paint $kind $x1 $y1 $x2 $y2
-}
-
-# Stacked vias from metal1 (or metal2) up to metal3 (or metal4), centred on x y
-proc tail::stack {x y from to} {
-    set kinds {via1 via2 via3}
-    set sizes [dict create via1 0.26 via2 0.28 via3 0.32]
-    for {set level $from} {$level < $to} {incr level} {
-        set kind [lindex $kinds [expr {$level - 1}]]
-        set half [expr {[dict get $sizes $kind] / 2.0}]
-        via $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    # metal3 needs 0.24 um2
-    if {$from <= 3 && $to >= 3} {
-        paint metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    }
-}
-
-proc tail::port {name layer x1 y1 x2 y2 index} {
-    paint $layer $x1 $y1 $x2 $y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    magic::port make $index
-}
-
-# Places a generated device with its centre at x y
-proc tail::place {name device x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    centre $name $x $y
-}
-
-proc tail::centre {name x y} {
-    select clear
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set left [expr {round($x * 200) - ($x2 - $x1) / 2}]
-    set bottom [expr {round($y * 200) - ($y2 - $y1) / 2}]
-    move to $left $bottom
-    select clear
-}
-
-# Turns a placed device a quarter turn clockwise, keeping its centre at x y
-proc tail::turn {name x y} {
-    select clear
-    select cell $name
-    clockwise 90
-    centre $name $x $y
-}
-
-proc tail::stripe_x {x nf length j} {
-    variable pitch
-    return [expr {$x + ($j - $nf / 2.0) * [dict get $pitch $length]}]
-}
-
-proc tail::gate_x {x nf length k} {
-    variable pitch
-    return [expr {$x + ($k - ($nf + 1) / 2.0) * [dict get $pitch $length]}]
-}
-
-# Half width of the guard ring, to the middle of its band
-proc tail::ring_x {nf length} {
-    variable pitch
-    return [expr {($nf * [dict get $pitch $length] + 0.29) / 2.0 + 0.425}]
-}
-
-# Via1 on every stripe of one net, between y1 and y2
-proc tail::stripe_vias {x nf length nets net y1 y2} {
-    for {set j 0} {$j <= $nf} {incr j} {
-        if {[lindex $nets $j] ne $net} continue
-        set xs [stripe_x $x $nf $length $j]
-        via via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
-    }
-}
-
-# A dummy finger shorted to its outer stripe through its lower gate contact. The side is -1
-# when the outer stripe is on the left.
-proc tail::tie_dummy {x_gate y width side} {
-    variable pad_low
-    variable pad_high
-    set bottom [expr {$y - $width / 2.0}]
-    if {$side < 0} {
-        paint metal1 [expr {$x_gate - 0.51}] [expr {$bottom - $pad_high}] [expr {$x_gate + 0.23}] \
-                [expr {$bottom - $pad_low}]
-        paint metal1 [expr {$x_gate - 0.51}] [expr {$bottom - $pad_high}] [expr {$x_gate - 0.28}] \
-                [expr {$bottom + 0.1}]
-    } else {
-        paint metal1 [expr {$x_gate - 0.23}] [expr {$bottom - $pad_high}] [expr {$x_gate + 0.51}] \
-                [expr {$bottom - $pad_low}]
-        paint metal1 [expr {$x_gate + 0.28}] [expr {$bottom - $pad_high}] [expr {$x_gate + 0.51}] \
-                [expr {$bottom + 0.1}]
-    }
-}
-
-# Gate strips above and below a row of alternating gate contacts, from x1 to a joint at x_join
-proc tail::gate_strips {x1 x_join y width pad_low pad_high} {
-    set low [expr {$width / 2.0 + $pad_low - 0.02}]
-    set high [expr {$width / 2.0 + $pad_high + 0.07}]
-    paint metal1 $x1 [expr {$y - $high}] [expr {$x_join + 0.15}] [expr {$y - $low}]
-    paint metal1 $x1 [expr {$y + $low}] [expr {$x_join + 0.15}] [expr {$y + $high}]
-    paint metal1 [expr {$x_join - 0.15}] [expr {$y - $high}] [expr {$x_join + 0.15}] \
-            [expr {$y + $high}]
-}
-
-# Ties an outer stripe to the guard ring wall beside it (side -1 on the left, 1 on the right).
-# The generator puts the middle of the wall 0.57 um outside the outer stripe.
-proc tail::tie_ring {x_stripe side y} {
-    set band [expr {$x_stripe + $side * 0.57}]
-    via mcon [expr {$band - 0.085}] [expr {$y - 0.085}] [expr {$band + 0.085}] \
-            [expr {$y + 0.085}] {0 0} {0.03 0.06}
-    paint metal1 $band [expr {$y - 0.2}] [expr {$x_stripe - $side * 0.115}] [expr {$y + 0.2}]
-}
-
-# A single finger's unused gate contact is under metal1's minimum area, so it is widened away
-# from the device. y is its inner edge and side is 1 above the device, -1 below.
-proc tail::widen_contact {x y side} {
-    paint metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y + $side * 0.33}]
 }
 
 # Cascode row: 27 + 1 + 27 fingers of 3 um at L 0.18
@@ -609,10 +454,10 @@ proc tail::draw_switches {} {
     variable y_ladder_switch
     variable y_pd
     variable y_vss
-    variable pad_low
-    variable pad_high
-    variable pfet_pad_low
-    variable pfet_pad_high
+    variable ::draw::pad_low
+    variable ::draw::pad_high
+    variable ::draw::pfet_pad_low
+    variable ::draw::pfet_pad_high
     set y $y_switch
     set xs $x_iref_switch
     set l 0.15
