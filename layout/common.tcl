@@ -4,8 +4,9 @@
 # draw::cell sets them.
 
 namespace eval draw {
-    namespace export um box paint via stack port place centre turn stripe_x gate_x ring_x \
-            stripe_vias tie_dummy gate_strips tie_ring widen_contact read_instances interleave
+    namespace export um box paint via kit_via stack port place centre turn device put \
+            stripe_x gate_x ring_x stripe_vias tie_dummy gate_strips tie_ring widen_contact \
+            read_instances interleave
 
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -56,6 +57,12 @@ proc draw::via {kind x1 y1 x2 y2 {lower {}} {upper {}}} {
     paint $kind $x1 $y1 $x2 $y2
 }
 
+# The kit's via procedures take the box as the contact area and add the metal around it
+proc draw::kit_via {kind x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    sky130::${kind}_draw
+}
+
 # Stacked vias from metal1 (or higher) up to metal3 (or metal4), centred on x y
 proc draw::stack {x y from to} {
     set kinds {via1 via2 via3}
@@ -72,10 +79,10 @@ proc draw::stack {x y from to} {
 }
 
 # The index sets the port's place in the extracted subcircuit
-proc draw::port {name layer x1 y1 x2 y2 index} {
+proc draw::port {name layer x1 y1 x2 y2 {index ""}} {
     paint $layer $x1 $y1 $x2 $y2
     label $name c $layer
-    magic::port make $index
+    magic::port make {*}$index
 }
 
 # Devices
@@ -85,6 +92,26 @@ proc draw::place {name device x y args} {
     magic::box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
     centre $name $x $y
+}
+
+# A new generated device cell, for placing by its origin with draw::put. The instance that
+# the generator places is removed again, so that every copy is placed the same way.
+proc draw::device {type args} {
+    magic::box values 0 0 0 0
+    magic::gencell sky130::$type draw_device {*}$args
+    set def [instance list celldef draw_device]
+    select clear
+    select cell draw_device
+    delete
+    select clear
+    return $def
+}
+
+# Places a cell's origin at x y; flip mirrors it about its own origin
+proc draw::put {def x y {flip 0}} {
+    set orient [expr {$flip ? "h" : ""}]
+    getcell $def child 0 0 parent [um $x] [um $y] {*}$orient
+    select clear
 }
 
 proc draw::centre {name x y} {

@@ -9,7 +9,7 @@ namespace eval nouqad {
 # Sizes still being tuned, all taken from the schematic
 proc nouqad::read_sizes {} {
     variable root
-    variable schematic [read_instances [file join $root circuit nouqad_core.spice] nouqad_core]
+    variable schematic [draw::read_instances [file join $root circuit nouqad_core.spice] nouqad_core]
 
     # coupling capacitor halves xcc1 and xcc2
     variable cc_w [param xcc1 w]
@@ -28,37 +28,6 @@ proc nouqad::read_sizes {} {
     # control feed resistors, one per core
     variable feed_w [param xrfeed_i w]
     variable feed_l [param xrfeed_i l]
-}
-
-# Schematic
-
-# Instances of one subcircuit as a dict: name -> {nodes {...} params {key value ...}}
-proc nouqad::read_instances {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set instances [dict create]
-    set inside 0
-    foreach line [split [string tolower $text] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} continue
-        switch -- [lindex $words 0] {
-            .subckt {set inside [expr {[lindex $words 1] eq $cell}]; continue}
-            .ends {set inside 0; continue}
-        }
-        if {!$inside} continue
-        set nodes {}
-        set params [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set params $key $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        dict set instances [lindex $words 0] [dict create nodes $nodes params $params]
-    }
-    return $instances
 }
 
 proc nouqad::param {instance key} {
@@ -95,26 +64,14 @@ namespace eval nouqad {
 
 # Helpers
 
-proc nouqad::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc nouqad::box {x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    magic::box values [um $x1] [um $y1] [um $x2] [um $y2]
-}
-
 # Paint and vias take a side: -1 draws at the mirrored x, so one call serves core I (side -1,
 # left of the axis) and core Q (side 1). Side 1 leaves x unchanged.
 proc nouqad::paint {layer x1 y1 x2 y2 {side 1}} {
-    box [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
-    magic::paint $layer
+    draw::paint $layer [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
 }
 
 proc nouqad::via {kind x1 y1 x2 y2 {side 1}} {
-    box [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
-    sky130::${kind}_draw
+    draw::kit_via $kind [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
 }
 
 # Stack of vias over one contact area, from metal `from` up to metal `to`. Every level gets
@@ -128,19 +85,6 @@ proc nouqad::stack {x1 y1 x2 y2 from to {side 1}} {
     for {set level $from} {$level < $to} {incr level} {
         via via$level $x1 $y1 $x2 $y2 $side
     }
-}
-
-proc nouqad::pin {name layer x1 y1 x2 y2} {
-    paint $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Places a cell's origin at x y; flip mirrors it about its own origin
-proc nouqad::place {def x y {flip 0}} {
-    set orient [expr {$flip ? "h" : ""}]
-    getcell $def child 0 0 parent [um $x] [um $y] {*}$orient
-    select clear
 }
 
 # Label box of a port in a drawn cell, in um (Magic's internal unit is 5 nm here)
@@ -225,7 +169,7 @@ proc nouqad::draw_share {side resistor capacitor} {
     set flip [expr {$side > 0}]
 
     # resistor row
-    place $resistor [expr {$side * $rx}] $ry
+    draw::put $resistor [expr {$side * $rx}] $ry
     set pitch [expr {$share_w + 0.48}]
     set pad [expr {$share_w / 2.0 - 0.4}]
     set low_pad [list [expr {$ry - $share_l / 2.0 - 1.75}] [expr {$ry - $share_l / 2.0 - 0.25}]]
@@ -246,8 +190,8 @@ proc nouqad::draw_share {side resistor capacitor} {
 
     # bypass capacitors
     foreach y $rows {
-        place $capacitor [expr {$side * $inner}] $y $flip
-        place $capacitor [expr {$side * $outer}] $y [expr {!$flip}]
+        draw::put $capacitor [expr {$side * $inner}] $y $flip
+        draw::put $capacitor [expr {$side * $outer}] $y [expr {!$flip}]
     }
 
     # x: one metal3 sheet under both columns, down over the top pads of the row
@@ -279,7 +223,7 @@ proc nouqad::draw_coupling {capacitor} {
     set m3_y [mim $cc_w y]
 
     foreach side {-1 1} name {x y} {
-        place $capacitor [expr {$side * $center}] $y [expr {$side > 0}]
+        draw::put $capacitor [expr {$side * $center}] $y [expr {$side > 0}]
 
         # bridge from the share strip onto the top plate
         set plate_edge [expr {$edge - $bridge - 0.395}]
@@ -290,7 +234,7 @@ proc nouqad::draw_coupling {capacitor} {
         set pad_x [expr {$edge - $bridge / 2.0}]
         via via4 [expr {$pad_x - 0.6}] [expr {$y - 6.0}] [expr {$pad_x + 0.6}] \
                 [expr {$y + 6.0}] $side
-        pin $name m5 [expr {$side * ($pad_x - 5.0)}] [expr {$y - 6.5}] \
+        draw::port $name m5 [expr {$side * ($pad_x - 5.0)}] [expr {$y - 6.5}] \
                 [expr {$side * ($pad_x + 5.0)}] [expr {$y + 6.5}]
     }
 
@@ -379,7 +323,7 @@ proc nouqad::draw_feeds {ports edge resistor} {
     stack [expr {-$u2 + 0.1}] [expr {$y - 0.2}] [expr {-$u1 - 0.1}] [expr {$y + 0.2}] 2 3
     paint m3 -$u2 [expr {$y - 0.3}] 0 [expr {$y + 0.3}]
     stack -0.2 [expr {$y - 0.2}] 0.2 [expr {$y + 0.2}] 2 3
-    pin vcont m2 -$u2 0 -$u1 0.8
+    draw::port vcont m2 -$u2 0 -$u1 0.8
 
     # feed resistors, vcont_i left and vcont_q right
     # The kit's res_high_po heads reach from l/2 to l/2 + 2 um, and the top head is centred on
@@ -389,7 +333,7 @@ proc nouqad::draw_feeds {ports edge resistor} {
     set low [expr {$ry - $end}]
     set high [expr {$ry + $end}]
     foreach side {-1 1} {
-        place $resistor [expr {$side * $feed_x}] $ry
+        draw::put $resistor [expr {$side * $feed_x}] $ry
         stack [expr {$feed_x - 0.15}] [expr {$low - 1.75}] [expr {$feed_x + 0.15}] \
                 [expr {$low - 0.25}] 1 2 $side
         stack [expr {$feed_x - 0.15}] [expr {$high + 0.25}] [expr {$feed_x + 0.15}] \
@@ -408,7 +352,7 @@ proc nouqad::draw_feeds {ports edge resistor} {
         stack [expr {$edge + 4.3}] [expr {$bus(vdd) - 0.4}] [expr {$edge + 4.7}] \
                 [expr {$bus(vdd) + 0.4}] 3 4 $side
     }
-    pin vdd m3 $x1 0 $x2 0.8
+    draw::port vdd m3 $x1 0 $x2 0.8
 
     # vss from the tail's edge straps
     foreach side {-1 1} {
@@ -416,13 +360,13 @@ proc nouqad::draw_feeds {ports edge resistor} {
         stack [expr {$edge + 0.1}] [expr {$bus(vss) - 0.4}] [expr {$edge + 0.5}] \
                 [expr {$bus(vss) + 0.4}] 2 3 $side
     }
-    pin vss m2 -[expr {$edge + 0.6}] 0 -$edge 0.8
+    draw::port vss m2 -[expr {$edge + 0.6}] 0 -$edge 0.8
 
     # mirror and power-down ports down to the bottom edge
     foreach net {iref pd nbias cbias} {
         lassign [dict get $ports $net] x1 y1 x2 y2
         paint m3 $x1 0 $x2 $y2
-        pin $net m3 $x1 0 $x2 0.8
+        draw::port $net m3 $x1 0 $x2 0.8
     }
 }
 
@@ -468,16 +412,16 @@ proc nouqad::draw {} {
     set base [dict get $plan base]
 
     set resistor_type [format sky130_fd_pr__res_high_po_%s [string map {. p} [format %.2f $share_w]]]
-    set share_resistor [lc_device $resistor_type l $share_l nx $share_units guard 1]
-    set bypass [lc_device sky130_fd_pr__cap_mim_m3_1 w $bypass_w l $bypass_w]
-    set coupling [lc_device sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_w]
+    set share_resistor [draw::device $resistor_type l $share_l nx $share_units guard 1]
+    set bypass [draw::device sky130_fd_pr__cap_mim_m3_1 w $bypass_w l $bypass_w]
+    set coupling [draw::device sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_w]
     set feed_type [format sky130_fd_pr__res_high_po_%s [string map {. p} [format %.2f $feed_w]]]
-    set feed_resistor [lc_device $feed_type w $feed_w l $feed_l guard 1]
+    set feed_resistor [draw::device $feed_type w $feed_w l $feed_l guard 1]
 
     # cores and tail
-    place lc_core [expr {-$half - $core_width}] $base
-    place lc_core [expr {$half + $core_width}] $base 1
-    place tail 0 $tail_bottom
+    draw::put lc_core [expr {-$half - $core_width}] $base
+    draw::put lc_core [expr {$half + $core_width}] $base 1
+    draw::put tail 0 $tail_bottom
 
     # buses across the column, vcont cut at the axis
     foreach {net range} $core_buses {
@@ -494,7 +438,7 @@ proc nouqad::draw {} {
     draw_feeds $ports $edge $feed_resistor
 
     # z pad on the riser, above the buses
-    pin z m5 -5.0 [expr {$base + 17.0}] 5.0 [dict get $plan z_top]
+    draw::port z m5 -5.0 [expr {$base + 17.0}] 5.0 [dict get $plan z_top]
 
     # tank ports at the top edge
     set top [expr {$base + $core_height}]
@@ -503,7 +447,7 @@ proc nouqad::draw {} {
             lassign $range low high
             set u1 [expr {$half + $core_width - $high}]
             set u2 [expr {$half + $core_width - $low}]
-            pin ${core}_$net m5 [expr {$side * $u1}] [expr {$top - 1.0}] [expr {$side * $u2}] $top
+            draw::port ${core}_$net m5 [expr {$side * $u1}] [expr {$top - 1.0}] [expr {$side * $u2}] $top
         }
     }
 
