@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 RECORD_CORNERS ?= 4
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch bank-study modes clean
+.PHONY: all build gmid model test tt signoff symbol layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch bank-study modes clean
 
 all: build
 
@@ -26,6 +26,10 @@ build/model/nouqad.osdi: model/nouqad.va
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the xschem symbol's test schematic, netlisted in batch mode into build/xschem
+symbol:
+	xschem -q -x -r -n -s --rcfile xschem/xschemrc -o build/xschem -N nouqad_test.spice xschem/nouqad_test.sch
 
 # the whole circuit at the typical corner: frequency, amplitude, phase error, sequence, on the
 # drawn core, which it extracts first
