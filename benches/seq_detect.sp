@@ -52,6 +52,7 @@ meas tran pin_min min v(in_ip) from=8n to=12n
 let i_detect_ma = 1e3*i_run
 let pin_peak = (pin_max - pin_min)/2
 echo "seq_lead = $&seq_lead"
+set lead_level = "$&seq_lead"
 echo "seq_pd = $&seq_pd"
 echo "i_detect_ma = $&i_detect_ma"
 echo "pin_peak = $&pin_peak"
@@ -62,7 +63,12 @@ alterparam pd_time = 1
 reset
 tran 2p 12n 0 2p
 meas tran seq_lag avg v(seq) from=10n to=12n
+meas tran supply avg v(vdd) from=10n to=12n
 echo "seq_lag = $&seq_lag"
+
+* seq must sit above vdd/2 with I leading and below it with Q leading
+let wrong_bits = ($lead_level lt supply/2) + (seq_lag gt supply/2)
+echo "wrong_bits = $&wrong_bits"
 
 * Standby
 * The tanks stop in power-down, so the buffer outputs rest at vdd.
