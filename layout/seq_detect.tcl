@@ -40,8 +40,11 @@ namespace eval seq {
     }
     variable top_ports {in_ip in_in in_qp in_qn seq pd nbias cbias vdd vss}
 
-    # gap between cells, and the channel's track pitch
-    variable cell_gap 3.0
+    # Cells stand 6 um apart, which keeps every input lane more than Magic's 8 um side halo from
+    # the next cell, so both input stages extract with the same capacitance.
+    variable cell_gap 6.0
+
+    # channel track pitch
     variable track_pitch 1.0
 }
 
