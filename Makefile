@@ -39,16 +39,24 @@ tt: extracted
 signoff: build
 	signoff run $(CONFIG)
 
-# drawn core, written to build/layout/nouqad_core.gds
+# drawn cells: layout/CELL.tcl writes build/layout/CELL.gds (seq_detect.tcl also writes
+# seq_input.gds, its input stage alone)
+DRAWN = nouqad_core nouqad_buffer seq_detect
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nouqad_core.tcl
+	for cell in $(DRAWN); do $(MAGIC) layout/$$cell.tcl || exit 1; done
 
 # Magic keeps every finger as a device, which makes a transient some 20 times slower, so the
-# benches run on the extraction with parallel fingers merged
+# benches run on the extractions with parallel fingers merged
 extracted: layout
 	signoff extract signoff/nouqad_core.toml nouqad_core -D merged=
+	signoff extract signoff/nouqad_buffer.toml nouqad_buffer -D merged=
+	signoff extract signoff/seq_detect.toml seq_detect seq_input -D merged=
 	mkdir -p build/merged
-	$(PYTHON) scripts/merge_devices.py build/extracted/nouqad_core.spice build/merged/nouqad_core.spice
+	for cell in nouqad_core nouqad_buffer seq_detect seq_input; do \
+		$(PYTHON) scripts/merge_devices.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # picture of the drawn core for the documents
 .PHONY: layout-png plots

@@ -69,13 +69,29 @@ def deck_text(deck, corner, params, sample=0, seed=None):
     return "\n".join([lines[0]] + header(corner, params, sample, seed) + body) + "\n"
 
 
+# Schematic files whose drawn cells' merged extractions stand in for them in the studies. The
+# detector's file also holds its input stage, which the phase and startup benches place alone.
+DRAWN = {
+    "nouqad_buffer.spice": ["nouqad_buffer"],
+    "seq_detect.spice": ["seq_detect", "seq_input"],
+}
+
+
 def copy_circuit(folder, core=None, source=ROOT / "circuit"):
-    """A copy of the circuit files in folder/circuit, with nouqad_core.spice replaced by core if given."""
+    """A copy of the circuit files in folder/circuit. Given core (the merged core extraction),
+    every drawn cell is taken from the merged extraction beside it, in place of its schematic."""
     circuit = Path(folder) / "circuit"
     shutil.rmtree(circuit, ignore_errors=True)
     shutil.copytree(source, circuit)
     if core:
+        merged = Path(core).parent
         shutil.copy(core, circuit / "nouqad_core.spice")
+        for name, cells in DRAWN.items():
+            paths = [merged / f"{cell}.spice" for cell in cells]
+            missing = [str(path) for path in paths if not path.exists()]
+            if missing:
+                raise FileNotFoundError(f"no merged extraction {', '.join(missing)}: run make extracted")
+            (circuit / name).write_text("".join(path.read_text() for path in paths))
     return circuit
 
 

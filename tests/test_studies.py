@@ -91,14 +91,29 @@ def test_density_unknown_resistor_fails():
 
 # Circuit copies for the studies on the drawn core
 
-def test_copy_circuit_swaps_only_the_core(tmp_path):
-    core = tmp_path / "drawn.spice"
-    core.write_text("* drawn core\n")
+def drawn_cells(folder):
+    core = folder / "nouqad_core.spice"
+    for cell in ("nouqad_core", "nouqad_buffer", "seq_detect", "seq_input"):
+        (folder / f"{cell}.spice").write_text(f"* drawn {cell}\n")
+    return core
+
+
+def test_copy_circuit_swaps_the_drawn_cells(tmp_path):
+    core = drawn_cells(tmp_path)
     circuit = run_deck.copy_circuit(tmp_path / "run", core)
     assert circuit == tmp_path / "run" / "circuit"
-    assert (circuit / "nouqad_core.spice").read_text() == "* drawn core\n"
+    assert (circuit / "nouqad_core.spice").read_text() == "* drawn nouqad_core\n"
+    assert (circuit / "nouqad_buffer.spice").read_text() == "* drawn nouqad_buffer\n"
+    assert (circuit / "seq_detect.spice").read_text() == "* drawn seq_detect\n* drawn seq_input\n"
     kept = run_deck.ROOT / "circuit" / "nouqad.spice"
     assert (circuit / "nouqad.spice").read_text() == kept.read_text()
+
+
+def test_copy_circuit_missing_drawn_cell_fails(tmp_path):
+    core = drawn_cells(tmp_path)
+    (tmp_path / "seq_input.spice").unlink()
+    with pytest.raises(FileNotFoundError, match="seq_input"):
+        run_deck.copy_circuit(tmp_path / "run", core)
 
 
 def test_copy_circuit_without_core_keeps_the_schematic(tmp_path):
