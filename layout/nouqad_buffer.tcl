@@ -147,6 +147,10 @@ proc buffer::draw_pair {} {
     lassign $tail_strap strap_low strap_high
 
     set buses [list $bus_p $bus_n $bus_n $bus_p]
+
+    # Every joint reaches down to the lower bus, so that each input's joints pass under the
+    # other input's bus alike.
+    set joint_low [expr {[lindex $bus_p 0] + 0.14}]
     foreach name {M1a M2a M2b M1b} column {-1.5 -0.5 0.5 1.5} bus $buses {
         set x [expr {$column * $pitch}]
         set side [expr {$column < 0 ? -1 : 1}]
@@ -168,7 +172,7 @@ proc buffer::draw_pair {} {
         set first [gate_x $x $nf $l [expr {$toward > 0 ? 1 : $nf}]]
         gate_strips [expr {$first - $toward * 0.15}] $joint $y $w $pad_low $pad_high
         set bus_y [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
-        paint metal1 [expr {$joint - 0.15}] [expr {$bus_y - 0.16}] [expr {$joint + 0.15}] $y
+        paint metal1 [expr {$joint - 0.15}] $joint_low [expr {$joint + 0.15}] $y
         stack $joint $bus_y 1 3
 
         # ring up to the load ring above
