@@ -72,7 +72,8 @@ def main():
     parser.add_argument("--circuit", default=str(run_deck.ROOT / "circuit"),
                         help="folder of the circuit files (a variant under study)")
     parser.add_argument("--core", help="netlist that stands for circuit/nouqad_core.spice "
-                        "(the merged extraction of the drawn core)")
+                        "(the merged extraction of the drawn core, with the other drawn cells' "
+                        "beside it)")
     parser.add_argument("--out", default="results/lock_sensitivity.md")
     args = parser.parse_args()
 
@@ -81,7 +82,7 @@ def main():
     top = run_deck.ROOT / "build" / "lock_sensitivity" / re.sub(r"\W+", "_", label)
     if args.core:
         circuit = run_deck.copy_circuit(top, Path(args.core).resolve(), source=circuit)
-        source = f"the drawn core ({Path(args.core)})"
+        source = f"the drawn cells ({Path(args.core).parent}/*.spice)"
     else:
         source = f"the schematic ({circuit.relative_to(run_deck.ROOT) if circuit.is_relative_to(run_deck.ROOT) else circuit})"
     tasks = [(corner, control, offset, circuit, top)
