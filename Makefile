@@ -58,10 +58,11 @@ extracted: layout
 		$(PYTHON) scripts/merge_devices.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-# picture of the drawn core for the documents
+# picture of the drawn cells, placed as in the lead estimates, for the documents
 .PHONY: layout-png plots
-layout-png:
-	$(PYTHON) scripts/layout_png.py build/layout/nouqad_core.gds doc/nouqad_core.png
+layout-png: layout
+	$(PYTHON) scripts/floorplan.py
+	$(PYTHON) scripts/layout_png.py build/layout/nouqad_plan.gds doc/nouqad_layout.png
 
 # datasheet plots, from results/model_tuning.csv, results/mismatch_64.md, the phase row of the
 # last whole sign-off run in build/signoff/nouqad, and a startup run of their own

@@ -22,8 +22,8 @@ SOLID = 0
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", nargs="?", default="build/layout/nouqad_core.gds")
-    parser.add_argument("png", nargs="?", default="doc/nouqad_core.png")
+    parser.add_argument("gds", nargs="?", default="build/layout/nouqad_plan.gds")
+    parser.add_argument("png", nargs="?", default="doc/nouqad_layout.png")
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
 

@@ -34,7 +34,8 @@ quadrature in under 100 ns.
  pd -> tail: opens iref, pulls nbias and cbias to vss, cuts the ladder, taps on a keep-alive
 ```
 
-The core is drawn by a script and signed off on its extraction, and a Verilog-A model of two
+The core, the buffer and the sequence detector are drawn by scripts and signed off on their
+extractions, and a Verilog-A model of two
 coupled Van der Pol tanks, characterised on the drawn core at every corner, carries the long
 sweeps and the phase-noise estimate. The datasheet for designers who place Nouqad beside a mixer
 is [doc/datasheet.md](doc/datasheet.md).
@@ -43,10 +44,20 @@ Nouqad has no synthesised logic. The sequence detector's flip-flop is a CML circ
 output a transistor-level NOR, simulated with the rest of the circuit, so there is no RTL, no RTL
 bench, no reset test and no OpenROAD flow.
 
-![Layout of nouqad_core](doc/nouqad_core.png)
+![Layout of the drawn cells, placed as in the lead estimates](doc/nouqad_layout.png)
 
-The drawn core is 507.6 by 216.4 um (0.110 mm2). Core I is on the left and core Q is its mirror
-image, with x, y and z on the axis, and the tail and bias ladder at the bottom.
+The picture shows the drawn cells placed as Nouqad's leads are estimated (`scripts/floorplan.py`,
+not wired): the core at the bottom, the I and Q buffers over their tank ports with their inputs
+down, the Q buffer the I buffer's mirror image, and the sequence detector on the axis between
+them. Core I is on the left and core Q is its mirror image, with x, y and z on the axis, and the
+tail and bias ladder at the bottom of the core.
+
+| Cell | Size | Area |
+|---|---|---|
+| nouqad_core | 507.6 by 216.4 um | 0.110 mm2 |
+| nouqad_buffer (placed twice) | 30.2 by 49.4 um | 1492 um2 |
+| seq_detect | 103.6 by 88.9 um | 9215 um2 |
+| seq_input (inside seq_detect, also drawn alone) | 13.6 by 49.5 um | 673 um2 |
 
 ## Results
 
@@ -226,10 +237,10 @@ each corner's slowest start control.
 | lc_core | circuit/lc_core.spice, drawn by layout/lc_core.tcl | cross-coupled nfet_01v8 pair (180 um, L 0.15), fixed MIMs to vss, two-group pfet_01v8 varactor bank (gates at 0.45 and 0.65 V) |
 | tail | circuit/tail.spice, drawn by layout/tail.tcl | cascoded nfet_01v8 mirror (54 units of 100 uA), buffer and detector bias lines, two-tap varactor gate-bias ladder, power-down switches and the taps' keep-alive |
 | nouqad_core | circuit/nouqad_core.spice, drawn by layout/nouqad_core.tcl | two lc_core, a control feed resistor for each, current-sharing resistors, Cc, tail |
-| nouqad_buffer | circuit/nouqad_buffer.spice | CML buffer, nfet_01v8 pair with poly loads, 2 mA tail |
-| seq_detect | circuit/seq_detect.spice | two CML input stages (0.3 mA each), a CML master-slave flip-flop clocked by I (two latches of 0.4 mA), a pair with a pfet mirror (0.1 mA) into a NOR with pd, 34 MOSFETs |
+| nouqad_buffer | circuit/nouqad_buffer.spice, drawn by layout/nouqad_buffer.tcl | CML buffer, nfet_01v8 pair with poly loads, 2 mA tail |
+| seq_detect | circuit/seq_detect.spice, drawn by layout/seq_detect.tcl | two CML input stages (0.3 mA each), a CML master-slave flip-flop clocked by I (two latches of 0.4 mA), a pair with a pfet mirror (0.1 mA) into a NOR with pd, 34 MOSFETs |
 | inductor | circuit/inductor.spice | lumped L with series R for Q = 10 at its frequency, and the pair of coupling inductors |
-| wires | circuit/wires.spice | estimated wire loads outside the drawn core |
+| wires | circuit/wires.spice | estimated leads between the drawn cells (tank to buffer and inductor, buffer to detector and pin) |
 | nouqad | circuit/nouqad.spice | top level: nouqad_core, nouqad_around (the six inductors, two buffers and wires) and seq_detect |
 
 | Port (nouqad) | Direction | Description |
@@ -246,9 +257,44 @@ The subcircuit's pins are in the order out_ip out_in out_qp out_qn seq vcont ire
 
 Frequency falls as vcont rises, and most of the tuning lies between 1.2 and 1.8 V.
 
-`make layout` draws the core with Magic's kit device generators into `build/layout/`, `make
-extracted` extracts it and merges parallel fingers into `build/merged/`, and `make layout-png`
-redraws `doc/nouqad_core.png`. No GDS or extraction is committed.
+## Layout
+
+`make layout` draws the three cells with Magic's kit device generators into `build/layout/`,
+`make extracted` extracts each (capacitance only) and merges parallel fingers into
+`build/merged/`, and `make layout-png` redraws `doc/nouqad_layout.png`. No GDS or extraction is
+committed. Each cell has a configuration of kind analog for its own DRC, LVS and one row:
+`signoff/nouqad_core.toml` (the tank phase error of the core alone), `signoff/nouqad_buffer.toml`
+(the buffer's output amplitude into the mixer load at tt) and `signoff/seq_detect.toml` (the
+detector's bit for each sequence at tt, with its input stage checked as a cell of its own).
+
+The scripts share `layout/common.tcl`, which holds the schematic reader, the painting, via and
+port procedures, device placement from the kit's generators, the finger geometry of a generated
+MOSFET and the common-centroid order of a pair. Each cell's script reads its device sizes from
+its schematic.
+
+| Script | Lines | Draws |
+|---|---|---|
+| layout/common.tcl | 280 | shared procedures |
+| layout/lc_core.tcl | 347 | one LC core: pair, fixed MIMs, varactor sides |
+| layout/tail.tcl | 713 | mirror, cascode, decoupling, bias ladder, power-down switches |
+| layout/nouqad_core.tcl | 471 | the core: two lc_core, Cc, sharing resistors, feeds, tail, ports |
+| layout/nouqad_buffer.tcl | 324 | the buffer: loads n p p n, pair halves M1 M2 M2 M1, cascoded tail |
+| layout/seq_detect.tcl | 412 | the detector: input stage and latch drawn once and placed twice, output stage, channel |
+
+## Placing Nouqad from xschem
+
+The xschem symbol is `xschem/nouqad.sym`, with the supplies at the top and bottom, the inputs on
+the left and the I and Q outputs grouped on the right. To place it, add the project's `xschem`
+folder to XSCHEM_LIBRARY_PATH in your own xschemrc and insert `nouqad.sym` like any other
+symbol. Its pins follow the port order of the subcircuit nouqad, so the netlist gets a plain
+instance line such as `x1 lo_ip lo_in lo_qp lo_qn lo_seq lo_tune lo_bias lo_off avdd avss nouqad`
+and no subcircuit body. For simulation, include `circuit/nouqad.spice` (which brings in the
+inductors, the leads and the detector) with `circuit/nouqad_core.spice` and
+`circuit/nouqad_buffer.spice`, or the merged extractions from `make extracted`
+(`build/merged/*.spice`) in place of the drawn cells' schematics. The SKY130 models and
+`set ngbehavior=hsa` in `.spiceinit` come from your own setup. `make symbol` netlists
+`xschem/nouqad_test.sch` in batch mode into `build/xschem/`, and `tests/test_xschem.py` checks
+that the instance follows the subcircuit's ports in order.
 
 ## Benches
 

@@ -56,8 +56,8 @@ feed for each bank, the share resistors, Cc and the tail mirror with its bias la
 power-down switches. Each bank's
 channel node carries the bank's second harmonic, and the feed resistors keep the I and Q banks
 from meeting on one node, where in the even mode they had held each other in phase. The six inductors are lumped
-models with a Q of 10 and are placed outside the drawn core, as are the two CML buffers and the
-sequence detector.
+models with a Q of 10 and are placed outside the drawn cells. The two CML buffers (one drawn cell
+placed twice) and the sequence detector are drawn as cells of their own.
 
 The detector takes each buffer output through its own CML input stage, so both buffers carry the
 same load. A CML master-slave flip-flop clocked by the I stage samples the Q stage at I's rising
@@ -88,8 +88,8 @@ seq. All its tails are mirror units of the tail block's bias lines, so power-dow
 | Reference current | 100 uA from a pfet mirror from vdd (tested with L 1, W 300 um) |
 | pd | 1.8 V CMOS (tested from 1 kohm with 100 ps edges) |
 | Control | 0 to 1.8 V, through the synthesiser's loop filter (tested with 1 kohm and 20 pF) |
-| Load on each output | one mixer LO port: two nfet_01v8 switch gates (10 um, L 0.15) with their channel at 0.6 V, and 76 fF of wiring and input, plus 20 fF of wire |
-| Load on each tank node | the buffer input and 50 fF of wire, both included in every figure |
+| Load on each output | one mixer LO port: two nfet_01v8 switch gates (10 um, L 0.15) with their channel at 0.6 V, and 76 fF of wiring and input, plus 21 fF of lead (estimate) |
+| Load on each tank node | the drawn buffer input and 12 fF of lead to the buffer and the inductor (estimate), both included in every figure |
 
 ## Electrical characteristics
 
@@ -337,7 +337,26 @@ that the radio's loop filter puts in series with vcont.
 
 ## Layout
 
-![Layout of nouqad_core](nouqad_core.png)
+![Layout of the drawn cells](nouqad_layout.png)
+
+| Cell | Size | Area | Checks |
+|---|---|---|---|
+| nouqad_core | 507.6 by 216.4 um | 0.110 mm2 | `signoff run signoff/nouqad_core.toml` |
+| nouqad_buffer, placed twice | 30.2 by 49.4 um | 1492 um2 each | `signoff run signoff/nouqad_buffer.toml` |
+| seq_detect | 103.6 by 88.9 um | 9215 um2 | `signoff run signoff/seq_detect.toml` |
+
+The picture places the cells as the leads between them are estimated: the buffers over their
+tank ports with their inputs down (the Q buffer the I buffer's mirror image, so the tank leads
+are equal) and the detector on the axis between them. The cells are not wired together. The
+leads (36 um from each tank port to its buffer, about 100 um to each inductor, 190 um from each
+buffer output to the detector and about 40 um on to the pin) are capacitors in the circuit, at
+0.09 fF/um for a 2 um lead on metal4 or metal5.
+
+The buffer's loads stand n p p n across its top, each half of the input pair under the load on
+its own output (M1 M2 M2 M1), and the cascoded tail below. The detector draws its input stage and
+its latch once each and places each twice, so both buffers see the same input stage and wiring
+(5.1 fF of extracted wiring on each input). Each cell has no DRC errors and matches its schematic
+in LVS.
 
 The drawn core is 507.6 by 216.4 um (0.110 mm2) in SKY130 with metal 1 to 5 and MIM capacitors.
 Core I is on the left and core Q is its mirror image about the vertical axis, with x, y and z on

@@ -573,3 +573,44 @@ differently. The study runner (`scripts/run_deck.py`) now gives each run the sam
 earlier records were made without it and were not rerun. The first pass of the study had also
 failed at every corner, because the deck probed the varactor gates by their schematic names, which
 the merged extraction flattens (`run_deck.flatten_probes` now renames them).
+
+## A buffer output split by an off-grid via
+
+The first LVS of the drawn buffer found out_p in two pieces. A via3 centred at y 31.8725 um was
+off the 5 nm grid, so Magic snapped it below its 0.32 um and wrote it with no cut. The script now
+rounds that via onto the 10 nm grid.
+
+## The buffer script drew nothing and still exited 0
+
+Sourcing `layout/common.tcl` inside the buffer's own namespace made a second `draw` namespace
+under it, so `namespace import ::draw::*` failed, and Magic still left with status 0. The shared
+file is now sourced at global level, and every cell is drawn inside `draw::cell`, which exits 1
+on any script error.
+
+## Buffer inputs coupled through their buses
+
+With the input buses above the pair, each bus crossed both output sheets, and in_p to in_n read
+3.3 fF in the extraction. The buses now run under the pair, above the tail strap, the risers are
+spread and every gate joint goes down to the lower bus, which brought it to 2.3 fF. The two
+inputs still differ by 0.57 fF (13.13 against 12.56 fF), because the in_p bus is the lower one.
+
+## Detector resistors extracted as generic poly
+
+In the first drawn detector, the input stage written alone came out of LVS with res_generic_po
+resistors. Magic leaves out the high-resistance implant (86/20) of a generated resistor that it
+writes to GDS a second time in one session. The script now writes seq_detect first, then renames
+the placed input stage and draws it again for its own file.
+
+## The two detector input stages extracted unalike
+
+in_qp read 0.09 fF less than in_ip, because the next cell sat within Magic's 8 um side halo of
+one input stage's lanes and not the other's. The cells now stand 6 um apart, which keeps every
+input lane beyond the halo, and all four inputs extract alike (5.1 fF).
+
+## A shared procedure hid one of Magic's commands
+
+When the core's scripts moved onto the shared procedures, a procedure named `draw::instance`
+took the place of Magic's `instance` command inside the shared namespace, and the core's script
+stopped with "expected floating-point number but got celldef". The procedure is now
+`draw::put`. The rewritten core scripts write a GDS equal to the one before, shape for shape (a
+KLayout XOR of every layer and label, outside the project).
