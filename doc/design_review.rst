@@ -304,15 +304,17 @@ stands in ``signoff/pending``.
      - critical
      - The locked phase row runs at seven controls (0, 0.9, 1.2, 1.35, 1.5, 1.65 and 1.8 V). The
        network moved to twice the carrier (F2), and with Lc at 0.33 nH (G2) the weakest lock of
-       the record is 2.52 deg/fF (ff_cold, vcont 1.35 V). The phase row reads 2.33 degrees at
-       worst (ff_cold, vcont 1.35 V, sample 6, sign-off run of CI on 5b4a36f), and 3.00 degrees
-       (sample 7) on 61e6bd1, with the pfet-mirror reference and the detector's input stages. The spreads are
-       taken at each corner's weakest control of that record, which the spread targets read
-       from it.
+       the record is 3.03 deg/fF on the three drawn cells (ff_cold, vcont 1.35 V; 2.52 with the
+       buffers and the detector as schematic). The phase row reads 2.33 degrees at worst
+       (ff_cold, vcont 1.35 V, sample 6, sign-off run of CI on 5b4a36f), 3.00 degrees (sample 7)
+       on 61e6bd1, with the pfet-mirror reference and the detector's input stages, and 2.24
+       degrees (sample 7) on b70bb6f with every cell drawn. The spreads are taken at each
+       corner's weakest control of that record, which the spread targets read from it.
      - The phase row at seven controls. ``make lock`` (``results/lock_sensitivity.md``), ``make
        spread`` (``results/mismatch_spread.md``: 30 seeds at tt 1.35 V, ss_hot 1.2 V and ff_cold
-       1.35 V, worst 2.76 degrees) and ``make mismatch64`` (``results/mismatch_64.md``: 64 seeds
-       at ff_cold, vcont 1.35 V, sigma 0.62 degree, worst 2.76).
+       1.35 V on the three drawn cells, worst 3.15 degrees, sigma 0.81) and ``make mismatch64``
+       (``results/mismatch_64.md``: 64 seeds at ff_cold, vcont 1.35 V, with the buffers and the
+       detector as schematic, sigma 0.62 degree, worst 2.76).
    * - F2
      - The coupling network's odd-mode peak sat at 3.38 GHz on the drawn core, below twice the
        carrier (3.77 to 4.47 GHz at tt). Raising it with Lc made the lock about 18 times stronger

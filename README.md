@@ -61,52 +61,56 @@ tail and bias ladder at the bottom of the core.
 
 ## Results
 
-Every figure below comes from the drawn core's extraction (fingers merged, see below) with the
-buffers and the sequence detector as schematic, from `signoff run signoff/nouqad.toml` in `.ci/run`
-on a clean clone of commit 61e6bd1. Each figure is the worst over every corner, control and sample
-of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical and maximum
-values.
+Every figure below comes from the merged extractions of the three drawn cells (the core, the
+buffer placed twice and the sequence detector, fingers merged, see Layout) with the estimated
+leads between them, from `signoff run signoff/nouqad.toml` on commit b70bb6f, run outside CI
+before the documents were written. `.ci/run` on a clean clone of the final commit ran the same
+rows (see `signoff/pending` for its time). Each figure is the worst over every corner, control and
+sample of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
+and maximum values.
 
 | Figure | Worst value, where | Specification |
 |---|---|---|
-| Lowest frequency f_min | 1.942 GHz, ff_cold | below 2 GHz |
-| Highest frequency f_max | 2.142 GHz, ss_hot | above 2 GHz |
-| Tuning range, (f_max - f_min) / 2 GHz | 17.2 %, ss_cold | at least 10 % |
+| Lowest frequency f_min | 1.947 GHz, ff_cold | below 2 GHz |
+| Highest frequency f_max | 2.149 GHz, ss_hot | above 2 GHz |
+| Tuning range, (f_max - f_min) / 2 GHz | 17.3 %, ss_cold | at least 10 % |
 | Tank amplitude, differential peak | 0.555 V at ss_hot (largest 0.699 V, ff_cold) | 0.5 to 1.1 V |
-| I/Q phase error without mismatch, five controls | 0.10 degree, ss_hot | at most 5 degrees |
-| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 3.00 degrees, ff_cold, vcont 1.35 V, sample 7 | at most 5 degrees |
-| Time to quadrature, either start, 7 controls | 127.5 ns, ss_hot, vcont 1.65 V, supply ramp (kicked start 77.0 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
-| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 127.8 ns, ss_hot, all six 5 % low, vcont 1.8 V, supply ramp | at most 200 ns |
+| I/Q phase error without mismatch, five controls | 0.23 degree, ff_cold | at most 5 degrees |
+| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 2.24 degrees, ff_cold, vcont 1.35 V, sample 7 | at most 5 degrees |
+| Time to quadrature, either start, 7 controls | 125.9 ns, ss_hot, vcont 1.65 V, supply ramp (kicked start 63.3 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
+| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 124.7 ns, ss_hot, all six 5 % low, vcont 1.8 V, supply ramp | at most 200 ns |
 | Supply power, buffers and detector included | 19.87 mW, tt | at most 30 mW |
-| Largest device voltage, tune, startup and wake runs (project rows) | 1.820 V, ff_cold, vcont 0 (tune 1.820, startup 1.820, wake 1.819 V) | at most 1.95 V |
+| Largest device voltage, tune, startup and wake runs (project rows) | 1.825 V, ff_cold, vcont 0 (tune 1.823, startup 1.825, wake 1.822 V) | at most 1.95 V |
 | seq against the sequence, each sequence brought up at vcont 0, 0.9 and 1.8 V (project row) | no disagreement in 24 runs | none |
-| seq settled after entering the 5 degree band (project row) | 1.9 ns, ss_cold, vcont 0 | at most 100 ns |
-| Time to quadrature after pd falls, vcont 0, 0.9, 1.2, 1.5 and 1.8 V (project row) | 101.9 ns, ss_hot, vcont 1.5 V | at most 200 ns |
+| seq settled after entering the 5 degree band (project row) | 1.3 ns, ss_hot, vcont 0 | at most 100 ns |
+| Time to quadrature after pd falls, vcont 0, 0.9, 1.2, 1.5 and 1.8 V (project row) | 108.6 ns, ss_hot, vcont 1.8 V | at most 200 ns |
 | seq against the sequence after a wake (project row) | no disagreement in 20 runs | none |
 | Supply current with pd high, the reference mirror's output branch included (project row) | 0.97 uA, ff_cold (0.48 uA at ss_cold) | at most 2 uA |
-| Supply pushing over five controls, tt (project row, stretch) | 351 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
+| Supply pushing over five controls, tt (project row, stretch) | 354 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
 | Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.66 %, ff_cold | at most 1 % |
 | Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 452, ss_cold | at most 2.5 (unmet) |
-| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.6 dBc/Hz, tt | -110 dBc/Hz or better (unmet) |
+| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.5 dBc/Hz, tt | -110 dBc/Hz or better (unmet) |
 | Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.04 degree, ff_cold | at most 5 degrees |
+| Buffer alone, differential output peak into the mixer load, tt (`signoff/nouqad_buffer.toml`, project row) | 0.759 V (0.788 V on the schematic) | at least 0.6 V |
+| Detector alone, wrong bits over the two sequences, tt (`signoff/seq_detect.toml`, project row) | none | none |
 
-The benches now take iref from a pfet mirror and load the buffers with the detector's input
-stages, and both cost some margin against the CI run before them (on 5b4a36f). The supply-ramp
-start reads up to 128 ns against 94 ns. A ramp run at tt, vcont 1.65 V, outside the project,
-gave 122.7 ns as built, 95.7 ns with the old ideal reference and 105.3 ns without the input stages,
-because the mirror gives its current only once vdd is well up. The smallest tank amplitude fell
-from 0.579 to 0.555 V (ss_hot), where the mirror's output device has only 0.28 V across it
-(the share of each change in this was not run apart), and the worst phase error with mismatch rose from 2.33 to 3.00 degrees
-(ff_cold, vcont 1.35 V, where the lock is weakest).
+Against the run before the buffers and the detector were drawn (CI on 61e6bd1, with 50 fF of
+estimated wire on each tank node and 20 fF on each output), the drawn buffer's input and the
+12 fF lead take less from each tank, so the band moved up by 0.3 to 0.5 % (f_min 1.947 against
+1.942 GHz at ff_cold, f_max 2.149 against 2.142 GHz at ss_hot). The drawn buffer's input reads
+45 fF at 2 GHz on its own bench, against 29 fF for the schematic, which includes its own input
+wiring (13 fF). The phase row's worst fell from 3.00 to 2.24 degrees, the ramp start from 127.5
+to 125.9 ns, and the wake's worst rose from 101.9 to 108.6 ns. The lock record weakened at
+ff_cold, vcont 1.35 V (below).
 
-At tt the span runs from 2.232 GHz (vcont 0) to 1.862 GHz (vcont 1.8 V), 18.5 % of 2 GHz centred
-on 2.05 GHz, 2.4 % high. The coupling network's odd-mode peak sits at 3.75 GHz at tt, 3.58 GHz at
+At tt the span runs from 2.240 GHz (vcont 0) to 1.866 GHz (vcont 1.8 V), 18.7 % of 2 GHz centred
+on 2.05 GHz, 2.6 % high. The coupling network's odd-mode peak sits at 3.75 GHz at tt, 3.58 GHz at
 ss_hot and 3.92 GHz at ff_cold (`make coupling-extracted`), twice the carrier near the bottom of
 the band (vcont 1.8 V), where the lock is strongest.
 
 Supply pushing is a stretch row of the project's configuration at tt, against an aim of
-100 MHz/V. In the CI run on 61e6bd1 the pushing bench on the drawn core gave 35, 49, 147, 351
-and 111 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
+100 MHz/V. In the sign-off run on b70bb6f the pushing bench on the drawn cells gave 35, 49, 148,
+354 and 113 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
 missed where the bank is steep. Most of it comes from the bank's gate taps, which are fractions
 of vdd, and from the varactors' wells, which sit at vdd. The datasheet turns it into a
 supply-noise requirement.
@@ -124,13 +128,18 @@ circuit (doc/failures.md).
 
 The lock between the cores is the design figure for quadrature under mismatch: the phase shift
 per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). With
-Lc at 0.33 nH it is 0.20 to 0.37 deg/fF from vcont 1.65 to 1.8 V and rises to 2.52 deg/fF at
-ff_cold, vcont 1.35 V, the weakest point of the record. The plan's goal of 0.5 deg/fF is met only
-from vcont 1.65 V (listed in `signoff/pending`). The mismatch spreads are taken where the lock is
-weakest: 30 seeds at each corner's weakest control (`make spread`) give 1.72 degrees at tt, vcont
-1.35 V, 1.19 at ss_hot, vcont 1.2 V, and 2.76 at ff_cold, vcont 1.35 V (sigma 0.65 degree), within
-the specification's 5 degrees but over the 2.5 degrees that the phase budget gives mismatch. With
-Lc at 0.28 nH the weakest lock had been 1.36 deg/fF and the worst of 30 seeds 1.01 degrees
+Lc at 0.33 nH and all three cells drawn it is 0.23 to 0.35 deg/fF from vcont 1.65 to 1.8 V and
+rises to 3.03 deg/fF at ff_cold, vcont 1.35 V, the weakest point of the record. The plan's goal
+of 0.5 deg/fF is met only from vcont 1.65 V (listed in `signoff/pending`). The mismatch spreads
+are taken where the lock is weakest: 30 seeds at each corner's weakest control (`make spread`)
+give 1.03 degrees at tt, vcont 1.35 V, 0.71 at ss_hot, vcont 1.2 V, and 3.15 at ff_cold, vcont
+1.35 V (sigma 0.81 degree), within the specification's 5 degrees but over the 2.5 degrees that
+the phase budget gives mismatch. Both records were rerun on the three drawn cells. With the
+buffers and the detector as schematic and 50 fF of estimated wire on each tank node, the weakest
+lock had been 2.52 deg/fF and the worst of 30 seeds 2.76 degrees. The drawn buffer's input and
+the 12 fF lead take less from the tank than that estimate, so the band moved up by about 0.5 %
+and twice the carrier at vcont 1.35 V moved further from the coupling network's peak. With Lc at
+0.28 nH the weakest lock had been 1.36 deg/fF and the worst of 30 seeds 1.01 degrees
 (doc/failures.md).
 
 Lc sits at 0.33 nH, in the middle of the range where both starts reach quadrature. On the drawn
@@ -156,8 +165,11 @@ fails model_agreement), the sequence detector's flip-flop with its clock and dat
 pin at vss in power-down so that the reference mirror sends its whole current into it
 (`tests/faults/pd_switch_on_iref.patch`, built with `make extracted`, fails the standby row with
 about 102 uA at tt), and a layout slip that shorts the share resistors
-(`tests/faults/layout_share_short.patch`, fails LVS of the core). Each caught its check in the CI
-run on 61e6bd1.
+(`tests/faults/layout_share_short.patch`, fails LVS of the core). The flip-flop fault changes the
+detector's layout script in the same way as its schematic and is built with `make extracted`, so
+it reaches the drawn detector. In the sign-off run on b70bb6f the four faults of
+`signoff/nouqad.toml` were caught: function_tt read 58.4 degrees, the sequence row 2
+disagreements in each of 12 runs, the standby row 102.9 uA and the model row 1.73 %.
 
 The kicked start holds both cores in phase until 50 ns with a bench tie of 100 ohm from i_p to
 q_p and from i_n to q_n, whose conductance falls to zero over the 5 ns before the kick. Shared
@@ -189,23 +201,24 @@ at the carrier. One phase run was timed with each form of the detector, at tt, v
 The steps were the same in number with and without the detector, so the added time is device
 evaluation, about 0.6 s per MOSFET per 200 ns on the schematic. The phase and startup benches
 therefore carry only the input stages, which are the detector's whole load on the buffers. From
-these times and the runs of the last CI, whole CI was estimated as below before the new rows
-joined it.
+these runs, with the three cells drawn, the sign-off run on b70bb6f spent its time as below (the
+time from each run folder's deck to its last output, so the model bench, which runs its decks
+side by side, counts its wall time).
 
-| Work, whole CI (estimate) | Runs | CPU |
+| Work, `signoff run signoff/nouqad.toml`, spec part | Runs | Time |
 |---|---|---|
-| phase, 8 samples x 7 controls x 4 corners, input stages only | 224 | 123 min (33 s each) |
-| startup, both starts at 7 controls and with the inductors off at 3, input stages only | 52 | 101 min (89 min in the last CI, 13 % more) |
-| model, 4 corners, and its fault | 8 | 75 min |
-| wake, 5 controls x 4 corners, whole detector | 20 | 28 min (83 s each) |
-| sequence, 2 sequences x 3 controls x 4 corners, whole detector | 12 | 22 min (110 s each) |
-| faults of the detector and the power-down, each rerunning its row | 16 | 23 min |
-| tune, 5 controls x 4 corners, whole detector | 4 | 17 min (250 s each) |
-| build, tests, layout checks, pushing, standby, the buffer fault | | 15 min |
-| Total | | about 400 CPU-minutes, 50 minutes on 8 cores |
+| phase, 8 samples x 7 controls x 4 corners, input stages only | 224 | 119 min (32 s each) |
+| startup, both starts at 7 controls and with the inductors off at 3, input stages only | 52 | 105 min (122 s each) |
+| model, 4 corners | 4 | 38 min (9.4 min each, wall) |
+| wake, 5 controls x 4 corners, whole detector | 20 | 23 min (70 s each) |
+| sequence, 2 sequences x 3 controls x 4 corners, whole detector | 12 | 17 min (86 s each) |
+| tune, 5 controls x 4 corners, whole detector | 4 | 16 min (246 s each) |
+| pushing and standby | 5 | 5 min |
+| Total | | 324 min, 2464 s of wall time on 8 cores |
 
-So CI runs past its 30 minutes (listed in `signoff/pending`). The measured figures are under
-Setting up.
+The faults rerun their rows once more (the model bench and the sequence row most of it), and the
+build, the tests and the three cells' own configurations add a few minutes. So CI runs past its
+30 minutes (listed in `signoff/pending`). The measured figures are under Setting up.
 
 ## Sequence output and power-down
 
@@ -220,13 +233,13 @@ the varactor gates.
 
 | Supply current at tt | Value | Source |
 |---|---|---|
-| Whole circuit, pd low | 11.04 mA (19.87 mW at 1.8 V) | tune, CI run on 61e6bd1 |
-| of which the sequence detector | 1.46 mA (input stages 0.29 mA each, latches 0.39 mA each, output 0.10 mA) | detector bench, schematic |
-| pd high, after a supply ramp | 0.69 uA (0.48 to 0.97 uA over the corners) | standby, CI run on 61e6bd1 |
+| Whole circuit, pd low | 11.04 mA (19.87 mW at 1.8 V) | tune, sign-off run on b70bb6f |
+| of which the sequence detector | 1.46 mA (input stages 0.29 mA each, latches 0.39 mA each, output 0.10 mA) | detector bench, drawn detector (signoff/seq_detect.toml) |
+| pd high, after a supply ramp | 0.69 uA (0.48 to 0.97 uA over the corners) | standby, sign-off run on b70bb6f |
 
-A wake reaches quadrature within 73.8 to 101.9 ns over the corners and controls (wake row, CI run
-on 61e6bd1), and seq settles within 1.9 ns of the phase entering the 5 degree band in the
-sequence row. The datasheet gives the figures per corner, and `make modes`
+A wake reaches quadrature within 77.3 to 108.6 ns over the corners and controls (wake row,
+sign-off run on b70bb6f, drawn cells), and seq settles within 1.4 ns of the phase entering the
+5 degree band in the sequence row. The datasheet gives the figures per corner, and `make modes`
 (`results/mode_changes.md`) records pd rising in quadrature, two wakes 500 ns apart and a wake at
 each corner's slowest start control.
 

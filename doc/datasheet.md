@@ -93,9 +93,9 @@ seq. All its tails are mirror units of the tail block's bias lines, so power-dow
 
 ## Electrical characteristics
 
-Every row holds over the four corners of the table below, with the drawn core's extraction
-(parallel fingers merged) and the buffers and the sequence detector as schematic, unless the row
-says otherwise. "Model" rows come from the Verilog-A model characterised on the drawn core at each
+Every row holds over the four corners of the table below, with the merged extractions of the
+three drawn cells (the core, the buffer and the sequence detector, parallel fingers merged) and
+the estimated leads between them, unless the row says otherwise. "Model" rows come from the Verilog-A model characterised on the drawn core at each
 corner.
 
 | Corner | Process | Supply | Temperature | Res, cap |
@@ -105,37 +105,38 @@ corner.
 | ss_cold | ss | 1.7 V | 0 C | high |
 | ff_cold | ff | 1.9 V | 0 C | low |
 
-Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean
-clone of commit 61e6bd1, on the drawn core's extraction with the buffers and the sequence
-detector as schematic.
-"Records" come from the make targets named, on the same extraction.
+Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` on commit b70bb6f (run
+outside CI, on the three drawn cells). "Records" come from the make targets named; the lock and
+spread records ran on the three drawn cells, and the others on the drawn core with the buffers
+and the detector as schematic.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, top of the band | vcont 0 | 2.142 (ss_hot) | 2.232 | 2.326 (ff_cold) | GHz | sign-off, tune |
-| Frequency, bottom of the band | vcont 1.8 V | 1.793 (ss_hot) | 1.862 | 1.942 (ff_cold) | GHz | sign-off, tune |
-| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 17.2 (ss_cold) | 18.5 | 19.1 (ff_cold) | % | sign-off, tune |
+| Frequency, top of the band | vcont 0 | 2.149 (ss_hot) | 2.240 | 2.335 (ff_cold) | GHz | sign-off, tune |
+| Frequency, bottom of the band | vcont 1.8 V | 1.797 (ss_hot) | 1.866 | 1.947 (ff_cold) | GHz | sign-off, tune |
+| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 17.3 (ss_cold) | 18.7 | 19.4 (ff_cold) | % | sign-off, tune |
 | Kvco, working range | see "Tuning and the model" | 222 (ss_hot) | 257 to 782 | 849 (ff_cold) | MHz/V | model, `make records` |
 | Kvco max over min | vcont 0.3 to 1.5 V | 214 (ss_hot) | 359 | 452 (ss_cold) | | model, sign-off |
-| Supply pushing | vcont 0 to 1.8 V, tt | 35 (0 V) | | 351 (1.5 V) | MHz/V | sign-off, pushing |
-| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.555 (ss_hot) | 0.625 to 0.806 | 0.823 (ff_cold) | V | sign-off, tune |
-| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.07 | 0.10 (ss_hot) | degree | sign-off, tune |
-| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.01 (1.35 V) | 3.00 (ff_cold, 1.35 V) | degree | sign-off, phase |
-| I/Q phase error, 64 seeds at the weakest lock | ff_cold, vcont 1.35 V | | | 2.76 (sigma 0.62) | degree | `make mismatch64` |
-| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.20 (ff_cold, 1.8 V) | 0.25 to 1.48 | 2.52 (ff_cold, 1.35 V) | deg/fF | `make lock` |
-| Time to quadrature, supply ramp | 7 controls | 94.3 (ff_cold, 0) | | 127.5 (ss_hot, 1.65 V) | ns | sign-off, startup |
-| Time to quadrature, from the even mode | 7 controls | 21.4 (ff_cold, 1.65 V) | | 77.0 (ff_cold, 1.35 V) | ns | sign-off, startup |
-| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 127.8 (ss_hot, 5 % low, 1.8 V) | ns | sign-off, startup |
-| Supply power, buffers and detector included | vcont 0 to 1.8 V | 18.49 (ss_cold) | 19.87 | 21.30 (ff_cold) | mW | sign-off, tune |
-| Sequence detector current | tt | | 1.46 | | mA | detector bench, schematic |
+| Supply pushing | vcont 0 to 1.8 V, tt | 35 (0 V) | | 354 (1.5 V) | MHz/V | sign-off, pushing |
+| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.555 (ss_hot) | 0.624 to 0.811 | 0.829 (ff_cold) | V | sign-off, tune |
+| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.08 | 0.23 (ff_cold) | degree | sign-off, tune |
+| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.03 (1.35 V) | 2.24 (ff_cold, 1.35 V) | degree | sign-off, phase |
+| I/Q phase error, 30 seeds at each corner's weakest lock | tt 1.35 V, ss_hot 1.2 V, ff_cold 1.35 V | | | 3.15 (ff_cold, sigma 0.81) | degree | `make spread` |
+| I/Q phase error, 64 seeds at the weakest lock, buffers and detector as schematic | ff_cold, vcont 1.35 V | | | 2.76 (sigma 0.62) | degree | `make mismatch64` |
+| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.23 (ff_cold, 1.8 V) | 0.24 to 1.39 | 3.03 (ff_cold, 1.35 V) | deg/fF | `make lock` |
+| Time to quadrature, supply ramp | 7 controls | 96.0 (ff_cold, 0) | | 125.9 (ss_hot, 1.65 V) | ns | sign-off, startup |
+| Time to quadrature, from the even mode | 7 controls | 21.7 (ff_cold, 1.65 V) | | 63.3 (ff_cold, 1.35 V) | ns | sign-off, startup |
+| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 124.7 (ss_hot, 5 % low, 1.8 V) | ns | sign-off, startup |
+| Supply power, buffers and detector included | vcont 0 to 1.8 V | 18.48 (ss_cold) | 19.87 | 21.30 (ff_cold) | mW | sign-off, tune |
+| Sequence detector current | tt | | 1.46 | | mA | detector bench, drawn detector |
 | Supply current in power-down | pd high, after a supply ramp | 0.48 (ss_cold) | 0.69 | 0.97 (ff_cold) | uA | sign-off, standby |
-| Time to quadrature after pd falls | vcont 0, 0.9, 1.2, 1.5, 1.8 V | 73.8 (ff_cold, 1.2 V) | 84 to 96 | 101.9 (ss_hot, 1.5 V) | ns | sign-off, wake |
-| seq settled after the phase enters the 5 degree band | each sequence, vcont 0, 0.9, 1.8 V | 0 | 0 | 1.9 (ss_cold, 0) | ns | sign-off, sequence |
-| Largest voltage across a device | tune, startup and wake runs | 1.64 (ss_hot) | 1.74 | 1.82 (ff_cold) | V | sign-off, tune, startup, wake |
-| iref pin voltage | 100 uA, highest over the controls | 1.244 (ff_cold) | 1.331 | 1.419 (ss_hot) | V | sign-off, tune |
+| Time to quadrature after pd falls | vcont 0, 0.9, 1.2, 1.5, 1.8 V | 77.3 (ff_cold, 1.8 V) | 88 to 106 | 108.6 (ss_hot, 1.8 V) | ns | sign-off, wake |
+| seq settled after the phase enters the 5 degree band | each sequence, vcont 0, 0.9, 1.8 V | 0 | 0 | 1.3 (ss_hot, 0) | ns | sign-off, sequence |
+| Largest voltage across a device | tune, startup and wake runs | 1.65 (ss_hot) | 1.74 | 1.83 (ff_cold) | V | sign-off, tune, startup, wake |
+| iref pin voltage | 100 uA, highest over the controls | 1.265 (ff_cold) | 1.344 | 1.420 (ss_hot) | V | sign-off, tune |
 | Current into vcont | vcont 1.8 V, operating point | | 0.00 | 13 (ss_hot) | nA | sign-off, tune |
-| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.3 (ss_hot) | -108.6 | -108.6 (tt) | dBc/Hz | model, sign-off |
-| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.29 (ss_hot) | 0.62 | 0.66 (ff_cold) | % | model, sign-off |
+| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.3 (ss_hot) | -108.5 | -108.5 (tt) | dBc/Hz | model, sign-off |
+| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.28 (ss_hot) | 0.61 | 0.66 (ff_cold) | % | model, sign-off |
 
 The specification's limits are met at every corner: f_min below and f_max above 2 GHz, a tuning
 range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, at most 5 degrees of phase error with
@@ -182,15 +183,15 @@ vcont 0.9 V, on the drawn core (`make plots`).
 
 | Corner | Supply current, pd high | iref pin, pd high | Slowest wake, control | Largest device voltage in a wake |
 |---|---|---|---|---|
-| tt | 0.69 uA | 1.80 V | 96.2 ns, vcont 0 | 1.737 V |
-| ss_hot | 0.50 uA | 1.70 V | 101.9 ns, vcont 1.5 V | 1.642 V |
-| ss_cold | 0.48 uA | 1.70 V | 95.1 ns, vcont 1.5 V | 1.642 V |
-| ff_cold | 0.97 uA | 1.90 V | 80.0 ns, vcont 1.5 V | 1.819 V |
+| tt | 0.69 uA | 1.80 V | 105.9 ns, vcont 0.9 V | 1.738 V |
+| ss_hot | 0.50 uA | 1.70 V | 108.6 ns, vcont 1.8 V | 1.644 V |
+| ss_cold | 0.48 uA | 1.70 V | 97.6 ns, vcont 1.5 V | 1.644 V |
+| ff_cold | 0.97 uA | 1.90 V | 86.9 ns, vcont 0 | 1.822 V |
 
-These come from the sign-off run on 61e6bd1 (standby and wake rows, drawn core). The supply
+These come from the sign-off run on b70bb6f (standby and wake rows, drawn cells). The supply
 current counts everything that vdd delivers, the reference mirror's output branch included. With
 the pin open that branch carries nothing and the pin sits at vdd. The largest device voltage of a
-wake is at vcont 0 at every corner, 1.819 V at ff_cold, where the gates would have seen about 2.0 V
+wake is at vcont 0 at every corner, 1.822 V at ff_cold, where the gates would have seen about 2.0 V
 without the keep-alive. seq was right after every wake.
 
 A wake is a start of its own, so the sequence can change from one wake to the next, and seq must
@@ -259,11 +260,11 @@ on 61e6bd1, 1.77 mA/V^3; the others were not read again):
 
 The gate taps of the bank are fixed fractions of vdd and the varactors' wells sit at vdd, so the
 frequency moves with the supply. The pushing bench runs each control at two supplies 20 mV apart
-(sign-off run on 61e6bd1, drawn core):
+(sign-off run on b70bb6f, drawn cells):
 
 | vcont (V) | 0 | 0.9 | 1.2 | 1.5 | 1.8 |
 |---|---|---|---|---|---|
-| Pushing at tt (MHz/V) | 35 | 49 | 147 | 351 | 111 |
+| Pushing at tt (MHz/V) | 35 | 49 | 148 | 354 | 113 |
 
 The supply noise reaches the carrier as frequency noise, L = (Kp S_v)^2 / (2 fm^2) for a pushing
 Kp and a supply noise density S_v at offset fm. To keep the supply's share 10 dB under -110 dBc/Hz
@@ -275,9 +276,9 @@ quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`s
 
 ![Tank amplitude](amplitude.png)
 
-The tank amplitude falls from 0.77 to 0.82 V at the top of the band to 0.56 to 0.70 V at
+The tank amplitude falls from 0.77 to 0.83 V at the top of the band to 0.56 to 0.70 V at
 vcont 1.8 V, where the inductors' loss is largest against the tank's lower impedance (sign-off
-run on 61e6bd1, tune). The model's cubic conductance reads the amplitude within 3 % of the transistors up to
+run on b70bb6f, tune). The model's cubic conductance reads the amplitude within 3 % of the transistors up to
 vcont 1.5 V and 19 to 22 % low at 1.8 V (`results/model_tuning.md`), which does not move its
 frequency.
 
@@ -286,22 +287,23 @@ frequency.
 ![I/Q phase error](phase_error.png)
 
 The lock between the cores is measured as the shift of the I/Q phase per fF of capacitance added
-across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold on the drawn core). It is
-0.20 to 0.37 deg/fF at vcont 1.65 and 1.8 V, where twice the carrier sits at the coupling
-network's peak, and rises towards the top of the band, to 2.52 deg/fF at ff_cold, vcont 1.35 V.
-Without mismatch the phase error stays under 0.11 degree at every control (sign-off run on
-61e6bd1, tune).
+across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold on the three drawn cells).
+It is 0.23 to 0.35 deg/fF at vcont 1.65 and 1.8 V, where twice the carrier sits at the coupling
+network's peak, and rises towards the top of the band, to 3.03 deg/fF at ff_cold, vcont 1.35 V.
+Without mismatch the phase error stays under 0.23 degree at every control (sign-off run on
+b70bb6f, tune).
 
 The kit's mismatch spreads the phase error most where the lock is weakest, so the spreads are
-taken there. Over 30 seeds at each corner's weakest control (`make spread`) the worst reads 1.72
-degrees at tt (vcont 1.35 V), 1.19 at ss_hot (1.2 V) and 2.76 at ff_cold (1.35 V), and over 64
-seeds at ff_cold, vcont 1.35 V (`make mismatch64`) the sigma is 0.62 degree and the worst seed
-2.76 degrees. That is within the specification's 5 degrees but over the 2.5 degrees that the
-design's phase budget gives mismatch. The spreads were taken before the benches' reference
-became a pfet mirror and the buffers gained the detector's input stages, and were not rerun. In
-the sign-off run on 61e6bd1 the phase row reads 3.00 degrees at worst, at ff_cold, vcont 1.35 V
-(sample 7), against 2.33 degrees before the change. The plot's left half is that phase row, 8
-fixed samples at seven controls and four corners, and its right half the 64 seeds.
+taken there. Over 30 seeds at each corner's weakest control (`make spread`, on the three drawn
+cells) the worst reads 1.03 degrees at tt (vcont 1.35 V), 0.71 at ss_hot (1.2 V) and 3.15 at
+ff_cold (1.35 V, sigma 0.81 degree). That is within the specification's 5 degrees but over the
+2.5 degrees that the design's phase budget gives mismatch. The 64-seed record (`make
+mismatch64`, sigma 0.62 degree, worst 2.76 degrees at ff_cold, vcont 1.35 V) was taken on the
+drawn core with the buffers and the detector as schematic and was not rerun. In
+the sign-off run on b70bb6f the phase row reads 2.24 degrees at worst, at ff_cold, vcont 1.35 V
+(sample 7), against 3.00 degrees in the CI run on 61e6bd1 with the buffers and the detector as
+schematic. The plot's left half is the phase row of the run on 61e6bd1, 8 fixed samples at seven
+controls and four corners, and its right half the 64 seeds; it was not redrawn.
 
 ## Phase noise (estimate)
 
