@@ -64,8 +64,8 @@ tail and bias ladder at the bottom of the core.
 Every figure below comes from the merged extractions of the three drawn cells (the core, the
 buffer placed twice and the sequence detector, fingers merged, see Layout) with the estimated
 leads between them, from `signoff run signoff/nouqad.toml` on commit b70bb6f, run outside CI
-before the documents were written. `.ci/run` on a clean clone of the final commit ran the same
-rows (see `signoff/pending` for its time). Each figure is the worst over every corner, control and
+before the documents were written. `.ci/run` on a clean clone of 2742990, which holds these documents'
+figures, ran the same rows and gave the same figures (see Setting up). Each figure is the worst over every corner, control and
 sample of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
 and maximum values.
 
@@ -414,13 +414,15 @@ The tests of the measurement code:
     make test
 
 `.ci/run` installs what it needs, runs `make tt` before anything else is built, as a newcomer
-would, then builds the tables, compiles the model, draws and extracts the core (`make build`),
-runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
+would, then builds the tables, compiles the model, draws and extracts the three cells (`make
+build`), runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`, and prints its wall time and the CPU time of its children. On a clean clone
-of commit 61e6bd1 with an empty HOME on an 8-core machine it took 3934 s of wall time (65.6
-minutes) and 439 CPU-minutes (25959 s user, 401 s system), far over the 30 minutes aimed for
-(listed in `signoff/pending`), against the estimate of about 400 CPU-minutes above. The spec part
-of `signoff/nouqad.toml` took 2676 s and its faults 854 s, and 269 tests passed. The phase row at
-seven controls (224 runs), the startup rows (28 and 24 runs) and the model bench (once for its
-rows and once for its fault) are most of it. From the CPU time, a 2-core machine would need about
-220 minutes (an estimate, not run). No release run was made for this change.
+of commit 2742990 with an empty HOME on an 8-core machine it took 4769 s of wall time (79.5
+minutes) and 530 CPU-minutes (31327 s user, 492 s system), far over the 30 minutes aimed for
+(listed in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 3282 s and its faults
+938 s, 272 tests passed, and every configuration ended in SIGNOFF PASS with the same figures as
+the run on b70bb6f above. The same spec part took 2464 s in that run, on the same machine
+with nothing else running; the difference was not looked into. The phase row at seven controls
+(224 runs), the startup rows (52 runs) and the model bench (once for its rows and once for its
+fault) are most of it. From the CPU time, a 2-core machine would need about 265 minutes (an
+estimate, not run). No release run was made for this change.

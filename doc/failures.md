@@ -614,3 +614,12 @@ took the place of Magic's `instance` command inside the shared namespace, and th
 stopped with "expected floating-point number but got celldef". The procedure is now
 `draw::put`. The rewritten core scripts write a GDS equal to the one before, shape for shape (a
 KLayout XOR of every layer and label, outside the project).
+
+## A sign-off run that restarted its whole spec
+
+A `signoff run signoff/nouqad.toml` started for the documents' figures reached its faults and then
+began the whole spec again on a clean copy, at two jobs, which would have taken hours. The
+project's documents and `signoff/pending` had been edited while it ran, so the clean copy no
+longer matched the tree that the spec part had run on. The run was stopped there, after the spec
+and the four faults had given their figures. A whole sign-off now runs on a tree that is left
+alone until it ends, as in CI.
