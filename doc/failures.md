@@ -619,7 +619,8 @@ KLayout XOR of every layer and label, outside the project).
 
 A `signoff run signoff/nouqad.toml` started for the documents' figures reached its faults and then
 began the whole spec again on a clean copy, at two jobs, which would have taken hours. The
-project's documents and `signoff/pending` had been edited while it ran, so the clean copy no
-longer matched the tree that the spec part had run on. The run was stopped there, after the spec
+project's documents and `signoff/pending` had been edited while it ran, and the likely cause
+(not confirmed) is that the clean copy no longer matched the tree that the spec part had run
+on. CI, where nothing changes during the run, did not do this. The run was stopped there, after the spec
 and the four faults had given their figures. A whole sign-off now runs on a tree that is left
 alone until it ends, as in CI.
