@@ -5,7 +5,7 @@
 
 namespace eval draw {
     namespace export um box paint via kit_via stack port place centre turn device put \
-            stripe_x gate_x ring_x stripe_vias tie_dummy gate_strips tie_ring widen_contact \
+            stripe_x gate_x ring_x stripes stripe_vias tie_dummy gate_strips tie_ring widen_contact \
             read_instances interleave
 
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -148,6 +148,16 @@ proc draw::gate_x {x nf length k} {
 proc draw::ring_x {nf length} {
     variable pitch
     return [expr {($nf * [dict get $pitch $length] + 0.29) / 2.0 + 0.425}]
+}
+
+# Nets of the nf + 1 source and drain stripes of a generated MOSFET, from the left, alternating
+# between even and odd
+proc draw::stripes {nf even odd} {
+    set nets {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend nets [expr {$j % 2 ? $odd : $even}]
+    }
+    return $nets
 }
 
 # Via1 on every stripe of one net, between y1 and y2

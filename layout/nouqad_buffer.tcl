@@ -206,10 +206,7 @@ proc buffer::draw_tail {} {
     set nf [size xmc nf]
     set w [expr {[size xmc w] / $nf}]
     place XMC sky130_fd_pr__nfet_01v8 0 $y w $w l $l nf $nf guard 1
-    set nets {}
-    for {set j 0} {$j <= $nf} {incr j} {
-        lappend nets [expr {$j % 2 ? "tail" : "mid"}]
-    }
+    set nets [stripes $nf mid tail]
     set track [expr {$w / 2.0 - 0.72}]
     stripe_vias 0 $nf $l $nets tail [expr {$y + $track}] [expr {$y + $track + 0.64}]
     stripe_vias 0 $nf $l $nets mid [expr {$y - $track - 0.64}] [expr {$y - $track}]
@@ -243,10 +240,7 @@ proc buffer::draw_tail {} {
     set nf [size xml nf]
     set w [expr {[size xml w] / $nf}]
     place XML sky130_fd_pr__nfet_01v8 0 $ym w $w l $l nf $nf guard 1
-    set nets {}
-    for {set j 0} {$j <= $nf} {incr j} {
-        lappend nets [expr {$j % 2 ? "mid" : "vss"}]
-    }
+    set nets [stripes $nf vss mid]
     stripe_vias 0 $nf $l $nets mid [expr {$ym + 2.0}] [expr {$ym + 5.0}]
     stripe_vias 0 $nf $l $nets vss [expr {$ym - 5.0}] [expr {$ym - 2.0}]
     set mid_end [expr {[stripe_x 0 $nf $l [expr {$nf - 1}]] + 0.3}]

@@ -66,12 +66,8 @@ proc tail::draw_cascode {} {
     place cascode_right sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 27 guard 1 \
             viadrn -25 viasrc +25
 
-    set left_nets {}
-    set right_nets {}
-    for {set j 0} {$j <= 27} {incr j} {
-        lappend left_nets [expr {$j % 2 ? "z" : "nout"}]
-        lappend right_nets [expr {$j % 2 ? "nout" : "z"}]
-    }
+    set left_nets [stripes 27 nout z]
+    set right_nets [stripes 27 z nout]
 
     # z track on metal2 with metal3 over it, nout track below, reference pads in between
     foreach {xc nets} [list -$x $left_nets $x $right_nets] {
@@ -466,12 +462,8 @@ proc tail::draw_switches {} {
     place XMSI sky130_fd_pr__pfet_01v8 $xs $y w 5 l $l nf 4 guard 1
 
     # ladder_top and iref on the upper tracks, vdd and iref_in on the lower ones
-    set top_nets {}
-    set iref_nets {}
-    for {set j 0} {$j <= 8} {incr j} {
-        lappend top_nets [expr {$j % 2 ? "ladder_top" : "vdd"}]
-        lappend iref_nets [expr {$j % 2 ? "iref_in" : "iref"}]
-    }
+    set top_nets [stripes 8 vdd ladder_top]
+    set iref_nets [stripes 8 iref iref_in]
     stripe_vias 0 8 $l $top_nets ladder_top [expr {$y + 1.0}] [expr {$y + 2.2}]
     stripe_vias 0 8 $l $top_nets vdd [expr {$y - 2.2}] [expr {$y - 1.0}]
     stripe_vias $xs 4 $l $iref_nets iref [expr {$y + 1.0}] [expr {$y + 2.2}]
@@ -542,10 +534,7 @@ proc tail::draw_switches {} {
     # XMLB: ladder_bottom on the upper track, which reaches left to the riser from XRL0, vss
     # on the lower one, widened down to the vss rail
     place XMLB sky130_fd_pr__nfet_01v8 $xb $yb w 5 l $l nf 4 guard 1
-    set nets {}
-    for {set j 0} {$j <= 4} {incr j} {
-        lappend nets [expr {$j % 2 ? "ladder_bottom" : "vss"}]
-    }
+    set nets [stripes 4 vss ladder_bottom]
     stripe_vias $xb 4 $l $nets ladder_bottom [expr {$yb + 1.0}] [expr {$yb + 2.2}]
     stripe_vias $xb 4 $l $nets vss [expr {$yb - 2.2}] [expr {$yb - 1.0}]
     paint metal2 [expr {$xb - 1.5}] [expr {$yb + 0.94}] [expr {$xb + 0.78}] [expr {$yb + 2.26}]

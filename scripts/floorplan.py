@@ -10,9 +10,8 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "build" / "layout"
 
-# space between the core's top edge and the buffers, and between the buffers and the detector
+# space between the core's top edge and the buffers and detector above it
 GAP_Y = 20.0
-GAP_X = 20.0
 
 
 def read_cell(target, name):

@@ -12,6 +12,7 @@ import bank_study
 import coupling
 import density
 import even_mode
+import floorplan
 import kvco_stretch
 import lock_sensitivity
 import mismatch_spread
@@ -444,3 +445,33 @@ def test_flatten_probes_only_on_a_flattened_core(tmp_path):
     (tmp_path / "nouqad_core.spice").write_text("xbank_p p vcont vb_low vb_high vdd vss varactor_side\n")
     deck.write_text(text)
     assert run_deck.flatten_probes(deck, tmp_path).read_text() == text
+
+
+# Placement of the drawn cells for the lead estimates
+
+def test_floorplan_transform_mirrors_each_axis():
+    assert floorplan.at({"a": (1.0, 2.0)}, "a", floorplan.transform(10, 20)) == (11.0, 22.0)
+    assert floorplan.at({"a": (1.0, 2.0)}, "a", floorplan.transform(10, 20, mirror_x=True)) == (9.0, 22.0)
+    assert floorplan.at({"a": (1.0, 2.0)}, "a", floorplan.transform(10, 20, mirror_y=True)) == (11.0, 18.0)
+    assert floorplan.at({"a": (1.0, 2.0)}, "a",
+                        floorplan.transform(10, 20, mirror_x=True, mirror_y=True)) == (9.0, 18.0)
+
+
+def test_floorplan_manhattan():
+    assert floorplan.manhattan((0, 0), (3, -4)) == 7
+    assert floorplan.manhattan((3, -4), (0, 0)) == 7
+
+
+def test_floorplan_missing_layout_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(floorplan, "LAYOUT", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        floorplan.read_cell(floorplan.db.Layout(), "nouqad_buffer")
+
+
+def test_floorplan_layout_without_its_cell_fails(tmp_path, monkeypatch):
+    layout = floorplan.db.Layout()
+    layout.create_cell("unrelated")
+    layout.write(str(tmp_path / "nouqad_buffer.gds"))
+    monkeypatch.setattr(floorplan, "LAYOUT", tmp_path)
+    with pytest.raises(ValueError):
+        floorplan.read_cell(floorplan.db.Layout(), "nouqad_buffer")

@@ -287,11 +287,11 @@ its schematic.
 
 | Script | Lines | Draws |
 |---|---|---|
-| layout/common.tcl | 280 | shared procedures |
+| layout/common.tcl | 290 | shared procedures |
 | layout/lc_core.tcl | 347 | one LC core: pair, fixed MIMs, varactor sides |
-| layout/tail.tcl | 713 | mirror, cascode, decoupling, bias ladder, power-down switches |
+| layout/tail.tcl | 702 | mirror, cascode, decoupling, bias ladder, power-down switches |
 | layout/nouqad_core.tcl | 471 | the core: two lc_core, Cc, sharing resistors, feeds, tail, ports |
-| layout/nouqad_buffer.tcl | 324 | the buffer: loads n p p n, pair halves M1 M2 M2 M1, cascoded tail |
+| layout/nouqad_buffer.tcl | 318 | the buffer: loads n p p n, pair halves M1 M2 M2 M1, cascoded tail |
 | layout/seq_detect.tcl | 412 | the detector: input stage and latch drawn once and placed twice, output stage, channel |
 
 ## Placing Nouqad from xschem
