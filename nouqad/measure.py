@@ -1,7 +1,10 @@
 """Waveform measurements for the Nouqad oscillator testbenches."""
 
 import argparse
+import gzip
 import os
+import shutil
+import zlib
 import re
 import sys
 import warnings
@@ -44,11 +47,18 @@ class MeasureError(Exception):
 # Input files
 
 def read_waves(path):
+    """Columns of a wrdata file, or of its gzip copy NAME.gz where NAME itself is gone."""
     path = Path(path)
+    if not path.is_file() and packed(path).is_file():
+        path = packed(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file is missing")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
+    opener = gzip.open if path.suffix == ".gz" else open
+    try:
+        with opener(path, "rt") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read: {error}") from None
     names = lines[0].split() if lines else []
     if not names:
         raise MeasureError(f"{path}: file is empty or has no header")
@@ -60,7 +70,7 @@ def read_waves(path):
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
-            data = np.loadtxt(path, skiprows=1, ndmin=2, comments=None)
+            data = np.loadtxt(lines[1:], ndmin=2, comments=None)
         if data.size and data.shape[1] != len(names):
             raise ValueError
     except ValueError:
@@ -72,6 +82,22 @@ def read_waves(path):
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time is not increasing")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def packed(path):
+    return path.with_name(path.name + ".gz")
+
+
+def compress(directory, names):
+    """Replace each measured wrdata file by its gzip copy NAME.gz (level 1, about a third
+    of the text), so that a run keeps its waveforms for a look without filling the disk."""
+    for name in names:
+        path = Path(directory) / name
+        if not path.is_file() and packed(path).is_file():
+            continue  # measured from its gzip copy, or named twice
+        with open(path, "rb") as source, gzip.open(packed(path), "wb", compresslevel=1) as target:
+            shutil.copyfileobj(source, target)
+        path.unlink()
 
 
 def first_bad_line(lines, width):
@@ -599,6 +625,8 @@ def parse_args(argv):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--stop", type=float, required=True, help="transient stop time (s)")
     common.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    common.add_argument("--compress", action="store_true",
+                        help="once measured, replace each waveform file NAME by NAME.gz")
 
     parser = argparse.ArgumentParser(prog="python3 -m nouqad.measure")
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -634,6 +662,16 @@ def parse_args(argv):
                          help="span at the end of the run that the current is averaged over (s)")
     standby.add_argument("file")
     return parser.parse_args(argv)
+
+
+def inputs(args):
+    if args.bench in ("tune", "pushing"):
+        return args.files
+    if args.bench == "startup":
+        return [args.ramp_file, args.kick_file]
+    if args.bench == "sequence":
+        return [args.lead_file, args.lag_file]
+    return [args.file]
 
 
 def format_value(value):
@@ -674,6 +712,8 @@ def main(argv=None):
             if not 0 < args.window < args.stop:
                 raise MeasureError(f"window {args.window:.6g} s does not fit in the run")
             figures = bench_standby(directory, args.file, args.stop, args.window)
+        if args.compress:
+            compress(directory, inputs(args))
     except MeasureError as error:
         print(f"measure {args.bench}: FAIL: {error}", file=sys.stderr)
         return 2

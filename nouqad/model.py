@@ -869,6 +869,7 @@ def collect_circuit(runner, futures):
         try:
             waves = measure.load_run(folder, f"circuit_{level:.2f}", CIRCUIT_STOP)
             results[level] = measure.analyze(waves, CIRCUIT_STOP, f"{folder}/circuit_{level:.2f}")
+            measure.compress(folder, [f"circuit_{level:.2f}"])
         except measure.MeasureError as error:
             raise ModelError(str(error)) from None
     return results

@@ -725,6 +725,52 @@ def test_cli_failure(pool, tmp_path):
     assert "absent: file is missing" in result.stderr
 
 
+def test_cli_compress_keeps_the_figures(tmp_path):
+    write_run(tmp_path, "lead", make_run(phase=93.0, seed=3))
+    write_run(tmp_path, "lag", make_run(phase=-88.0, seed=4))
+    plain = run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "lead")
+    packed = run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "--compress", "lead")
+    assert packed.returncode == 0, packed.stderr
+    assert packed.stdout == plain.stdout
+    assert not (tmp_path / "lead").exists() and (tmp_path / "lead.gz").is_file()
+    assert (tmp_path / "lag").is_file() and not (tmp_path / "lag.gz").exists()
+    # measured again from the gzip copy alone, and compressing it again changes nothing
+    again = run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "--compress", "lead")
+    assert again.returncode == 0, again.stderr
+    assert again.stdout == plain.stdout
+    other = run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "lag")
+    assert other.stdout != plain.stdout
+
+
+def test_compress_every_input(tmp_path):
+    write_run(tmp_path, "lead", sequence_run(1, seq=seq_edge(60.0)))
+    write_run(tmp_path, "lag", sequence_run(-1))
+    result = run_cli("sequence", "--stop", "200e-9", "--release", "5e-9", "--dir", str(tmp_path),
+                     "--compress", "lead", "lag")
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lag.gz", "lead.gz", "run.log"]
+
+
+def test_failed_measure_leaves_the_file(tmp_path):
+    write_run(tmp_path, "cut", make_run(begin=0.0), cut=120e-9)
+    result = run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "--compress", "cut")
+    assert result.returncode == 2
+    assert (tmp_path / "cut").is_file() and not (tmp_path / "cut.gz").exists()
+
+
+def test_garbled_gzip_copy(tmp_path):
+    write_run(tmp_path, "phase.txt", make_run())
+    assert run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "--compress",
+                   "phase.txt").returncode == 0
+    packed = tmp_path / "phase.txt.gz"
+    packed.write_bytes(packed.read_bytes()[: packed.stat().st_size // 2])
+    with pytest.raises(MeasureError, match="cannot be read"):
+        measure.bench_phase(tmp_path, "phase.txt", STOP)
+    packed.write_bytes(b"not gzip at all")
+    with pytest.raises(MeasureError, match="cannot be read"):
+        measure.bench_phase(tmp_path, "phase.txt", STOP)
+
+
 def test_cli_needs_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["phase", "--stop", "200e-9", "run.txt"]) == 2

@@ -319,7 +319,10 @@ the mixer load of `benches/mixer_load.spice` and seq with 30 fF, and releases th
 seeded noise currents at the tank nodes (`benches/harness.spice`). The two small-signal decks of
 the model keep an ideal, noiseless reference, because they estimate Nouqad's own noise. The waveforms are read by
 `nouqad/measure.py`, which fails a run that is cut short, logs an error, has a dead tank, unequal
-I and Q frequencies, a sequence change or a phase that has not settled.
+I and Q frequencies, a sequence change or a phase that has not settled. Once a run is measured,
+`--compress` replaces each waveform file by its gzip copy (NAME.gz, about a third of the text,
+which the measurement reads as well), so that a whole sign-off keeps its waveforms in about 4 GB
+rather than 11; a run that fails its measurement keeps the plain file.
 
 | Bench | Runs | Figures |
 |---|---|---|

@@ -624,3 +624,14 @@ project's documents and `signoff/pending` had been edited while it ran, and the 
 on. CI, where nothing changes during the run, did not do this. The run was stopped there, after the spec
 and the four faults had given their figures. A whole sign-off now runs on a tree that is left
 alone until it ends, as in CI.
+
+## CI stopped with a full disk
+
+CI on bc0a91c stopped after 1604 s in the spec part of signoff/nouqad.toml with "No space left
+on device". A whole sign-off wrote about 11 GB of wrdata text (8.2 GB for the spec, 2.4 GB for
+the faults: 11 MB for each phase run, 40 MB for each startup ramp), and the disk of this machine
+also held about 68 GB of the sessions' own earlier clean-clone CI folders and study scratch.
+Where that CI run took place, and what else its disk held, is not known here. Fixes: the
+measurements gzip each waveform once they have read it (`--compress`, 11.4 MB to 4.2 MB for a
+phase run at tt, vcont 0.9 V, with the same figures), the model bench does the same for its
+whole-circuit runs, and the old CI folders and scratch were deleted.
