@@ -64,8 +64,8 @@ tail and bias ladder at the bottom of the core.
 Every figure below comes from the merged extractions of the three drawn cells (the core, the
 buffer placed twice and the sequence detector, fingers merged, see Layout) with the estimated
 leads between them, from `signoff run signoff/nouqad.toml` on commit b70bb6f, run outside CI
-before the documents were written. `.ci/run` on a clean clone of 2742990, which holds these documents'
-figures, ran the same rows and gave the same figures (see Setting up). Each figure is the worst over every corner, control and
+before the documents were written. `.ci/run` on clean clones of 2742990 and of ba12167, which
+hold these documents' figures, ran the same rows and gave the same figures (see Setting up). Each figure is the worst over every corner, control and
 sample of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
 and maximum values.
 
@@ -321,8 +321,9 @@ the model keep an ideal, noiseless reference, because they estimate Nouqad's own
 `nouqad/measure.py`, which fails a run that is cut short, logs an error, has a dead tank, unequal
 I and Q frequencies, a sequence change or a phase that has not settled. Once a run is measured,
 `--compress` replaces each waveform file by its gzip copy (NAME.gz, about a third of the text,
-which the measurement reads as well), so that a whole sign-off keeps its waveforms in about 4 GB
-rather than 11; a run that fails its measurement keeps the plain file.
+which the measurement reads as well), so that a whole `signoff run signoff/nouqad.toml` keeps its
+waveforms in 4.7 GB (CI on ba12167) rather than about 11; a run that fails its measurement keeps
+the plain file.
 
 | Bench | Runs | Figures |
 |---|---|---|
@@ -420,12 +421,14 @@ The tests of the measurement code:
 would, then builds the tables, compiles the model, draws and extracts the three cells (`make
 build`), runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`, and prints its wall time and the CPU time of its children. On a clean clone
-of commit 2742990 with an empty HOME on an 8-core machine it took 4769 s of wall time (79.5
-minutes) and 530 CPU-minutes (31327 s user, 492 s system), far over the 30 minutes aimed for
-(listed in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 3282 s and its faults
-938 s, 272 tests passed, and every configuration ended in SIGNOFF PASS with the same figures as
-the run on b70bb6f above. The same spec part took 2464 s in that run, on the same machine
-with nothing else running; the difference was not looked into. The phase row at seven controls
-(224 runs), the startup rows (52 runs) and the model bench (once for its rows and once for its
-fault) are most of it. From the CPU time, a 2-core machine would need about 265 minutes (an
-estimate, not run). No release run was made for this change.
+of commit ba12167 with an empty HOME on an 8-core machine it took 3883 s of wall time (64.7
+minutes) and 428 CPU-minutes (25267 s user, 399 s system), far over the 30 minutes aimed for
+(listed in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 2653 s and its faults
+744 s, 280 tests passed, every configuration ended in SIGNOFF PASS with the same figures as the
+run on b70bb6f above, and the sign-off folders took 4.7 GB of disk. The run before it, on
+2742990 with the same circuit and benches, took 4769 s and 530 CPU-minutes (spec part 3282 s,
+faults 938 s); what else that machine was running then is not known, and the difference was not
+looked into. The phase row at seven controls (224 runs), the startup rows (52 runs) and the
+model bench (once for its rows and once for its fault) are most of it. From the CPU time, a
+2-core machine would need about 215 minutes (an estimate, not run). No release run was made for
+this change.

@@ -634,4 +634,5 @@ also held about 68 GB of the sessions' own earlier clean-clone CI folders and st
 Where that CI run took place, and what else its disk held, is not known here. Fixes: the
 measurements gzip each waveform once they have read it (`--compress`, 11.4 MB to 4.2 MB for a
 phase run at tt, vcont 0.9 V, with the same figures), the model bench does the same for its
-whole-circuit runs, and the old CI folders and scratch were deleted.
+whole-circuit runs, and the old CI folders and scratch were deleted. The next CI run, on a
+clean clone of ba12167, passed, and its sign-off folders took 4.7 GB.
