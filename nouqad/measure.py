@@ -3,11 +3,11 @@
 import argparse
 import gzip
 import os
-import shutil
-import zlib
 import re
+import shutil
 import sys
 import warnings
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -95,8 +95,13 @@ def compress(directory, names):
         path = Path(directory) / name
         if not path.is_file() and packed(path).is_file():
             continue  # measured from its gzip copy, or named twice
-        with open(path, "rb") as source, gzip.open(packed(path), "wb", compresslevel=1) as target:
-            shutil.copyfileobj(source, target)
+        try:
+            with open(path, "rb") as source, gzip.open(packed(path), "wb", compresslevel=1) as target:
+                shutil.copyfileobj(source, target)
+        except OSError as error:
+            if packed(path).is_file():
+                packed(path).unlink()  # a part-written copy; the plain file stays
+            raise MeasureError(f"{path}: cannot be compressed: {error}") from None
         path.unlink()
 
 

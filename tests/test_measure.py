@@ -758,6 +758,16 @@ def test_failed_measure_leaves_the_file(tmp_path):
     assert (tmp_path / "cut").is_file() and not (tmp_path / "cut.gz").exists()
 
 
+def test_compress_that_cannot_write_fails_and_keeps_the_file(tmp_path):
+    write_run(tmp_path, "phase.txt", make_run())
+    (tmp_path / "phase.txt.gz").mkdir()  # the copy's name is taken by a folder
+    result = run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "--compress", "phase.txt")
+    assert result.returncode == 2
+    assert "cannot be compressed" in result.stderr
+    assert result.stdout == ""
+    assert (tmp_path / "phase.txt").is_file()
+
+
 def test_garbled_gzip_copy(tmp_path):
     write_run(tmp_path, "phase.txt", make_run())
     assert run_cli("phase", "--stop", "200e-9", "--dir", str(tmp_path), "--compress",
