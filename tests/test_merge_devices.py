@@ -1,5 +1,7 @@
 """Tests of scripts/merge_devices.py on small netlists written like Magic's extraction."""
 
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -103,6 +105,43 @@ def test_merged_netlist_loads_in_ngspice(merged, tmp_path):
                             cwd=tmp_path, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "error" not in (result.stdout + result.stderr).lower()
+
+
+FINGERS = """* four fingers as Magic extracts them
+.subckt fingers d g s
+X0 d g s s sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 s g d s sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=1.6 ps=10.6 w=5 l=0.15
+X2 d g s s sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0.825 ps=5.33 w=5 l=0.15
+X3 s g d s sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+.ends fingers
+"""
+
+
+def test_joined_fingers_carry_the_fingers_current_in_the_kit(tmp_path):
+    # At ff a device of 20 um with nf=4 takes the kit's bin for 7 um and up, and carries
+    # several percent less current than its 5 um fingers.
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert library.exists(), f"no kit models at {library}"
+    joined, before, after = merge_devices.merge(FINGERS)
+    assert (before, after) == (4, 1)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join([
+        "* fingers against the joined device", f".lib {library} ff",
+        FINGERS, joined.replace(".subckt fingers", ".subckt joined"),
+        "xfingers d_fingers g 0 fingers", "xjoined d_joined g 0 joined",
+        "vfingers d d_fingers 0", "vjoined d d_joined 0", "vd d 0 1.0", "vg g 0 0.4",
+        ".option reltol=1e-6 abstol=1e-15",
+        ".control", "dc vg 0.4 1.8 0.35", "print i(vfingers) i(vjoined)", ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in result.stdout.splitlines()
+            if re.match(r"^\d+\s", line)]
+    assert len(rows) == 5, result.stdout
+    for _, gate, fingers, joined_current in rows:
+        assert float(joined_current) == pytest.approx(float(fingers), rel=1e-4), gate
+    assert abs(float(rows[-1][2])) > 1e-3
 
 
 def test_counts():
