@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merges parallel MOSFET fingers of a flat Magic extraction: merge_devices.py IN OUT"""
+"""Joins parallel MOSFET fingers of a flat Magic extraction: merge_devices.py IN OUT"""
 
 import re
 import sys
@@ -9,7 +9,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$",
                     re.IGNORECASE)
 MOSFET_MODEL = re.compile(r"(^|_)[np]fet(_|$)", re.IGNORECASE)
-SUMMED = ("w", "nf", "ad", "as", "pd", "ps")
+JUNCTION = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(Exception):
@@ -131,9 +131,13 @@ def merge(text):
         values = dict(params)
         if "w" not in values or "l" not in values:
             raise NetlistError(f"line {number}: MOSFET without w and l: {joined}")
+        if "m" in values or "mult" in values:
+            raise NetlistError(f"line {number}: MOSFET already multiplied: {joined}")
         drain, gate, source, bulk = nets
+        # Fingers join only with fingers of the same width, length and finger count, because
+        # the kit's models are binned by the width of the instance.
         others = tuple(sorted((key, parse_number(value)) for key, value in params
-                              if key not in SUMMED))
+                              if key not in JUNCTION))
         key = (scope, kind, model, gate, bulk, frozenset((drain, source)), others)
         device = {"name": name, "nets": nets, "model": model, "params": params,
                   "values": {k: parse_number(v) for k, v in params}}
@@ -159,24 +163,34 @@ def merge(text):
 
 
 def merged_line(members):
+    """One finger of the group with m and the kit's mult set to the count. A device with nf set
+    to the count is binned by its total width, and the kit's bins are fitted per finger."""
     first = members[0]
     drain = first["nets"][0]
-    totals = dict.fromkeys(SUMMED, 0.0)
+    count = len(members)
+    # gate edge of one instance, all its fingers together
+    width = first["values"]["w"]
+    totals = dict.fromkeys(JUNCTION, 0.0)
     for device in members:
         values = device["values"]
         # A finger drawn the other way round brings its source area to our drain.
         swapped = device["nets"][0] != drain
-        for key in ("w", "nf"):
-            totals[key] += values.get(key, 1.0 if key == "nf" else 0.0)
-        for key, mate in (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
+        for key, mate in (("ad", "as"), ("as", "ad")):
             totals[key] += values.get(mate if swapped else key, 0.0)
+        # The kit's models take the gate edge out of each perimeter (permod 1) and stop at
+        # zero, so a finger whose diffusion was given to its neighbour adds nothing.
+        for key, mate in (("pd", "ps"), ("ps", "pd")):
+            totals[key] += max(values.get(mate if swapped else key, 0.0) - width, 0.0)
+    shares = {key: totals[key] / count for key in ("ad", "as")}
+    shares.update({key: width + totals[key] / count for key in ("pd", "ps")})
     present = {key for device in members for key in device["values"]}
     params = []
     for key, value in first["params"]:
-        params.append((key, format_number(totals[key]) if key in SUMMED else value))
-    for key in SUMMED:
-        if key not in dict(first["params"]) and (key == "nf" or key in present):
-            params.append((key, format_number(totals[key])))
+        params.append((key, format_number(shares[key]) if key in JUNCTION else value))
+    for key in JUNCTION:
+        if key not in dict(first["params"]) and key in present:
+            params.append((key, format_number(shares[key])))
+    params += [("m", str(count)), ("mult", str(count))]
     fields = [first["name"], *first["nets"], first["model"]]
     fields += [f"{key}={value}" for key, value in params]
     return " ".join(fields)

@@ -44,44 +44,52 @@ def merged(tmp_path):
 
 # Merging
 
-def test_parallel_fingers_merge_with_swapped_drain_and_continuation(merged):
+def test_parallel_fingers_join_with_swapped_drain_and_continuation(merged):
     devices = instances(merged)
     assert "X1" not in devices and "X2" not in devices
     nets, params = devices["X0"]
     assert nets == ["out", "in", "tail", "vss", "sky130_fd_pr__nfet_01v8"]
-    assert params["w"] == 9
-    assert params["nf"] == 3
+    assert params["w"] == 3
     assert params["l"] == 0.18
-    # X1 has its source on out, so its as belongs to the merged drain
-    assert params["ad"] == pytest.approx(1.35)
-    assert params["as"] == pytest.approx(2.19)
-    assert params["pd"] == pytest.approx(9.9)
-    assert params["ps"] == pytest.approx(16.46)
+    assert "nf" not in params
+    assert params["m"] == 3 and params["mult"] == 3
+    # X1 has its source on out, so its as belongs to the joined drain
+    assert params["ad"] == pytest.approx(0.45)
+    assert params["as"] == pytest.approx(0.73)
+    # gate edge plus the mean of what each finger has beyond it
+    assert params["pd"] == pytest.approx(3.3)
+    assert params["ps"] == pytest.approx(3 + (3.58 + 3.58 + 0.3) / 3)
 
 
-def test_fingers_with_nf_and_suffixes_merge(merged):
+def test_fingers_with_nf_and_suffixes_join(merged):
     devices = instances(merged)
     assert "X6" not in devices
     nets, params = devices["X5"]
     assert nets[:4] == ["vdd", "vdd", "out", "vdd"]
-    assert params["w"] == 6
-    assert params["nf"] == 3
-    assert params["ad"] == pytest.approx(1501.2)
-    assert params["pd"] == pytest.approx(2632.44)
+    assert params["w"] == 4
+    assert params["nf"] == 2
+    assert params["m"] == 2 and params["mult"] == 2
+    assert params["ad"] == pytest.approx((1.2 + 1500) / 2)
+    assert params["as"] == pytest.approx((0.6 + 0.3) / 2)
+    assert params["pd"] == pytest.approx(4 + (4.6 + 2619.84) / 2)
+    # X6's 2.6 um is less than its gate edge, so it adds nothing
+    assert params["ps"] == pytest.approx(4 + 0.3 / 2)
 
 
-def test_other_length_or_gate_stays_apart(merged):
+def test_other_length_gate_or_width_stays_apart(merged):
     lines = merged.splitlines()
     assert ("X3 out in tail vss sky130_fd_pr__nfet_01v8 ad=0.45 pd=3.3 as=0.45 ps=3.3 w=3 l=0.5"
             in lines)
     assert ("X4 out bias tail vss sky130_fd_pr__nfet_01v8 ad=0.45 pd=3.3 as=0.45 ps=3.3 w=3 l=0.18"
+            in lines)
+    assert ("X9 out in tail vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.18"
             in lines)
 
 
 def test_other_lines_are_kept_in_order(merged):
     original = (CASES / "merge_parallel.spice").read_text().splitlines()
     kept = [line for line in original if not line.startswith(("X", "+"))]
-    kept += [line for line in original if line.startswith(("X7", "X8"))]
+    kept += [line for line in original if line.startswith(("X3", "X4", "X7", "X8", "X9"))]
     for line in kept:
         assert line in merged.splitlines()
     assert merged.splitlines()[:2] == original[:2]
@@ -92,7 +100,7 @@ def test_merged_netlist_loads_in_ngspice(merged, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
     stubs = []
     for model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
-        stubs += [f".subckt {model} d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0",
+        stubs += [f".subckt {model} d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1",
                   "rds d s {1k*l/w}", "rgb g b 1meg", ".ends"]
     stubs += [".subckt sky130_fd_pr__cap_mim_m3_1 a b l=1 w=1", "c1 a b {2f*l*w}", ".ends",
               ".subckt sky130_fd_pr__res_high_po_0p69 a b sub l=1", "r1 a b {460*l}", ".ends"]
@@ -147,7 +155,7 @@ def test_joined_fingers_carry_the_fingers_current_in_the_kit(tmp_path):
 def test_counts():
     text = (CASES / "merge_parallel.spice").read_text()
     _, before, after = merge_devices.merge(text)
-    assert (before, after) == (7, 4)
+    assert (before, after) == (8, 5)
 
 
 # Bad input
@@ -172,6 +180,8 @@ def test_garbled_file_fails(tmp_path):
     (("Cw0 out vss 1.5e-15", "Cw0 out vss 1.5x-15"), "not a number"),
     (("Cw1 in tail 3.2e-16", "Cw1 in tail 3.2e-16\nfoo bar"), "cannot parse"),
     (("X4 out bias tail vss", "X4 out bias tail"), "4 nets"),
+    (("ps=3.3 w=3 l=0.5", "ps=3.3 w=3 l=0.5 m=2"), "already multiplied"),
+    (("ps=3.3 w=3 l=0.5", "ps=3.3 w=3 l=0.5 mult=2"), "already multiplied"),
     ((".ends pair", ""), "no .ends"),
     (("* pair, extracted by Magic", "+ ad=1"), "continuation"),
 ])
