@@ -33,7 +33,7 @@ def one_run(task):
     corner, control, reference_ua, folder, circuit = task
     directory = Path(folder) / f"{corner}_v{control}_i{reference_ua}"
     row = {"corner": corner, "vcont": control, "i0_ma": reference_ua * MIRROR_RATIO / 1000}
-    deck = run_deck.bench_on_circuit(directory, "startup", circuit)
+    deck = run_deck.flatten_probes(run_deck.bench_on_circuit(directory, "startup", circuit), circuit)
     try:
         run_deck.run(deck, corner, directory, {"vcont": control, "reference": f"{reference_ua}u"})
     except Exception as error:

@@ -48,7 +48,7 @@ def one_run(task):
     folder = top / name / f"{corner}_{control}_{start}_seed{seed}"
     deck = run_deck.bench_on_circuit(folder, "startup", folder / "circuit")
     deck.write_text(deck.read_text().replace("foreach start ramp kick", f"foreach start {start}"))
-    run_deck.copy_circuit(folder, core)
+    run_deck.flatten_probes(deck, run_deck.copy_circuit(folder, core))
     try:
         run_deck.run(deck, corner, folder, {"vcont": control, **scales}, seed=seed)
         stop = RAMP_STOP if start == "ramp" else STOP
