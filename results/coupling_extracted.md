@@ -4,12 +4,12 @@ the carrier from the phase bench without mismatch at each control.
 
 | Corner | Odd-mode peak | Even-mode peak | vcont (V) | 2f0 (GHz) | Odd at 2f0 (ohm) | Even at 2f0 (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 30.4 ohm at 3.75 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 0.0 | 4.462 | 18.9 | 26.8 |
-| tt | 30.4 ohm at 3.75 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 0.9 | 4.450 | 19.1 | 26.8 |
-| tt | 30.4 ohm at 3.75 GHz | 71.0 ohm at 2.50 GHz (sweep end) | 1.8 | 3.727 | 30.4 | 30.1 |
-| ss_hot | 28.6 ohm at 3.58 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 0.0 | 4.289 | 17.6 | 26.3 |
-| ss_hot | 28.6 ohm at 3.58 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 0.9 | 4.259 | 18.0 | 26.4 |
-| ss_hot | 28.6 ohm at 3.58 GHz | 52.5 ohm at 2.50 GHz (sweep end) | 1.8 | 3.589 | 28.6 | 29.2 |
-| ff_cold | 32.3 ohm at 3.92 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 0.0 | 4.649 | 20.1 | 25.9 |
-| ff_cold | 32.3 ohm at 3.92 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 0.9 | 4.642 | 20.2 | 26.0 |
-| ff_cold | 32.3 ohm at 3.92 GHz | 101.3 ohm at 2.50 GHz (sweep end) | 1.8 | 3.889 | 32.2 | 29.7 |
+| tt | 30.3 ohm at 3.73 GHz | 72.5 ohm at 2.50 GHz (sweep end) | 0.0 | 4.476 | 18.2 | 25.6 |
+| tt | 30.3 ohm at 3.73 GHz | 72.5 ohm at 2.50 GHz (sweep end) | 0.9 | 4.463 | 18.4 | 25.7 |
+| tt | 30.3 ohm at 3.73 GHz | 72.5 ohm at 2.50 GHz (sweep end) | 1.8 | 3.731 | 30.3 | 29.0 |
+| ss_hot | 28.7 ohm at 3.57 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 0.0 | 4.296 | 17.4 | 26.2 |
+| ss_hot | 28.7 ohm at 3.57 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 0.9 | 4.266 | 17.8 | 26.3 |
+| ss_hot | 28.7 ohm at 3.57 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 1.8 | 3.593 | 28.7 | 29.0 |
+| ff_cold | 32.2 ohm at 3.88 GHz | 107.3 ohm at 2.50 GHz (sweep end) | 0.0 | 4.663 | 19.1 | 24.3 |
+| ff_cold | 32.2 ohm at 3.88 GHz | 107.3 ohm at 2.50 GHz (sweep end) | 0.9 | 4.654 | 19.2 | 24.4 |
+| ff_cold | 32.2 ohm at 3.88 GHz | 107.3 ohm at 2.50 GHz (sweep end) | 1.8 | 3.894 | 32.2 | 28.1 |
