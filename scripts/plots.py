@@ -173,6 +173,13 @@ def read_seeds(path):
     return seeds, failed
 
 
+def phase_bins(seeds, step=0.25, limit=5.0):
+    """Histogram bins from zero past the largest seed, and at least to the limit."""
+    largest = max((max(values) for values in seeds.values() if values), default=0.0)
+    top = max(limit, np.ceil(largest / step) * step) + step
+    return np.arange(0, top + step / 2, step)
+
+
 def plot_phase(row, seeds, failed, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 4), gridspec_kw={"width_ratios": [3, 2]})
     for offset, corner in zip((-0.03, -0.01, 0.01, 0.03), CORNERS):
@@ -186,7 +193,8 @@ def plot_phase(row, seeds, failed, out):
     left.set_title("8 mismatch samples per point")
     left.legend(fontsize=7)
     left.grid(alpha=0.3)
-    bins = np.arange(0, 5.25, 0.25)
+    right.axvline(5.0, color="grey", lw=0.8, ls=":")
+    bins = phase_bins(seeds)
     for name, values in seeds.items():
         label = f"{name} ({len(values)} runs" + (f", {failed[name]} failed)" if failed[name] else ")")
         right.hist(values, bins=bins, histtype="step", label=label)

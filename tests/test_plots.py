@@ -118,3 +118,12 @@ def test_role_shares_add_to_a_hundred():
     shares = model_records.role_shares(row)
     assert shares == pytest.approx({"feed": 60.0, "gate": 10.0, "ladder": 20.0, "other": 0.0,
                                     "devices": 10.0})
+
+
+def test_phase_bins_reach_past_the_largest_seed():
+    bins = plots.phase_bins({"a": [0.4, 6.91], "b": [1.0]})
+    assert bins[0] == 0 and bins[-1] > 6.91
+    counts, _ = np.histogram([0.4, 6.91, 1.0], bins=bins)
+    assert counts.sum() == 3
+    assert plots.phase_bins({"a": [0.4]})[-1] > 5.0
+
