@@ -515,3 +515,9 @@ stands in ``signoff/pending``.
      - CI wall time and CPU-minutes recorded with each change: the clean-clone run on
        61e6bd1 took 3934 s and 439 CPU-minutes, against an estimate of about 400, so CI is over
        its 30 minutes (open, ``ci_time``).
+   * - R11
+     - The merge set nf to the finger count, so ngspice took each device's model bin from its total
+       width, reading the tank amplitude 7 % low at ff_cold.
+     - serious
+     - Fingers join as one finger with m and mult.
+     - ``tests/test_merged_extraction.py``

@@ -3,7 +3,7 @@
 Nouqad is a 2 GHz quadrature LC oscillator on SKY130 for the receive and transmit mixers of a
 low-power radio. Two identical cross-coupled NMOS LC cores (I and Q) are coupled through their
 second harmonic: their common-source nodes x and y are joined by two coupling inductors and a MIM
-capacitor whose odd-mode peak sits at 3.75 GHz (tt, drawn core), and the tail current enters at
+capacitor whose odd-mode peak sits at 3.73 GHz (tt, drawn core), and the tail current enters at
 the midpoint z. In the odd mode
 z is a virtual ground for the second harmonic, x and y swing in antiphase, and the fundamentals
 sit in quadrature. Either sequence (I leading or lagging) is equally stable, and a sequence
@@ -63,54 +63,45 @@ tail and bias ladder at the bottom of the core.
 
 Every figure below comes from the merged extractions of the three drawn cells (the core, the
 buffer placed twice and the sequence detector, fingers merged, see Layout) with the estimated
-leads between them, from `signoff run signoff/nouqad.toml` on commit b70bb6f, run outside CI
-before the documents were written. `.ci/run` on clean clones of 2742990 and of ba12167, which
-hold these documents' figures, ran the same rows and gave the same figures (see Setting up). Each figure is the worst over every corner, control and
-sample of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
+leads between them, from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean clone of
+commit 4b52ad6 (see Setting up). Each figure is the worst over every corner, control and sample
+of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
 and maximum values.
 
 | Figure | Worst value, where | Specification |
 |---|---|---|
 | Lowest frequency f_min | 1.947 GHz, ff_cold | below 2 GHz |
-| Highest frequency f_max | 2.149 GHz, ss_hot | above 2 GHz |
+| Highest frequency f_max | 2.148 GHz, ss_hot | above 2 GHz |
 | Tuning range, (f_max - f_min) / 2 GHz | 17.3 %, ss_cold | at least 10 % |
-| Tank amplitude, differential peak | 0.555 V at ss_hot (largest 0.699 V, ff_cold) | 0.5 to 1.1 V |
-| I/Q phase error without mismatch, five controls | 0.23 degree, ff_cold | at most 5 degrees |
-| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 2.24 degrees, ff_cold, vcont 1.35 V, sample 7 | at most 5 degrees |
-| Time to quadrature, either start, 7 controls | 125.9 ns, ss_hot, vcont 1.65 V, supply ramp (kicked start 63.3 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
-| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 124.7 ns, ss_hot, all six 5 % low, vcont 1.8 V, supply ramp | at most 200 ns |
-| Supply power, buffers and detector included | 19.87 mW, tt | at most 30 mW |
-| Largest device voltage, tune, startup and wake runs (project rows) | 1.825 V, ff_cold, vcont 0 (tune 1.823, startup 1.825, wake 1.822 V) | at most 1.95 V |
+| Tank amplitude, differential peak | 0.553 V at ss_hot (largest 0.894 V, ff_cold) | 0.5 to 1.1 V |
+| I/Q phase error without mismatch, five controls | 0.09 degree, tt | at most 5 degrees |
+| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 4.43 degrees, ff_cold, vcont 1.35 V, sample 4 | at most 5 degrees |
+| I/Q phase error, worst of 30 and of 64 mismatch seeds at the weakest lock (`make spread`, `make mismatch64`) | 6.55 and 6.91 degrees, ff_cold, vcont 1.35 V (6 of 64 seeds over 5) | at most 5 degrees (unmet) |
+| Time to quadrature, either start, 7 controls | 127.9 ns, ss_hot, vcont 1.65 V, supply ramp (kicked start 86.5 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
+| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 126.2 ns, ss_hot, all six 5 % low, vcont 1.8 V, supply ramp | at most 200 ns |
+| Supply power, buffers and detector included | 19.88 mW, tt | at most 30 mW |
+| Largest device voltage, tune, startup and wake runs (project rows) | 1.855 V, ff_cold, vcont 0 (tune 1.854, startup 1.855, wake 1.854 V) | at most 1.95 V |
 | seq against the sequence, each sequence brought up at vcont 0, 0.9 and 1.8 V (project row) | no disagreement in 24 runs | none |
-| seq settled after entering the 5 degree band (project row) | 1.3 ns, ss_hot, vcont 0 | at most 100 ns |
+| seq settled after entering the 5 degree band (project row) | 1.35 ns, ss_hot, vcont 0 | at most 100 ns |
 | Time to quadrature after pd falls, vcont 0, 0.9, 1.2, 1.5 and 1.8 V (project row) | 108.6 ns, ss_hot, vcont 1.8 V | at most 200 ns |
 | seq against the sequence after a wake (project row) | no disagreement in 20 runs | none |
-| Supply current with pd high, the reference mirror's output branch included (project row) | 0.97 uA, ff_cold (0.48 uA at ss_cold) | at most 2 uA |
-| Supply pushing over five controls, tt (project row, stretch) | 354 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
-| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.66 %, ff_cold | at most 1 % |
-| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 452, ss_cold | at most 2.5 (unmet) |
-| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.5 dBc/Hz, tt | -110 dBc/Hz or better (unmet) |
-| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.04 degree, ff_cold | at most 5 degrees |
+| Supply current with pd high, the reference mirror's output branch included (project row) | 0.98 uA, ff_cold (0.48 uA at ss_cold) | at most 2 uA |
+| Supply pushing over five controls, tt (project row, stretch) | 356 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
+| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.68 %, ff_cold | at most 1 % |
+| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 446, ss_cold | at most 2.5 (unmet) |
+| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.6 dBc/Hz, tt | -110 dBc/Hz or better (unmet) |
+| Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.04 degree, ss_hot | at most 5 degrees |
 | Buffer alone, differential output peak into the mixer load, tt (`signoff/nouqad_buffer.toml`, project row) | 0.759 V (0.788 V on the schematic) | at least 0.6 V |
 | Detector alone, wrong bits over the two sequences, tt (`signoff/seq_detect.toml`, project row) | none | none |
 
-Against the run before the buffers and the detector were drawn (CI on 61e6bd1, with 50 fF of
-estimated wire on each tank node and 20 fF on each output), the drawn buffer's input and the
-12 fF lead take less from each tank, so the band moved up by 0.3 to 0.5 % (f_min 1.947 against
-1.942 GHz at ff_cold, f_max 2.149 against 2.142 GHz at ss_hot). The drawn buffer's input reads
-45 fF at 2 GHz on its own bench, against 29 fF for the schematic, which includes its own input
-wiring (13 fF). The phase row's worst fell from 3.00 to 2.24 degrees, the ramp start from 127.5
-to 125.9 ns, and the wake's worst rose from 101.9 to 108.6 ns. The lock record weakened at
-ff_cold, vcont 1.35 V (below).
-
-At tt the span runs from 2.240 GHz (vcont 0) to 1.866 GHz (vcont 1.8 V), 18.7 % of 2 GHz centred
-on 2.05 GHz, 2.6 % high. The coupling network's odd-mode peak sits at 3.75 GHz at tt, 3.58 GHz at
-ss_hot and 3.92 GHz at ff_cold (`make coupling-extracted`), twice the carrier near the bottom of
+At tt the span runs from 2.238 GHz (vcont 0) to 1.866 GHz (vcont 1.8 V), 18.6 % of 2 GHz centred
+on 2.05 GHz, 2.6 % high. The coupling network's odd-mode peak sits at 3.73 GHz at tt, 3.57 GHz at
+ss_hot and 3.88 GHz at ff_cold (`make coupling-extracted`), twice the carrier near the bottom of
 the band (vcont 1.8 V), where the lock is strongest.
 
 Supply pushing is a stretch row of the project's configuration at tt, against an aim of
-100 MHz/V. In the sign-off run on b70bb6f the pushing bench on the drawn cells gave 35, 49, 148,
-354 and 113 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
+100 MHz/V. In the sign-off run on 4b52ad6 the pushing bench on the drawn cells gave 36, 50, 147,
+356 and 117 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
 missed where the bank is steep. Most of it comes from the bank's gate taps, which are fractions
 of vdd, and from the varactors' wells, which sit at vdd. The datasheet turns it into a
 supply-noise requirement.
@@ -128,19 +119,18 @@ circuit (doc/failures.md).
 
 The lock between the cores is the design figure for quadrature under mismatch: the phase shift
 per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). With
-Lc at 0.33 nH and all three cells drawn it is 0.23 to 0.35 deg/fF from vcont 1.65 to 1.8 V and
-rises to 3.03 deg/fF at ff_cold, vcont 1.35 V, the weakest point of the record. The plan's goal
-of 0.5 deg/fF is met only from vcont 1.65 V (listed in `signoff/pending`). The mismatch spreads
-are taken where the lock is weakest: 30 seeds at each corner's weakest control (`make spread`)
-give 1.03 degrees at tt, vcont 1.35 V, 0.71 at ss_hot, vcont 1.2 V, and 3.15 at ff_cold, vcont
-1.35 V (sigma 0.81 degree), within the specification's 5 degrees but over the 2.5 degrees that
-the phase budget gives mismatch. Both records were rerun on the three drawn cells. With the
-buffers and the detector as schematic and 50 fF of estimated wire on each tank node, the weakest
-lock had been 2.52 deg/fF and the worst of 30 seeds 2.76 degrees. The drawn buffer's input and
-the 12 fF lead take less from the tank than that estimate, so the band moved up by about 0.5 %
-and twice the carrier at vcont 1.35 V moved further from the coupling network's peak. With Lc at
-0.28 nH the weakest lock had been 1.36 deg/fF and the worst of 30 seeds 1.01 degrees
-(doc/failures.md).
+Lc at 0.33 nH and all three cells drawn it is 0.22 to 0.34 deg/fF from vcont 1.65 to 1.8 V and
+rises to 4.35 deg/fF at ff_cold, vcont 1.35 V, the weakest point of the record. There twice the
+carrier (about 4.49 GHz) lies well above the coupling network's odd-mode peak. The plan's goal of
+0.5 deg/fF is met only from vcont 1.65 V (listed in `signoff/pending`). The mismatch spreads are
+taken where the lock is weakest: 30 seeds at each corner's weakest control (`make spread`) give
+1.15 degrees at tt, vcont 1.35 V (one seed was still drifting at 200 ns and gave no figure), 0.67
+at ss_hot, vcont 1.2 V, and 6.55 at ff_cold, vcont 1.35 V (sigma 1.78 degrees). The 64 seeds at
+ff_cold, vcont 1.35 V (`make mismatch64`) give 6.91 degrees at worst, with 6 seeds over 5. The
+specification's 5 degrees is therefore missed at ff_cold near vcont 1.35 V (listed in
+`signoff/pending`). The sign-off's phase row takes the first 8 of these seeds and reads 4.43
+degrees there. Cc, the source loading and I0, all in the drawn core, are the levers left for the
+lock at the top of the band (doc/failures.md).
 
 Lc sits at 0.33 nH, in the middle of the range where both starts reach quadrature. On the drawn
 core (`make even-mode`, run with 300 ns ramp runs before they grew to 400 ns, seed 1 unless stated) the kicked even mode escapes within 60 ns of the kick
@@ -153,7 +143,8 @@ starts at every corner except ss_hot at 0.264 nH, where the kicked start at vcon
 band in its last 20 ns, so the window reaches at least 15 % below and 20 % above the design value.
 The row startup_inductors holds all six inductors 5 % low and 5 % high at those slowest controls
 in CI. With Lc at 0.28 nH the edge had sat 2 % below the design value (doc/failures.md). The
-tail-current sweep (`make critical`, run with Lc at 0.28 nH and not rerun) had found the worst
+tail-current sweep (`make critical`, run with Lc at 0.28 nH on the earlier merged extraction and
+not rerun) had found the worst
 critical current at 3.24 to 3.78 mA, so the design's 5.4 mA ran at 1.43 times it.
 
 Five planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
@@ -167,8 +158,8 @@ pin at vss in power-down so that the reference mirror sends its whole current in
 about 102 uA at tt), and a layout slip that shorts the share resistors
 (`tests/faults/layout_share_short.patch`, fails LVS of the core). The flip-flop fault changes the
 detector's layout script in the same way as its schematic and is built with `make extracted`, so
-it reaches the drawn detector. In the sign-off run on b70bb6f the four faults of
-`signoff/nouqad.toml` were caught: function_tt read 58.4 degrees, the sequence row 2
+it reaches the drawn detector. In the sign-off run on 4b52ad6 the four faults of
+`signoff/nouqad.toml` were caught: function_tt read 59.8 degrees, the sequence row 2
 disagreements in each of 12 runs, the standby row 102.9 uA and the model row 1.73 %.
 
 The kicked start holds both cores in phase until 50 ns with a bench tie of 100 ohm from i_p to
@@ -187,7 +178,11 @@ before the kick at every corner and control.
 
 The per-finger extraction is 24 times slower, so CI builds the merged netlist from the layout
 (`make extracted`) and every bench runs on it through the `extracted` key. These times were taken
-on an extraction before the fixed tank capacitors moved to vss, with the same device count.
+on an extraction before the fixed tank capacitors moved to vss, with the same device count. The
+merge keeps one finger with m and never sets nf, because ngspice picks the model's bin from the
+width of the instance, and the kit's bins are fitted per finger. `tests/test_merged_extraction.py`
+runs the core bench at ff_cold, vcont 0, on both netlists and holds the merged one to the
+per-finger extraction within 0.2 % in amplitude and 0.02 % in frequency.
 
 The sequence detector's 34 MOSFETs cost more than their share, because every one of them switches
 at the carrier. One phase run was timed with each form of the detector, at tt, vcont 0.9 V:
@@ -233,12 +228,12 @@ the varactor gates.
 
 | Supply current at tt | Value | Source |
 |---|---|---|
-| Whole circuit, pd low | 11.04 mA (19.87 mW at 1.8 V) | tune, sign-off run on b70bb6f |
+| Whole circuit, pd low | 11.04 mA (19.88 mW at 1.8 V) | tune, sign-off run on 4b52ad6 |
 | of which the sequence detector | 1.46 mA (input stages 0.29 mA each, latches 0.39 mA each, output 0.10 mA) | detector bench, drawn detector (signoff/seq_detect.toml) |
-| pd high, after a supply ramp | 0.69 uA (0.48 to 0.97 uA over the corners) | standby, sign-off run on b70bb6f |
+| pd high, after a supply ramp | 0.69 uA (0.48 to 0.98 uA over the corners) | standby, sign-off run on 4b52ad6 |
 
-A wake reaches quadrature within 77.3 to 108.6 ns over the corners and controls (wake row,
-sign-off run on b70bb6f, drawn cells), and seq settles within 1.4 ns of the phase entering the
+A wake reaches quadrature within 77.0 to 108.6 ns over the corners and controls (wake row,
+sign-off run on 4b52ad6, drawn cells), and seq settles within 1.4 ns of the phase entering the
 5 degree band in the sequence row. The datasheet gives the figures per corner, and `make modes`
 (`results/mode_changes.md`) records pd rising in quadrature, two wakes 500 ns apart and a wake at
 each corner's slowest start control.
@@ -273,8 +268,8 @@ Frequency falls as vcont rises, and most of the tuning lies between 1.2 and 1.8 
 ## Layout
 
 `make layout` draws the three cells with Magic's kit device generators into `build/layout/`,
-`make extracted` extracts each (capacitance only) and merges parallel fingers into
-`build/merged/`, and `make layout-png` redraws `doc/nouqad_layout.png`. No GDS or extraction is
+`make extracted` extracts each (capacitance only) and merges each group of parallel fingers
+into `build/merged/` as one finger with m and the kit's mult set to the count, and `make layout-png` redraws `doc/nouqad_layout.png`. No GDS or extraction is
 committed. Each cell has a configuration of kind analog for its own DRC, LVS and one row:
 `signoff/nouqad_core.toml` (the tank phase error of the core alone), `signoff/nouqad_buffer.toml`
 (the buffer's output amplitude into the mixer load at tt) and `signoff/seq_detect.toml` (the
@@ -421,14 +416,11 @@ The tests of the measurement code:
 would, then builds the tables, compiles the model, draws and extracts the three cells (`make
 build`), runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`, and prints its wall time and the CPU time of its children. On a clean clone
-of commit ba12167 with an empty HOME on an 8-core machine it took 3883 s of wall time (64.7
-minutes) and 428 CPU-minutes (25267 s user, 399 s system), far over the 30 minutes aimed for
-(listed in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 2653 s and its faults
-744 s, 280 tests passed, every configuration ended in SIGNOFF PASS with the same figures as the
-run on b70bb6f above, and the sign-off folders took 4.7 GB of disk. The run before it, on
-2742990 with the same circuit and benches, took 4769 s and 530 CPU-minutes (spec part 3282 s,
-faults 938 s); what else that machine was running then is not known, and the difference was not
-looked into. The phase row at seven controls (224 runs), the startup rows (52 runs) and the
-model bench (once for its rows and once for its fault) are most of it. From the CPU time, a
-2-core machine would need about 215 minutes (an estimate, not run). No release run was made for
-this change.
+of commit 4b52ad6 with an empty HOME on an 8-core machine it took 3718 s of wall time (62.0
+minutes) and 386 CPU-minutes (22878 s user, 284 s system), far over the 30 minutes aimed for
+(listed in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 2350 s and its faults
+676 s, 285 tests passed in 286 s, every configuration ended in SIGNOFF PASS, and the sign-off
+folders took 4.7 GB of disk. The phase row at seven
+controls (224 runs), the startup rows (52 runs) and the model bench (once for its rows and once
+for its fault) are most of it. From the CPU time, a 2-core machine would need about 195 minutes
+(an estimate, not run). No release run was made for this change.

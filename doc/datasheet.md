@@ -11,7 +11,7 @@ turns it off between bursts.
 Nouqad holds two identical cross-coupled NMOS LC cores, I and Q. The common-source node of each
 core swings at twice the carrier. The two nodes (x for I, y for Q) are joined by two coupling
 inductors and a MIM capacitor, and the tail current enters at their midpoint z. With the loading
-at x and y the network's odd-mode peak sits at 3.75 GHz at tt (3.58 GHz at ss_hot, 3.92 GHz at
+at x and y the network's odd-mode peak sits at 3.73 GHz at tt (3.57 GHz at ss_hot, 3.88 GHz at
 ff_cold, drawn core, `make coupling-extracted`), near twice the bottom of the band. Two modes can
 run:
 
@@ -73,7 +73,7 @@ seq. All its tails are mirror units of the tail block's bias lines, so power-dow
 | vss | supply | ground |
 | iref | input | 100 uA reference current, sunk into the mirror from vdd. It must come from a current mirror (or another source whose current collapses when its output reaches vdd), because pd opens the pin. The pin sits at up to 1.42 V (vdd 1.7 V), so the radio's reference must work with 0.28 V across it |
 | pd | input | power-down, 1.8 V CMOS, high = off |
-| vcont | input | tuning control, 0 to 1.8 V. It drives the varactors' channels only, so its DC current is the junction leakage of their S/D, 13 nA at ss_hot with vcont at 1.8 V, above vdd (operating point). Frequency falls as vcont rises. |
+| vcont | input | tuning control, 0 to 1.8 V. It drives the varactors' channels only, so its DC current is the junction leakage of their S/D, 15 nA at ss_hot with vcont at 1.8 V, above vdd (operating point). Frequency falls as vcont rises. |
 | out_ip, out_in | output | I buffer, differential, to the mixer's LO port |
 | out_qp, out_qn | output | Q buffer, differential |
 | seq | output | sequence, 1.8 V CMOS into about 30 fF, high when I leads Q, low while pd is high |
@@ -105,49 +105,52 @@ corner.
 | ss_cold | ss | 1.7 V | 0 C | high |
 | ff_cold | ff | 1.9 V | 0 C | low |
 
-Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` on commit b70bb6f (run
-outside CI, on the three drawn cells). "Records" come from the make targets named; the lock and
-spread records ran on the three drawn cells, and the others on the drawn core with the buffers
-and the detector as schematic.
+Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` in CI on a clean clone of
+commit 4b52ad6 (three drawn cells). "Records" come from the make targets named. The lock, spread,
+64-seed, coupling, model, crossing, mode-change and even-mode records ran on the three drawn cells
+with the circuit of that commit. `make critical` was last run with Lc at 0.28 nH and the earlier
+merged extraction.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, top of the band | vcont 0 | 2.149 (ss_hot) | 2.240 | 2.335 (ff_cold) | GHz | sign-off, tune |
+| Frequency, top of the band | vcont 0 | 2.148 (ss_hot) | 2.238 | 2.331 (ff_cold) | GHz | sign-off, tune |
 | Frequency, bottom of the band | vcont 1.8 V | 1.797 (ss_hot) | 1.866 | 1.947 (ff_cold) | GHz | sign-off, tune |
-| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 17.3 (ss_cold) | 18.7 | 19.4 (ff_cold) | % | sign-off, tune |
-| Kvco, working range | see "Tuning and the model" | 222 (ss_hot) | 257 to 782 | 849 (ff_cold) | MHz/V | model, `make records` |
-| Kvco max over min | vcont 0.3 to 1.5 V | 214 (ss_hot) | 359 | 452 (ss_cold) | | model, sign-off |
-| Supply pushing | vcont 0 to 1.8 V, tt | 35 (0 V) | | 354 (1.5 V) | MHz/V | sign-off, pushing |
-| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.555 (ss_hot) | 0.624 to 0.811 | 0.829 (ff_cold) | V | sign-off, tune |
-| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.08 | 0.23 (ff_cold) | degree | sign-off, tune |
-| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.03 (1.35 V) | 2.24 (ff_cold, 1.35 V) | degree | sign-off, phase |
-| I/Q phase error, 30 seeds at each corner's weakest lock | tt 1.35 V, ss_hot 1.2 V, ff_cold 1.35 V | | | 3.15 (ff_cold, sigma 0.81) | degree | `make spread` |
-| I/Q phase error, 64 seeds at the weakest lock, buffers and detector as schematic | ff_cold, vcont 1.35 V | | | 2.76 (sigma 0.62) | degree | `make mismatch64` |
-| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.23 (ff_cold, 1.8 V) | 0.24 to 1.39 | 3.03 (ff_cold, 1.35 V) | deg/fF | `make lock` |
-| Time to quadrature, supply ramp | 7 controls | 96.0 (ff_cold, 0) | | 125.9 (ss_hot, 1.65 V) | ns | sign-off, startup |
-| Time to quadrature, from the even mode | 7 controls | 21.7 (ff_cold, 1.65 V) | | 63.3 (ff_cold, 1.35 V) | ns | sign-off, startup |
-| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 124.7 (ss_hot, 5 % low, 1.8 V) | ns | sign-off, startup |
-| Supply power, buffers and detector included | vcont 0 to 1.8 V | 18.48 (ss_cold) | 19.87 | 21.30 (ff_cold) | mW | sign-off, tune |
+| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 17.3 (ss_cold) | 18.6 | 19.2 (ff_cold) | % | sign-off, tune |
+| Kvco, working range | see "Tuning and the model" | 200 (ss_hot) | 229 to 801 | 872 (ff_cold) | MHz/V | model, `make records` |
+| Kvco max over min | vcont 0.3 to 1.5 V | 208 (ss_hot) | 358 | 446 (ss_cold) | | model, sign-off |
+| Supply pushing | vcont 0 to 1.8 V, tt | 36 (0 V) | | 356 (1.5 V) | MHz/V | sign-off, pushing |
+| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.553 (ss_hot) | 0.626 to 0.871 | 0.894 (ff_cold) | V | sign-off, tune |
+| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.09 | 0.09 (tt) | degree | sign-off, tune |
+| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.15 (1.35 V) | 4.43 (ff_cold, 1.35 V) | degree | sign-off, phase |
+| I/Q phase error, 30 seeds at each corner's weakest lock | tt 1.35 V, ss_hot 1.2 V, ff_cold 1.35 V | | 1.15 (1.35 V) | 6.55 (ff_cold, sigma 1.78) | degree | `make spread` |
+| I/Q phase error, 64 seeds at the weakest lock | ff_cold, vcont 1.35 V | | | 6.91 (sigma 1.77, 6 seeds over 5) | degree | `make mismatch64` |
+| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.22 (ff_cold, 1.8 V) | 0.23 to 1.58 | 4.35 (ff_cold, 1.35 V) | deg/fF | `make lock` |
+| Time to quadrature, supply ramp | 7 controls | 92.1 (ff_cold, 0) | | 127.9 (ss_hot, 1.65 V) | ns | sign-off, startup |
+| Time to quadrature, from the even mode | 7 controls | 22.2 (ff_cold, 1.65 V) | | 86.5 (ff_cold, 1.35 V) | ns | sign-off, startup |
+| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 126.2 (ss_hot, 5 % low, 1.8 V) | ns | sign-off, startup |
+| Supply power, buffers and detector included | vcont 0 to 1.8 V | 18.38 (ss_cold) | 19.88 | 21.41 (ff_cold) | mW | sign-off, tune |
 | Sequence detector current | tt | | 1.46 | | mA | detector bench, drawn detector |
-| Supply current in power-down | pd high, after a supply ramp | 0.48 (ss_cold) | 0.69 | 0.97 (ff_cold) | uA | sign-off, standby |
-| Time to quadrature after pd falls | vcont 0, 0.9, 1.2, 1.5, 1.8 V | 77.3 (ff_cold, 1.8 V) | 88 to 106 | 108.6 (ss_hot, 1.8 V) | ns | sign-off, wake |
-| seq settled after the phase enters the 5 degree band | each sequence, vcont 0, 0.9, 1.8 V | 0 | 0 | 1.3 (ss_hot, 0) | ns | sign-off, sequence |
-| Largest voltage across a device | tune, startup and wake runs | 1.65 (ss_hot) | 1.74 | 1.83 (ff_cold) | V | sign-off, tune, startup, wake |
+| Supply current in power-down | pd high, after a supply ramp | 0.48 (ss_cold) | 0.69 | 0.98 (ff_cold) | uA | sign-off, standby |
+| Time to quadrature after pd falls | vcont 0, 0.9, 1.2, 1.5, 1.8 V | 77.0 (ff_cold, 0.9 V) | 87 to 98 | 108.6 (ss_hot, 1.8 V) | ns | sign-off, wake |
+| seq settled after the phase enters the 5 degree band | each sequence, vcont 0, 0.9, 1.8 V | 0 | 0.43 | 1.35 (ss_hot, 0) | ns | sign-off, sequence |
+| Largest voltage across a device | tune, startup and wake runs | 1.68 (ss_hot) | 1.78 | 1.86 (ff_cold) | V | sign-off, tune, startup, wake |
 | iref pin voltage | 100 uA, highest over the controls | 1.265 (ff_cold) | 1.344 | 1.420 (ss_hot) | V | sign-off, tune |
-| Current into vcont | vcont 1.8 V, operating point | | 0.00 | 13 (ss_hot) | nA | sign-off, tune |
-| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.3 (ss_hot) | -108.5 | -108.5 (tt) | dBc/Hz | model, sign-off |
-| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.28 (ss_hot) | 0.61 | 0.66 (ff_cold) | % | model, sign-off |
+| Current into vcont | vcont 1.8 V, operating point | | 0.00 | 15 (ss_hot) | nA | sign-off, tune |
+| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.4 (ss_hot) | -108.6 | -108.6 (tt) | dBc/Hz | model, sign-off |
+| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.29 (ss_hot) | 0.61 | 0.68 (ff_cold) | % | model, sign-off |
 
-The specification's limits are met at every corner: f_min below and f_max above 2 GHz, a tuning
-range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, at most 5 degrees of phase error with
-mismatch, quadrature within 200 ns from either start, at most 30 mW at tt and a model within 1 %.
-Both stretch rows from the model are missed. The Kvco ratio misses 2.5 by far, because the
-varactors tune mostly between 1.0 and 1.8 V, and the phase-noise estimate, now the worst over the
-band with the resistors' frequency noise, misses -110 dBc/Hz by up to 1.4 dB where Kvco peaks.
-The iref pin leaves the radio's reference source 0.28 V at ss_hot and ss_cold (vdd 1.7 V, pin at
-1.42 V). The current into vcont is the varactors' S/D leakage, which only matters when vcont sits
-above vdd (ss_hot). Averaged over the read window of a tune run it reads 31 to 49 nA at every
-corner, because the bank's charge is still settling then.
+The specification's limits are met at every corner but one: f_min below and f_max above 2 GHz, a
+tuning range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, quadrature within 200 ns from
+either start, at most 30 mW at tt and a model within 1 %. The phase error with mismatch is not met
+at every corner. At ff_cold near vcont 1.35 V the worst of 30 seeds is 6.55 degrees and 6 of 64
+seeds exceed 5 degrees (`make spread`, `make mismatch64`), although the sign-off's 8 samples stay
+within 4.43 degrees (see "Phase error and mismatch"). Both stretch rows from the model are missed.
+The Kvco ratio misses 2.5 by far, because the varactors tune mostly between 1.0 and 1.8 V, and the
+phase-noise estimate, now the worst over the band with the resistors' frequency noise, misses -110
+dBc/Hz by up to 1.4 dB where Kvco peaks. The iref pin leaves the radio's reference source 0.28 V
+at ss_hot and ss_cold (vdd 1.7 V, pin at 1.42 V). The current into vcont is the varactors' S/D
+leakage, which only matters when vcont sits above vdd (ss_hot). Averaged over the read window of a
+tune run it reads 45 to 56 nA at every corner, because the bank's charge is still settling then.
 
 ## Sequence and start-up
 
@@ -183,22 +186,22 @@ vcont 0.9 V, on the drawn core (`make plots`).
 
 | Corner | Supply current, pd high | iref pin, pd high | Slowest wake, control | Largest device voltage in a wake |
 |---|---|---|---|---|
-| tt | 0.69 uA | 1.80 V | 105.9 ns, vcont 0.9 V | 1.738 V |
-| ss_hot | 0.50 uA | 1.70 V | 108.6 ns, vcont 1.8 V | 1.644 V |
-| ss_cold | 0.48 uA | 1.70 V | 97.6 ns, vcont 1.5 V | 1.644 V |
-| ff_cold | 0.97 uA | 1.90 V | 86.9 ns, vcont 0 | 1.822 V |
+| tt | 0.69 uA | 1.80 V | 98.3 ns, vcont 1.8 V | 1.767 V |
+| ss_hot | 0.50 uA | 1.70 V | 108.6 ns, vcont 1.8 V | 1.668 V |
+| ss_cold | 0.48 uA | 1.70 V | 96.1 ns, vcont 1.5 V | 1.670 V |
+| ff_cold | 0.98 uA | 1.90 V | 80.4 ns, vcont 1.5 V | 1.854 V |
 
-These come from the sign-off run on b70bb6f (standby and wake rows, drawn cells). The supply
+These come from the sign-off run in CI on 4b52ad6 (standby and wake rows, drawn cells). The supply
 current counts everything that vdd delivers, the reference mirror's output branch included. With
 the pin open that branch carries nothing and the pin sits at vdd. The largest device voltage of a
-wake is at vcont 0 at every corner, 1.822 V at ff_cold, where the gates would have seen about 2.0 V
+wake is at vcont 0 at every corner, 1.854 V at ff_cold, where the gates would have seen about 2.0 V
 without the keep-alive. seq was right after every wake.
 
 A wake is a start of its own, so the sequence can change from one wake to the next, and seq must
 be read again after each. In the mode-change record (`make modes`, one run per case, on the drawn
 core) the two wakes of a pd toggle 500 ns apart came up in different sequences at tt, and seq was
 right after each. pd rising in quadrature stops the oscillator cleanly: 130 ns later the tanks
-swing under 0.6 mV and seq is low, with no device above 1.82 V at any corner. A supply ramp with
+swing under 0.6 mV and seq is low, with no device above 1.86 V at any corner. A supply ramp with
 pd held high starts nothing (the standby row).
 
 ## Tuning and the model
@@ -225,50 +228,49 @@ tank are alike, as drawn. `make records` runs the model from 0 to 1.8 V in 20 mV
 corner (`results/model_tuning.md`).
 
 At every corner the model stays within 0.68 % of the transistors over the whole band (worst at
-ss_cold and ff_cold, `make records`, `results/model_tuning.md`, seven controls from 0 to 1.8 V).
+ff_cold, `make records`, `results/model_tuning.md`, seven controls from 0 to 1.8 V).
 
 ![Kvco over control](kvco.png)
 
-Kvco is a few MHz/V below vcont 0.9 V and peaks at 650 to 850 MHz/V near 1.5 V. A synthesiser
+Kvco is a few MHz/V below vcont 0.9 V and peaks at 660 to 870 MHz/V near 1.5 V. A synthesiser
 loop around Nouqad should keep vcont in the working range below, where the frequency lies inside
 its span less the first and last tenth, and allow for the gain change inside it. The table comes
 from the model record (`make records`, 20 mV steps, model characterised on the drawn core).
 
 | Corner | Span, vcont 0 to 1.8 V (GHz) | Working range (V) | Kvco inside (MHz/V) | Peak Kvco (MHz/V) | vcont at 2 GHz (V) | Kvco at 2 GHz (MHz/V) |
 |---|---|---|---|---|---|---|
-| tt | 2.230 to 1.857 | 1.18 to 1.68 | 257 to 782 | 782 at 1.53 V | 1.54 | 780 |
-| ss_hot | 2.141 to 1.789 | 1.06 to 1.64 | 222 to 652 | 652 at 1.43 V | 1.33 | 579 |
-| ss_cold | 2.142 to 1.797 | 1.22 to 1.70 | 258 to 778 | 778 at 1.55 V | 1.46 | 674 |
-| ff_cold | 2.324 to 1.937 | 1.24 to 1.72 | 287 to 849 | 849 at 1.57 V | 1.69 | 702 |
+| tt | 2.240 to 1.865 | 1.17 to 1.70 | 229 to 801 | 801 at 1.53 V | 1.55 | 795 |
+| ss_hot | 2.150 to 1.797 | 1.05 to 1.64 | 200 to 663 | 663 at 1.43 V | 1.35 | 605 |
+| ss_cold | 2.151 to 1.804 | 1.21 to 1.70 | 231 to 795 | 795 at 1.55 V | 1.47 | 705 |
+| ff_cold | 2.335 to 1.945 | 1.23 to 1.72 | 255 to 872 | 872 at 1.59 V | 1.70 | 691 |
 
-Kvco max over min inside the working range is 2.94 to 3.04, above the 2.5 aimed for, and the
+Kvco max over min inside the working range is 3.32 to 3.50, above the 2.5 aimed for, and the
 stretch row's window of 0.3 to 1.5 V takes in the flat top of the band, where the ratio is
 several hundred (listed in `signoff/pending`).
 
-The fitted parameters at tt, from the model bench of the sign-off run on 5b4a36f (k from the run
-on 61e6bd1, 1.77 mA/V^3; the others were not read again):
+The fitted parameters at tt, from the model bench of the sign-off run in CI on 4b52ad6:
 
 | Parameter (tt) | Value |
 |---|---|
 | l, r_series | 3 nH, 3.77 ohm |
-| r_parallel | 5.78 kohm |
-| C(vcont) | 1.684 pF at vcont 0, 1.693 pF at 0.9 V, 2.421 pF at 1.8 V, with steps of 74 fF at 1.21 V and 744 fF at 1.56 V |
-| a, b | 2.51 mA/V^3, 3.81 mS |
-| k | 1.79 mA/V^3 |
+| r_parallel | 15.1 kohm |
+| C(vcont) | 1.676 pF at vcont 0, 1.686 pF at 0.9 V, 2.410 pF at 1.8 V, with steps of 79 fF at 1.21 V and 732 fF at 1.57 V |
+| a, b | 2.15 mA/V^3, 3.67 mS |
+| k | 1.82 mA/V^3 |
 
 ## Supply pushing
 
 The gate taps of the bank are fixed fractions of vdd and the varactors' wells sit at vdd, so the
 frequency moves with the supply. The pushing bench runs each control at two supplies 20 mV apart
-(sign-off run on b70bb6f, drawn cells):
+(sign-off run in CI on 4b52ad6, drawn cells):
 
 | vcont (V) | 0 | 0.9 | 1.2 | 1.5 | 1.8 |
 |---|---|---|---|---|---|
-| Pushing at tt (MHz/V) | 35 | 49 | 148 | 354 | 113 |
+| Pushing at tt (MHz/V) | 36 | 50 | 147 | 356 | 117 |
 
 The supply noise reaches the carrier as frequency noise, L = (Kp S_v)^2 / (2 fm^2) for a pushing
 Kp and a supply noise density S_v at offset fm. To keep the supply's share 10 dB under -110 dBc/Hz
-at 1 MHz with 351 MHz/V, the supply noise must stay under 4 nV/sqrt(Hz) at 1 MHz. At 20
+at 1 MHz with 356 MHz/V, the supply noise must stay under 4 nV/sqrt(Hz) at 1 MHz. At 20
 nV/sqrt(Hz) the supply alone gives -106 dBc/Hz at vcont 1.5 V. Nouqad should therefore sit on a
 quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`signoff/pending`).
 
@@ -276,11 +278,11 @@ quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`s
 
 ![Tank amplitude](amplitude.png)
 
-The tank amplitude falls from 0.77 to 0.83 V at the top of the band to 0.56 to 0.70 V at
+The tank amplitude falls from 0.82 to 0.89 V at the top of the band to 0.55 to 0.71 V at
 vcont 1.8 V, where the inductors' loss is largest against the tank's lower impedance (sign-off
-run on b70bb6f, tune). The model's cubic conductance reads the amplitude within 3 % of the transistors up to
-vcont 1.5 V and 19 to 22 % low at 1.8 V (`results/model_tuning.md`), which does not move its
-frequency.
+run on 4b52ad6, tune). The model's cubic conductance reads the amplitude within 6.4 % of the
+transistors up to vcont 1.5 V and 12 to 18 % low at 1.8 V (`results/model_tuning.csv`), which
+does not move its frequency.
 
 ## Phase error and mismatch
 
@@ -288,22 +290,22 @@ frequency.
 
 The lock between the cores is measured as the shift of the I/Q phase per fF of capacitance added
 across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold on the three drawn cells).
-It is 0.23 to 0.35 deg/fF at vcont 1.65 and 1.8 V, where twice the carrier sits at the coupling
-network's peak, and rises towards the top of the band, to 3.03 deg/fF at ff_cold, vcont 1.35 V.
-Without mismatch the phase error stays under 0.23 degree at every control (sign-off run on
-b70bb6f, tune).
+It is 0.22 to 0.34 deg/fF at vcont 1.65 and 1.8 V, where twice the carrier sits near the coupling
+network's peak, and rises towards the top of the band, to 4.35 deg/fF at ff_cold, vcont 1.35 V.
+There twice the carrier (about 4.49 GHz) lies well above the network's odd-mode peak (3.88 GHz at
+ff_cold). Without mismatch the phase error stays under 0.1 degree at every control (sign-off run
+in CI on 4b52ad6, tune).
 
 The kit's mismatch spreads the phase error most where the lock is weakest, so the spreads are
 taken there. Over 30 seeds at each corner's weakest control (`make spread`, on the three drawn
-cells) the worst reads 1.03 degrees at tt (vcont 1.35 V), 0.71 at ss_hot (1.2 V) and 3.15 at
-ff_cold (1.35 V, sigma 0.81 degree). That is within the specification's 5 degrees but over the
-2.5 degrees that the design's phase budget gives mismatch. The 64-seed record (`make
-mismatch64`, sigma 0.62 degree, worst 2.76 degrees at ff_cold, vcont 1.35 V) was taken on the
-drawn core with the buffers and the detector as schematic and was not rerun. In
-the sign-off run on b70bb6f the phase row reads 2.24 degrees at worst, at ff_cold, vcont 1.35 V
-(sample 7), against 3.00 degrees in the CI run on 61e6bd1 with the buffers and the detector as
-schematic. The plot's left half is the phase row of the run on 61e6bd1, 8 fixed samples at seven
-controls and four corners, and its right half the 64 seeds; it was not redrawn.
+cells) the worst reads 1.15 degrees at tt (vcont 1.35 V, 29 runs, since one seed was still
+drifting at 200 ns), 0.67 at ss_hot (1.2 V) and 6.55 at ff_cold (1.35 V, sigma 1.78 degrees).
+Over 64 seeds at ff_cold, vcont 1.35 V (`make mismatch64`) the worst is 6.91 degrees, and 6 seeds
+exceed 5 degrees. The specification's 5 degrees is therefore missed at ff_cold near vcont 1.35 V,
+where several percent of parts would exceed it. The sign-off's phase row, 8 fixed samples at seven
+controls and four corners, uses the first 8 of those seeds and reads 4.43 degrees at worst (ff_cold,
+vcont 1.35 V, sample 4), so it passes where the longer records do not. The plot shows that phase
+row and the 64 seeds.
 
 ## Phase noise (estimate)
 
@@ -326,14 +328,14 @@ is the sum of two terms at 1 MHz offset, computed by the model bench every 0.15 
 
 | Corner | Worst sum (dBc/Hz) | At vcont (V) | Leeson | FM | Loop filter's 1 kohm | Sum with the loop filter |
 |---|---|---|---|---|---|---|
-| tt | -108.7 | 1.50 | -120.1 | -109.1 | -113.4 | -107.4 |
-| ss_hot | -109.4 | 1.35 | -119.6 | -109.9 | -114.8 | -108.3 |
-| ss_cold | -109.2 | 1.50 | -120.3 | -109.5 | -114.2 | -108.0 |
-| ff_cold | -109.3 | 1.65 | -120.0 | -109.7 | -113.8 | -108.0 |
+| tt | -108.6 | 1.50 | -120.6 | -108.9 | -113.3 | -107.3 |
+| ss_hot | -109.4 | 1.35 | -119.9 | -109.8 | -114.8 | -108.3 |
+| ss_cold | -109.1 | 1.50 | -120.7 | -109.4 | -114.1 | -107.9 |
+| ff_cold | -109.1 | 1.65 | -120.3 | -109.5 | -113.5 | -107.8 |
 
 Below vcont 1.0 V the FM term is under -125 dBc/Hz and the Leeson term sets the figure. In the
 working range the FM term dominates, and the worst over the band misses the stretch row's
--110 dBc/Hz by up to 1.3 dB. The loop filter's resistor is the radio's own term. The bench's
+-110 dBc/Hz by up to 1.4 dB. The loop filter's resistor is the radio's own term. The bench's
 1 kohm in series with vcont is given in its own column, and its share scales with the resistance
 that the radio's loop filter puts in series with vcont.
 

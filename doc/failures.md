@@ -636,3 +636,40 @@ measurements gzip each waveform once they have read it (`--compress`, 11.4 MB to
 phase run at tt, vcont 0.9 V, with the same figures), the model bench does the same for its
 whole-circuit runs, and the old CI folders and scratch were deleted. The next CI run, on a
 clean clone of ba12167, passed, and its sign-off folders took 4.7 GB.
+
+## The merged extraction took the wrong model bin
+
+`scripts/merge_devices.py` had turned each group of parallel fingers into one device with nf set
+to the count and the widths and junction areas summed. ngspice picks the bin of the kit's MOSFET
+models from the width of the instance, so each half of a pair, 36 fingers of 5 um, became one 180
+um device in the bin for 7 um and up (vth0 0.595 V against 0.530 V in the bin of its fingers), and
+at ff, vgs 1.1 V, it carried 6 % less DC current than its fingers. The body-resistance network
+plays no part at DC, so the bin is the cause. On the core bench at ff_cold, vcont 0, the merged
+core read the tank amplitude 7 % low (0.854 against 0.920 V) and the frequency 0.19 % high. Each
+group is now one finger with m and the kit's mult set to the count, which keeps the bin and the
+threshold mismatch of the fingers together. On the same bench it agrees with the per-finger
+extraction within 0.013 % in amplitude and 0.0002 % in frequency, and
+`tests/test_merged_extraction.py` and `tests/test_merge_devices.py` keep both checks.
+
+With the corrected netlist the lock record weakened at ff_cold, vcont 1.35 V, from 3.03 to 4.35
+deg/fF. There the worst phase error of 30 seeds rose from 3.15 to 6.55 degrees (sigma 1.78), and 6
+of 64 seeds miss 5 degrees (worst 6.91), so the specification's phase limit is missed at ff_cold
+near vcont 1.35 V. The sign-off's phase row, whose 8 samples are the first 8 of those seeds, rose
+from 2.24 to 4.43 degrees and still passes. The schematics in `circuit/` still give each device nf
+with its total width, so the schematic studies and the gm/ID tables carry the same bin offset. No
+row is signed off on them.
+
+## The even-mode study stopped at every run
+
+Rerunning `make even-mode` for the corrected extraction, every one of its 544 runs stopped with
+"vector xcore.xcore_i.xbank_p.gl is not available" after about an hour of CPU. The startup bench
+had gained probes of the varactor gates for the device-voltage row, and the even-mode and
+critical-current studies, unlike the other studies, did not rename those probes for the flat
+extraction. Both now do, and the record was run again.
+
+## The 64-seed histogram stopped at 5 degrees
+
+The datasheet's phase-error plot binned the 64 seeds from 0 to 5 degrees, so the seeds over the
+limit fell off the picture. The bins now reach past the largest seed, with the limit drawn as a
+line.
+
