@@ -132,20 +132,21 @@ specification's 5 degrees is therefore missed at ff_cold near vcont 1.35 V (list
 degrees there. Cc, the source loading and I0, all in the drawn core, are the levers left for the
 lock at the top of the band (doc/failures.md).
 
-Lc sits at 0.33 nH, in the middle of the range where both starts reach quadrature. On the drawn
-core (`make even-mode`, run with 300 ns ramp runs before they grew to 400 ns, seed 1 unless stated) the kicked even mode escapes within 60 ns of the kick
-at every 0.15 V of control and every corner, and the supply ramp reaches quadrature within 104 ns.
-Eight noise seeds at each corner's slowest control (tt 0, ss_hot and ss_cold 1.8, ff_cold 1.35 V)
-give 113 ns at worst. The coupling inductors 5 % low or high, the tank inductors 5 % low or high,
+Lc sits at 0.33 nH. On the drawn core (`make even-mode`, seed 1 unless stated) the kicked even
+mode escapes within 86 ns of the kick at every 0.15 V of control and every corner (ff_cold, vcont
+1.35 V, is the slowest), and the supply ramp reaches quadrature within 128 ns (ss_hot, 1.65 V).
+Eight noise seeds at each corner's slowest control (tt and ss_hot 1.65, ss_cold and ff_cold 1.8 V)
+give 128 ns at worst. The coupling inductors 5 % low or high, the tank inductors 5 % low or high,
 and all six together 5 % low or high each pass both starts at those controls on seeds 1 and 2, in
-107 ns at worst. Over vcont 0.6 to 1.8 V, Lc from 0.264 to 0.396 nH (20 % either way) passes both
-starts at every corner except ss_hot at 0.264 nH, where the kicked start at vcont 1.05 V left the
-band in its last 20 ns, so the window reaches at least 15 % below and 20 % above the design value.
-The row startup_inductors holds all six inductors 5 % low and 5 % high at those slowest controls
-in CI. With Lc at 0.28 nH the edge had sat 2 % below the design value (doc/failures.md). The
-tail-current sweep (`make critical`, run with Lc at 0.28 nH on the earlier merged extraction and
-not rerun) had found the worst
-critical current at 3.24 to 3.78 mA, so the design's 5.4 mA ran at 1.43 times it.
+131 ns at worst. Over vcont 0.6 to 1.8 V, Lc from 0.264 to 0.396 nH (20 % either way) passes both
+starts at tt and ss_cold. At ss_hot the kicked start with Lc 20 % low left the band in its last 20
+ns at vcont 0.9 V. At ff_cold, Lc 10 % low failed both starts at vcont 1.2 V and 15 % low the
+kicked start at 1.05 V (20 % low passed), where the phase left the 5 degree band in the last 20
+ns, so there the window's lower edge lies between 0 and 10 % below the design value and the design
+is not centred in it (listed in `signoff/pending`). The row startup_inductors holds all six
+inductors 5 % low and 5 % high at vcont 0, 1.35 and 1.8 V in CI. The tail-current sweep (`make
+critical`, run with Lc at 0.28 nH on the earlier merged extraction and not rerun) had found the
+worst critical current at 3.24 to 3.78 mA, so the design's 5.4 mA ran at 1.43 times it.
 
 Five planted faults are [[fault]] entries: a Q buffer wired to q_p and i_n
 (`tests/faults/buffer_q_input.patch`, fails function_tt), n-side tank inductors entered as

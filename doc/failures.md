@@ -665,7 +665,10 @@ Rerunning `make even-mode` for the corrected extraction, every one of its 544 ru
 "vector xcore.xcore_i.xbank_p.gl is not available" after about an hour of CPU. The startup bench
 had gained probes of the varactor gates for the device-voltage row, and the even-mode and
 critical-current studies, unlike the other studies, did not rename those probes for the flat
-extraction. Both now do, and the record was run again.
+extraction. Both now do, and the record was run again. With the joined extraction it puts the
+lower edge of the Lc window at ff_cold between 0 and 10 % below the design value (Lc 10 % low
+fails both starts at vcont 1.2 V), where the record before had found 15 % or more. The design was
+not moved for it here (`signoff/pending`, lc_window).
 
 ## The 64-seed histogram stopped at 5 degrees
 
