@@ -1,8 +1,4 @@
-"""The merged core extraction against Magic's extraction with every finger its own device.
-
-Both netlists come from make extracted. One short run of the core bench at ff_cold, vcont 0, on
-each must give the same tank amplitude and frequency.
-"""
+"""The merged core extraction against Magic's extraction with every finger its own device."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
