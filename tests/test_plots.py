@@ -126,4 +126,3 @@ def test_phase_bins_reach_past_the_largest_seed():
     counts, _ = np.histogram([0.4, 6.91, 1.0], bins=bins)
     assert counts.sum() == 3
     assert plots.phase_bins({"a": [0.4]})[-1] > 5.0
-
