@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 RECORD_CORNERS ?= 4
 CONFIG = signoff/nouqad.toml
 
-.PHONY: all build gmid model test tt signoff symbol layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock spread mismatch64 records kvco-stretch bank-study modes clean
+.PHONY: all build gmid model test tt signoff symbol layout extracted critical coupling even-mode varactor noise buffer tank ramp density crossings crossings-extracted coupling-extracted lock lock-low-supply spread mismatch64 records kvco-stretch bank-study modes clean
 
 all: build
 
@@ -83,6 +83,7 @@ tank: results/tank_ac.txt
 ramp: results/ramp_vs_op.txt
 density: results/density.md
 lock: results/lock_sensitivity.md
+lock-low-supply: results/lock_low_supply.md
 spread: results/mismatch_spread.md
 mismatch64: results/mismatch_64.md
 records: results/model_tuning.md
@@ -130,6 +131,10 @@ results/crossings_extracted.md: benches/phase.sp benches/harness.spice benches/m
 # studies on the extracted core, which make extracted builds from the layout first
 results/lock_sensitivity.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice extracted
 	$(PYTHON) scripts/lock_sensitivity.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --out $@
+
+# the lock every 0.05 V over the top of the band at ff, 1.7 V, 0 C, res and cap low
+results/lock_low_supply.md: benches/phase.sp scripts/lock_sensitivity.py circuit/*.spice extracted
+	$(PYTHON) scripts/lock_sensitivity.py --jobs $(JOBS) --core build/merged/nouqad_core.spice --corners ff_cold_1v7 --controls 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6 --out $@
 
 # phase error over 30 mismatch seeds, at each corner's control of weakest lock in the lock record
 results/mismatch_spread.md: benches/phase.sp scripts/mismatch_spread.py circuit/*.spice results/lock_sensitivity.md extracted

@@ -400,6 +400,21 @@ def bench_sequence(directory, lead_name, lag_name, stop, release):
     return {"disagreements": disagreements, "seq_time_ns": max(delays) * 1e9, **figures}
 
 
+def bench_phase_sequences(directory, lead_name, lag_name, stop):
+    """I/Q phase error of one run brought up in each sequence, and the worse of the two."""
+    figures = {}
+    for name, intended, tag in ((lead_name, 1, "lead"), (lag_name, -1, "lag")):
+        label = str(Path(directory) / name)
+        result = analyze(load_run(directory, name, stop), stop, label)
+        if result["sequence"] != intended:
+            raise MeasureError(f"{label}: came up with I {'leading' if intended < 0 else 'lagging'} "
+                               f"Q, so this run does not test the intended sequence")
+        figures[f"phase_error_{tag}_deg"] = result["phase_error_deg"]
+        figures[f"freq_{tag}_ghz"] = result["freq_ghz"]
+    return {"phase_error_deg": max(figures["phase_error_lead_deg"], figures["phase_error_lag_deg"]),
+            **figures}
+
+
 def bench_wake(directory, name, stop, release):
     """Time to quadrature after pd falls, seq afterwards, and the device voltages of the run."""
     label = str(Path(directory) / name)
@@ -659,6 +674,10 @@ def parse_args(argv):
                           help="time at which the sequence is set (s)")
     sequence.add_argument("lead_file", help="run brought up with I leading Q")
     sequence.add_argument("lag_file", help="run brought up with I lagging Q")
+    sequences = benches.add_parser("phase-sequences", parents=[common],
+                                   help="steady-state I/Q phase, each sequence brought up in turn")
+    sequences.add_argument("lead_file", help="run brought up with I leading Q")
+    sequences.add_argument("lag_file", help="run brought up with I lagging Q")
     wake = benches.add_parser("wake", parents=[common], help="time to quadrature after pd falls")
     wake.add_argument("--release", type=float, required=True, help="time at which pd falls (s)")
     wake.add_argument("file")
@@ -674,7 +693,7 @@ def inputs(args):
         return args.files
     if args.bench == "startup":
         return [args.ramp_file, args.kick_file]
-    if args.bench == "sequence":
+    if args.bench in ("sequence", "phase-sequences"):
         return [args.lead_file, args.lag_file]
     return [args.file]
 
@@ -711,6 +730,8 @@ def main(argv=None):
         elif args.bench == "sequence":
             figures = bench_sequence(directory, args.lead_file, args.lag_file, args.stop,
                                      args.release)
+        elif args.bench == "phase-sequences":
+            figures = bench_phase_sequences(directory, args.lead_file, args.lag_file, args.stop)
         elif args.bench == "wake":
             figures = bench_wake(directory, args.file, args.stop, args.release)
         else:

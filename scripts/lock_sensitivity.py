@@ -16,7 +16,7 @@ from nouqad import measure
 
 STOP = 200e-9
 OFFSET_FF = 2.0
-CORNERS = ["tt", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ff_cold", "ff_cold_1v7"]
 CONTROLS = [round(0.15 * step, 2) for step in range(13)]
 
 

@@ -17,9 +17,19 @@ LEVELS = {"high": "high", "low": "low", None: "nom"}
 RESCAP = {"high": "high", "low": "low", None: "typical"}
 
 
+# Cases inside the specification's operating range that its corner list leaves out: fast
+# transistors at the lowest supply and coldest temperature, with res and cap low, where the lock
+# at the top of the band is weakest.
+STUDY_CORNERS = {
+    "ff_cold_1v7": {"name": "ff_cold_1v7", "process": "ff", "vdd": 1.7, "temp": 0,
+                    "res": "low", "cap": "low"},
+}
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+        listed = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    return {**STUDY_CORNERS, **listed}
 
 
 def header(corner, params, sample=0, seed=None):

@@ -535,9 +535,9 @@ def ramp_run(phase, growth=6e-9, seed=1, stop=STARTUP_STOP):
     return make_run(stop=stop, phase=phase, amplitude=envelope, begin=0.0, seed=seed)
 
 
-def settling(initial, tau, start):
+def settling(initial, tau, start, final=90.0):
     return lambda time: np.where(time < start, initial,
-                                 90.0 - (90.0 - initial) * np.exp(-(time - start) / tau))
+                                 final - (final - initial) * np.exp(-(time - start) / tau))
 
 
 def kick_run(tau=8e-9, before=0.0, seed=2):
@@ -832,9 +832,9 @@ def seq_edge(rise_ns, high=1.8, low=0.0):
     return lambda time: low + (high - low) * np.clip((time - RELEASE - rise_ns * 1e-9) / 100e-12, 0, 1)
 
 
-def sequence_run(sign=1, tau=5e-9, seq=None, seed=4, supply=1.8):
-    """I leading Q (sign 1) or lagging, settling into quadrature from 40 deg off at the release."""
-    run = make_run(stop=SEQ_STOP, phase=lambda time: sign * settling(40.0, tau, RELEASE)(time),
+def sequence_run(sign=1, tau=5e-9, seq=None, seed=4, supply=1.8, final=90.0):
+    """I leading Q (sign 1) or lagging, settling from 40 deg at the release to final deg."""
+    run = make_run(stop=SEQ_STOP, phase=lambda time: sign * settling(40.0, tau, RELEASE, final)(time),
                    begin=0.0, seed=seed, supply=supply)
     run["seq"] = (seq or seq_edge(None))(run["time"])
     return run
@@ -893,6 +893,51 @@ def test_sequence_unsettled_seq_fails(sequence_pool, lead):
 def test_sequence_runs_swapped_fail(sequence_pool):
     with pytest.raises(MeasureError, match="does not test the intended sequence"):
         measure.bench_sequence(sequence_pool, "lag_low", "lead_60", SEQ_STOP, RELEASE)
+
+
+# Phase with each sequence brought up in turn
+
+@pytest.mark.parametrize("lead_final, lag_final, worst", [(93.0, 86.0, 4.0), (82.0, 92.5, 8.0)])
+def test_phase_sequences_worst_of_both(tmp_path, lead_final, lag_final, worst):
+    # each sequence settles off quadrature by its own known amount, the larger in either run,
+    # and past the 5 deg band too, since this bench reads a figure and not a time to the band
+    write_run(tmp_path, "lead", sequence_run(1, final=lead_final))
+    write_run(tmp_path, "lag", sequence_run(-1, final=lag_final))
+    figures = measure.bench_phase_sequences(tmp_path, "lead", "lag", SEQ_STOP)
+    assert figures["phase_error_lead_deg"] == pytest.approx(abs(lead_final - 90.0), abs=0.1)
+    assert figures["phase_error_lag_deg"] == pytest.approx(abs(lag_final - 90.0), abs=0.1)
+    assert figures["phase_error_deg"] == pytest.approx(worst, abs=0.1)
+
+
+def test_phase_sequences_swapped_runs_fail(tmp_path):
+    write_run(tmp_path, "lead", sequence_run(1, final=93.0))
+    write_run(tmp_path, "lag", sequence_run(-1, final=93.0))
+    with pytest.raises(MeasureError, match="does not test the intended sequence"):
+        measure.bench_phase_sequences(tmp_path, "lag", "lead", SEQ_STOP)
+
+
+def test_phase_sequences_missing_or_garbled_run(tmp_path):
+    write_run(tmp_path, "lead", sequence_run(1, final=93.0))
+    with pytest.raises(MeasureError):
+        measure.bench_phase_sequences(tmp_path, "lead", "lag", SEQ_STOP)
+    # a lag run cut off before the read window
+    write_run(tmp_path, "lag", sequence_run(-1, final=93.0), cut=150e-9)
+    with pytest.raises(MeasureError):
+        measure.bench_phase_sequences(tmp_path, "lead", "lag", SEQ_STOP)
+    (tmp_path / "lag").write_text("time out_ip\n1e-9 garbled\n")
+    with pytest.raises(MeasureError):
+        measure.bench_phase_sequences(tmp_path, "lead", "lag", SEQ_STOP)
+
+
+def test_phase_sequences_command_line(tmp_path):
+    write_run(tmp_path, "lead", sequence_run(1, final=93.0))
+    write_run(tmp_path, "lag", sequence_run(-1, final=86.0))
+    result = subprocess.run([sys.executable, "-m", "nouqad.measure", "phase-sequences", "--stop",
+                             str(SEQ_STOP), "--dir", str(tmp_path), "lead", "lag"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["phase_error_deg"]) == pytest.approx(4.0, abs=0.1)
 
 
 def test_sequence_missing_trace(tmp_path):

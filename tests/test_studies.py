@@ -135,6 +135,16 @@ def test_on_circuit_moves_every_circuit_include(tmp_path):
                                   f".include {tmp_path}/tail.spice"]
 
 
+def test_study_corner_header():
+    # fast transistors on the lowest supply, cold, with res and cap low; the listed corners stay
+    header = "\n".join(run_deck.header(run_deck.corners()["ff_cold_1v7"], {"vcont": 1.3}))
+    for line in ("parameters_fet_ff.spice", "parameters_res_low.spice", "parameters_cap_low.spice",
+                 "res_low__cap_low.spice", ".temp 0", ".param vdd=1.7", ".param vcont=1.3"):
+        assert line in header
+    assert run_deck.corners()["ff_cold"]["vdd"] == 1.9
+    with pytest.raises(KeyError):
+        run_deck.corners()["nokit_corner"]
+
 
 # Coupling network
 
