@@ -46,13 +46,16 @@ xcshare_q3 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcshare_q4 source_q y sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coupling capacitor
-* 2.1 pF in two 22.6 um halves, which with Lc and the pair and bypass loading at x
-* sets the network's odd-mode peak near twice the carrier. Cc stays large against Lc
-* because a higher Lc over Cc ratio (0.4 nH with 17.3 um halves) held the kicked even mode at five
-* of six hard cases. The extraction adds about 0.1 pF of plate overlap across x and y.
+* 2.6 pF in two 25.3 um halves, which with Lc and the pair and bypass loading at x
+* sets the network's odd-mode peak near the bottom of twice the carrier's span. At 22.6 um the lock
+* collapsed at the top of the band with the cap corner low (about 7 deg/fF at ff, 1.7 V, 0 C, vcont
+* 1.3 V), and at 21.4 um it was lost there; 25.3 um holds 0.56 to 1.18 deg/fF over the band at
+* tt, ss_hot, ff_cold and ff at 1.7 V, and 26.3 um gained little more. Cc stays large against Lc
+* because a higher Lc over Cc ratio (0.4 nH with 17.3 um halves) held the kicked even mode.
+* The extraction adds about 0.1 pF of plate overlap across x and y.
 * Two opposed halves keep the bottom-plate load equal on x and y.
-xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcc1 x y sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
+xcc2 y x sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
 
 * tail mirror and bias
 xtail z iref pd nbias cbias vb_low vb_high vdd vss tail

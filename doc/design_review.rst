@@ -521,3 +521,9 @@ stands in ``signoff/pending``.
      - serious
      - Fingers join as one finger with m and mult.
      - ``tests/test_merged_extraction.py``
+   * - R12
+     - At ff, 1.7 V, 0 C the lock collapsed near vcont 1.3 V: the odd- and even-mode impedances
+       at x nearly met at twice the carrier.
+     - serious
+     - Cc is 2.6 pF.
+     - Row phase_error_low_supply.

@@ -35,13 +35,15 @@ module nouqad_vdp(i_p, i_n, q_p, q_n, vcont, vss);
     parameter real a = 4m from [0:inf);
     parameter real b = 8m from [0:inf);
 
-    // coupling: each tank sees k v_other^2 v_own, which favours the quadrature mode for k > 0
+    // coupling: each tank sees k (v_other^2 - (dv_other/dt / w)^2) v_own, the other tank's second
+    // harmonic without its mean, which favours the quadrature mode for k > 0 and leaves each
+    // tank's amplitude to its own conductance. w is the tank's own resonance.
     parameter real k = 1m;
 
     // keeps the tank nodes' common mode defined
     parameter real g_common = 1n from (0:inf);
 
-    real control, c_tank, v_i, v_q;
+    real control, c_tank, w_tank, v_i, v_q, s_i, s_q;
 
     analog begin
         control = V(vcont, vss);
@@ -50,15 +52,19 @@ module nouqad_vdp(i_p, i_n, q_p, q_n, vcont, vss);
                  + c_3 / (1 + exp(-(control - v_3) / w_3)) + c_4 / (1 + exp(-(control - v_4) / w_4));
         v_i = V(i_p, i_n);
         v_q = V(q_p, q_n);
+        // each tank a quarter cycle on: v^2 - s^2 is A^2 cos(2 w t) for v = A cos(w t)
+        w_tank = 1 / sqrt(l * c_tank);
+        s_i = ddt(v_i) / w_tank;
+        s_q = ddt(v_q) / w_tank;
 
         // I tank
         I(i_p, i_n) <+ ddt(c_tank * v_i) + v_i / r_parallel + (a * v_i * v_i - b) * v_i
-                       + k * v_q * v_q * v_i + V(current_i, vss);
+                       + k * (v_q * v_q - s_q * s_q) * v_i + V(current_i, vss);
         I(current_i, vss) <+ ddt(l * V(current_i, vss)) + r_series * V(current_i, vss) - v_i;
 
         // Q tank
         I(q_p, q_n) <+ ddt(c_tank * v_q) + v_q / r_parallel + (a * v_q * v_q - b) * v_q
-                       + k * v_i * v_i * v_q + V(current_q, vss);
+                       + k * (v_i * v_i - s_i * s_i) * v_q + V(current_q, vss);
         I(current_q, vss) <+ ddt(l * V(current_q, vss)) + r_series * V(current_q, vss) - v_q;
 
         I(i_p, vss) <+ g_common * V(i_p, vss);

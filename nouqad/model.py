@@ -275,20 +275,20 @@ def curve_of(parameters):
 def coupling_strength(capacitance_late, capacitance_early, amplitude, frequency, spread_deg):
     """k from the I tank's capacitance with Q lagging by 90 + spread and by 90 - spread.
 
-    The model's k v_q^2 v_i term gives the I tank k A^2 sin(2 psi) / (4 w) of capacitance, with
-    psi the phase of Q over I.
+    The model's k (v_q^2 - (v_q' / w)^2) v_i term gives the I tank k A^2 sin(2 psi) / (2 w) of
+    capacitance, with psi the phase of Q over I.
     """
     omega = 2 * math.pi * frequency
     spread = math.radians(spread_deg)
     change = math.sin(-2 * (math.pi / 2 + spread)) - math.sin(-2 * (math.pi / 2 - spread))
-    return 4 * omega * (capacitance_late - capacitance_early) / (change * amplitude ** 2)
+    return 2 * omega * (capacitance_late - capacitance_early) / (change * amplitude ** 2)
 
 
 def van_der_pol(amplitudes, conductances, coupling):
     """a and b of f(v) = a v^2 - b from the core's conductance at its settled amplitudes.
 
-    At quadrature the describing function of f(v) v + k v_q^2 v is -b + (3 a / 4 + k / 4) A^2,
-    fitted over the controls by least squares.
+    At quadrature the describing function of f(v) v + k (v_q^2 - (v_q' / w)^2) v is
+    -b + (3 a / 4 - k / 2) A^2, fitted over the controls by least squares.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     conductances = np.asarray(conductances, dtype=float)
@@ -296,7 +296,7 @@ def van_der_pol(amplitudes, conductances, coupling):
         raise ModelError("the Van der Pol fit needs two settled amplitudes or more")
     matrix = np.column_stack([-np.ones_like(amplitudes), amplitudes ** 2])
     (b, square), *_ = np.linalg.lstsq(matrix, conductances, rcond=None)
-    a = (square - coupling / 4) / 0.75
+    a = (square + coupling / 2) / 0.75
     if a <= 0 or b <= 0:
         raise ModelError(f"the core's conductance over amplitudes {list(np.round(amplitudes, 3))} V "
                          f"gives a = {a:.4g}, b = {b:.4g}, which cannot oscillate as a Van der Pol tank")

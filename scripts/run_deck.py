@@ -29,7 +29,7 @@ STUDY_CORNERS = {
 def corners():
     with open(LIMITS, "rb") as handle:
         listed = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    return {**STUDY_CORNERS, **listed}
+    return {**listed, **STUDY_CORNERS}
 
 
 def header(corner, params, sample=0, seed=None):

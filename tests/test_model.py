@@ -121,7 +121,7 @@ def test_coupling_strength_recovers_k_and_its_sign():
 
     def capacitance(lag_deg):
         psi = math.radians(-lag_deg)
-        return 1.7e-12 + k * amplitude ** 2 * math.sin(2 * psi) / (4 * OMEGA)
+        return 1.7e-12 + k * amplitude ** 2 * math.sin(2 * psi) / (2 * OMEGA)
 
     assert model.coupling_strength(capacitance(100), capacitance(80), amplitude, FREQUENCY, 10) == \
         pytest.approx(k)
@@ -132,7 +132,7 @@ def test_coupling_strength_recovers_k_and_its_sign():
 def test_van_der_pol_recovers_a_and_b():
     a, b, k = 1.3e-3, 3.4e-3, 2.4e-3
     amplitudes = np.array([0.6, 0.7, 0.85, 0.9])
-    conductances = -b + (0.75 * a + k / 4) * amplitudes ** 2
+    conductances = -b + (0.75 * a - k / 2) * amplitudes ** 2
     assert model.van_der_pol(amplitudes, conductances, k) == pytest.approx((a, b))
     assert model.van_der_pol(amplitudes[::-1], conductances[::-1], k) == pytest.approx((a, b))
 
@@ -233,7 +233,7 @@ def test_model_runs_at_its_tank_resonance_in_quadrature(tmp_path):
     osdi = model.compile_model(tmp_path)
     curve = [1.7e-12, 0, 0.1e-12, 1.2, 0.1, 0.6e-12, 1.5, 0.1]
     parameters = {"l": 3e-9, "r_series": 3.77, "r_parallel": 5e3,
-                  **model.model_curve(curve, model.model_steps()), "a": 1.3e-3, "b": 3.5e-3, "k": 2.4e-3}
+                  **model.model_curve(curve, model.model_steps()), "a": 2.9e-3, "b": 3.5e-3, "k": 1.2e-3}
     results = model.run_model(runner, osdi, parameters, (0.3, 1.5))
     for level, result in results.items():
         capacitance = model.capacitance_curve(level, model.curve_of(parameters))
@@ -252,7 +252,7 @@ def test_model_runs_with_a_third_step(tmp_path):
     osdi = model.compile_model(tmp_path)
     curve = [1.7e-12, 0, 0.1e-12, 1.2, 0.1, 0.3e-12, 1.4, 0.1, 0.3e-12, 1.6, 0.1]
     parameters = {"l": 3e-9, "r_series": 3.77, "r_parallel": 5e3,
-                  **model.model_curve(curve, model.model_steps()), "a": 1.3e-3, "b": 3.5e-3, "k": 2.4e-3}
+                  **model.model_curve(curve, model.model_steps()), "a": 2.9e-3, "b": 3.5e-3, "k": 1.2e-3}
     try:
         results = model.run_model(runner, osdi, parameters, (0.3, 1.8))
     finally:
@@ -260,6 +260,24 @@ def test_model_runs_with_a_third_step(tmp_path):
     for level, result in results.items():
         expected = model.resonance(3e-9, 3.77, model.capacitance_curve(level, curve)) / 1e9
         assert result["freq_ghz"] == pytest.approx(expected, rel=3e-3)
+
+
+def test_model_keeps_both_tanks_with_strong_coupling(tmp_path):
+    # a lock as strong as the core's at ff_cold against little amplitude saturation: the fit
+    # puts the saturation in a, and both tanks run in quadrature at equal amplitudes
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    runner = model.Runner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    osdi = model.compile_model(tmp_path)
+    k = 1.55e-3
+    amplitudes = np.array([0.6, 0.75, 0.9])
+    a, b = model.van_der_pol(amplitudes, -3.1e-3 + 1.225e-3 * amplitudes ** 2, k)
+    curve = [1.7e-12, 0, 0.1e-12, 1.2, 0.1, 0.6e-12, 1.5, 0.1]
+    parameters = {"l": 3e-9, "r_series": 3.77, "r_parallel": 5e3,
+                  **model.model_curve(curve, model.model_steps()), "a": a, "b": b, "k": k}
+    results = model.run_model(runner, osdi, parameters, (0.0,))
+    assert results[0.0]["amplitude_q"] == pytest.approx(results[0.0]["amplitude_i"], rel=1e-3)
+    assert results[0.0]["phase_error_deg"] < 0.2
 
 
 # C(vcont) with any number of steps

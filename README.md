@@ -22,7 +22,7 @@ quadrature in under 100 ns.
          |x                        |y
          +--LLL--+--LLL------------+              Lc = 0.33 nH, Q = 10 at 4 GHz
          |       |z                |
-         +-------|----||-----------+              Cc = 2.1 pF, cap_mim_m3_1
+         +-------|----||-----------+              Cc = 2.6 pF, cap_mim_m3_1
                  |    Cc
            cascoded tail mirror, 54 x iref
  vcont -+- 2.9k - bank I       vcont -+- 2.9k - bank Q   one control feed per core
@@ -54,7 +54,7 @@ tail and bias ladder at the bottom of the core.
 
 | Cell | Size | Area |
 |---|---|---|
-| nouqad_core | 507.6 by 216.4 um | 0.110 mm2 |
+| nouqad_core | 513.0 by 216.4 um | 0.111 mm2 |
 | nouqad_buffer (placed twice) | 30.2 by 49.4 um | 1492 um2 |
 | seq_detect | 103.6 by 88.9 um | 9215 um2 |
 | seq_input (inside seq_detect, also drawn alone) | 13.6 by 49.5 um | 673 um2 |
@@ -95,9 +95,10 @@ and maximum values.
 | Detector alone, wrong bits over the two sequences, tt (`signoff/seq_detect.toml`, project row) | none | none |
 
 At tt the span runs from 2.238 GHz (vcont 0) to 1.866 GHz (vcont 1.8 V), 18.6 % of 2 GHz centred
-on 2.05 GHz, 2.6 % high. The coupling network's odd-mode peak sits at 3.73 GHz at tt, 3.57 GHz at
-ss_hot and 3.88 GHz at ff_cold (`make coupling-extracted`), twice the carrier near the bottom of
-the band (vcont 1.8 V), where the lock is strongest.
+on 2.05 GHz, 2.6 % high. The coupling network's odd-mode peak sits at 3.39 GHz at tt, 3.24 GHz at
+ss_hot and 3.55 GHz at ff_cold (`make coupling-extracted`), about 10 % below twice the carrier at
+the bottom of the band (vcont 1.8 V), so that its odd-mode impedance stays well apart from the
+even-mode one at twice the carrier over the whole band.
 
 Supply pushing is a stretch row of the project's configuration at tt, against an aim of
 100 MHz/V. In the sign-off run on 4b52ad6 the pushing bench on the drawn cells gave 36, 50, 147,
@@ -118,32 +119,29 @@ schematic and 1.946 V of gate to well at ff_cold, so none of the candidates is t
 circuit (doc/failures.md).
 
 The lock between the cores is the design figure for quadrature under mismatch: the phase shift
-per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold). With
-Lc at 0.33 nH and all three cells drawn it is 0.22 to 0.34 deg/fF from vcont 1.65 to 1.8 V and
-rises to 4.35 deg/fF at ff_cold, vcont 1.35 V, the weakest point of the record. There twice the
-carrier (about 4.49 GHz) lies well above the coupling network's odd-mode peak. The plan's goal of
-0.5 deg/fF is met only from vcont 1.65 V (listed in `signoff/pending`). The mismatch spreads are
-taken where the lock is weakest: 30 seeds at each corner's weakest control (`make spread`) give
-1.15 degrees at tt, vcont 1.35 V (one seed was still drifting at 200 ns and gave no figure), 0.67
-at ss_hot, vcont 1.2 V, and 6.55 at ff_cold, vcont 1.35 V (sigma 1.78 degrees). The 64 seeds at
-ff_cold, vcont 1.35 V (`make mismatch64`) give 6.91 degrees at worst, with 6 seeds over 5. The
-specification's 5 degrees is therefore missed at ff_cold near vcont 1.35 V (listed in
-`signoff/pending`). The sign-off's phase row takes the first 8 of these seeds and reads 4.43
-degrees there. Cc, the source loading and I0, all in the drawn core, are the levers left for the
-lock at the top of the band (doc/failures.md).
+per fF of capacitance across one tank (`make lock`, every 0.15 V at tt, ss_hot, ff_cold and at ff
+on a 1.7 V supply, 0 C, res and cap low, the study corner ff_cold_1v7). It follows the difference
+between the coupling network's even- and odd-mode impedances at x at twice the carrier. With Cc at
+2.6 pF and all three cells drawn the lock is 0.56 to 1.14 deg/fF over the whole band at those four
+cases, weakest at ff_cold, vcont 1.65 V, and every 0.05 V from 1.0 to 1.6 V at ff_cold_1v7 (`make
+lock-low-supply`) it is 0.60 to 1.18 deg/fF, weakest at 1.55 V. The plan's goal of 0.5 deg/fF is
+not met anywhere (listed in `signoff/pending`). The mismatch spreads are taken where the lock is
+weakest: 30 seeds at each case's weakest control (`make spread`) give 1.50 degrees at tt (vcont
+1.8 V), 1.17 at ss_hot (1.8 V), 1.98 at ff_cold (1.65 V, sigma 0.55) and 1.28 at ff_cold_1v7
+(1.5 V), and the 64 seeds at ff_cold, vcont 1.65 V (`make mismatch64`) give 2.18 degrees at worst (sigma 0.61).
+The project's row phase_error_low_supply runs 48 mismatch samples with each sequence brought up in
+turn at ff_cold_1v7, vcont 1.3 and 1.55 V. With Cc at 2.1 pF the lock there had collapsed near
+1.3 V (about 7 deg/fF) and 5 of 47 samples missed 5 degrees, up to 6.88 (doc/failures.md).
 
-Lc sits at 0.33 nH. On the drawn core (`make even-mode`, seed 1 unless stated) the kicked even
-mode escapes within 86 ns of the kick at every 0.15 V of control and every corner (ff_cold, vcont
-1.35 V, is the slowest), and the supply ramp reaches quadrature within 128 ns (ss_hot, 1.65 V).
-Eight noise seeds at each corner's slowest control (tt and ss_hot 1.65, ss_cold and ff_cold 1.8 V)
-give 128 ns at worst. The coupling inductors 5 % low or high, the tank inductors 5 % low or high,
-and all six together 5 % low or high each pass both starts at those controls on seeds 1 and 2, in
-131 ns at worst. Over vcont 0.6 to 1.8 V, Lc from 0.264 to 0.396 nH (20 % either way) passes both
-starts at tt and ss_cold. At ss_hot the kicked start with Lc 20 % low left the band in its last 20
-ns at vcont 0.9 V. At ff_cold, Lc 10 % low failed both starts at vcont 1.2 V and 15 % low the
-kicked start at 1.05 V (20 % low passed), where the phase left the 5 degree band in the last 20
-ns, so there the window's lower edge lies between 0 and 10 % below the design value and the design
-is not centred in it (listed in `signoff/pending`). The row startup_inductors holds all six
+Lc sits at 0.33 nH. The even-mode record (`make even-mode`) was last run with Cc at 2.1 pF and
+not rerun for 2.6 pF. With 2.1 pF the kicked even mode escaped within 86 ns of the kick at every
+0.15 V of control and every corner, eight noise seeds and the six inductors 5 % off passed at the
+slowest controls, and Lc 20 % either way passed at tt and ss_cold, but at ff_cold Lc 10 % low failed
+both starts at vcont 1.2 V. With Cc at 2.6 pF, runs of the record's own start function (seed 1,
+outside `make even-mode`) reach quadrature at every 0.15 V of control and every corner within 56 ns
+of the kick and 117 ns of the supply ramp (ss_hot, vcont 1.65 V), and Lc 10 % low starts both ways
+at ff_cold, vcont 1.05 to 1.35 V. The window's edges with the new Cc are not recorded (listed in
+`signoff/pending`). The row startup_inductors holds all six
 inductors 5 % low and 5 % high at vcont 0, 1.35 and 1.8 V in CI. The tail-current sweep (`make
 critical`, run with Lc at 0.28 nH on the earlier merged extraction and not rerun) had found the
 worst critical current at 3.24 to 3.78 mA, so the design's 5.4 mA ran at 1.43 times it.
@@ -328,6 +326,7 @@ the plain file.
 | phase | one vcont, one mismatch sample, 200 ns | phase_error_deg, sequence |
 | startup | supply ramp (400 ns) and kicked even mode (300 ns) at one vcont | t_quad_ns, kick_phase_deg, vdev_max_v over both whole runs |
 | sequence | each sequence in turn at one vcont, 200 ns each: the tanks held still by a 100 ohm tie until 5 ns, then 1 mA bursts into I and, a quarter cycle later or earlier, into Q | disagreements (seq against the sequence read from the outputs), seq_time_ns (from entering the 5 degree band to seq settling) |
+| phase_sequences | the sequence bench's two runs at one vcont and one mismatch sample, read for their phase | phase_error_deg (worse of the two sequences), phase_error_lead_deg, phase_error_lag_deg |
 | wake | pd falling at 5 ns with the supply up, 300 ns at one vcont, from the power-down operating point | t_wake_ns, disagreements, vdev_max_v over the whole run |
 | standby | supply ramp with pd high, 40 us (Gear), current read over the last 10 us | standby_ua, iref_pin_v |
 | core (signoff/nouqad_core.toml) | the drawn core alone with its inductors, no buffers, vcont 0.9 V, 200 ns | phase_error_deg at the tanks |
@@ -375,8 +374,9 @@ Design studies are make targets whose results are committed in `results/`. Those
 
 | Target | Record | What it runs |
 |---|---|---|
-| `make lock` | lock_sensitivity.md | lock sensitivity every 0.15 V at tt, ss_hot and ff_cold (drawn) |
-| `make spread` | mismatch_spread.md | 30 mismatch seeds at each corner's weakest control of the lock record (drawn) |
+| `make lock` | lock_sensitivity.md | lock sensitivity every 0.15 V at tt, ss_hot, ff_cold and ff_cold_1v7 (ff, 1.7 V, 0 C, res and cap low) (drawn) |
+| `make lock-low-supply` | lock_low_supply.md | lock sensitivity every 0.05 V from vcont 1.0 to 1.6 V at ff_cold_1v7 (drawn) |
+| `make spread` | mismatch_spread.md | 30 mismatch seeds at each case's weakest control of the lock record (drawn) |
 | `make mismatch64` | mismatch_64.md | 64 seeds at the weakest control of the whole lock record, every seed listed (drawn) |
 | `make coupling-extracted` | coupling_extracted.md | odd- and even-mode impedance at x and twice the carrier at vcont 0, 0.9 and 1.8 V, at tt, ss_hot and ff_cold (drawn) |
 | `make coupling` | coupling.md | the same on the schematic |
@@ -384,7 +384,7 @@ Design studies are make targets whose results are committed in `results/`. Those
 | `make critical` | critical_current.md | tail-current sweep of both starts at the band ends and where twice the carrier meets the odd-mode peak, every corner (drawn, about 1.5 CPU-hours) |
 | `make crossings-extracted` | crossings_extracted.md | the phase bench at the crossings of the specification's ranges (drawn) |
 | `make crossings` | crossings.md | the same on the schematic |
-| `make records` | model_tuning.md, .csv, model_tuning_kvco.csv, phase_noise.md, .csv | the model from 0 to 1.8 V in 20 mV steps at every corner with transistor points, its Kvco, and its phase noise every 0.15 V (drawn) |
+| `make records` | model_tuning.md, .csv, model_tuning_kvco.csv, phase_noise.md, .csv | the model from 0 to 1.8 V in 20 mV steps at every corner and at ff_cold_1v7, with transistor points, its Kvco, and its phase noise every 0.15 V (drawn) |
 | `make varactor` | varactor.txt | large-signal C-V of one bank side, gate levels from the tail's ladder |
 | `make kvco-stretch` | kvco_stretch.md | Kvco over vcont 0.3 to 1.5 V with a control shifter in front of the core (drawn) or one bank side turned round, on copies of the circuit |
 | `make bank-study` | bank_study.md | Kvco every 0.15 V and supply pushing of banks with three or four groups and gate taps from iref, on copies of the schematic circuit |

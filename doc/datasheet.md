@@ -11,9 +11,10 @@ turns it off between bursts.
 Nouqad holds two identical cross-coupled NMOS LC cores, I and Q. The common-source node of each
 core swings at twice the carrier. The two nodes (x for I, y for Q) are joined by two coupling
 inductors and a MIM capacitor, and the tail current enters at their midpoint z. With the loading
-at x and y the network's odd-mode peak sits at 3.73 GHz at tt (3.57 GHz at ss_hot, 3.88 GHz at
-ff_cold, drawn core, `make coupling-extracted`), near twice the bottom of the band. Two modes can
-run:
+at x and y the network's odd-mode peak sits at 3.39 GHz at tt (3.24 GHz at ss_hot, 3.55 GHz at
+ff_cold, drawn core, `make coupling-extracted`), about 10 % below twice the bottom of the band, so
+that over the whole band its odd-mode impedance stays well apart from the even-mode one (see
+"Phase error and mismatch"). Two modes can run:
 
 - In the even mode both cores run in phase, x and y swing together, and z swings with them on
   the tail's drain.
@@ -39,7 +40,7 @@ after each power-up or wake and swaps I and Q in baseband if needed.
          |x                        |y
          +--LLL--+--LLL------------+              Lc = 0.33 nH, Q = 10 at 4 GHz
          |       |z                |
-         +-------|----||-----------+              Cc = 2.1 pF
+         +-------|----||-----------+              Cc = 2.6 pF
                  |    Cc
            cascoded tail mirror, 54 x iref
  vcont -+- 2.9k - bank I       vcont -+- 2.9k - bank Q   one control feed per core
@@ -210,8 +211,9 @@ pd held high starts nothing (the standby row).
 
 The model (`model/nouqad.va`) is two Van der Pol tanks. Each is a differential inductance with
 its series loss, a control-dependent capacitance C(vcont), a parallel loss and a conductance
-f(v) = a v^2 - b, and each tank sees k v_other^2 v_own of coupling, which makes the quadrature
-mode the stable one. The model bench (`python3 -m nouqad.model`) takes the parameters at each
+f(v) = a v^2 - b, and each tank sees k (v_other^2 - (dv_other/dt / w)^2) v_own of coupling, w
+being its resonance: the other tank's second harmonic without its mean, which makes the quadrature
+mode the stable one and leaves each tank's amplitude to its own conductance. The model bench (`python3 -m nouqad.model`) takes the parameters at each
 corner from block simulations of the drawn core:
 
 | Parameter | Taken from |
@@ -289,23 +291,23 @@ does not move its frequency.
 ![I/Q phase error](phase_error.png)
 
 The lock between the cores is measured as the shift of the I/Q phase per fF of capacitance added
-across one tank (`make lock`, every 0.15 V at tt, ss_hot and ff_cold on the three drawn cells).
-It is 0.22 to 0.34 deg/fF at vcont 1.65 and 1.8 V, where twice the carrier sits near the coupling
-network's peak, and rises towards the top of the band, to 4.35 deg/fF at ff_cold, vcont 1.35 V.
-There twice the carrier (about 4.49 GHz) lies well above the network's odd-mode peak (3.88 GHz at
-ff_cold). Without mismatch the phase error stays under 0.1 degree at every control (sign-off run
-in CI on 4b52ad6, tune).
+across one tank (`make lock`, every 0.15 V at tt, ss_hot, ff_cold and ff at 1.7 V, 0 C, res and
+cap low, on the three drawn cells). It follows the difference between the coupling network's even-
+and odd-mode impedances at x at twice the carrier: a step away from quadrature turns part of the
+odd-mode swing at x into an even-mode one, and the cores feel the change in load. With Cc at
+2.6 pF the lock is 0.56 to 1.14 deg/fF over the whole band, weakest at ff_cold, vcont 1.65 V, and
+0.60 to 1.18 deg/fF every 0.05 V from 1.0 to 1.6 V at ff on a 1.7 V supply (`make
+lock-low-supply`). Without mismatch the phase error stays under 0.1 degree at every control
+(sign-off run, tune).
 
 The kit's mismatch spreads the phase error most where the lock is weakest, so the spreads are
-taken there. Over 30 seeds at each corner's weakest control (`make spread`, on the three drawn
-cells) the worst reads 1.15 degrees at tt (vcont 1.35 V, 29 runs, since one seed was still
-drifting at 200 ns), 0.67 at ss_hot (1.2 V) and 6.55 at ff_cold (1.35 V, sigma 1.78 degrees).
-Over 64 seeds at ff_cold, vcont 1.35 V (`make mismatch64`) the worst is 6.91 degrees, and 6 seeds
-exceed 5 degrees. The specification's 5 degrees is therefore missed at ff_cold near vcont 1.35 V,
-where several percent of parts would exceed it. The sign-off's phase row, 8 fixed samples at seven
-controls and four corners, uses the first 8 of those seeds and reads 4.43 degrees at worst (ff_cold,
-vcont 1.35 V, sample 4), so it passes where the longer records do not. The plot shows that phase
-row and the 64 seeds.
+taken there. Over 30 seeds at each case's weakest control (`make spread`, on the three drawn cells)
+the worst reads 1.50 degrees at tt (vcont 1.8 V), 1.17 at ss_hot (1.8 V), 1.98 at ff_cold (1.65 V,
+sigma 0.55) and 1.28 at ff on a 1.7 V supply (1.5 V). Over 64 seeds at ff_cold, vcont 1.65 V
+(`make mismatch64`) the worst is 2.18 degrees (sigma 0.61). The sign-off's phase row takes 8 fixed
+samples at seven controls and four corners, and the project's row phase_error_low_supply takes 48
+samples with each sequence brought up in turn at ff on a 1.7 V supply, vcont 1.3 and 1.55 V. The
+plot shows the phase row and the 64 seeds.
 
 ## Phase noise (estimate)
 
@@ -345,7 +347,7 @@ that the radio's loop filter puts in series with vcont.
 
 | Cell | Size | Area | Checks |
 |---|---|---|---|
-| nouqad_core | 507.6 by 216.4 um | 0.110 mm2 | `signoff run signoff/nouqad_core.toml` |
+| nouqad_core | 513.0 by 216.4 um | 0.111 mm2 | `signoff run signoff/nouqad_core.toml` |
 | nouqad_buffer, placed twice | 30.2 by 49.4 um | 1492 um2 each | `signoff run signoff/nouqad_buffer.toml` |
 | seq_detect | 103.6 by 88.9 um | 9215 um2 | `signoff run signoff/seq_detect.toml` |
 
@@ -362,7 +364,7 @@ its latch once each and places each twice, so both buffers see the same input st
 (5.1 fF of extracted wiring on each input). Each cell has no DRC errors and matches its schematic
 in LVS.
 
-The drawn core is 507.6 by 216.4 um (0.110 mm2) in SKY130 with metal 1 to 5 and MIM capacitors.
+The drawn core is 513.0 by 216.4 um (0.111 mm2) in SKY130 with metal 1 to 5 and MIM capacitors.
 Core I is on the left and core Q is its mirror image about the vertical axis, with x, y and z on
 the axis. The pair of each core is common-centroid (ABBA over BAAB), the varactor sides of each
 core are mirror images, and the tail and its bias ladder sit at the bottom. The vcont bus is cut

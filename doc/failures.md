@@ -676,3 +676,70 @@ The datasheet's phase-error plot binned the 64 seeds from 0 to 5 degrees, so the
 limit fell off the picture. The bins now reach past the largest seed, with the limit drawn as a
 line.
 
+
+## The lock collapsed near vcont 1.3 V with fast transistors on the lowest supply
+
+The specification's corners put fast transistors at 1.9 V only, but Nouqad runs from 1.7 V. At
+ff, 1.7 V, 0 C with res and cap low (the study corner ff_cold_1v7), a lock scan every 0.05 V on
+the drawn cells with Cc at 2.1 pF found the lock weakest at vcont 1.3 V: 2 fF across the I tank
+moved the phase to 76.2 degrees (about 7 deg/fF), the tank amplitudes split by 0.06 V with it, and
+without the offset the phase had not settled within 200 ns. The row phase_error_low_supply, 48
+mismatch samples with each sequence brought up in turn, read 5 of 47 samples over 5 degrees at
+1.3 V (6.88 at worst, sample 40) and one sample unsettled at 200 ns.
+
+The lock follows how much the coupling network's load on x changes when the cores leave
+quadrature, the difference between its even- and odd-mode impedances at twice the carrier. At
+vcont 1.3 V, ff, twice the carrier is about 4.45 GHz, well above the odd-mode peak, and there the
+two were nearly equal: 22.5 ohm at -43 degrees odd against 25.0 ohm at -55 degrees even, a
+difference of 5.3 ohm (AC runs of benches/coupling.sp at vcont 1.3 V, merged extraction). The
+bank's edge meets the swing peaks at that control and turns the amplitude split into frequency,
+which the weak lock could not hold. Cc does not carry the even mode, so it moves the odd-mode
+impedance alone. With copies of the merged extraction (lock at ff_cold and ff_cold_1v7, vcont 1.25
+to 1.35 V, through `scripts/lock_sensitivity.py`):
+
+1. Cc 10 % and 20 % smaller (21.4 and 20.2 um halves) moved the point of nearly equal
+   impedances up in frequency: at 10 % the cores lost their lock at 1.25 V at both corners and at
+   1.3 V at ff_cold (I and Q 0.17 to 0.36 % apart in frequency), and at 20 % ff_cold, vcont 1.25 V
+   did not settle.
+2. I0 11 % lower (48 mirror units) gave 2.0 to 3.6 deg/fF, and 11 % higher (60 units) locked 17.6
+   and 22.5 degrees off quadrature without any offset at 1.3 and 1.35 V (ff_cold_1v7).
+3. Cc 7, 15, 25 and 35 % larger gave 1.0 to 2.0, 0.7 to 1.0, 0.59 to 0.69 and 0.55 to 0.59
+   deg/fF, with the amplitude split under 0.01 V.
+
+Cc is now 2.6 pF, two 25.3 um halves, drawn by the core script with the share blocks moved out by
+2.7 um a side (513.0 by 216.4 um). At 4.45 GHz, ff, the odd-mode impedance falls to 15.1 ohm at -61
+degrees and the difference to the even mode grows to 10.0 ohm. The smallest difference now lies
+near 4.1 GHz at ff (6.6 ohm), twice the carrier at vcont 1.65 V, where the bank converts less, and
+at tt it is 8.1 ohm at 3.8 GHz, the bottom of the band. The odd-mode peak moves to 3.39 GHz at tt
+(3.24 at ss_hot, 3.55 at ff_cold, `make coupling-extracted`), about 10 % below twice the carrier at
+the bottom of the band. That is where the entry "The coupling network no longer resonated at twice
+the carrier" had found it with Lc at 0.4 nH and a weak lock at ff_cold, vcont 1.65 V; with Lc at
+0.33 nH and Cc at 2.6 pF the lock there reads 1.14 deg/fF. On the
+drawn cells the lock record (`make lock`, every 0.15 V at tt, ss_hot, ff_cold and ff_cold_1v7)
+reads 0.56 to 1.14 deg/fF, against 0.22 to 4.35 with 2.1 pF, and the 0.05 V scan at ff_cold_1v7
+(`make lock-low-supply`) 0.60 to 1.18 deg/fF, weakest at 1.55 V. The lock at the bottom of the band
+is weaker than before (0.77 to 0.87 against 0.22 to 0.31 deg/fF at vcont 1.8 V), where the odd-mode
+peak now lies below twice the carrier. The tank amplitude rises by about 0.05 V at the top of the
+band. The row phase_error_low_supply at vcont 1.3 and 1.55 V reads 2.10 degrees at worst (1.55 V,
+sample 32) and 1.22 at 1.3 V (signoff sim, 96 runs). At ff the lock collapses between 20 and 28 %
+below the new Cc (the old value and 10 % under it), and 15 % below it reads up to 2.0 deg/fF; no
+upper edge was found up to 8 % above the new value, and none was looked for beyond. Both starts reach quadrature at
+every 0.15 V of control at every corner with the new Cc, the kicked start within 56 ns and the ramp
+within 117 ns (seed 1, through the even-mode study's own run function), and Lc 10 % low now starts
+both ways at ff_cold, vcont 1.05 to 1.35 V, where it had failed.
+
+## The model lost one tank once the lock grew stronger
+
+With Cc at 2.6 pF the model record (`scripts/model_records.py` on the drawn cells) failed at
+ff_cold: the Verilog-A model at vcont 0 settled with the I tank at 1.59 V and Q dead. The model's
+coupling term, k v_q^2 v_i, carries a part k A^2 / 2 that does not depend on the phase, so each
+tank's amplitude pulled down the other's. The stronger lock raised the measured k (3.1 mA/V^3 at
+ff_cold), and the fit, which keeps the total saturation at quadrature, left the tank's own term a
+at 0.60 mA/V^3, too little to hold both tanks against that pull. The coupling is now
+k (v_q^2 - (dv_q/dt / w)^2) v_i, with w the tank's resonance, which is the other tank's second
+harmonic without its mean: the same lock for half the k, and no pull on the amplitudes. The
+characterisation takes k and a with the new factors. A model test with a lock as strong as
+ff_cold's against little saturation keeps both tanks in quadrature; the old form of the model
+lost the Q tank on the same case. The model bench then read 0.24 to 0.59 % against the
+transistors at vcont 0.3, 0.9 and 1.5 V at the four corners (`signoff sim signoff/nouqad.toml
+model`).

@@ -4,12 +4,12 @@ the carrier from the phase bench without mismatch at each control.
 
 | Corner | Odd-mode peak | Even-mode peak | vcont (V) | 2f0 (GHz) | Odd at 2f0 (ohm) | Even at 2f0 (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 30.3 ohm at 3.73 GHz | 72.5 ohm at 2.50 GHz (sweep end) | 0.0 | 4.476 | 18.2 | 25.6 |
-| tt | 30.3 ohm at 3.73 GHz | 72.5 ohm at 2.50 GHz (sweep end) | 0.9 | 4.463 | 18.4 | 25.7 |
-| tt | 30.3 ohm at 3.73 GHz | 72.5 ohm at 2.50 GHz (sweep end) | 1.8 | 3.731 | 30.3 | 29.0 |
-| ss_hot | 28.7 ohm at 3.57 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 0.0 | 4.296 | 17.4 | 26.2 |
-| ss_hot | 28.7 ohm at 3.57 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 0.9 | 4.266 | 17.8 | 26.3 |
-| ss_hot | 28.7 ohm at 3.57 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 1.8 | 3.593 | 28.7 | 29.0 |
-| ff_cold | 32.2 ohm at 3.88 GHz | 107.3 ohm at 2.50 GHz (sweep end) | 0.0 | 4.663 | 19.1 | 24.3 |
-| ff_cold | 32.2 ohm at 3.88 GHz | 107.3 ohm at 2.50 GHz (sweep end) | 0.9 | 4.654 | 19.2 | 24.4 |
-| ff_cold | 32.2 ohm at 3.88 GHz | 107.3 ohm at 2.50 GHz (sweep end) | 1.8 | 3.894 | 32.2 | 28.1 |
+| tt | 30.2 ohm at 3.39 GHz | 72.3 ohm at 2.50 GHz (sweep end) | 0.0 | 4.469 | 12.3 | 25.6 |
+| tt | 30.2 ohm at 3.39 GHz | 72.3 ohm at 2.50 GHz (sweep end) | 0.9 | 4.456 | 12.4 | 25.7 |
+| tt | 30.2 ohm at 3.39 GHz | 72.3 ohm at 2.50 GHz (sweep end) | 1.8 | 3.785 | 22.5 | 28.6 |
+| ss_hot | 28.2 ohm at 3.24 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 0.0 | 4.289 | 11.7 | 26.1 |
+| ss_hot | 28.2 ohm at 3.24 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 0.9 | 4.259 | 11.9 | 26.2 |
+| ss_hot | 28.2 ohm at 3.24 GHz | 53.1 ohm at 2.50 GHz (sweep end) | 1.8 | 3.642 | 20.8 | 28.7 |
+| ff_cold | 32.7 ohm at 3.55 GHz | 107.0 ohm at 2.50 GHz (sweep end) | 0.0 | 4.662 | 13.0 | 24.3 |
+| ff_cold | 32.7 ohm at 3.55 GHz | 107.0 ohm at 2.50 GHz (sweep end) | 0.9 | 4.653 | 13.1 | 24.3 |
+| ff_cold | 32.7 ohm at 3.55 GHz | 107.0 ohm at 2.50 GHz (sweep end) | 1.8 | 3.942 | 24.4 | 27.7 |

@@ -8,14 +8,14 @@ Each run is measured over its last 20 ns as in the phase bench. A run that the m
 
 | Crossing | Transistors | Res, cap | vdd (V) | Temp (C) | vcont (V) | Frequency (GHz) | Amplitude I / Q (V) | Phase error (deg) | Sequence | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.229 | 0.832 / 0.832 | 0.01 | I leads | pass |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 | 2.209 | 0.813 / 0.813 | 0.01 | I leads | pass |
-| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.851 | 0.598 / 0.598 | 0.00 | I leads | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.324 | 0.904 / 0.905 | 0.02 | I leads | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.304 | 0.884 / 0.884 | 0.02 | I leads | pass |
-| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 1.916 | 0.672 / 0.672 | 0.01 | I leads | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.156 | 0.817 / 0.816 | 0.02 | I leads | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.153 | 0.813 / 0.813 | 0.00 | I leads | pass |
-| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.825 | 0.581 / 0.581 | 0.01 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.0 | 2.228 | 0.876 / 0.876 | 0.01 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 0.9 | 2.208 | 0.860 / 0.860 | 0.01 | I leads | pass |
+| ff_hot_low_supply | ff | typical | 1.7 | 85 | 1.8 | 1.869 | 0.564 / 0.564 | 0.02 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.0 | 2.321 | 0.952 / 0.952 | 0.01 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 0.9 | 2.301 | 0.935 / 0.935 | 0.00 | I leads | pass |
+| ss_passives_low | ss | res low, cap low | 1.7 | 85 | 1.8 | 1.934 | 0.611 / 0.611 | 0.02 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.0 | 2.154 | 0.860 / 0.860 | 0.01 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 0.9 | 2.151 | 0.857 / 0.857 | 0.03 | I leads | pass |
+| ff_passives_high | ff | res high, cap high | 1.9 | 0 | 1.8 | 1.855 | 0.588 / 0.588 | 0.03 | I leads | pass |
 
 9 of 9 runs pass.
