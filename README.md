@@ -3,13 +3,13 @@
 Nouqad is a 2 GHz quadrature LC oscillator on SKY130 for the receive and transmit mixers of a
 low-power radio. Two identical cross-coupled NMOS LC cores (I and Q) are coupled through their
 second harmonic: their common-source nodes x and y are joined by two coupling inductors and a MIM
-capacitor whose odd-mode peak sits at 3.73 GHz (tt, drawn core), and the tail current enters at
+capacitor whose odd-mode peak sits at 3.39 GHz (tt, drawn core), and the tail current enters at
 the midpoint z. In the odd mode
 z is a virtual ground for the second harmonic, x and y swing in antiphase, and the fundamentals
 sit in quadrature. Either sequence (I leading or lagging) is equally stable, and a sequence
 detector on the buffer outputs reports on the pin seq which one came up. CML buffers drive the
 mixer load. A power-down input, pd, leaves Nouqad drawing leakage only and wakes it into
-quadrature in under 100 ns.
+quadrature within 105 ns.
 
 ```
           vdd                      vdd
@@ -64,45 +64,46 @@ tail and bias ladder at the bottom of the core.
 Every figure below comes from the merged extractions of the three drawn cells (the core, the
 buffer placed twice and the sequence detector, fingers merged, see Layout) with the estimated
 leads between them, from `signoff run signoff/nouqad.toml` in `.ci/run` on a clean clone of
-commit 4b52ad6 (see Setting up). Each figure is the worst over every corner, control and sample
+commit 481fcc2 (see Setting up). Each figure is the worst over every corner, control and sample
 of its row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives minimum, typical
 and maximum values.
 
 | Figure | Worst value, where | Specification |
 |---|---|---|
-| Lowest frequency f_min | 1.947 GHz, ff_cold | below 2 GHz |
-| Highest frequency f_max | 2.148 GHz, ss_hot | above 2 GHz |
-| Tuning range, (f_max - f_min) / 2 GHz | 17.3 %, ss_cold | at least 10 % |
-| Tank amplitude, differential peak | 0.553 V at ss_hot (largest 0.894 V, ff_cold) | 0.5 to 1.1 V |
-| I/Q phase error without mismatch, five controls | 0.09 degree, tt | at most 5 degrees |
-| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 4.43 degrees, ff_cold, vcont 1.35 V, sample 4 | at most 5 degrees |
-| I/Q phase error, worst of 30 and of 64 mismatch seeds at the weakest lock (`make spread`, `make mismatch64`) | 6.55 and 6.91 degrees, ff_cold, vcont 1.35 V (6 of 64 seeds over 5) | at most 5 degrees (unmet) |
-| Time to quadrature, either start, 7 controls | 127.9 ns, ss_hot, vcont 1.65 V, supply ramp (kicked start 86.5 ns at worst, ff_cold, vcont 1.35 V) | at most 200 ns |
-| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 126.2 ns, ss_hot, all six 5 % low, vcont 1.8 V, supply ramp | at most 200 ns |
+| Lowest frequency f_min | 1.971 GHz, ff_cold | below 2 GHz |
+| Highest frequency f_max | 2.145 GHz, ss_hot | above 2 GHz |
+| Tuning range, (f_max - f_min) / 2 GHz | 15.6 %, ss_cold | at least 10 % |
+| Tank amplitude, differential peak | 0.552 V at ss_hot (largest 0.946 V, ff_cold) | 0.5 to 1.1 V |
+| I/Q phase error without mismatch, five controls | 0.09 degree, ss_cold | at most 5 degrees |
+| I/Q phase error, worst of 8 mismatch samples, 7 controls, 4 corners | 1.79 degrees, ff_cold, vcont 1.8 V, sample 2 | at most 5 degrees |
+| I/Q phase error, worst of 48 mismatch samples, each sequence brought up, ff at 1.7 V and 0 C, vcont 1.3 and 1.55 V (project row) | 2.10 degrees, vcont 1.55 V, sample 32 (1.22 at 1.3 V) | at most 5 degrees |
+| I/Q phase error, worst of 30 and of 64 mismatch seeds at the weakest lock (`make spread`, `make mismatch64`) | 1.98 and 2.18 degrees, ff_cold, vcont 1.65 V | at most 5 degrees |
+| Time to quadrature, either start, 7 controls | 117.3 ns, ss_hot, vcont 1.65 V, supply ramp (kicked start 55.7 ns at worst, ss_hot, vcont 1.8 V) | at most 200 ns |
+| Time to quadrature, all six inductors 5 % low or high, vcont 0, 1.35 and 1.8 V (project row) | 122.4 ns, ss_hot, all six 5 % high, vcont 1.8 V, supply ramp | at most 200 ns |
 | Supply power, buffers and detector included | 19.88 mW, tt | at most 30 mW |
-| Largest device voltage, tune, startup and wake runs (project rows) | 1.855 V, ff_cold, vcont 0 (tune 1.854, startup 1.855, wake 1.854 V) | at most 1.95 V |
+| Largest device voltage, tune, startup and wake runs (project rows) | 1.882 V, ff_cold, vcont 0 (tune 1.882, startup 1.880, wake 1.881 V) | at most 1.95 V |
 | seq against the sequence, each sequence brought up at vcont 0, 0.9 and 1.8 V (project row) | no disagreement in 24 runs | none |
 | seq settled after entering the 5 degree band (project row) | 1.35 ns, ss_hot, vcont 0 | at most 100 ns |
-| Time to quadrature after pd falls, vcont 0, 0.9, 1.2, 1.5 and 1.8 V (project row) | 108.6 ns, ss_hot, vcont 1.8 V | at most 200 ns |
+| Time to quadrature after pd falls, vcont 0, 0.9, 1.2, 1.5 and 1.8 V (project row) | 104.7 ns, ss_hot, vcont 1.8 V | at most 200 ns |
 | seq against the sequence after a wake (project row) | no disagreement in 20 runs | none |
 | Supply current with pd high, the reference mirror's output branch included (project row) | 0.98 uA, ff_cold (0.48 uA at ss_cold) | at most 2 uA |
-| Supply pushing over five controls, tt (project row, stretch) | 356 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
-| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.68 %, ff_cold | at most 1 % |
-| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 446, ss_cold | at most 2.5 (unmet) |
-| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -108.6 dBc/Hz, tt | -110 dBc/Hz or better (unmet) |
+| Supply pushing over five controls, tt (project row, stretch) | 291 MHz/V, vcont 1.5 V | aim of 100 MHz/V (unmet) |
+| Model frequency against the transistors, vcont 0.3, 0.9 and 1.5 V (model) | 0.59 %, ff_cold | at most 1 % |
+| Kvco max over min, vcont 0.3 to 1.5 V (model, stretch) | 447, ss_cold | at most 2.5 (unmet) |
+| Phase noise at 1 MHz, worst over the band, Leeson and FM estimate (model, stretch) | -109.1 dBc/Hz, ff_cold | -110 dBc/Hz or better (unmet) |
 | Core alone, tank phase error at vcont 0.9 V (`signoff run signoff/nouqad_core.toml`) | 0.04 degree, ss_hot | at most 5 degrees |
 | Buffer alone, differential output peak into the mixer load, tt (`signoff/nouqad_buffer.toml`, project row) | 0.759 V (0.788 V on the schematic) | at least 0.6 V |
 | Detector alone, wrong bits over the two sequences, tt (`signoff/seq_detect.toml`, project row) | none | none |
 
-At tt the span runs from 2.238 GHz (vcont 0) to 1.866 GHz (vcont 1.8 V), 18.6 % of 2 GHz centred
-on 2.05 GHz, 2.6 % high. The coupling network's odd-mode peak sits at 3.39 GHz at tt, 3.24 GHz at
+At tt the span runs from 2.235 GHz (vcont 0) to 1.892 GHz (vcont 1.8 V), 17.1 % of 2 GHz centred
+on 2.06 GHz, 3.2 % high. The coupling network's odd-mode peak sits at 3.39 GHz at tt, 3.24 GHz at
 ss_hot and 3.55 GHz at ff_cold (`make coupling-extracted`), about 10 % below twice the carrier at
 the bottom of the band (vcont 1.8 V), so that its odd-mode impedance stays well apart from the
 even-mode one at twice the carrier over the whole band.
 
 Supply pushing is a stretch row of the project's configuration at tt, against an aim of
-100 MHz/V. In the sign-off run on 4b52ad6 the pushing bench on the drawn cells gave 36, 50, 147,
-356 and 117 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
+100 MHz/V. In the sign-off run on 481fcc2 the pushing bench on the drawn cells gave 33, 49, 137,
+291 and 136 MHz/V at vcont 0, 0.9, 1.2, 1.5 and 1.8 V, so the aim is
 missed where the bank is steep. Most of it comes from the bank's gate taps, which are fractions
 of vdd, and from the varactors' wells, which sit at vdd. The datasheet turns it into a
 supply-noise requirement.
@@ -131,7 +132,9 @@ weakest: 30 seeds at each case's weakest control (`make spread`) give 1.50 degre
 (1.5 V), and the 64 seeds at ff_cold, vcont 1.65 V (`make mismatch64`) give 2.18 degrees at worst (sigma 0.61).
 The project's row phase_error_low_supply runs 48 mismatch samples with each sequence brought up in
 turn at ff_cold_1v7, vcont 1.3 and 1.55 V. With Cc at 2.1 pF the lock there had collapsed near
-1.3 V (about 7 deg/fF) and 5 of 47 samples missed 5 degrees, up to 6.88 (doc/failures.md).
+1.3 V (about 7 deg/fF) and 5 of 47 samples missed 5 degrees, up to 6.88 (doc/failures.md). In
+the sign-off run on 481fcc2 the row reads 2.10 degrees at worst (vcont 1.55 V, sample 32) and 1.22
+at 1.3 V, and the locked phase row 1.79 degrees (ff_cold, vcont 1.8 V, sample 2).
 
 Lc sits at 0.33 nH. The even-mode record (`make even-mode`) was last run with Cc at 2.1 pF and
 not rerun for 2.6 pF. With 2.1 pF the kicked even mode escaped within 86 ns of the kick at every
@@ -157,9 +160,9 @@ pin at vss in power-down so that the reference mirror sends its whole current in
 about 102 uA at tt), and a layout slip that shorts the share resistors
 (`tests/faults/layout_share_short.patch`, fails LVS of the core). The flip-flop fault changes the
 detector's layout script in the same way as its schematic and is built with `make extracted`, so
-it reaches the drawn detector. In the sign-off run on 4b52ad6 the four faults of
-`signoff/nouqad.toml` were caught: function_tt read 59.8 degrees, the sequence row 2
-disagreements in each of 12 runs, the standby row 102.9 uA and the model row 1.73 %.
+it reaches the drawn detector. In the sign-off run on 481fcc2 the four faults of
+`signoff/nouqad.toml` were caught: function_tt read 45.9 degrees, the sequence row 2
+disagreements in each of 12 runs, the standby row 102.9 uA and the model row 1.80 %.
 
 The kicked start holds both cores in phase until 50 ns with a bench tie of 100 ohm from i_p to
 q_p and from i_n to q_n, whose conductance falls to zero over the 5 ns before the kick. Shared
@@ -210,6 +213,10 @@ side by side, counts its wall time).
 | pushing and standby | 5 | 5 min |
 | Total | | 324 min, 2464 s of wall time on 8 cores |
 
+The row phase_error_low_supply, added since, runs the sequence bench with the whole detector for
+48 samples at two controls at ff on a 1.7 V supply: 96 runs of two 200 ns transients, 212 minutes
+in the sign-off run on 481fcc2 (132 s each), the largest single share of the spec part now.
+
 The faults rerun their rows once more (the model bench and the sequence row most of it), and the
 build, the tests and the three cells' own configurations add a few minutes. So CI runs past its
 30 minutes (listed in `signoff/pending`). The measured figures are under Setting up.
@@ -227,12 +234,12 @@ the varactor gates.
 
 | Supply current at tt | Value | Source |
 |---|---|---|
-| Whole circuit, pd low | 11.04 mA (19.88 mW at 1.8 V) | tune, sign-off run on 4b52ad6 |
+| Whole circuit, pd low | 11.04 mA (19.88 mW at 1.8 V) | tune, sign-off run on 481fcc2 |
 | of which the sequence detector | 1.46 mA (input stages 0.29 mA each, latches 0.39 mA each, output 0.10 mA) | detector bench, drawn detector (signoff/seq_detect.toml) |
-| pd high, after a supply ramp | 0.69 uA (0.48 to 0.98 uA over the corners) | standby, sign-off run on 4b52ad6 |
+| pd high, after a supply ramp | 0.69 uA (0.48 to 0.98 uA over the corners) | standby, sign-off run on 481fcc2 |
 
-A wake reaches quadrature within 77.0 to 108.6 ns over the corners and controls (wake row,
-sign-off run on 4b52ad6, drawn cells), and seq settles within 1.4 ns of the phase entering the
+A wake reaches quadrature within 72.4 to 104.7 ns over the corners and controls (wake row,
+sign-off run on 481fcc2, drawn cells), and seq settles within 1.4 ns of the phase entering the
 5 degree band in the sequence row. The datasheet gives the figures per corner, and `make modes`
 (`results/mode_changes.md`) records pd rising in quadrature, two wakes 500 ns apart and a wake at
 each corner's slowest start control.
@@ -417,11 +424,11 @@ The tests of the measurement code:
 would, then builds the tables, compiles the model, draws and extracts the three cells (`make
 build`), runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`, and prints its wall time and the CPU time of its children. On a clean clone
-of commit 4b52ad6 with an empty HOME on an 8-core machine it took 3718 s of wall time (62.0
-minutes) and 386 CPU-minutes (22878 s user, 284 s system), far over the 30 minutes aimed for
-(listed in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 2350 s and its faults
-676 s, 285 tests passed in 286 s, every configuration ended in SIGNOFF PASS, and the sign-off
-folders took 4.7 GB of disk. The phase row at seven
-controls (224 runs), the startup rows (52 runs) and the model bench (once for its rows and once
-for its fault) are most of it. From the CPU time, a 2-core machine would need about 195 minutes
-(an estimate, not run). No release run was made for this change.
+of commit 481fcc2 with an empty HOME on an 8-core machine it took 6121 s of wall time (102.0
+minutes) and 675 CPU-minutes (40015 s user, 501 s system), far over the 30 minutes aimed for
+(listed in `signoff/pending`). The spec part of `signoff/nouqad.toml` took 4436 s and its faults
+831 s, 293 tests passed in 377 s, and every configuration ended in SIGNOFF PASS. The row
+phase_error_low_supply (96 runs of the sequence bench), the phase row at seven controls (224
+runs), the startup rows (52 runs) and the model bench (once for its rows and once for its fault)
+are most of it. From the CPU time, a 2-core machine would need about 340 minutes (an estimate,
+not run). No release run was made for this change.

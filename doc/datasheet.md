@@ -106,49 +106,54 @@ corner.
 | ss_cold | ss | 1.7 V | 0 C | high |
 | ff_cold | ff | 1.9 V | 0 C | low |
 
+Fast transistors on the lowest supply, cold, with res and cap low (ff, 1.7 V, 0 C), lie inside the
+operating range but outside the corner list. The project runs them as ff_cold_1v7 in its row
+phase_error_low_supply (ff_cold with the supply at 1.7 V) and in its lock and model records.
+
 Figures marked "sign-off" come from `signoff run signoff/nouqad.toml` in CI on a clean clone of
-commit 4b52ad6 (three drawn cells). "Records" come from the make targets named. The lock, spread,
-64-seed, coupling, model, crossing, mode-change and even-mode records ran on the three drawn cells
-with the circuit of that commit. `make critical` was last run with Lc at 0.28 nH and the earlier
+commit 481fcc2 (three drawn cells). "Records" come from the make targets named. The lock, spread,
+64-seed, coupling, model, crossing and mode-change records ran on the three drawn cells with the
+circuit of that commit; the even-mode record ran with Cc at 2.1 pF and was not rerun. `make critical` was last run with Lc at 0.28 nH and the earlier
 merged extraction.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, top of the band | vcont 0 | 2.148 (ss_hot) | 2.238 | 2.331 (ff_cold) | GHz | sign-off, tune |
-| Frequency, bottom of the band | vcont 1.8 V | 1.797 (ss_hot) | 1.866 | 1.947 (ff_cold) | GHz | sign-off, tune |
-| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 17.3 (ss_cold) | 18.6 | 19.2 (ff_cold) | % | sign-off, tune |
-| Kvco, working range | see "Tuning and the model" | 200 (ss_hot) | 229 to 801 | 872 (ff_cold) | MHz/V | model, `make records` |
-| Kvco max over min | vcont 0.3 to 1.5 V | 208 (ss_hot) | 358 | 446 (ss_cold) | | model, sign-off |
-| Supply pushing | vcont 0 to 1.8 V, tt | 36 (0 V) | | 356 (1.5 V) | MHz/V | sign-off, pushing |
-| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.553 (ss_hot) | 0.626 to 0.871 | 0.894 (ff_cold) | V | sign-off, tune |
-| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.09 | 0.09 (tt) | degree | sign-off, tune |
-| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.15 (1.35 V) | 4.43 (ff_cold, 1.35 V) | degree | sign-off, phase |
-| I/Q phase error, 30 seeds at each corner's weakest lock | tt 1.35 V, ss_hot 1.2 V, ff_cold 1.35 V | | 1.15 (1.35 V) | 6.55 (ff_cold, sigma 1.78) | degree | `make spread` |
-| I/Q phase error, 64 seeds at the weakest lock | ff_cold, vcont 1.35 V | | | 6.91 (sigma 1.77, 6 seeds over 5) | degree | `make mismatch64` |
-| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold | 0.22 (ff_cold, 1.8 V) | 0.23 to 1.58 | 4.35 (ff_cold, 1.35 V) | deg/fF | `make lock` |
-| Time to quadrature, supply ramp | 7 controls | 92.1 (ff_cold, 0) | | 127.9 (ss_hot, 1.65 V) | ns | sign-off, startup |
-| Time to quadrature, from the even mode | 7 controls | 22.2 (ff_cold, 1.65 V) | | 86.5 (ff_cold, 1.35 V) | ns | sign-off, startup |
-| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 126.2 (ss_hot, 5 % low, 1.8 V) | ns | sign-off, startup |
-| Supply power, buffers and detector included | vcont 0 to 1.8 V | 18.38 (ss_cold) | 19.88 | 21.41 (ff_cold) | mW | sign-off, tune |
+| Frequency, top of the band | vcont 0 | 2.145 (ss_hot) | 2.235 | 2.331 (ff_cold) | GHz | sign-off, tune |
+| Frequency, bottom of the band | vcont 1.8 V | 1.821 (ss_hot) | 1.892 | 1.971 (ff_cold) | GHz | sign-off, tune |
+| Tuning range, (f_max - f_min) / 2 GHz | vcont 0 to 1.8 V | 15.6 (ss_cold) | 17.1 | 18.0 (ff_cold) | % | sign-off, tune |
+| Kvco, working range | see "Tuning and the model" | 192 (ss_hot) | 215 to 681 | 785 (ff_cold) | MHz/V | model, `make records` |
+| Kvco max over min | vcont 0.3 to 1.5 V | 194 (ss_hot) | 380 | 447 (ss_cold) | | model, sign-off |
+| Supply pushing | vcont 0 to 1.8 V, tt | 33 (0 V) | | 291 (1.5 V) | MHz/V | sign-off, pushing |
+| Tank amplitude, differential peak | vcont 0 to 1.8 V | 0.552 (ss_hot) | 0.599 to 0.916 | 0.946 (ff_cold) | V | sign-off, tune |
+| I/Q phase error, no mismatch | vcont 0, 0.45, 0.9, 1.35, 1.8 V | | 0.08 | 0.09 (ss_cold) | degree | sign-off, tune |
+| I/Q phase error, 8 mismatch samples | vcont 0, 0.9, 1.2, 1.35, 1.5, 1.65, 1.8 V | | 1.63 (1.65 V) | 1.79 (ff_cold, 1.8 V) | degree | sign-off, phase |
+| I/Q phase error, 48 mismatch samples, each sequence | ff, 1.7 V, 0 C, vcont 1.3 and 1.55 V | | | 2.10 (1.55 V, sample 32) | degree | sign-off, phase_sequences |
+| I/Q phase error, 30 seeds at each case's weakest lock | tt 1.8 V, ss_hot 1.8 V, ff_cold 1.65 V, ff at 1.7 V 1.5 V | | 1.50 (1.8 V) | 1.98 (ff_cold, sigma 0.55) | degree | `make spread` |
+| I/Q phase error, 64 seeds at the weakest lock | ff_cold, vcont 1.65 V | | | 2.18 (sigma 0.61) | degree | `make mismatch64` |
+| Lock sensitivity | every 0.15 V, tt, ss_hot, ff_cold, ff at 1.7 V | 0.56 (ss_hot, 1.35 V) | 0.64 to 0.82 | 1.14 (ff_cold, 1.65 V) | deg/fF | `make lock` |
+| Time to quadrature, supply ramp | 7 controls | 89.9 (ff_cold, 0) | | 117.3 (ss_hot, 1.65 V) | ns | sign-off, startup |
+| Time to quadrature, from the even mode | 7 controls | 20.5 (ss_cold, 0) | | 55.7 (ss_hot, 1.8 V) | ns | sign-off, startup |
+| Time to quadrature, six inductors 5 % off | vcont 0, 1.35, 1.8 V, either start | | | 122.4 (ss_hot, 5 % high, 1.8 V) | ns | sign-off, startup |
+| Supply power, buffers and detector included | vcont 0 to 1.8 V | 18.39 (ss_cold) | 19.88 | 21.41 (ff_cold) | mW | sign-off, tune |
 | Sequence detector current | tt | | 1.46 | | mA | detector bench, drawn detector |
 | Supply current in power-down | pd high, after a supply ramp | 0.48 (ss_cold) | 0.69 | 0.98 (ff_cold) | uA | sign-off, standby |
-| Time to quadrature after pd falls | vcont 0, 0.9, 1.2, 1.5, 1.8 V | 77.0 (ff_cold, 0.9 V) | 87 to 98 | 108.6 (ss_hot, 1.8 V) | ns | sign-off, wake |
+| Time to quadrature after pd falls | vcont 0, 0.9, 1.2, 1.5, 1.8 V | 72.4 (ff_cold, 1.2 V) | 82.5 to 100.8 | 104.7 (ss_hot, 1.8 V) | ns | sign-off, wake |
 | seq settled after the phase enters the 5 degree band | each sequence, vcont 0, 0.9, 1.8 V | 0 | 0.43 | 1.35 (ss_hot, 0) | ns | sign-off, sequence |
-| Largest voltage across a device | tune, startup and wake runs | 1.68 (ss_hot) | 1.78 | 1.86 (ff_cold) | V | sign-off, tune, startup, wake |
+| Largest voltage across a device | tune, startup and wake runs | 1.69 (ss_hot) | 1.79 | 1.88 (ff_cold) | V | sign-off, tune, startup, wake |
 | iref pin voltage | 100 uA, highest over the controls | 1.265 (ff_cold) | 1.344 | 1.420 (ss_hot) | V | sign-off, tune |
 | Current into vcont | vcont 1.8 V, operating point | | 0.00 | 15 (ss_hot) | nA | sign-off, tune |
-| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -109.4 (ss_hot) | -108.6 | -108.6 (tt) | dBc/Hz | model, sign-off |
-| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.29 (ss_hot) | 0.61 | 0.68 (ff_cold) | % | model, sign-off |
+| Phase noise at 1 MHz offset (estimate) | worst over vcont 0 to 1.8 V | -110.2 (ss_cold) | -109.6 | -109.1 (ff_cold) | dBc/Hz | model, sign-off |
+| Model frequency against the transistors | vcont 0.3, 0.9, 1.5 V | 0.24 (ss_hot) | 0.53 | 0.59 (ff_cold) | % | model, sign-off |
 
-The specification's limits are met at every corner but one: f_min below and f_max above 2 GHz, a
-tuning range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, quadrature within 200 ns from
-either start, at most 30 mW at tt and a model within 1 %. The phase error with mismatch is not met
-at every corner. At ff_cold near vcont 1.35 V the worst of 30 seeds is 6.55 degrees and 6 of 64
-seeds exceed 5 degrees (`make spread`, `make mismatch64`), although the sign-off's 8 samples stay
-within 4.43 degrees (see "Phase error and mismatch"). Both stretch rows from the model are missed.
-The Kvco ratio misses 2.5 by far, because the varactors tune mostly between 1.0 and 1.8 V, and the
-phase-noise estimate, now the worst over the band with the resistors' frequency noise, misses -110
-dBc/Hz by up to 1.4 dB where Kvco peaks. The iref pin leaves the radio's reference source 0.28 V
+The specification's limits are met at every corner: f_min below and f_max above 2 GHz, a tuning
+range of at least 10 %, a tank amplitude of 0.5 to 1.1 V, an untrimmed phase error within 5 degrees
+over the mismatch samples, quadrature within 200 ns from either start, at most 30 mW at tt and a
+model within 1 %. The phase error with mismatch also holds at ff on a 1.7 V supply, 0 C, in the
+project's row over 48 samples and both sequences, and in the records over 30 and 64 seeds (see
+"Phase error and mismatch"). Both stretch rows from the model are missed. The Kvco ratio misses 2.5
+by far, because the varactors tune mostly between 1.0 and 1.8 V, and the phase-noise estimate, the
+worst over the band with the resistors' frequency noise, misses -110 dBc/Hz by up to 0.9 dB at tt
+and ff_cold where Kvco peaks. The iref pin leaves the radio's reference source 0.28 V
 at ss_hot and ss_cold (vdd 1.7 V, pin at 1.42 V). The current into vcont is the varactors' S/D
 leakage, which only matters when vcont sits above vdd (ss_hot). Averaged over the read window of a
 tune run it reads 45 to 56 nA at every corner, because the bank's charge is still settling then.
@@ -187,15 +192,15 @@ vcont 0.9 V, on the drawn core (`make plots`).
 
 | Corner | Supply current, pd high | iref pin, pd high | Slowest wake, control | Largest device voltage in a wake |
 |---|---|---|---|---|
-| tt | 0.69 uA | 1.80 V | 98.3 ns, vcont 1.8 V | 1.767 V |
-| ss_hot | 0.50 uA | 1.70 V | 108.6 ns, vcont 1.8 V | 1.668 V |
-| ss_cold | 0.48 uA | 1.70 V | 96.1 ns, vcont 1.5 V | 1.670 V |
-| ff_cold | 0.98 uA | 1.90 V | 80.4 ns, vcont 1.5 V | 1.854 V |
+| tt | 0.69 uA | 1.80 V | 100.8 ns, vcont 1.8 V | 1.791 V |
+| ss_hot | 0.50 uA | 1.70 V | 104.7 ns, vcont 1.8 V | 1.688 V |
+| ss_cold | 0.48 uA | 1.70 V | 98.8 ns, vcont 1.8 V | 1.692 V |
+| ff_cold | 0.98 uA | 1.90 V | 81.3 ns, vcont 1.8 V | 1.881 V |
 
-These come from the sign-off run in CI on 4b52ad6 (standby and wake rows, drawn cells). The supply
+These come from the sign-off run in CI on 481fcc2 (standby and wake rows, drawn cells). The supply
 current counts everything that vdd delivers, the reference mirror's output branch included. With
 the pin open that branch carries nothing and the pin sits at vdd. The largest device voltage of a
-wake is at vcont 0 at every corner, 1.854 V at ff_cold, where the gates would have seen about 2.0 V
+wake is at vcont 0 at every corner, 1.881 V at ff_cold, where the gates would have seen about 2.0 V
 without the keep-alive. seq was right after every wake.
 
 A wake is a start of its own, so the sequence can change from one wake to the next, and seq must
@@ -227,63 +232,65 @@ corner from block simulations of the drawn core:
 The model then runs in ngspice (compiled with OpenVAF) and is compared with the whole transistor
 circuit at vcont 0.3, 0.9 and 1.5 V. The model assumes that both cores and both sides of each
 tank are alike, as drawn. `make records` runs the model from 0 to 1.8 V in 20 mV steps at every
-corner (`results/model_tuning.md`).
+corner and at ff on a 1.7 V supply, 0 C, res and cap low (`results/model_tuning.md`).
 
-At every corner the model stays within 0.68 % of the transistors over the whole band (worst at
-ff_cold, `make records`, `results/model_tuning.md`, seven controls from 0 to 1.8 V).
+At every corner the model stays within 0.58 % of the transistors over the whole band (worst at
+ff_cold, `make records`, `results/model_tuning.md`, seven controls from 0 to 1.8 V), and within
+0.62 % at ff on a 1.7 V supply.
 
 ![Kvco over control](kvco.png)
 
-Kvco is a few MHz/V below vcont 0.9 V and peaks at 660 to 870 MHz/V near 1.5 V. A synthesiser
+Kvco is a few MHz/V below vcont 0.9 V and peaks at 560 to 800 MHz/V near 1.5 V. A synthesiser
 loop around Nouqad should keep vcont in the working range below, where the frequency lies inside
 its span less the first and last tenth, and allow for the gain change inside it. The table comes
 from the model record (`make records`, 20 mV steps, model characterised on the drawn core).
 
 | Corner | Span, vcont 0 to 1.8 V (GHz) | Working range (V) | Kvco inside (MHz/V) | Peak Kvco (MHz/V) | vcont at 2 GHz (V) | Kvco at 2 GHz (MHz/V) |
 |---|---|---|---|---|---|---|
-| tt | 2.240 to 1.865 | 1.17 to 1.70 | 229 to 801 | 801 at 1.53 V | 1.55 | 795 |
-| ss_hot | 2.150 to 1.797 | 1.05 to 1.64 | 200 to 663 | 663 at 1.43 V | 1.35 | 605 |
-| ss_cold | 2.151 to 1.804 | 1.21 to 1.70 | 231 to 795 | 795 at 1.55 V | 1.47 | 705 |
-| ff_cold | 2.335 to 1.945 | 1.23 to 1.72 | 255 to 872 | 872 at 1.59 V | 1.70 | 691 |
+| tt | 2.235 to 1.896 | 1.16 to 1.71 | 215 to 681 | 681 at 1.57 V | 1.59 | 672 |
+| ss_hot | 2.144 to 1.823 | 1.03 to 1.66 | 192 to 562 | 562 at 1.45 V | 1.36 | 521 |
+| ss_cold | 2.145 to 1.836 | 1.19 to 1.71 | 201 to 659 | 659 at 1.57 V | 1.49 | 595 |
+| ff_cold | 2.331 to 1.978 | 1.22 to 1.74 | 230 to 785 | 785 at 1.63 V | 1.76 | 601 |
+| ff, 1.7 V, 0 C (ff_cold_1v7) | 2.324 to 1.941 | 1.16 to 1.70 | 252 to 800 | 800 at 1.55 V | 1.66 | 618 |
 
-Kvco max over min inside the working range is 3.32 to 3.50, above the 2.5 aimed for, and the
+Kvco max over min inside the working range is 2.93 to 3.42, above the 2.5 aimed for, and the
 stretch row's window of 0.3 to 1.5 V takes in the flat top of the band, where the ratio is
 several hundred (listed in `signoff/pending`).
 
-The fitted parameters at tt, from the model bench of the sign-off run in CI on 4b52ad6:
+The fitted parameters at tt, from the model bench of the sign-off run in CI on 481fcc2:
 
 | Parameter (tt) | Value |
 |---|---|
 | l, r_series | 3 nH, 3.77 ohm |
 | r_parallel | 15.1 kohm |
-| C(vcont) | 1.676 pF at vcont 0, 1.686 pF at 0.9 V, 2.410 pF at 1.8 V, with steps of 79 fF at 1.21 V and 732 fF at 1.57 V |
-| a, b | 2.15 mA/V^3, 3.67 mS |
-| k | 1.82 mA/V^3 |
+| C(vcont) | 1.684 pF at vcont 0, 1.694 pF at 0.9 V, 2.333 pF at 1.8 V, with steps of 136 fF at 1.28 V and 606 fF at 1.61 V |
+| a, b | 3.21 mA/V^3, 3.49 mS |
+| k | 1.62 mA/V^3 |
 
 ## Supply pushing
 
 The gate taps of the bank are fixed fractions of vdd and the varactors' wells sit at vdd, so the
 frequency moves with the supply. The pushing bench runs each control at two supplies 20 mV apart
-(sign-off run in CI on 4b52ad6, drawn cells):
+(sign-off run in CI on 481fcc2, drawn cells):
 
 | vcont (V) | 0 | 0.9 | 1.2 | 1.5 | 1.8 |
 |---|---|---|---|---|---|
-| Pushing at tt (MHz/V) | 36 | 50 | 147 | 356 | 117 |
+| Pushing at tt (MHz/V) | 33 | 49 | 137 | 291 | 136 |
 
 The supply noise reaches the carrier as frequency noise, L = (Kp S_v)^2 / (2 fm^2) for a pushing
 Kp and a supply noise density S_v at offset fm. To keep the supply's share 10 dB under -110 dBc/Hz
-at 1 MHz with 356 MHz/V, the supply noise must stay under 4 nV/sqrt(Hz) at 1 MHz. At 20
-nV/sqrt(Hz) the supply alone gives -106 dBc/Hz at vcont 1.5 V. Nouqad should therefore sit on a
+at 1 MHz with 291 MHz/V, the supply noise must stay under 5 nV/sqrt(Hz) at 1 MHz. At 20
+nV/sqrt(Hz) the supply alone gives -108 dBc/Hz at vcont 1.5 V. Nouqad should therefore sit on a
 quiet regulator of its own. The project aims for 100 MHz/V, which is not met (`signoff/pending`).
 
 ## Amplitude
 
 ![Tank amplitude](amplitude.png)
 
-The tank amplitude falls from 0.82 to 0.89 V at the top of the band to 0.55 to 0.71 V at
+The tank amplitude falls from 0.86 to 0.95 V at the top of the band to 0.55 to 0.65 V at
 vcont 1.8 V, where the inductors' loss is largest against the tank's lower impedance (sign-off
-run on 4b52ad6, tune). The model's cubic conductance reads the amplitude within 6.4 % of the
-transistors up to vcont 1.5 V and 12 to 18 % low at 1.8 V (`results/model_tuning.csv`), which
+run on 481fcc2, tune). The model's cubic conductance reads the amplitude within 2.4 % of the
+transistors up to vcont 1.5 V and 3 to 13 % low at 1.8 V (`results/model_tuning.csv`), which
 does not move its frequency.
 
 ## Phase error and mismatch
@@ -330,14 +337,15 @@ is the sum of two terms at 1 MHz offset, computed by the model bench every 0.15 
 
 | Corner | Worst sum (dBc/Hz) | At vcont (V) | Leeson | FM | Loop filter's 1 kohm | Sum with the loop filter |
 |---|---|---|---|---|---|---|
-| tt | -108.6 | 1.50 | -120.6 | -108.9 | -113.3 | -107.3 |
-| ss_hot | -109.4 | 1.35 | -119.9 | -109.8 | -114.8 | -108.3 |
-| ss_cold | -109.1 | 1.50 | -120.7 | -109.4 | -114.1 | -107.9 |
-| ff_cold | -109.1 | 1.65 | -120.3 | -109.5 | -113.5 | -107.8 |
+| tt | -109.6 | 1.50 | -121.0 | -109.9 | -115.1 | -108.5 |
+| ss_hot | -110.1 | 1.50 | -120.0 | -110.6 | -116.0 | -109.1 |
+| ss_cold | -110.2 | 1.50 | -121.1 | -110.5 | -116.0 | -109.1 |
+| ff_cold | -109.1 | 1.65 | -120.5 | -109.4 | -113.8 | -107.8 |
+| ff, 1.7 V, 0 C (ff_cold_1v7) | -109.1 | 1.50 | -120.8 | -109.4 | -113.9 | -107.9 |
 
 Below vcont 1.0 V the FM term is under -125 dBc/Hz and the Leeson term sets the figure. In the
 working range the FM term dominates, and the worst over the band misses the stretch row's
--110 dBc/Hz by up to 1.4 dB. The loop filter's resistor is the radio's own term. The bench's
+-110 dBc/Hz by up to 0.9 dB at tt and ff_cold, while ss_hot and ss_cold meet it. The loop filter's resistor is the radio's own term. The bench's
 1 kohm in series with vcont is given in its own column, and its share scales with the resistance
 that the radio's loop filter puts in series with vcont.
 
