@@ -377,6 +377,18 @@ def seq_reading(waves, stop, release, label):
     return bit, settled
 
 
+def sequence_run(directory, name, intended, stop, needed=OUTPUTS + TANKS):
+    """Label, waves and steady-state figures of a run brought up in the intended sequence
+    (1: I leading Q, -1: I lagging), which fails if the run came up in the other one."""
+    label = str(Path(directory) / name)
+    waves = load_run(directory, name, stop, needed)
+    result = analyze(waves, stop, label)
+    if result["sequence"] != intended:
+        raise MeasureError(f"{label}: came up with I {'leading' if intended < 0 else 'lagging'} "
+                           f"Q, so this run does not test the intended sequence")
+    return label, waves, result
+
+
 def bench_sequence(directory, lead_name, lag_name, stop, release):
     """seq against the sequence measured from the outputs, for one run brought up in each
     sequence, and the time from entering the 5 deg band to seq settling."""
@@ -384,12 +396,8 @@ def bench_sequence(directory, lead_name, lag_name, stop, release):
     disagreements = 0
     delays = []
     for name, intended, tag in ((lead_name, 1, "lead"), (lag_name, -1, "lag")):
-        label = str(Path(directory) / name)
-        waves = load_run(directory, name, stop, OUTPUTS + TANKS + ("seq", "supply"))
-        result = analyze(waves, stop, label)
-        if result["sequence"] != intended:
-            raise MeasureError(f"{label}: came up with I {'leading' if intended < 0 else 'lagging'} "
-                               f"Q, so this run does not test the intended sequence")
+        label, waves, result = sequence_run(directory, name, intended, stop,
+                                            OUTPUTS + TANKS + ("seq", "supply"))
         band = release + time_to_quadrature(waves, release, stop, label)
         bit, settled = seq_reading(waves, stop, release, label)
         disagreements += int(bit != (result["sequence"] > 0))
@@ -404,11 +412,7 @@ def bench_phase_sequences(directory, lead_name, lag_name, stop):
     """I/Q phase error of one run brought up in each sequence, and the worse of the two."""
     figures = {}
     for name, intended, tag in ((lead_name, 1, "lead"), (lag_name, -1, "lag")):
-        label = str(Path(directory) / name)
-        result = analyze(load_run(directory, name, stop), stop, label)
-        if result["sequence"] != intended:
-            raise MeasureError(f"{label}: came up with I {'leading' if intended < 0 else 'lagging'} "
-                               f"Q, so this run does not test the intended sequence")
+        _, _, result = sequence_run(directory, name, intended, stop)
         figures[f"phase_error_{tag}_deg"] = result["phase_error_deg"]
         figures[f"freq_{tag}_ghz"] = result["freq_ghz"]
     return {"phase_error_deg": max(figures["phase_error_lead_deg"], figures["phase_error_lag_deg"]),
